@@ -1,0 +1,47 @@
+# Phacal build and test
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bootstrap_switch dac preamp strongarm sr_latch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv
+CONFIG := signoff/phacal.toml
+CORNER ?= tt_1v80_27C
+
+.PHONY: all netlists rtl weights test signoff pending converter
+all: netlists rtl weights
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# controller library for d_cosim; vlnggen names it after the first .v file
+rtl: build/rtl/phacal_cosim.so
+
+build/rtl/phacal_cosim.so: $(RTL)
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module phacal_cosim $(RTL)
+	cd build/rtl && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -s $@
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,control_vec,27,0)' 'VL_DATA(,code_vec,23,0)' \
+	  | cmp -s - build/rtl/phacal_cosim_obj_dir/outputs.h \
+	  || { echo "vlnggen changed the wrapper's output order, which benches/converter.sp relies on"; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# whole converter at one corner, printing its decoded outputs
+converter: all
+	signoff sim $(CONFIG) converter --corner $(CORNER)

@@ -1,0 +1,209 @@
+#!/usr/bin/env tclsh
+# Decodes the converter bench's raw codes with nominal weights and prints its figures
+
+namespace eval converter {
+    # differential inputs of the frames after the warm-up, as the deck applies them
+    variable inputs {-1.05 -0.62 -0.19 0.23 0.66 1.04 1.25 -1.25}
+    variable dc_frames 6
+    variable lsb [expr {2.4 / 1024}]
+    variable decisions 12
+}
+
+proc converter::fail {message} {
+    puts stderr "converter_post: $message"
+    exit 1
+}
+
+# Weights file: one "name value" pair a line, w1 to w12 and a, all in LSB.
+proc converter::read_weights {path} {
+    variable decisions
+    if {![file readable $path]} {
+        error "weights file $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set weights [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "weights file $path: cannot read line '$line'"
+        }
+        dict set weights [lindex $line 0] [lindex $line 1]
+    }
+    set names {a}
+    for {set k 1} {$k <= $decisions} {incr k} {lappend names w$k}
+    foreach name $names {
+        if {![dict exists $weights $name]} {
+            error "weights file $path has no $name"
+        }
+    }
+    return $weights
+}
+
+# Codes file as wrdata writes it with one time column and vector names: returns a list
+# of frames, each a pair of bit lists (decision 1 first) read while VALID is high.
+proc converter::read_frames {path} {
+    variable decisions
+    if {![file readable $path]} {
+        error "codes file $path is missing"
+    }
+    set handle [open $path]
+    set header [gets $handle]
+    set columns {}
+    foreach name $header {lappend columns [string tolower $name]}
+    set wanted {valid}
+    foreach side {a b} {
+        for {set bit [expr {$decisions - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend wanted code_${side}$bit
+        }
+    }
+    set index {}
+    foreach name $wanted {
+        set position [lsearch -exact $columns $name]
+        if {$position < 0} {
+            close $handle
+            error "codes file $path has no column $name"
+        }
+        lappend index $position
+    }
+
+    set frames {}
+    set high_rows 0
+    set line_number 1
+    while {[gets $handle line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != [llength $columns]} {
+            close $handle
+            error "codes file $path line $line_number has [llength $line] fields, not [llength $columns]"
+        }
+        set values {}
+        foreach position $index {
+            set value [lindex $line $position]
+            if {![string is double -strict $value]} {
+                close $handle
+                error "codes file $path line $line_number: '$value' is not a number"
+            }
+            lappend values [expr {$value > 0.5 ? 1 : 0}]
+        }
+
+        # take the codes two grid points into each VALID pulse, clear of the edges
+        if {[lindex $values 0]} {
+            incr high_rows
+            if {$high_rows == 2} {
+                set bits_a [lrange $values 1 $decisions]
+                set bits_b [lrange $values [expr {$decisions + 1}] end]
+                lappend frames [list $bits_a $bits_b]
+            }
+        } else {
+            set high_rows 0
+        }
+    }
+    close $handle
+    return $frames
+}
+
+proc converter::decode {bits weights} {
+    set sum 0.0
+    set k 1
+    foreach bit $bits {
+        set sum [expr {$sum + ($bit ? 1.0 : -1.0) * [dict get $weights w$k]}]
+        incr k
+    }
+    return $sum
+}
+
+# Least-squares line through (x, y); returns gain, offset and the largest residual.
+proc converter::fit_line {xs ys} {
+    set n [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$y}]
+    }
+    set gain [expr {($n*$sxy - $sx*$sy) / ($n*$sxx - $sx*$sx)}]
+    set offset [expr {($sy - $gain*$sx) / $n}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - ($gain*$x + $offset))}]
+        if {$residual > $worst} {set worst $residual}
+    }
+    return [list $gain $offset $worst]
+}
+
+# Figures of a run: a dict of max_error_lsb, gain, offset_lsb, overrange_failures and the
+# decoded pairs of every frame.
+proc converter::evaluate {frames weights} {
+    variable inputs
+    variable dc_frames
+    variable lsb
+    if {[llength $frames] != [llength $inputs]} {
+        error "found [llength $frames] valid frames, expected [llength $inputs]"
+    }
+    set a [dict get $weights a]
+    set xs {}
+    set ys {}
+    set decoded {}
+    foreach frame [lrange $frames 0 [expr {$dc_frames - 1}]] input [lrange $inputs 0 [expr {$dc_frames - 1}]] {
+        lassign $frame bits_a bits_b
+        set estimate_a [expr {[decode $bits_a $weights] + $a}]
+        set estimate_b [expr {[decode $bits_b $weights] - $a}]
+        lappend decoded [list $input $estimate_a $estimate_b]
+        foreach estimate [list $estimate_a $estimate_b] {
+            lappend xs [expr {$input / $lsb}]
+            lappend ys $estimate
+        }
+    }
+    lassign [fit_line $xs $ys] gain offset worst
+
+    # a gain off by more than 5% counts as its error at full scale
+    set max_error $worst
+    if {abs($gain - 1.0) > 0.05} {
+        set max_error [expr {abs($gain - 1.0) * 512}]
+    }
+
+    # over-range frames must sit at the end codes
+    set failures 0
+    foreach frame [lrange $frames $dc_frames end] input [lrange $inputs $dc_frames end] {
+        set end_bit [expr {$input > 0 ? 1 : 0}]
+        foreach bits $frame {
+            foreach bit $bits {
+                if {$bit != $end_bit} {
+                    incr failures
+                    break
+                }
+            }
+        }
+    }
+    return [dict create max_error_lsb $max_error gain $gain offset_lsb $offset \
+                overrange_failures $failures decoded $decoded]
+}
+
+proc converter::main {run_dir weights_path} {
+    if {[catch {
+        set weights [read_weights $weights_path]
+        set frames [read_frames [file join $run_dir converter_codes.txt]]
+        set result [evaluate $frames $weights]
+    } message]} {
+        fail $message
+    }
+    foreach entry [dict get $result decoded] {
+        lassign $entry input estimate_a estimate_b
+        puts [format "input %+.3f V decodes to %+.2f LSB (A) and %+.2f LSB (B)" $input $estimate_a $estimate_b]
+    }
+    puts [format "max_error_lsb = %.4f" [dict get $result max_error_lsb]]
+    puts [format "gain = %.5f" [dict get $result gain]]
+    puts [format "offset_lsb = %.3f" [dict get $result offset_lsb]]
+    puts "overrange_failures = [dict get $result overrange_failures]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        converter::fail "SIGNOFF_DIR is not set"
+    }
+    converter::main $env(SIGNOFF_DIR) [expr {[llength $argv] ? [lindex $argv 0] : "build/dac_weights.txt"}]
+}

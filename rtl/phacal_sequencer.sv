@@ -1,0 +1,112 @@
+// Phacal conversion sequencer
+//
+// One frame is 32 cycles of CLK: three of tracking, a hold cycle, twelve decisions of
+// conversion A, a restore cycle, twelve decisions of conversion B and three update cycles.
+// Frame state moves on the rising edge. Decisions are taken from the comparator's SR latch
+// on the falling edge, and the matching capacitor is switched on that same edge, so the DAC
+// settles while CLK is low and the comparator clock (CLK gated by cmp_en) only ever sees
+// an enable that changed while CLK was low.
+module phacal_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cmp_p,
+  input  logic        cmp_n,
+  output logic        sample,
+  output logic        preamp_en,
+  output logic        cmp_en,
+  output logic [10:0] dac_p,
+  output logic [10:0] dac_n,
+  output logic        inj_p,
+  output logic        inj_n,
+  output logic [11:0] code_a,
+  output logic [11:0] code_b,
+  output logic        frame_done
+);
+
+  localparam int unsigned LastTrack  = 2;
+  localparam int unsigned Hold       = 3;
+  localparam int unsigned FirstA     = 4;
+  localparam int unsigned LastA      = 15;
+  localparam int unsigned FirstB     = 17;
+  localparam int unsigned LastB      = 28;
+  localparam int unsigned Update     = 29;
+
+  logic [4:0]  cycle;
+  logic [11:0] bits_a, bits_b;
+
+  // frame counter and rising-edge controls
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle      <= '0;
+      sample     <= 1'b1;
+      preamp_en  <= 1'b0;
+      frame_done <= 1'b0;
+      code_a     <= '0;
+      code_b     <= '0;
+    end else begin
+      cycle      <= cycle + 5'd1;
+      sample     <= (cycle == 5'd31) || (cycle < 5'(LastTrack));
+      preamp_en  <= (cycle >= 5'(Hold - 1)) && (cycle < 5'(Update - 1));
+      frame_done <= (cycle == 5'(Update - 1));
+      if (cycle == 5'(Update - 1)) begin
+        code_a <= bits_a;
+        code_b <= bits_b;
+      end
+    end
+  end
+
+  // decisions and DAC switching on the falling edge
+  logic deciding_a, deciding_b, decision;
+  logic [3:0] step;
+
+  assign deciding_a = (cycle >= 5'(FirstA)) && (cycle <= 5'(LastA));
+  assign deciding_b = (cycle >= 5'(FirstB)) && (cycle <= 5'(LastB));
+  assign step       = deciding_a ? 4'(cycle - 5'(FirstA)) : 4'(cycle - 5'(FirstB));
+
+  // A latch left undecided (both outputs equal) counts as a low decision.
+  assign decision   = cmp_p & ~cmp_n;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmp_en <= 1'b0;
+      dac_p  <= '0;
+      dac_n  <= '0;
+      inj_p  <= 1'b0;
+      inj_n  <= 1'b0;
+      bits_a <= '0;
+      bits_b <= '0;
+    end else begin
+      cmp_en <= ((cycle >= 5'(Hold)) && (cycle < 5'(LastA))) ||
+                ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)));
+
+      if (cycle == 5'(Hold)) begin
+        inj_p <= 1'b1;
+      end
+
+      if (deciding_a || deciding_b) begin
+        if (deciding_a) bits_a[4'd11 - step] <= decision;
+        else            bits_b[4'd11 - step] <= decision;
+
+        // the higher side's capacitor falls; the twelfth decision switches nothing
+        if (step < 4'd11) begin
+          if (decision) dac_p[step] <= 1'b1;
+          else          dac_n[step] <= 1'b1;
+        end
+      end
+
+      // restore for conversion B, then for tracking
+      if (cycle == 5'(LastA)) begin
+        dac_p <= '0;
+        dac_n <= '0;
+        inj_p <= 1'b0;
+        inj_n <= 1'b1;
+      end
+      if (cycle == 5'(LastB)) begin
+        dac_p <= '0;
+        dac_n <= '0;
+        inj_n <= 1'b0;
+      end
+    end
+  end
+
+endmodule
