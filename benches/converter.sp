@@ -91,6 +91,14 @@ abridge_codes
 + v(code_b11) v(code_b10) v(code_b9) v(code_b8) v(code_b7) v(code_b6)
 + v(code_b5) v(code_b4) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 
+.csparam vd1 = {vd1}
+.csparam vd2 = {vd2}
+.csparam vd3 = {vd3}
+.csparam vd4 = {vd4}
+.csparam vd5 = {vd5}
+.csparam vd6 = {vd6}
+.csparam vd7 = {vd7}
+.csparam vd8 = {vd8}
 .csparam tstart = {t0 + tframe}
 .csparam tend = {t0 + 7*tframe}
 .csparam vdd_value = {vdd}
@@ -106,7 +114,9 @@ meas tran ivref avg i(vref) from=$&tstart to=$&tend
 let power_uw = -(ivdda*vdd_value + ivref*vref_value)*1e6
 echo "power_uw = $&power_uw"
 
-* codes on the 25 ns print grid for the post script
+* inputs and codes on the 25 ns print grid for the post script
+echo "dc $&vd1 $&vd2 $&vd3 $&vd4 $&vd5 $&vd6" > converter_inputs.txt
+echo "overrange $&vd7 $&vd8" >> converter_inputs.txt
 linearize valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
 set wr_singlescale
 set wr_vecnames

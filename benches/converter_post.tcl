@@ -2,9 +2,6 @@
 # Decodes the converter bench's raw codes with nominal weights and prints its figures
 
 namespace eval converter {
-    # differential inputs of the frames after the warm-up, as the deck applies them
-    variable inputs {-1.05 -0.62 -0.19 0.23 0.66 1.04 1.25 -1.25}
-    variable dc_frames 6
     variable lsb [expr {2.4 / 1024}]
     variable decisions 12
 }
@@ -40,6 +37,39 @@ proc converter::read_weights {path} {
         }
     }
     return $weights
+}
+
+# Inputs file as the deck writes it: a line "dc V1 V2 ..." and a line "overrange V1 V2 ...",
+# differential volts in the order of the frames after the warm-up.
+proc converter::read_inputs {path} {
+    if {![file readable $path]} {
+        error "inputs file $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set inputs [dict create]
+    foreach line [split [string map {\" ""} $text] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set kind [lindex $line 0]
+        if {$kind ni {dc overrange}} {
+            error "inputs file $path: cannot read line '$line'"
+        }
+        foreach value [lrange $line 1 end] {
+            if {![string is double -strict $value]} {
+                error "inputs file $path: '$value' is not a number"
+            }
+        }
+        dict set inputs $kind [lrange $line 1 end]
+    }
+    if {![dict exists $inputs dc] || [llength [dict get $inputs dc]] < 3} {
+        error "inputs file $path has fewer than three DC inputs"
+    }
+    if {![dict exists $inputs overrange]} {
+        dict set inputs overrange {}
+    }
+    return $inputs
 }
 
 # Codes file as wrdata writes it with one time column and vector names: returns a list
@@ -137,18 +167,20 @@ proc converter::fit_line {xs ys} {
 
 # Figures of a run: a dict of max_error_lsb, gain, offset_lsb, overrange_failures and the
 # decoded pairs of every frame.
-proc converter::evaluate {frames weights} {
-    variable inputs
-    variable dc_frames
+proc converter::evaluate {frames weights inputs} {
     variable lsb
-    if {[llength $frames] != [llength $inputs]} {
-        error "found [llength $frames] valid frames, expected [llength $inputs]"
+    set dc_inputs [dict get $inputs dc]
+    set overrange_inputs [dict get $inputs overrange]
+    set dc_frames [llength $dc_inputs]
+    set expected [expr {$dc_frames + [llength $overrange_inputs]}]
+    if {[llength $frames] != $expected} {
+        error "found [llength $frames] valid frames, expected $expected"
     }
     set a [dict get $weights a]
     set xs {}
     set ys {}
     set decoded {}
-    foreach frame [lrange $frames 0 [expr {$dc_frames - 1}]] input [lrange $inputs 0 [expr {$dc_frames - 1}]] {
+    foreach frame [lrange $frames 0 [expr {$dc_frames - 1}]] input $dc_inputs {
         lassign $frame bits_a bits_b
         set estimate_a [expr {[decode $bits_a $weights] + $a}]
         set estimate_b [expr {[decode $bits_b $weights] - $a}]
@@ -168,7 +200,7 @@ proc converter::evaluate {frames weights} {
 
     # over-range frames must sit at the end codes
     set failures 0
-    foreach frame [lrange $frames $dc_frames end] input [lrange $inputs $dc_frames end] {
+    foreach frame [lrange $frames $dc_frames end] input $overrange_inputs {
         set end_bit [expr {$input > 0 ? 1 : 0}]
         foreach bits $frame {
             foreach bit $bits {
@@ -186,8 +218,9 @@ proc converter::evaluate {frames weights} {
 proc converter::main {run_dir weights_path} {
     if {[catch {
         set weights [read_weights $weights_path]
+        set inputs [read_inputs [file join $run_dir converter_inputs.txt]]
         set frames [read_frames [file join $run_dir converter_codes.txt]]
-        set result [evaluate $frames $weights]
+        set result [evaluate $frames $weights $inputs]
     } message]} {
         fail $message
     }
