@@ -7,7 +7,7 @@ RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all netlists rtl weights test signoff pending converter
+.PHONY: all netlists rtl weights dac-check test signoff pending converter
 all: netlists rtl weights
 
 netlists: $(NETLISTS)
@@ -32,6 +32,11 @@ build/rtl/phacal_cosim.so: $(RTL)
 	  | cmp -s - build/rtl/phacal_cosim_obj_dir/outputs.h \
 	  || { echo "vlnggen changed the wrapper's output order, which benches/converter.sp relies on"; rm -f $@; exit 1; }
 
+# DAC redundancy at 3 sigma; the nominal weights go to the converter's post
+weights: dac-check
+dac-check: build/netlist/dac.spice
+	tclsh benches/dac_check.tcl build/netlist/dac.spice --weights build/dac_weights.txt
+
 test:
 	tclsh tests/all.tcl
 	python3 -m pytest -q tests
@@ -45,3 +50,9 @@ pending:
 # whole converter at one corner, printing its decoded outputs
 converter: all
 	signoff sim $(CONFIG) converter --corner $(CORNER)
+
+
+# Preamplifier common-mode sweep at the extreme corners (input pair choice)
+.PHONY: preamp-sweep
+preamp-sweep: build/netlist/preamp.spice
+	tclsh benches/preamp_sweep.tcl

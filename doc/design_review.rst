@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the plan,
+working concrete cases by hand and with small behavioural models. A second reading of the
+plan added cases S1 and S2. Every case below held for the plan as it stood, and each has the
+fix that was taken and the test or run that covers it. The last column says whether that
+test exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A pfet_01v8 input pair starves its tail at the first decision's common mode
+       (0.59 V) at ss_1v62_m40C, while a pfet_01v8_lvt pair has about twice the mismatch
+       and little margin over the loads at 0 V at ff_1v98_85C.
+     - Breaks the preamplifier at decisions 1 and 2 on the slow corner
+     - Full offset, noise and speed are required only at the common modes of decisions
+       3 to 12. Decisions 1 and 2 need a right decision at 50 mV and a valid level at
+       1 mV. The pair is chosen by a DC sweep.
+     - ``make preamp-sweep`` (recorded in doc/comparator.md), the comparator benches at
+       the decisions' common modes
+     - PENDING
+   * - R2
+     - The range rule ignored the comparator input. At the cap-low corner with 1 um
+       units and about 140 fF of Cp, S - a falls to 1.062 V and a -1 dBFS sine clips.
+     - Blocks the calibrated SNDR row
+     - S - a must be at least 1.10 V at ff_1v98_85C with the real comparator input on
+       the top plate, so the main unit is 2 um.
+     - Bench dac_range prints S, a and S - a at every corner
+     - PENDING
+   * - R3
+     - A preamplifier left on while tracking is fully steered when the switches open
+       and balanced at the end of each conversion, which moves about 4 fC between the
+       floating top plates. Calibration cannot see it.
+     - Blocks model agreement with small units
+     - The tail is off while tracking and turns on with the hold edge.
+     - ``make tail-tracking``: converter runs at +/-0.3 V with the tail on and off
+       while tracking (recorded in doc/design_notes.md)
+     - PENDING
+   * - R4
+     - The redundancy sum was negative at the last two decisions for any radix.
+     - The redundancy working could not be shown
+     - Rk = sum of the steps below k, plus s11, minus sk, positive for k = 1 to 10 at
+       3 sigma and zero at k = 11. The bottom steps are not binary.
+     - ``make dac-check`` over the netlist's capacitors, with a binary bottom step that
+       must fail in tests/dac_check.test. The model run with half-tolerance errors waits
+       for the model.
+     - PENDING
+   * - R5
+     - The SNDR budget left out each conversion's own quantization (0.6 mV rms with a
+       0.89 LSB smallest step).
+     - Margin, loses the 59 dB stretch row on paper
+     - Smallest step near 0.6 LSB, using smaller MIM capacitors for the last two steps.
+       Budget 59.5 dB.
+     - Model run with exact weights and no noise against the spectrum module's own
+       prediction
+     - No (waits for the model)
+   * - R6
+     - One serial multiply-accumulate cannot finish 33 to 40 operations in three update
+       cycles.
+     - Breaks the calibration
+     - dA and dB accumulate as decisions arrive, and every changed weight updates at
+       once.
+     - logic_bench with a DC input inside +/-a and with a -1 dBFS sine against a
+       reference LMS
+     - No (waits for the LMS engine)
+   * - R7
+     - The LMS engine learned from clipped frames and lost 40% of a in 0.8 s at 0 dBFS.
+     - Breaks the calibration inside the input range
+     - No update when a conversion ends within 2a + w12 of either end or when the leading
+       decisions are all equal.
+     - Model run of 2e5 frames at 0 dBFS, then -1 dBFS frozen, held to 56 dB. A
+       logic_bench vector of clipped patterns that must change no weight.
+     - No (waits for the model and the LMS engine)
+   * - R8
+     - Scaling every weight and a together leaves e unchanged, so the scale drifts to
+       zero over minutes.
+     - Breaks background operation
+     - a is held at its nominal value. DOUT saturates at -512 and 511.
+     - Model at mu = 2^-5 for 4e5 frames printing the weight sum, and the same run in
+       fixed point in logic_bench
+     - No (waits for the model and the LMS engine)
+   * - R9
+     - Faults aimed at the converter or agreement rows rerun 6 to 8 minute runs at three
+       corners, so CI overran 30 minutes.
+     - Misses the CI target
+     - Circuit faults aim at comparator_decision_time and sndr_calibrated. Every bench has
+       a minutes limit near its budget.
+     - A timed CI run on a clean clone (doc/design_notes.md)
+     - PENDING
+   * - R10
+     - The main switch and its input-side device see VIN + VDDA from gate to bulk, more
+       than the 1.98 V rule between any two terminals.
+     - Margin, the printed figure could not tell stress from the shielded case
+     - Gate-source, gate-drain and drain-source within 1.98 V. Gate to bulk may reach
+       VIN + VDDA while the channel is inverted, and is printed apart.
+     - Bench sampler prints the largest voltage of each terminal pair over every device
+     - PENDING
+   * - R11
+     - A 2.6 uA preamplifier tail alone draws 0.55 pJ in a 125 ns decision, against the
+       0.3 pJ stretch row.
+     - Stretch row, gates nothing
+     - Budgeted at 0.65 pJ and reported as unmet unless the tail is gated within each
+       decision.
+     - comparator_delay prints energy_fj at typical
+     - PENDING
+   * - S1
+     - With 2 um units the mismatch of all steps is only about 0.05 LSB, so the
+       calibrated SNDR row passes even when the LMS engine never updates a weight, or
+       learns only w1 - w2 when its guard skips the first two decisions.
+     - Calibration could ship broken
+     - The guard counts the first three decisions. logic_bench starts runs with single
+       weights several percent wrong in differing directions and fails unless every
+       weight converges to the model's true value.
+     - logic_bench
+     - No (waits for the LMS engine, listed in signoff/pending)
+   * - S2
+     - Reducing the offsets at two common modes to the worse magnitude drops the sign,
+       so sigma over samples reads 40% low (4.8 mV for a true 8 mV).
+     - Offset sigma row could pass wrongly
+     - offset_mv is the signed offset at whichever common mode has the larger magnitude.
+     - comparator_offset, with tests of the reduction in both orders and signs
+     - PENDING
