@@ -33,9 +33,12 @@ build/rtl/phacal_cosim.so: $(RTL)
 	  || { echo "vlnggen changed the wrapper's output order, which benches/converter.sp relies on"; rm -f $@; exit 1; }
 
 # DAC redundancy at 3 sigma; the nominal weights go to the converter's post
-weights: dac-check
+weights: build/dac_weights.txt
+build/dac_weights.txt: build/netlist/dac.spice benches/dac_check.tcl
+	tclsh benches/dac_check.tcl build/netlist/dac.spice --weights $@
+
 dac-check: build/netlist/dac.spice
-	tclsh benches/dac_check.tcl build/netlist/dac.spice --weights build/dac_weights.txt
+	tclsh benches/dac_check.tcl build/netlist/dac.spice
 
 test:
 	tclsh tests/all.tcl
@@ -54,5 +57,10 @@ converter: all
 
 # Preamplifier common-mode sweep at the extreme corners (input pair choice)
 .PHONY: preamp-sweep
-preamp-sweep: build/netlist/preamp.spice
+preamp-sweep: build/netlist/preamp.spice build/netlist/strongarm.spice
 	tclsh benches/preamp_sweep.tcl
+
+# finding R3: the converter with the tail switched as designed and held on while tracking
+.PHONY: tail-tracking
+tail-tracking: all
+	tclsh benches/tail_tracking.tcl $(CORNER)

@@ -1,0 +1,114 @@
+# Design notes
+
+These notes cover the converter as a whole: the frame, the controller, the top level and the
+runs that hold them to the specification. The blocks have their own notes in doc/dac.md,
+doc/sampler.md and doc/comparator.md.
+
+## Frame
+
+One frame is 32 cycles of the 8 MHz clock (4 us), so every sample is converted twice at
+250 kS/s. The controller moves its frame state on the rising edge of CLK. Decisions are
+registered on the falling edge, and the capacitor that a decision selects is switched on that
+same edge, so each DAC step settles during the low half of the clock (62.5 ns) and the
+comparator evaluates during the high half.
+
+| Cycles | Phase | What the controller drives |
+|---|---|---|
+| 0 to 2 | track | sample high, every DAC input low (bottom plates at VREF), inj_p and inj_n low, preamplifier tail off |
+| 3 | hold | sample falls on the rising edge and the tail turns on. inj_p rises on the falling edge, half a cycle after the switches opened, so the injected charge stays on the top plates |
+| 4 to 15 | conversion A | cmp_en high from the falling edge of cycle 3. Decision k is registered on the falling edge of cycle 3 + k, and dac_p[k] or dac_n[k] rises with it for k up to 11 |
+| 15, falling edge | restore | every DAC input low, inj_p low and inj_n high, so conversion B starts from the sample plus a |
+| 16 | idle | comparator disabled, the DAC has 190 ns to settle after the restore |
+| 17 to 28 | conversion B | as A |
+| 28, falling edge | restore | every DAC input and inj_n low |
+| 29 to 31 | update | tail off, raw codes A and B registered, VALID high in cycle 30 |
+
+The comparator clock is CLK gated by cmp_en in a kit AND gate. cmp_en only changes on a
+falling edge, while CLK is low, so the gated clock has CLK's own rising edge and no glitch.
+
+Each raw code holds the 12 decisions of one conversion, decision 1 in bit 11, a one meaning
+that top_p was above top_n. With the weights w1 to w12 (w12 = w11/2) and bk = +1 or -1, the
+conversions decode as dA = sum(bAk wk) and dB = sum(bBk wk). Conversion A sees the input less
+a and B the input plus a, so dA + a and dB - a both estimate the input. The LMS engine that
+learns the weights in the background is not built yet. Until it is, the converter bench
+decodes with the nominal weights that benches/dac_check.tcl reads off the DAC netlist.
+
+## Controller
+
+rtl/phacal_controller.sv holds the reset synchroniser (asynchronous assert, release on the
+second rising edge), the sequencer (rtl/phacal_sequencer.sv) and VALID, which stays low in the
+first frame after reset because that frame may sample before the bias has settled.
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | CLK after its kit buffer |
+| rst_n | in | 1 | RST_N, asynchronous assert |
+| cmp_p, cmp_n | in | 1 each | SR latch outputs. A latch left with both outputs equal counts as a low decision |
+| sample | out | 1 | Bootstrapped switches on |
+| preamp_en | out | 1 | Preamplifier tail on (cycles 3 to 28) |
+| cmp_en | out | 1 | Comparator clock enable |
+| dac_p, dac_n | out | 11 each | High puts capacitor k's bottom plate at ground |
+| inj_p, inj_n | out | 1 each | High puts that side's injection capacitor at ground |
+| code_a, code_b | out | 12 each | Raw decisions of the last frame |
+| valid | out | 1 | Raw codes of a new frame, one cycle |
+
+For ngspice the controller is compiled by Verilator through `ngspice vlnggen` into
+build/rtl/phacal_cosim.so. The wrapper rtl/phacal_cosim.v has one input vector and two output
+vectors, because the d_cosim shim tests each output bit with a 32-bit shift, which breaks every
+bit above 31 of a wider vector. The Makefile checks that vlnggen kept the two output vectors in
+the order that the converter deck wires them.
+
+## Converter
+
+spice/sar_adc.spice places two bootstrapped switches, two DACs, the comparator and a kit
+buffer on VDDD for every controller output, plus the CLK buffer and two buffers that stand for
+the controller's input flops. benches/converter.sp drives it with CLK through 1 kOhm, both
+inputs through 1 kOhm, IBIAS as a 1 uA sink, and the controller in d_cosim. After the warm-up
+frame come the six DC inputs of the specification and two over-range inputs (+/-1.25 V), each
+applied mid-way through the frame before its own, while the switches are open.
+benches/converter_post.tcl decodes both conversions of every frame and fits a line through the
+12 values. max_error_lsb is the largest distance from that line, or the gain error at full
+scale if the gain is off by more than 5%. The over-range frames must give the end codes.
+
+Run `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` (schematic, 2026-12-21):
+
+| Input (V) | A (LSB) | B (LSB) |
+|---|---|---|
+| -1.05 | -447.37 | -447.19 |
+| -0.62 | -263.99 | -263.99 |
+| -0.19 | -81.20 | -81.20 |
+| +0.23 | +97.92 | +97.92 |
+| +0.66 | +281.12 | +281.12 |
+| +1.04 | +442.74 | +442.74 |
+
+The largest error is 0.203 LSB against a limit of 2 LSB, the gain is 0.998 (the weights take
+40 fF of comparator input on each top plate, an estimate), the offset is -0.08 LSB and both
+over-range inputs gave the end codes. VDDA (IBIAS included) and VREF together draw 9.59 uW
+over the six frames against a limit of 15 uW. One corner takes 5.6 minutes of CPU.
+
+## Preamplifier tail while tracking (finding R3)
+
+If the preamplifier ran while the switches track, its input pair would be fully steered by the
+input when the switches open and balanced again at the end of each conversion, and the channel
+charge that moves in between would shift the sample by an amount whose sign follows the input.
+Both conversions carry that shift, so the calibration cannot see it. The tail is therefore off
+while tracking and turns on with the hold edge.
+
+`make tail-tracking` (benches/tail_tracking.tcl) runs the converter twice with six inputs
+between -0.3 and +0.3 V: once as designed, and once with the tail buffer's input held high by
+the bench, so that the tail also runs while tracking. It decodes both with the nominal weights.
+Run at tt_1v80_27C (schematic, 2026-12-21):
+
+| Input (V) | Tail switched, A and B (LSB) | Tail held on, A and B (LSB) | Shift (LSB) |
+|---|---|---|---|
+| -0.30 | -127.98, -127.80 | -128.52, -128.70 | -0.72 |
+| +0.30 | +127.80, +127.98 | +128.70, +128.52 | +0.72 |
+| -0.20 | -85.05, -85.05 | -85.59, -85.59 | -0.54 |
+| +0.20 | +85.05, +85.05 | +85.59, +85.59 | +0.54 |
+| -0.10 | -42.72, -42.72 | -42.72, -42.72 | 0.00 |
+| +0.10 | +42.72, +42.72 | +42.72, +42.72 | 0.00 |
+
+With the tail held on, the inputs of +/-0.2 and +/-0.3 V move outward by 0.5 to 0.7 LSB, with
+the sign of the input, close to the 0.32 LSB that the review estimated for 2 um units and a
+1.78 uA tail. The step is smaller than one code at +/-0.1 V, where both runs decoded alike.
+With the tail switched, the decoded values are symmetric about zero and lie on one line.
