@@ -61,6 +61,10 @@ preamp-sweep: build/netlist/preamp.spice build/netlist/strongarm.spice
 	tclsh benches/preamp_sweep.tcl
 
 # finding R3: the converter with the tail switched as designed and held on while tracking
-.PHONY: tail-tracking
+# finding R1: the converter at the slow corner with inputs within 2 LSB of zero
+.PHONY: tail-tracking near-zero
 tail-tracking: all
-	tclsh benches/tail_tracking.tcl $(CORNER)
+	tclsh benches/converter_variants.tcl tail $(CORNER)
+
+near-zero: all
+	tclsh benches/converter_variants.tcl near_zero ss_1v62_m40C

@@ -94,7 +94,7 @@ charge that moves in between would shift the sample by an amount whose sign foll
 Both conversions carry that shift, so the calibration cannot see it. The tail is therefore off
 while tracking and turns on with the hold edge.
 
-`make tail-tracking` (benches/tail_tracking.tcl) runs the converter twice with six inputs
+`make tail-tracking` (benches/converter_variants.tcl) runs the converter twice with six inputs
 between -0.3 and +0.3 V: once as designed, and once with the tail buffer's input held high by
 the bench, so that the tail also runs while tracking. It decodes both with the nominal weights.
 Run at tt_1v80_27C (schematic, 2026-12-21):
