@@ -34,19 +34,17 @@ module phacal_sequencer (
   logic [4:0]  cycle;
   logic [11:0] bits_a, bits_b;
 
-  // frame counter and rising-edge controls
+  // frame counter, sampling and raw codes on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle      <= '0;
       sample     <= 1'b1;
-      preamp_en  <= 1'b0;
       frame_done <= 1'b0;
       code_a     <= '0;
       code_b     <= '0;
     end else begin
       cycle      <= cycle + 5'd1;
       sample     <= (cycle == 5'd31) || (cycle < 5'(LastTrack));
-      preamp_en  <= (cycle >= 5'(Hold - 1)) && (cycle < 5'(Update - 1));
       frame_done <= (cycle == 5'(Update - 1));
       if (cycle == 5'(Update - 1)) begin
         code_a <= bits_a;
@@ -68,6 +66,7 @@ module phacal_sequencer (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      preamp_en <= 1'b0;
       cmp_en <= 1'b0;
       dac_p  <= '0;
       dac_n  <= '0;
@@ -76,6 +75,9 @@ module phacal_sequencer (
       bits_a <= '0;
       bits_b <= '0;
     end else begin
+      // The tail turns on half a cycle after the hold edge, once the switches are surely
+      // open, so that the pair's channel charge never reaches the sampled input.
+      preamp_en <= (cycle >= 5'(Hold)) && (cycle < 5'(LastB));
       cmp_en <= ((cycle >= 5'(Hold)) && (cycle < 5'(LastA))) ||
                 ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)));
 

@@ -15,13 +15,13 @@ comparator evaluates during the high half.
 | Cycles | Phase | What the controller drives |
 |---|---|---|
 | 0 to 2 | track | sample high, every DAC input low (bottom plates at VREF), inj_p and inj_n low, preamplifier tail off |
-| 3 | hold | sample falls on the rising edge and the tail turns on. inj_p rises on the falling edge, half a cycle after the switches opened, so the injected charge stays on the top plates |
+| 3 | hold | sample falls on the rising edge. inj_p rises and the tail turns on at the falling edge, half a cycle after the switches opened, so neither the injected charge nor the input pair's channel charge reaches the source |
 | 4 to 15 | conversion A | cmp_en high from the falling edge of cycle 3. Decision k is registered on the falling edge of cycle 3 + k, and dac_p[k] or dac_n[k] rises with it for k up to 11 |
 | 15, falling edge | restore | every DAC input low, inj_p low and inj_n high, so conversion B starts from the sample plus a |
 | 16 | idle | comparator disabled, the DAC has 190 ns to settle after the restore |
 | 17 to 28 | conversion B | as A |
-| 28, falling edge | restore | every DAC input and inj_n low |
-| 29 to 31 | update | tail off, raw codes A and B registered, VALID high in cycle 30 |
+| 28, falling edge | restore | every DAC input and inj_n low, tail off |
+| 29 to 31 | update | raw codes A and B registered, VALID high in cycle 30 |
 
 The comparator clock is CLK gated by cmp_en in a kit AND gate. cmp_en only changes on a
 falling edge, while CLK is low, so the gated clock has CLK's own rising edge and no glitch.
@@ -45,7 +45,7 @@ first frame after reset because that frame may sample before the bias has settle
 | rst_n | in | 1 | RST_N, asynchronous assert |
 | cmp_p, cmp_n | in | 1 each | SR latch outputs. A latch left with both outputs equal counts as a low decision |
 | sample | out | 1 | Bootstrapped switches on |
-| preamp_en | out | 1 | Preamplifier tail on (cycles 3 to 28) |
+| preamp_en | out | 1 | Preamplifier tail on (falling edge of cycle 3 to falling edge of cycle 28) |
 | cmp_en | out | 1 | Comparator clock enable |
 | dac_p, dac_n | out | 11 each | High puts capacitor k's bottom plate at ground |
 | inj_p, inj_n | out | 1 each | High puts that side's injection capacitor at ground |
@@ -112,3 +112,43 @@ With the tail held on, the inputs of +/-0.2 and +/-0.3 V move outward by 0.5 to 
 the sign of the input, close to the 0.32 LSB that the review estimated for 2 um units and a
 1.78 uA tail. The step is smaller than one code at +/-0.1 V, where both runs decoded alike.
 With the tail switched, the decoded values are symmetric about zero and lie on one line.
+
+## Inputs near zero at the slow corner (finding R1)
+
+Decisions 1 and 2 are taken at common modes of 0.59 and 0.34 V, where the slow corner leaves
+the preamplifier little headroom, and inputs near zero make those decisions hardest. The
+redundancy of the DAC must then correct whatever they get wrong. `make near-zero` runs the
+converter at ss_1v62_m40C with inputs of -2 to +2 LSB (run of 2026-12-21, schematic):
+
+| Input (LSB) | A (LSB) | B (LSB) |
+|---|---|---|
+| -2.0 | -1.71 | -1.71 |
+| -1.0 | -0.93 | -1.11 |
+| -0.5 | -0.39 | -0.21 |
+| +0.5 | +0.21 | +0.39 |
+| +1.0 | +1.11 | +0.93 |
+| +2.0 | +1.71 | +1.71 |
+
+Every decoded value lies within 0.3 LSB of its input.
+
+## Failures met on the way
+
+**Sign-dependent error at the fast corner.** With the tail switched on at the rising edge of
+cycle 3, together with the hold, the converter at ff_1v98_85C decoded negative inputs about
+0.3 LSB low and positive ones about 0.3 LSB high, a step of 0.6 LSB at zero and a largest
+error of 0.71 LSB. The tail came on before the bootstrapped switches had fully opened, so the
+input pair's channel charge was partly drawn from the source with the input's imbalance, the
+same mechanism as finding R3. The tail now turns on at the falling edge of cycle 3, with the
+injection, and the same run gave 0.32 LSB.
+
+**Codes wired to the wrong bits.** The first converter runs showed DAC inputs where the raw
+codes should be. d_cosim's Verilator shim tests output bits as `value & (1 << i)` with an int,
+so every bit above 31 of the single 52-bit output vector read as a copy of a low bit. The
+wrapper now has two output vectors of 28 and 24 bits, and the Makefile fails if vlnggen ever
+emits them in another order. d_cosim maps each node list onto the vectors most significant bit
+first, which a run with a constant comparator input confirmed.
+
+**Power measure evaluated too early.** A `.meas ... param=` line that combined two measured
+currents with `{vdd}` was evaluated while the netlist was read, before the currents existed,
+and failed. The converter deck now measures the currents in its control block and takes VDD
+and VREF through `.csparam`.
