@@ -37,7 +37,7 @@ proc variants::deck {inputs held_tail} {
 }
 
 # runs each named deck through signoff sim and returns, for each, the six decoded pairs
-proc variants::run {corner decks} {
+proc variants::run {mode corner decks} {
     variable ::folder
     file mkdir $folder
     set handle [open signoff/phacal.toml]
@@ -46,7 +46,7 @@ proc variants::run {corner decks} {
     if {![regexp {\[library\].*?\n\n} $config library] || ![regexp {\[spice\].*?\n\n} $config spice]} {
         fail "signoff/phacal.toml has no \[library\] or \[spice\] table"
     }
-    set handle [open $folder/variants.toml w]
+    set handle [open $folder/$mode.toml w]
     puts $handle "include = \"signoff/phacal.limits.toml\"\n\n$library$spice"
     dict for {name text} $decks {
         set deck_handle [open $folder/$name.sp w]
@@ -63,11 +63,11 @@ proc variants::run {corner decks} {
     set results {}
     foreach name [dict keys $decks] {
         puts "running $name at $corner"
-        if {[catch {exec signoff sim $folder/variants.toml $name --corner $corner} output]} {
+        if {[catch {exec signoff sim $folder/$mode.toml $name --corner $corner} output]} {
             puts stderr $output
             fail "the run $name failed"
         }
-        set run build/signoff/variants.sim.$name/spec/$name/$corner
+        set run build/signoff/$mode.sim.$name/spec/$name/$corner
         if {[catch {
             set frames [converter::read_frames $run/converter_codes.txt]
             converter::read_inputs $run/converter_inputs.txt
@@ -88,7 +88,7 @@ proc variants::run {corner decks} {
 
 proc variants::tail {corner} {
     set inputs {-0.3 0.3 -0.1 0.1 -0.2 0.2}
-    set results [run $corner [dict create tail_switched [deck $inputs 0] tail_held [deck $inputs 1]]]
+    set results [run tail $corner [dict create tail_switched [deck $inputs 0] tail_held [deck $inputs 1]]]
     puts [format "%8s  %16s  %16s  %16s" input "switched A, B" "held A, B" "held - switched"]
     foreach input $inputs switched [dict get $results tail_switched] held [dict get $results tail_held] {
         lassign $switched switched_a switched_b
@@ -103,7 +103,7 @@ proc variants::near_zero {corner} {
     set steps {-2 -1 -0.5 0.5 1 2}
     set inputs {}
     foreach step $steps {lappend inputs [format %.6f [expr {$step * $lsb}]]}
-    set results [run $corner [dict create near_zero [deck $inputs 0]]]
+    set results [run near_zero $corner [dict create near_zero [deck $inputs 0]]]
     puts [format "%10s  %10s  %10s" "input LSB" "A LSB" "B LSB"]
     foreach step $steps pair [dict get $results near_zero] {
         lassign $pair decoded_a decoded_b

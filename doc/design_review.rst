@@ -26,16 +26,18 @@ test exists in the project yet.
        3 to 12. Decisions 1 and 2 need a right decision at 50 mV and a valid level at
        1 mV. The pair is chosen by a DC sweep.
      - ``make preamp-sweep`` (recorded in doc/comparator.md), the comparator benches at
-       the decisions' common modes
-     - PENDING
+       the decisions' common modes, and ``make near-zero``, the converter at ss_1v62_m40C
+       with inputs within 2 LSB of zero (doc/design_notes.md)
+     - Yes
    * - R2
      - The range rule ignored the comparator input. At the cap-low corner with 1 um
        units and about 140 fF of Cp, S - a falls to 1.062 V and a -1 dBFS sine clips.
      - Blocks the calibrated SNDR row
      - S - a must be at least 1.10 V at ff_1v98_85C with the real comparator input on
        the top plate, so the main unit is 2 um.
-     - Bench dac_range prints S, a and S - a at every corner
-     - PENDING
+     - Bench dac_range prints S, a and S - a at every corner, held to 1.10 V by the
+       project row dac_range_rule
+     - Yes
    * - R3
      - A preamplifier left on while tracking is fully steered when the switches open
        and balanced at the end of each conversion, which moves about 4 fC between the
@@ -44,7 +46,7 @@ test exists in the project yet.
      - The tail is off while tracking and turns on with the hold edge.
      - ``make tail-tracking``: converter runs at +/-0.3 V with the tail on and off
        while tracking (recorded in doc/design_notes.md)
-     - PENDING
+     - Yes
    * - R4
      - The redundancy sum was negative at the last two decisions for any radix.
      - The redundancy working could not be shown
@@ -53,7 +55,7 @@ test exists in the project yet.
      - ``make dac-check`` over the netlist's capacitors, with a binary bottom step that
        must fail in tests/dac_check.test. The model run with half-tolerance errors waits
        for the model.
-     - PENDING
+     - Partly
    * - R5
      - The SNDR budget left out each conversion's own quantization (0.6 mV rms with a
        0.89 LSB smallest step).
@@ -95,15 +97,19 @@ test exists in the project yet.
      - Circuit faults aim at comparator_decision_time and sndr_calibrated. Every bench has
        a minutes limit near its budget.
      - A timed CI run on a clean clone (doc/design_notes.md)
-     - PENDING
+     - Yes
    * - R10
      - The main switch and its input-side device see VIN + VDDA from gate to bulk, more
        than the 1.98 V rule between any two terminals.
      - Margin, the printed figure could not tell stress from the shielded case
      - Gate-source, gate-drain and drain-source within 1.98 V. Gate to bulk may reach
-       VIN + VDDA while the channel is inverted, and is printed apart.
-     - Bench sampler prints the largest voltage of each terminal pair over every device
-     - PENDING
+       VIN + VDDA while the channel is inverted, and is printed apart. Clock edges overshot
+       the 1.98 V supply at ff_1v98_85C (2.011 V), so the switch's clock stages run on
+       rails inset by about 50 mV (doc/sampler.md).
+     - Bench sampler prints the largest voltage of each terminal pair over every device,
+       held to 1.98 V by the project rows switch_gate_source, switch_gate_drain and
+       switch_drain_source
+     - Yes
    * - R11
      - A 2.6 uA preamplifier tail alone draws 0.55 pJ in a 125 ns decision, against the
        0.3 pJ stretch row.
@@ -111,7 +117,7 @@ test exists in the project yet.
      - Budgeted at 0.65 pJ and reported as unmet unless the tail is gated within each
        decision.
      - comparator_delay prints energy_fj at typical
-     - PENDING
+     - Yes
    * - S1
      - With 2 um units the mismatch of all steps is only about 0.05 LSB, so the
        calibrated SNDR row passes even when the LMS engine never updates a weight, or
@@ -127,5 +133,6 @@ test exists in the project yet.
        so sigma over samples reads 40% low (4.8 mV for a true 8 mV).
      - Offset sigma row could pass wrongly
      - offset_mv is the signed offset at whichever common mode has the larger magnitude.
-     - comparator_offset, with tests of the reduction in both orders and signs
-     - PENDING
+     - comparator_offset, whose post script benches/offset_post.tcl makes the reduction,
+       with tests/offset_post.test in both orders and signs
+     - Yes

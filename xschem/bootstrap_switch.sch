@@ -23,11 +23,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -930 2 0 {name=l6 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 -930 2 0 {name=l6 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 20 -870 2 0 {name=l7 sig_type=std_logic lab=smp_n}
 C {lab_pin.sym} -20 -900 0 0 {name=l8 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 20 -900 2 0 {name=l9 sig_type=std_logic lab=vdda}
-T {clock inverter, minimum} 60 -920 0 0 0.2 0.2 {}
+T {clock inverter, minimum; on vddi and vssi, so the overshoot of smp from its driver stays inside the rating} 60 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=Mn_inv
 L=0.15
 W=0.5
@@ -42,7 +42,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -830 2 0 {name=l10 sig_type=std_logic lab=smp_n}
-C {lab_pin.sym} 20 -770 2 0 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 -770 2 0 {name=l11 sig_type=std_logic lab=vssi}
 C {lab_pin.sym} -20 -800 0 0 {name=l12 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 20 -800 2 0 {name=l13 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -650 0 0 {name=Mp_dly
@@ -58,11 +58,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -680 2 0 {name=l14 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 -680 2 0 {name=l14 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 20 -620 2 0 {name=l15 sig_type=std_logic lab=smp_d}
 C {lab_pin.sym} -20 -650 0 0 {name=l16 sig_type=std_logic lab=smp_n}
 C {lab_pin.sym} 20 -650 2 0 {name=l17 sig_type=std_logic lab=vdda}
-T {second inverter: drives the slow hold stage} 60 -670 0 0 0.2 0.2 {}
+T {second inverter: drives z, the third inverter and the slow hold stage} 60 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=Mn_dly
 L=0.15
 W=0.5
@@ -93,7 +93,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -430 2 0 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 -430 2 0 {name=l22 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 20 -370 2 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -20 -400 0 0 {name=l24 sig_type=std_logic lab=smp_d}
 C {lab_pin.sym} 20 -400 2 0 {name=l25 sig_type=std_logic lab=vdda}
@@ -188,10 +188,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 270 2 0 {name=l44 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 20 330 2 0 {name=l45 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 330 2 0 {name=l45 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} -20 300 0 0 {name=l46 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 300 2 0 {name=l47 sig_type=std_logic lab=cp}
-T {recharges the boost cap to vdda over 29 hold cycles; well on cp} 60 280 0 0 0.2 0.2 {}
+T {recharges the boost cap to vddi over 29 hold cycles; well on cp} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=Mtop
 L=0.15
 W=1
@@ -225,9 +225,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 570 2 0 {name=l52 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 630 2 0 {name=l53 sig_type=std_logic lab=cn}
-C {lab_pin.sym} -20 600 0 0 {name=l54 sig_type=std_logic lab=smp}
+C {lab_pin.sym} -20 600 0 0 {name=l54 sig_type=std_logic lab=smp_d}
 C {lab_pin.sym} 20 600 2 0 {name=l55 sig_type=std_logic lab=vssa}
-T {with Mzp an inverter from smp onto z, sourced from cn: z follows cn while tracking, so Mtop keeps its vgs within vdda; narrow, so z discharges gently into cn} 60 580 0 0 0.2 0.2 {}
+T {with Mzp an inverter from smp_d onto z, sourced from cn: z follows cn while tracking, so Mtop keeps its vgs within vddi; narrow, so z discharges gently into cn} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=Mzp
 L=0.15
 W=0.5
@@ -241,11 +241,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 720 2 0 {name=l56 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 720 2 0 {name=l56 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 20 780 2 0 {name=l57 sig_type=std_logic lab=z}
-C {lab_pin.sym} -20 750 0 0 {name=l58 sig_type=std_logic lab=smp}
+C {lab_pin.sym} -20 750 0 0 {name=l58 sig_type=std_logic lab=smp_d}
 C {lab_pin.sym} 20 750 2 0 {name=l59 sig_type=std_logic lab=vdda}
-T {holds z at vdda, so Mtop is off in hold} 60 730 0 0 0.2 0.2 {}
+T {holds z at vddi, so Mtop is off in hold} 60 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mcas
 L=0.15
 W=10
@@ -261,9 +261,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 870 2 0 {name=l60 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 930 2 0 {name=l61 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 900 0 0 {name=l62 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 900 0 0 {name=l62 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 20 900 2 0 {name=l63 sig_type=std_logic lab=vssa}
-T {cascode: keeps vin+vdda on g off Moff; much wider than Moff, so x stays high while g falls} 60 880 0 0 0.2 0.2 {}
+T {cascode, gate on vddi: keeps the boosted g off Moff; much wider than Moff, so x stays high while g falls} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=Moff
 L=0.15
 W=1
@@ -279,9 +279,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1020 2 0 {name=l64 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1080 2 0 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -20 1050 0 0 {name=l66 sig_type=std_logic lab=smp_n}
+C {lab_pin.sym} -20 1050 0 0 {name=l66 sig_type=std_logic lab=smp_e}
 C {lab_pin.sym} 20 1050 2 0 {name=l67 sig_type=std_logic lab=vssa}
-T {weak pull-down: g falls in about 1 ns and Mcas keeps its vds within vdda} 60 1030 0 0 0.2 0.2 {}
+T {weak pull-down: g falls in about 1 ns and Mcas keeps its vds below vddi} 60 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 750 0 0 {name=Cz model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 720 2 0 {name=l68 sig_type=std_logic lab=z}
 C {lab_pin.sym} -200 780 2 0 {name=l69 sig_type=std_logic lab=vssa}
@@ -297,4 +297,236 @@ T {Cinv, 2 um square: keeps the Miller kick of the clock edges on smp_n near the
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 150 0 0 {name=Cb model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 120 2 0 {name=l74 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -200 180 2 0 {name=l75 sig_type=std_logic lab=cn}
-T {boost cap, 15 um square (about 459 fF): over 15 times the g node load, so g reaches vin plus 0.9 vdda} -360 190 0 0 0.2 0.2 {}
+T {boost cap, 15 um square (about 459 fF): over 15 times the g node load, so g reaches vin plus 0.9 vddi} -360 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -900 0 0 {name=Mp_off
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -870 2 0 {name=l80d sig_type=std_logic lab=smp_e}
+C {lab_pin.sym} 820 -930 2 0 {name=l80s sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 780 -900 0 0 {name=l80g sig_type=std_logic lab=smp_d}
+C {lab_pin.sym} 820 -900 2 0 {name=l80b sig_type=std_logic lab=vdda}
+T {third inverter: smp_e and z both switch from smp_d, as smp_n and z once did from smp} 860 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -800 0 0 {name=Mn_off
+L=0.15
+W=0.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -830 2 0 {name=l81d sig_type=std_logic lab=smp_e}
+C {lab_pin.sym} 820 -770 2 0 {name=l81s sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 780 -800 0 0 {name=l81g sig_type=std_logic lab=smp_d}
+C {lab_pin.sym} 820 -800 2 0 {name=l81b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -600 0 0 {name=Rtop
+L=150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -630 2 0 {name=l82 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 800 -570 2 0 {name=l83 sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 780 -600 0 0 {name=l84 sig_type=std_logic lab=vssa}
+T {about 150 kOhm: the bleed current sets vddi 40 to 65 mV below vdda, more than any clock overshoot} 860 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -450 0 0 {name=Rbot
+L=150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -480 2 0 {name=l85 sig_type=std_logic lab=vssi}
+C {lab_pin.sym} 800 -420 2 0 {name=l86 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 780 -450 0 0 {name=l87 sig_type=std_logic lab=vssa}
+T {about 150 kOhm: vssi sits 40 to 50 mV above vssa, well above the 18 mV overshoot of smp} 860 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=Cdi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -330 2 0 {name=l88 sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 800 -270 2 0 {name=l89 sig_type=std_logic lab=vssa}
+T {Cdi, 20 um square: supplies the clock edges, the charging of Chold and the recharge of Cb} 860 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=Csi model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -180 2 0 {name=l90 sig_type=std_logic lab=vssi}
+C {lab_pin.sym} 800 -120 2 0 {name=l91 sig_type=std_logic lab=vssa}
+T {Csi, 8 um square: holds vssi while Mn_inv discharges smp_n} 860 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mbleed1
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 2 0 {name=l92d sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 30 2 0 {name=l92s sig_type=std_logic lab=bleed1}
+C {lab_pin.sym} 780 0 0 0 {name=l92g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 0 2 0 {name=l92b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=Mbleed2
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 120 2 0 {name=l93d sig_type=std_logic lab=bleed1}
+C {lab_pin.sym} 820 180 2 0 {name=l93s sig_type=std_logic lab=bleed2}
+C {lab_pin.sym} 780 150 0 0 {name=l93g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 150 2 0 {name=l93b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mbleed3
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 270 2 0 {name=l94d sig_type=std_logic lab=bleed2}
+C {lab_pin.sym} 820 330 2 0 {name=l94s sig_type=std_logic lab=bleed3}
+C {lab_pin.sym} 780 300 0 0 {name=l94g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 300 2 0 {name=l94b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=Mbleed4
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 420 2 0 {name=l95d sig_type=std_logic lab=bleed3}
+C {lab_pin.sym} 820 480 2 0 {name=l95s sig_type=std_logic lab=bleed4}
+C {lab_pin.sym} 780 450 0 0 {name=l95g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 450 2 0 {name=l95b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mbleed5
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 570 2 0 {name=l96d sig_type=std_logic lab=bleed4}
+C {lab_pin.sym} 820 630 2 0 {name=l96s sig_type=std_logic lab=bleed5}
+C {lab_pin.sym} 780 600 0 0 {name=l96g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 600 2 0 {name=l96b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=Mbleed6
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 720 2 0 {name=l97d sig_type=std_logic lab=bleed5}
+C {lab_pin.sym} 820 780 2 0 {name=l97s sig_type=std_logic lab=bleed6}
+C {lab_pin.sym} 780 750 0 0 {name=l97g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 750 2 0 {name=l97b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mbleed7
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 870 2 0 {name=l98d sig_type=std_logic lab=bleed6}
+C {lab_pin.sym} 820 930 2 0 {name=l98s sig_type=std_logic lab=bleed7}
+C {lab_pin.sym} 780 900 0 0 {name=l98g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 900 2 0 {name=l98b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1050 0 0 {name=Mbleed8
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1020 2 0 {name=l99d sig_type=std_logic lab=bleed7}
+C {lab_pin.sym} 820 1080 2 0 {name=l99s sig_type=std_logic lab=bleed8}
+C {lab_pin.sym} 780 1050 0 0 {name=l99g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 1050 2 0 {name=l99b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=Mbleed9
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1170 2 0 {name=l100d sig_type=std_logic lab=bleed8}
+C {lab_pin.sym} 820 1230 2 0 {name=l100s sig_type=std_logic lab=bleed9}
+C {lab_pin.sym} 780 1200 0 0 {name=l100g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 1200 2 0 {name=l100b sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1350 0 0 {name=Mbleed10
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1320 2 0 {name=l101d sig_type=std_logic lab=bleed9}
+C {lab_pin.sym} 820 1380 2 0 {name=l101s sig_type=std_logic lab=vssi}
+C {lab_pin.sym} 780 1350 0 0 {name=l101g sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 820 1350 2 0 {name=l101b sig_type=std_logic lab=vssa}
+T {bleed, ten in series with gates on vddi: about 0.3 uA at typical sets both insets} 860 -20 0 0 0.2 0.2 {}
