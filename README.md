@@ -18,7 +18,26 @@ each decision, and a SystemVerilog controller sequences the 32-cycle frame.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one CI run of `signoff run signoff/phacal.toml` on a clean clone of
+commit c00c9e6 (2026-12-21), on the schematics with junction areas and estimated wire loads.
+Nothing is drawn or extracted yet. The verdict of that run was SIGNOFF OPEN: every row below
+that has a figure was met, and the rows without one wait for parts that are not built yet
+(signoff/pending).
+
+| Row | Limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|---|
+| Converter error, six DC inputs, both conversions, nominal weights | at most 2 LSB | 0.203 | 0.356 | 0.316 |
+| Analog supply plus reference power, 250 kS/s, double conversion | at most 15 uW | 10.49 | | |
+| Comparator offset sigma, 30 mismatch samples | at most 5 mV | 2.44 | 2.32 | 3.32 |
+| Comparator input noise (.noise estimate) | at most 0.4 mV rms | 0.259 | 0.215 | 0.298 |
+| Comparator decision time, 1 mV | at most 15 ns | 1.13 | 4.56 | 0.88 |
+| Sampled-value SFDR, 0 dBFS near Nyquist | at least 66 dBc | 110.8 | 103.8 | 99.9 |
+| S - a with the comparator on the top plates (own row) | at least 1.10 V | 1.129 | 1.131 | 1.127 |
+| Largest gate-source, gate-drain, drain-source voltage in the switches (own rows) | at most 1.98 V | 1.854 | 1.948 | 1.959 |
+| Comparator energy a decision (stretch) | at most 300 fJ | 1115 (missed) | | |
+| Calibrated SNDR, model, worst of 20 seeds | at least 56 dB | | not built | |
+| Model against transistors | within 1 LSB | not built | | |
+| Controller bench, reset test, flow slack and routing | | not built | | |
 
 ## Use
 

@@ -70,7 +70,8 @@ benches/converter_post.tcl decodes both conversions of every frame and fits a li
 12 values. max_error_lsb is the largest distance from that line, or the gain error at full
 scale if the gain is off by more than 5%. The over-range frames must give the end codes.
 
-Run `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` (schematic, 2026-12-21):
+The CI run of commit c00c9e6 on a clean clone (`signoff run signoff/phacal.toml`, schematic,
+2026-12-21) decoded at tt_1v80_27C:
 
 | Input (V) | A (LSB) | B (LSB) |
 |---|---|---|
@@ -83,8 +84,11 @@ Run `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` (schematic,
 
 The largest error is 0.203 LSB against a limit of 2 LSB, the gain is 0.998 (the weights take
 40 fF of comparator input on each top plate, an estimate), the offset is -0.08 LSB and both
-over-range inputs gave the end codes. VDDA (IBIAS included) and VREF together draw 9.59 uW
-over the six frames against a limit of 15 uW. One corner takes 5.6 minutes of CPU.
+over-range inputs gave the end codes. The same run gave 0.356 LSB at ss_1v62_m40C and
+0.316 LSB at ff_1v98_85C, also with both end codes. VDDA (IBIAS included) and VREF together
+draw 10.49 uW over the six frames at typical against a limit of 15 uW, of which about 1.1 uW is
+the bleed of the switches' inset clock rails (doc/sampler.md). One corner takes about 6 minutes
+of CPU, so the bench's limit is 12 minutes to leave room on a slower host.
 
 ## Preamplifier tail while tracking (finding R3)
 
@@ -130,6 +134,26 @@ converter at ss_1v62_m40C with inputs of -2 to +2 LSB (run of 2026-12-21, schema
 | +2.0 | +1.71 | +1.71 |
 
 Every decoded value lies within 0.3 LSB of its input.
+
+## CI time (finding R9)
+
+One whole CI run (`.ci/run` on a clean clone of commit c00c9e6, CI=true and an empty HOME,
+8 cores) took 6 min 56 s of wall time and 1914 s of CPU. Building the netlists, the controller
+library and the weights and running the unit tests took 26 s, the sign-off's rows 376 s and
+the planted fault 13 s. Each run's time in that CI run, from its run folder:
+
+| Bench | Runs a corner | Time a run |
+|---|---|---|
+| converter | 1 | 353 to 375 s |
+| sampler | 1 | 45 to 47 s |
+| comparator_offset | 30 samples | 4 to 8 s |
+| comparator_delay | 1 | 11 to 13 s |
+| dac_range | 1 | 6 to 8 s |
+| comparator_noise | 1 | about 1 s |
+
+The three converter runs dominate, so on a 2-core host the whole run should take about
+16 minutes, within the 30 minutes that CI aims at. This is an estimate from the CPU time, not
+a run on such a host.
 
 ## Failures met on the way
 
