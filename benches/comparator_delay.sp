@@ -16,19 +16,20 @@ xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 rtail en_src tail_buf 1k
 xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
+* The decisions' common modes scale with VREF and are written for VREF = 1.2 V.
 * inputs: decision j is taken at the clock edge 62.5 ns + j*125 ns and its input settles from j*125 ns
 * decisions 1 and 2 at 50 mV, 3 to 12 at 1 mV alternating, then 1 and 2 again at 1 mV
 .param d1=0.025 d2=-0.025 s=0.0005
-vinp inp_src 0 pwl(0 {0.59+d1} 250n {0.59+d1} 251n {0.34+d2} 375n {0.34+d2} 376n {0.20+s}
-+ 500n {0.20+s} 501n {0.12-s} 625n {0.12-s} 626n {0.075+s} 750n {0.075+s} 751n {0.05-s}
-+ 875n {0.05-s} 876n {0.04+s} 1000n {0.04+s} 1001n {0.03-s} 1125n {0.03-s} 1126n {0.02+s}
-+ 1250n {0.02+s} 1251n {0.02-s} 1375n {0.02-s} 1376n {0.02+s} 1500n {0.02+s} 1501n {0.02-s}
-+ 1625n {0.02-s} 1626n {0.59+s} 1750n {0.59+s} 1751n {0.34-s})
-vinn inn_src 0 pwl(0 {0.59-d1} 250n {0.59-d1} 251n {0.34-d2} 375n {0.34-d2} 376n {0.20-s}
-+ 500n {0.20-s} 501n {0.12+s} 625n {0.12+s} 626n {0.075-s} 750n {0.075-s} 751n {0.05+s}
-+ 875n {0.05+s} 876n {0.04-s} 1000n {0.04-s} 1001n {0.03+s} 1125n {0.03+s} 1126n {0.02-s}
-+ 1250n {0.02-s} 1251n {0.02+s} 1375n {0.02+s} 1376n {0.02-s} 1500n {0.02-s} 1501n {0.02+s}
-+ 1625n {0.02+s} 1626n {0.59-s} 1750n {0.59-s} 1751n {0.34+s})
+vinp inp_src 0 pwl(0 {vref/1.2*0.59+d1} 250n {vref/1.2*0.59+d1} 251n {vref/1.2*0.34+d2} 375n {vref/1.2*0.34+d2} 376n {vref/1.2*0.20+s}
++ 500n {vref/1.2*0.20+s} 501n {vref/1.2*0.12-s} 625n {vref/1.2*0.12-s} 626n {vref/1.2*0.075+s} 750n {vref/1.2*0.075+s} 751n {vref/1.2*0.05-s}
++ 875n {vref/1.2*0.05-s} 876n {vref/1.2*0.04+s} 1000n {vref/1.2*0.04+s} 1001n {vref/1.2*0.03-s} 1125n {vref/1.2*0.03-s} 1126n {vref/1.2*0.02+s}
++ 1250n {vref/1.2*0.02+s} 1251n {vref/1.2*0.02-s} 1375n {vref/1.2*0.02-s} 1376n {vref/1.2*0.02+s} 1500n {vref/1.2*0.02+s} 1501n {vref/1.2*0.02-s}
++ 1625n {vref/1.2*0.02-s} 1626n {vref/1.2*0.59+s} 1750n {vref/1.2*0.59+s} 1751n {vref/1.2*0.34-s})
+vinn inn_src 0 pwl(0 {vref/1.2*0.59-d1} 250n {vref/1.2*0.59-d1} 251n {vref/1.2*0.34-d2} 375n {vref/1.2*0.34-d2} 376n {vref/1.2*0.20-s}
++ 500n {vref/1.2*0.20-s} 501n {vref/1.2*0.12+s} 625n {vref/1.2*0.12+s} 626n {vref/1.2*0.075-s} 750n {vref/1.2*0.075-s} 751n {vref/1.2*0.05+s}
++ 875n {vref/1.2*0.05+s} 876n {vref/1.2*0.04-s} 1000n {vref/1.2*0.04-s} 1001n {vref/1.2*0.03+s} 1125n {vref/1.2*0.03+s} 1126n {vref/1.2*0.02-s}
++ 1250n {vref/1.2*0.02-s} 1251n {vref/1.2*0.02+s} 1375n {vref/1.2*0.02+s} 1376n {vref/1.2*0.02-s} 1500n {vref/1.2*0.02-s} 1501n {vref/1.2*0.02+s}
++ 1625n {vref/1.2*0.02+s} 1626n {vref/1.2*0.59-s} 1750n {vref/1.2*0.59-s} 1751n {vref/1.2*0.34+s})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cinp inp 0 4.8p

@@ -20,9 +20,10 @@ xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 xtail en_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
 * Source resistors are noiseless, so the figure is the comparator's own.
+* The decisions' common modes scale with VREF, and cm is given for VREF = 1.2 V.
 .param cm=0.2
-vinp inp_src 0 dc {cm} ac 1
-vinn inn_src 0 dc {cm}
+vinp inp_src 0 dc {cm*vref/1.2} ac 1
+vinn inn_src 0 dc {cm*vref/1.2}
 rinp inp_src inp 1k noisy=0
 rinn inn_src inn 1k noisy=0
 cinp inp 0 4.8p

@@ -15,9 +15,10 @@ xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 xtail en_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
 * inputs at common mode cm with differential vid
+* The decisions' common modes scale with VREF, and cm is given for VREF = 1.2 V.
 .param cm=0.2 vid=0
-vinp inp_src 0 {cm+vid/2}
-vinn inn_src 0 {cm-vid/2}
+vinp inp_src 0 {cm*vref/1.2+vid/2}
+vinn inn_src 0 {cm*vref/1.2-vid/2}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cinp inp 0 4.8p
