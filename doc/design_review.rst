@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the plan,
-working concrete cases by hand and with small behavioural models. A second reading of the
-plan added cases S1 and S2. Every case below held for the plan as it stood, and each has the
-fix that was taken and the test or run that covers it. The last column says whether that
-test exists in the project yet.
+The architecture was reviewed before any design work, from the specification and the
+architecture alone, by working concrete cases with hand calculation and small behavioural
+models. Nothing was simulated in the review. A second reading added cases S1 and S2. Every
+case below held for the architecture as it stood, and each has the fix that was taken and the
+test or run that covers it. The last column says whether that test exists in the project yet.
 
 .. list-table::
    :header-rows: 1
