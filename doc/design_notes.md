@@ -133,7 +133,10 @@ converter at ss_1v62_m40C with inputs of -2 to +2 LSB (run of 2026-12-21, schema
 | +1.0 | +1.11 | +0.93 |
 | +2.0 | +1.71 | +1.71 |
 
-Every decoded value lies within 0.3 LSB of its input.
+Every decoded value lies within 0.3 LSB of its input. This run and the tail runs above were made
+before the bootstrapped switch moved its clock stages onto inset rails (doc/sampler.md). The
+CI runs after that change decoded the six DC inputs at tt_1v80_27C exactly as before, and
+neither make target has been run again since.
 
 ## CI time (finding R9)
 
