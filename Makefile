@@ -68,3 +68,24 @@ tail-tracking: all
 
 near-zero: all
 	tclsh benches/converter_variants.tcl near_zero ss_1v62_m40C
+
+# Crossings of the specification's ranges outside the locked corners, run once before the
+# corners count as closed. Two corners run at a time, each signoff command in its own folder.
+# A corner whose run stops still leaves its log, and the table fails on whatever is missing.
+CROSSINGS := ss_1v98_m40C_low ff_1v62_85C_high ss_1v62_85C_low ff_1v98_m40C_high sf_1v62_m40C fs_1v98_85C
+CROSSING_BENCHES := comparator_noise comparator_delay dac_range sampler converter
+.PHONY: crossings crossing-runs
+crossings: all
+	rm -rf build/crossings
+	-$(MAKE) -j2 -k crossing-runs
+	tclsh benches/crossings_table.tcl build/crossings $(CROSSINGS)
+
+crossing-runs: $(CROSSINGS:%=build/crossings/%/done)
+
+build/crossings/%/done:
+	@mkdir -p build/crossings/$*
+	signoff sim benches/crossings.toml comparator_offset --corner $* --samples 30 -j 1 \
+	  --out build/crossings/$*/offset > build/crossings/$*/offset.log 2>&1
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* -j 1 \
+	  --out build/crossings/$*/benches > build/crossings/$*/benches.log 2>&1
+	@touch $@

@@ -47,74 +47,68 @@ set num_threads=1
 save v(top_p) v(top_n)
 tran 0.1n 4500n 0 2n
 
-* a 0.25 LSB band around each settled value
+* settling is the last exit from a 0.25 LSB band around the settled value, in
+* either direction, because the top plate undershoots when step 1 switches
 let tolerance = 0.25 * 2.4 / 1024
-* settling: step 1 alone (pull-down), then the restore of every step (pull-up)
-* side p
-let start = 0
-let t_inj = start + 490n
-let t_one = start + 990n
-let t_rest = start + 1490n
-let t_all = start + 1990n
-let t_back = start + 2490n
-meas tran held find v(top_p) at=$&t_inj
-meas tran after_inj find v(top_p) at=$&t_one
-meas tran after_one find v(top_p) at=$&t_rest
-meas tran after_all find v(top_p) at=$&t_all
-meas tran restored find v(top_p) at=$&t_back
-let a_p = held - after_inj
-let s_p = after_inj - after_all
-let edge = start + 1000n
-let level = after_one + tolerance
-let last = -1
-meas tran last when v(top_p)=$&level fall=last from=$&edge to=$&t_rest
-if last < 0
-  echo "dac_range: step 1 on side p never came within the band"
-  quit 1
-end
-let settle_fall_p = last - edge
-let edge = start + 2000n
-let level = restored - tolerance
-let last = -1
-meas tran last when v(top_p)=$&level rise=last from=$&edge to=$&t_back
-if last < 0
-  echo "dac_range: the restore on side p never came within the band"
-  quit 1
-end
-let settle_restore_p = last - edge
+let count = 0
 
-* side n
-let start = 2000n
-let t_inj = start + 490n
-let t_one = start + 990n
-let t_rest = start + 1490n
-let t_all = start + 1990n
-let t_back = start + 2490n
-meas tran held find v(top_n) at=$&t_inj
-meas tran after_inj find v(top_n) at=$&t_one
-meas tran after_one find v(top_n) at=$&t_rest
-meas tran after_all find v(top_n) at=$&t_all
-meas tran restored find v(top_n) at=$&t_back
-let a_n = held - after_inj
-let s_n = after_inj - after_all
-let edge = start + 1000n
-let level = after_one + tolerance
-let last = -1
-meas tran last when v(top_n)=$&level fall=last from=$&edge to=$&t_rest
-if last < 0
-  echo "dac_range: step 1 on side n never came within the band"
-  quit 1
+* side p switches from 0 and side n from 2000 ns
+foreach side p n
+  let start = count * 2000n
+  let count = count + 1
+  let t_inj = start + 490n
+  let t_one = start + 990n
+  let t_rest = start + 1490n
+  let t_all = start + 1990n
+  let t_back = start + 2490n
+  let held = -100
+  let after_inj = -100
+  let after_one = -100
+  let after_all = -100
+  let restored = -100
+  meas tran held find v(top_$side) at=$&t_inj
+  meas tran after_inj find v(top_$side) at=$&t_one
+  meas tran after_one find v(top_$side) at=$&t_rest
+  meas tran after_all find v(top_$side) at=$&t_all
+  meas tran restored find v(top_$side) at=$&t_back
+  if held = -100 or after_inj = -100 or after_one = -100 or after_all = -100 or restored = -100
+    echo "dac_range: a level on side $side was not measured"
+    quit 1
+  end
+  let a_$side = held - after_inj
+  let s_$side = after_inj - after_all
+
+  * step 1 alone, then the restore of every step
+  let first = 1
+  foreach phase step_one restore
+    if first
+      let edge = start + 1000n
+      let stop = t_rest
+      let final = after_one
+    else
+      let edge = start + 2000n
+      let stop = t_back
+      let final = restored
+    end
+    let high = final + tolerance
+    let low = final - tolerance
+    * a level that is never crossed leaves its measure failed and its old value
+    let cross_high = -1
+    let cross_low = -1
+    meas tran cross_high when v(top_$side)=$&high cross=last from=$&edge to=$&stop
+    meas tran cross_low when v(top_$side)=$&low cross=last from=$&edge to=$&stop
+    if cross_high < 0 and cross_low < 0
+      echo "dac_range: $phase on side $side never came within the band"
+      quit 1
+    end
+    if first
+      let settle_one_$side = max(cross_high, cross_low) - edge
+    else
+      let settle_back_$side = max(cross_high, cross_low) - edge
+    end
+    let first = 0
+  end
 end
-let settle_fall_n = last - edge
-let edge = start + 2000n
-let level = restored - tolerance
-let last = -1
-meas tran last when v(top_n)=$&level rise=last from=$&edge to=$&t_back
-if last < 0
-  echo "dac_range: the restore on side n never came within the band"
-  quit 1
-end
-let settle_restore_n = last - edge
 
 let s_minus_a_p = s_p - a_p
 let s_minus_a_n = s_n - a_n
@@ -127,8 +121,9 @@ else
 end
 let s_minus_a_v = s_v - a_v
 let a_lsb = a_v / (2.4 / 1024)
-let settle_fall_ns = 1e9 * max(settle_fall_p, settle_fall_n)
-let settle_restore_ns = 1e9 * max(settle_restore_p, settle_restore_n)
+let settle_fall_ns = 1e9 * max(settle_one_p, settle_one_n)
+let settle_restore_ns = 1e9 * max(settle_back_p, settle_back_n)
+let settle_ns = max(settle_fall_ns, settle_restore_ns)
 let s_p_v = s_p
 let s_n_v = s_n
 echo "s_v = $&s_v"
@@ -139,5 +134,6 @@ echo "s_p_v = $&s_p_v"
 echo "s_n_v = $&s_n_v"
 echo "settle_fall_ns = $&settle_fall_ns"
 echo "settle_restore_ns = $&settle_restore_ns"
+echo "settle_ns = $&settle_ns"
 .endc
 .end

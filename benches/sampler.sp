@@ -43,9 +43,9 @@ set wr_singlescale
 save v(in_p) v(in_n) v(top_p) v(top_n) v(smp) v(vdda)
 + v(xsp.g) v(xsp.cp) v(xsp.cn) v(xsp.z) v(xsp.x) v(xsp.smp_n) v(xsp.smp_d) v(xsp.hold)
 + v(xsn.g) v(xsn.cp) v(xsn.cn) v(xsn.z) v(xsn.x) v(xsn.smp_n) v(xsn.smp_d) v(xsn.hold)
-+ v(xsp.vddi) v(xsp.vssi) v(xsp.smp_e) v(xsp.bleed1) v(xsp.bleed2) v(xsp.bleed3) v(xsp.bleed4) v(xsp.bleed5) v(xsp.bleed6) v(xsp.bleed7) v(xsp.bleed8) v(xsp.bleed9) v(xsn.vddi) v(xsn.vssi) v(xsn.smp_e) v(xsn.bleed1) v(xsn.bleed2) v(xsn.bleed3) v(xsn.bleed4) v(xsn.bleed5) v(xsn.bleed6) v(xsn.bleed7) v(xsn.bleed8) v(xsn.bleed9)
++ v(xsp.vddi) v(xsp.vssi) v(xsp.smp_e) v(xsn.vddi) v(xsn.vssi) v(xsn.smp_e)
 tran 0.5n 260u 0 20n
 
-wrdata sampler_nodes.txt v(in_p) v(in_n) v(top_p) v(top_n) v(smp) v(vdda) v(xsp.g) v(xsp.cp) v(xsp.cn) v(xsp.z) v(xsp.x) v(xsp.smp_n) v(xsp.smp_d) v(xsp.hold) v(xsn.g) v(xsn.cp) v(xsn.cn) v(xsn.z) v(xsn.x) v(xsn.smp_n) v(xsn.smp_d) v(xsn.hold) v(xsp.vddi) v(xsp.vssi) v(xsp.smp_e) v(xsp.bleed1) v(xsp.bleed2) v(xsp.bleed3) v(xsp.bleed4) v(xsp.bleed5) v(xsp.bleed6) v(xsp.bleed7) v(xsp.bleed8) v(xsp.bleed9) v(xsn.vddi) v(xsn.vssi) v(xsn.smp_e) v(xsn.bleed1) v(xsn.bleed2) v(xsn.bleed3) v(xsn.bleed4) v(xsn.bleed5) v(xsn.bleed6) v(xsn.bleed7) v(xsn.bleed8) v(xsn.bleed9)
+wrdata sampler_nodes.txt v(in_p) v(in_n) v(top_p) v(top_n) v(smp) v(vdda) v(xsp.g) v(xsp.cp) v(xsp.cn) v(xsp.z) v(xsp.x) v(xsp.smp_n) v(xsp.smp_d) v(xsp.hold) v(xsn.g) v(xsn.cp) v(xsn.cn) v(xsn.z) v(xsn.x) v(xsn.smp_n) v(xsn.smp_d) v(xsn.hold) v(xsp.vddi) v(xsp.vssi) v(xsp.smp_e) v(xsn.vddi) v(xsn.vssi) v(xsn.smp_e)
 .endc
 .end

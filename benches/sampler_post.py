@@ -179,7 +179,7 @@ def main(argv=None):
     print(f"sample_peak_v = {np.max(np.abs(samples)):.4f}")
     for pair in ("vgs", "vgd", "vds", "vgb"):
         value, device = worst[pair]
-        print(f"{pair}_max_v = {value:.3f}")
+        print(f"{pair}_max_v = {value:.4f}")
         print(f"# {pair} largest at {device}")
     return 0
 

@@ -138,6 +138,18 @@ def test_largest_terminal_voltage_in_the_other_switch(run_folder, tmp_path):
     assert "# vgb largest at xsn.XMsw" in result.stdout
 
 
+def test_maxima_keep_four_decimals(run_folder, tmp_path):
+    # 1.98049 V would read 1.980 at three decimals and pass a 1.98 V row
+    def near_limit(time):
+        return {"v(xsp.g)": np.full_like(time, 0.6 + 1.98049)}
+
+    write_run(run_folder, extra=near_limit)
+    result, figures = run_post(run_folder, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "vgs_max_v = 1.9805" in result.stdout.splitlines()
+    assert figures["vgs_max_v"] > 1.98
+
+
 def test_missing_file_fails(run_folder, tmp_path):
     result, figures = run_post(run_folder, tmp_path)
     assert result.returncode != 0

@@ -334,7 +334,7 @@ C {lab_pin.sym} 820 -770 2 0 {name=l81s sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 780 -800 0 0 {name=l81g sig_type=std_logic lab=smp_d}
 C {lab_pin.sym} 820 -800 2 0 {name=l81b sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -600 0 0 {name=Rtop
-L=150
+L=240
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 800 -570 2 0 {name=l83 sig_type=std_logic lab=vddi}
 C {lab_pin.sym} 780 -600 0 0 {name=l84 sig_type=std_logic lab=vssa}
 T {about 150 kOhm: the bleed current sets vddi 40 to 65 mV below vdda, more than any clock overshoot} 860 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -450 0 0 {name=Rbot
-L=150
+L=240
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -359,174 +359,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=Csi model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 800 -180 2 0 {name=l90 sig_type=std_logic lab=vssi}
 C {lab_pin.sym} 800 -120 2 0 {name=l91 sig_type=std_logic lab=vssa}
 T {Csi, 8 um square: holds vssi while Mn_inv discharges smp_n} 860 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mbleed1
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=Rmid
+L=5520
+model=res_high_po_0p35
 spiceprefix=X
-}
-C {lab_pin.sym} 820 -30 2 0 {name=l92d sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 30 2 0 {name=l92s sig_type=std_logic lab=bleed1}
-C {lab_pin.sym} 780 0 0 0 {name=l92g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 0 2 0 {name=l92b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=Mbleed2
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 120 2 0 {name=l93d sig_type=std_logic lab=bleed1}
-C {lab_pin.sym} 820 180 2 0 {name=l93s sig_type=std_logic lab=bleed2}
-C {lab_pin.sym} 780 150 0 0 {name=l93g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 150 2 0 {name=l93b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mbleed3
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 270 2 0 {name=l94d sig_type=std_logic lab=bleed2}
-C {lab_pin.sym} 820 330 2 0 {name=l94s sig_type=std_logic lab=bleed3}
-C {lab_pin.sym} 780 300 0 0 {name=l94g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 300 2 0 {name=l94b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=Mbleed4
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 420 2 0 {name=l95d sig_type=std_logic lab=bleed3}
-C {lab_pin.sym} 820 480 2 0 {name=l95s sig_type=std_logic lab=bleed4}
-C {lab_pin.sym} 780 450 0 0 {name=l95g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 450 2 0 {name=l95b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mbleed5
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 570 2 0 {name=l96d sig_type=std_logic lab=bleed4}
-C {lab_pin.sym} 820 630 2 0 {name=l96s sig_type=std_logic lab=bleed5}
-C {lab_pin.sym} 780 600 0 0 {name=l96g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 600 2 0 {name=l96b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=Mbleed6
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 720 2 0 {name=l97d sig_type=std_logic lab=bleed5}
-C {lab_pin.sym} 820 780 2 0 {name=l97s sig_type=std_logic lab=bleed6}
-C {lab_pin.sym} 780 750 0 0 {name=l97g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 750 2 0 {name=l97b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mbleed7
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 870 2 0 {name=l98d sig_type=std_logic lab=bleed6}
-C {lab_pin.sym} 820 930 2 0 {name=l98s sig_type=std_logic lab=bleed7}
-C {lab_pin.sym} 780 900 0 0 {name=l98g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 900 2 0 {name=l98b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1050 0 0 {name=Mbleed8
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1020 2 0 {name=l99d sig_type=std_logic lab=bleed7}
-C {lab_pin.sym} 820 1080 2 0 {name=l99s sig_type=std_logic lab=bleed8}
-C {lab_pin.sym} 780 1050 0 0 {name=l99g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 1050 2 0 {name=l99b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=Mbleed9
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1170 2 0 {name=l100d sig_type=std_logic lab=bleed8}
-C {lab_pin.sym} 820 1230 2 0 {name=l100s sig_type=std_logic lab=bleed9}
-C {lab_pin.sym} 780 1200 0 0 {name=l100g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 1200 2 0 {name=l100b sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1350 0 0 {name=Mbleed10
-L=16
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1320 2 0 {name=l101d sig_type=std_logic lab=bleed9}
-C {lab_pin.sym} 820 1380 2 0 {name=l101s sig_type=std_logic lab=vssi}
-C {lab_pin.sym} 780 1350 0 0 {name=l101g sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 820 1350 2 0 {name=l101b sig_type=std_logic lab=vssa}
-T {bleed, ten in series with gates on vddi: about 0.3 uA at typical sets both insets} 860 -20 0 0 0.2 0.2 {}
+mult=1}
+C {lab_pin.sym} 800 -30 2 0 {name=l92 sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 800 30 2 0 {name=l93 sig_type=std_logic lab=vssi}
+C {lab_pin.sym} 780 0 0 0 {name=l94 sig_type=std_logic lab=vssa}
