@@ -71,21 +71,22 @@ near-zero: all
 
 # Crossings of the specification's ranges outside the locked corners, run once before the
 # corners count as closed. Two corners run at a time, each signoff command in its own folder.
-# A corner whose run stops still leaves its log, and the table fails on whatever is missing.
+# The table fails on any log that is missing or holds no readable row.
 CROSSINGS := ss_1v98_m40C_low ff_1v62_85C_high ss_1v62_85C_low ff_1v98_m40C_high sf_1v62_m40C fs_1v98_85C
 CROSSING_BENCHES := comparator_noise comparator_delay dac_range sampler converter
 .PHONY: crossings crossing-runs
 crossings: all
 	rm -rf build/crossings
-	-$(MAKE) -j2 -k crossing-runs
+	$(MAKE) -j2 crossing-runs
 	tclsh benches/crossings_table.tcl build/crossings $(CROSSINGS)
 
 crossing-runs: $(CROSSINGS:%=build/crossings/%/done)
 
+# signoff sim exits 1 on a missed row; the corner's other benches must still run
 build/crossings/%/done:
 	@mkdir -p build/crossings/$*
-	signoff sim benches/crossings.toml comparator_offset --corner $* --samples 30 -j 1 \
+	-signoff sim benches/crossings.toml comparator_offset --corner $* --samples 30 -j 1 \
 	  --out build/crossings/$*/offset > build/crossings/$*/offset.log 2>&1
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* -j 1 \
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* -j 1 \
 	  --out build/crossings/$*/benches > build/crossings/$*/benches.log 2>&1
 	@touch $@
