@@ -43,6 +43,17 @@ test equal-units-weights {13 equal units with no parasitic give 1.2/13 V a step}
     list $code [figure $output w1] [figure $output w11] [figure $output w12] [figure $output a_lsb] [figure $output s_v]
 } -result {0 39.3846 39.3846 19.6923 39.3846 1.0154}
 
+test array-names {instance arrays and unnamed bottom plates read as before} -body {
+    set channel [open [file join $cases dac_equal_units.spice]]
+    set text [read $channel]
+    close $channel
+    regsub -all {XC(\w+)_1 } $text {XC\1[0] } text
+    regsub -all {\m(b)([0-9]+|a)\M} $text {net\2} text
+    set renamed [makeFile $text arrays.spice]
+    lassign [run_check $renamed --cp-ff 0] code output
+    list $code [regexp {XC1\[0\] top net1 } $text] [figure $output w1] [figure $output w12] [figure $output a_lsb]
+} -result {0 1 39.3846 19.6923 39.3846}
+
 test parasitic-scales-weights {a parasitic equal to the 13 units halves every weight} -body {
     lassign [run_check [file join $cases dac_equal_units.spice] --cp-ff [expr {13 * 9.245}]] code output
     list $code [figure $output w1] [figure $output a_lsb]

@@ -12,7 +12,7 @@ Each side of the converter has one `dac` cell: 11 switched sub-radix-2 capacitor
 
 ## Capacitor array
 
-The main unit is a 2 um x 2 um cap_mim_m3_1. The kit model grows each side by 0.15 um and gives 2 fF/um2, so a unit is 2 x 2.15 x 2.15 = 9.245 fF, and the mismatch is sigma(dC/C) = 0.0047/sqrt(area), with the grown area (SKY130 capacitor models, MIM capacitor and its mismatch term). Every unit is its own instance, never a copy made with m, so every unit draws its own mismatch. Steps 1 to 9 are whole units. Steps 10 and 11 are single smaller capacitors, so that the bottom of the array is not binary and the smallest step sits near 0.6 LSB.
+The main unit is a 2 um x 2 um cap_mim_m3_1. The kit model grows each side by 0.15 um and gives 2 fF/um2, so a unit is 2 x 2.15 x 2.15 = 9.245 fF, and the mismatch is sigma(dC/C) = 0.0047/sqrt(area), with the grown area (SKY130 capacitor models, MIM capacitor and its mismatch term). Every unit is its own instance, never a copy made with m, so every unit draws its own mismatch. In the schematic the units of a step are one xschem instance array (C1[227:0] for step 1, Ca[11:0] for the injection capacitor), which netlists as one instance a unit (XC1[227] to XC1[0]). Steps 1 to 9 are whole units. Steps 10 and 11 are single smaller capacitors, so that the bottom of the array is not binary and the smallest step sits near 0.6 LSB.
 
 The weights below are nominal, with 60 fF on the top plate besides the array (the cell's own 20 fF wire estimate plus 40 fF of comparator input and switch junctions, which the dac_range run at typical gives from both its a and S steps). LSB is 2.4 V/1024 = 2.344 mV. Rk is the redundancy at decision k, Rk = sum over j > k of sj, plus s11, minus sk, with sk raised by 3 sigma and every other step lowered by 3 sigma.
 
@@ -47,9 +47,24 @@ which runs `tclsh benches/dac_check.tcl build/netlist/dac.spice --weights build/
 
 ## Drivers
 
-The pull-downs are nfet_01v8 with 1.8 V of gate drive. The pull-ups are pfet_01v8_lvt at their minimum length of 0.35 um, because the driver supply is VREF and the gate sees only 1.2 V. A high logic level (1.8 V) is above the pull-up's source, which keeps it firmly off. Widths scale with the load: step 1 has 2 um and 8 um, step 2 1 um and 4 um, step 3 0.6 um and 2 um, step 4 and Ca 0.42 um and 1 um, and the smaller steps are minimum size.
+The pull-downs are nfet_01v8 with 1.8 V of gate drive. The pull-ups are pfet_01v8_lvt at their minimum length of 0.35 um, because the driver supply is VREF and the gate sees only 1.2 V. A high logic level (1.8 V) is above the pull-up's source, which keeps it firmly off.
 
-The dac_range bench measures the settling of the top plate to within 0.25 LSB, from the logic edge at the kit buffer's input. Step 1 alone falls in 1.14 ns at ss_1v62_m40C, and the restore of every step at once takes 7.0 ns at ff_1v98_85C, against the 62 ns of a low clock phase.
+| Driver | Pull-up W (um) | Pull-down W (um) |
+|---|---|---|
+| Step 1 | 8 | 2 |
+| Step 2 | 5 | 1 |
+| Step 3 | 3 | 0.6 |
+| Step 4 | 1.5 | 0.42 |
+| Step 5 | 1 | 0.42 |
+| Step 6 | 0.5 | 0.42 |
+| Steps 7 to 11 | 0.42 | 0.42 |
+| Ca | 1 | 0.42 |
+
+The pull-ups matter most when step 1 falls. The top plate drops by about half a volt, and every bottom plate still held at VREF is pulled down with it through its capacitor, until its pull-up restores it. As those plates recover they lift the top plate again, so the top plate undershoots its final value and settles from below. The pull-ups of steps 2 to 6 are therefore sized at about 25 units a um, like step 1's.
+
+## Settling
+
+The dac_range bench times the settling of the top plate after step 1 switches alone and after the restore of every step at once, from the logic edge at the kit buffer's input. The settled value is the top plate 490 ns after the edge, and the settling time is the last exit from a band of 0.25 LSB around it, in either direction. Each band edge is measured as its last crossing, and the later of the two counts. A band edge that is never crossed leaves its measure failed, so both are preset and the deck stops if neither was crossed. The project row dac_settling holds the larger of the two times to 31.25 ns at every corner, half of the 62.5 ns low phase, which leaves the other half to the preamplifier.
 
 ## Range
 
@@ -59,14 +74,18 @@ The dac_range bench samples 1.2 V on both sides through the bootstrapped switche
 
 | Corner | s_v (V) | a_v (mV) | a (LSB) | s_minus_a_v (V) | Step 1 settling (ns) | Restore settling (ns) |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.1561 | 27.05 | 11.54 | 1.1290 | 0.90 | 2.98 |
-| ss_1v62_m40C | 1.1581 | 27.11 | 11.57 | 1.1310 | 1.14 | 3.00 |
-| ff_1v98_85C | 1.1541 | 26.87 | 11.46 | 1.1272 | 0.79 | 7.00 |
+| tt_1v80_27C | 1.1561 | 27.05 | 11.54 | 1.1290 | 8.93 | 1.54 |
+| ss_1v62_m40C | 1.1581 | 27.11 | 11.57 | 1.1310 | 11.95 | 1.64 |
+| ff_1v98_85C | 1.1541 | 26.87 | 11.46 | 1.1272 | 6.68 | 6.87 |
 
-Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER`, on the schematic. With five mismatch samples at ff_1v98_85C (`--samples 5`), s_minus_a_v spans 1.1267 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner.
+Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER` on the schematic, on commit 59f469b of branch sampler. Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The six crossings of `make crossings` (design notes, section Crossings) give 7.8 to 10.5 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
 
 ## Findings R2 and R4
 
 Finding R2 asked for S - a at the cap-low corner with the real comparator input. The measured worst is 1.1267 V (ff_1v98_85C, mismatch included), and Cp + Cd comes to about 1.5% of the switched capacitance, well inside the 3.9% that the rule allows. The comparator input and switch junctions together come to about 40 fF at typical, less than half of the 100 fF first assumed.
 
 Finding R4 replaced the redundancy rule by Rk above, positive for k = 1 to 10 at 3 sigma and zero at k = 11 by construction. The smallest margin is R10 = 0.13 LSB. A binary bottom (tests/cases/dac_binary_bottom.spice, 8, 4, 2 and 1 units) makes R8 to R10 negative at 3 sigma, and `tclsh tests/dac_check.test` checks that the script fails on it.
+
+## Failures met on the way
+
+**Settling figure blind to the undershoot (finding F3).** The first dac_range deck took the last downward crossing of the band's upper edge after step 1 and printed 1.14 ns at ss_1v62_m40C. The top plate crosses that edge once on its way down, undershoots, and then settles from below, which that measure never saw. With the last exit in either direction and the drivers as they were (pull-ups of 4, 2, 1 and 0.42 um on steps 2 to 6), `signoff sim signoff/phacal.toml dac_range --corner ss_1v62_m40C` gave 21.27 ns for step 1 and 14.10 ns at tt_1v80_27C (schematic, the new deck on commit 4f1ecfd). Widening the pull-ups of steps 4 and 5 alone gave 14.94 ns at ss_1v62_m40C, and of steps 2 to 6 gave 11.95 ns. A 3 um pull-down on step 1 would have saved another 0.9 ns and was not taken.

@@ -13,7 +13,9 @@ Each side samples its input on the DAC's top plate through one `bootstrap_switch
 
 The boost capacitor Cb (cp on top, cn below) is charged to the inset rail vddi during hold. While tracking, cn is lifted to vin and cp is connected to the switch gate g, so g sits near vin plus the stored voltage.
 
-The clock logic and the charger of Cb run from two inset rails of the cell's own. A bleed current flows from vdda through Rtop, a stack of ten long NMOS (Mbleed1 to Mbleed10) and Rbot to vssa. It holds vddi 40 to 65 mV below vdda and vssi 40 to 50 mV above vssa. Every clock inverter pulls up to vddi, the first one pulls down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb. At tt_1v80_27C, vddi sits 46 mV below vdda, vssi 46 mV above vssa, and the bleed draws 0.31 uA per switch, from an operating point of one cell with smp low.
+The clock logic and the charger of Cb run from two inset rails of the cell's own. One divider of high-resistance poly, Rtop, Rmid and Rbot (240, 5520 and 240 um long, 0.35 um wide), runs from vdda to vssa and sets vddi at 96% of vdda and vssi at 4% of it. All three resistors are the same device, so the ratio holds over process, resistor corner and temperature, and the insets grow with the supply, which is where they are needed. Every clock inverter pulls up to vddi, the first one pulls down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb.
+
+The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gives insets of 72 mV there. Its Thevenin resistance at vddi is about 265 kOhm, so the average clock current widens both insets. In the sampler bench at tt_1v80_27C, vddi sits 96 mV below vdda on average and never less than 72 mV, and vssi sits 87 mV above vssa on average and never less than 65 mV, because the falling edge of smp kicks it down briefly.
 
 | Device | Size (um) | Role |
 |---|---|---|
@@ -30,8 +32,7 @@ The clock logic and the charger of Cb run from two inset rails of the cell's own
 | Cb | MIM 15 um square, 459 fF | Boost capacitor, over 15 times the g node's load |
 | Chold | MIM 7 um square | Slows both edges of hold to a few ns |
 | Cinv, Cdly, Cz | MIM 2 um square each | Damp the Miller kick of the clock edges on smp_n, smp_d and z |
-| Rtop, Rbot | high-resistance poly 0.35 / 150 each, about 150 kOhm | Set the insets of vddi and vssi |
-| Mbleed1 to Mbleed10 | nfet 0.42 / 16 each, gates on vddi | Bleed, 0.31 uA at typical |
+| Rtop, Rmid, Rbot | high-resistance poly 0.35 wide, 240, 5520 and 240 long | Divider that sets vddi and vssi at 4% of vdda from either rail |
 | Cdi | MIM 20 um square, about 0.83 pF | Holds vddi |
 | Csi | MIM 8 um square | Holds vssi while Mn_inv discharges smp_n |
 
@@ -42,27 +43,27 @@ The order of events is what keeps every device inside its voltage rating.
 
 An earlier version gated Mcn from a fast inverter. At track start, cp dropped as g charged from it and pulled cn about 0.4 V below ground through Cb, putting 2.18 V across Mkick at typical. At hold start, Mcn grounded cn while g was still high, so Min pulled the input node down by 0.2 V before the switch had opened. The slow hold stage with Chold fixes both.
 
-Msw's gate-source voltage while tracking (g minus vin in the sampler bench) is 1.73 to 1.77 V over the whole input swing at ff_1v98_85C, 1.60 to 1.62 V at tt_1v80_27C and 1.46 to 1.48 V at ss_1v62_m40C.
+Msw's gate-source voltage while tracking (g minus vin in the sampler bench, 100 to 370 ns into the frame) is 1.70 to 1.74 V over the whole input swing at ff_1v98_85C, 1.58 to 1.60 V at tt_1v80_27C and 1.43 to 1.45 V at ss_1v62_m40C.
 
 ## Sampler bench
 
 The sampler bench (benches/sampler.sp) drives both switches with a coherent 0 dBFS sine, 0.6 V +/- 0.6 V on each side in antiphase (+/-1.2 V differential), at 31 cycles in 64 samples of 250 kS/s (121.1 kHz), through 1 kOhm per side. smp comes from a pulse with 1 ns edges through 1 kOhm into a kit sky130_fd_sc_hd__buf_4. Each switch drives its DAC with all bottom plates at VREF, as while tracking, and the real comparator with its tail off loads the two top plates. The run is 65 frames; the first charges the boost capacitors and is dropped.
 
-The post, `python3 benches/sampler_post.py`, reads the node voltages that the deck writes to sampler_nodes.txt in the run folder. It finds each falling edge of smp, takes the differential top-plate voltage 100 ns later, and computes SFDR and SNDR with the spectrum module at bin 31. It then takes the terminals of every MOS from the bootstrap_switch netlist and their nodes from the deck, and prints the largest gate-source, gate-drain and drain-source voltage over every device of both switches and the whole run, and apart from them the largest gate-bulk voltage. It exits non-zero with a message on a missing or garbled file, a missing node or a wrong number of sampling edges (tests/test_sampler_post.py). The deck must therefore save every internal node that a MOS terminal of the cell sits on. With the inset rails these are g, cp, cn, z, x, smp_n, smp_d, smp_e, hold, vddi, vssi and bleed1 to bleed9 of both switches. One corner takes about 35 s of CPU.
+The post, `python3 benches/sampler_post.py`, reads the node voltages that the deck writes to sampler_nodes.txt in the run folder. It finds each falling edge of smp, takes the differential top-plate voltage 100 ns later, and computes SFDR and SNDR with the spectrum module at bin 31. It then takes the terminals of every MOS from the bootstrap_switch netlist and their nodes from the deck, and prints the largest gate-source, gate-drain and drain-source voltage over every device of both switches and the whole run, and apart from them the largest gate-bulk voltage. It exits non-zero with a message on a missing or garbled file, a missing node or a wrong number of sampling edges (tests/test_sampler_post.py). The deck must therefore save every internal node that a MOS terminal of the cell sits on, and the schematic names each of them: g, cp, cn, z, x, smp_n, smp_d, smp_e, hold, vddi and vssi of both switches. The maxima are printed with four decimals, so that a figure just above 1.98 V can never round down to it. One run takes about 35 s of CPU, and the switch rows run the bench twice more at every corner, at -40 and 85 C.
 
 ## Results
 
-Each row is `signoff sim signoff/phacal.toml sampler --corner CORNER` on the schematic, with the deck saving the nodes listed above.
+Each row is `signoff sim signoff/phacal.toml sampler --corner CORNER` on the schematic, on commit 59f469b of branch sampler. The switch rows run the bench again at -40 and 85 C at every corner, and the voltage columns give the larger of the two.
 
 | Corner | sfdr_dbc | sndr_db | vgs_max_v | vgd_max_v | vds_max_v | vgb_max_v |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 110.80 | 105.03 | 1.797 | 1.796 | 1.854 | 2.803 |
-| ss_1v62_m40C | 103.81 | 101.33 | 1.832 | 1.831 | 1.948 | 2.657 |
-| ff_1v98_85C | 99.86 | 96.81 | 1.959 | 1.958 | 1.952 | 2.932 |
+| tt_1v80_27C | 106.84 | 101.18 | 1.7904 (-40 C) | 1.7902 (-40 C) | 1.8855 (-40 C) | 2.7806 (-40 C) |
+| ss_1v62_m40C | 108.61 | 104.51 | 1.8335 (-40 C) | 1.8334 (-40 C) | 1.9558 (-40 C) | 2.6334 (-40 C) |
+| ff_1v98_85C | 100.01 | 94.41 | 1.9491 (-40 C) | 1.9481 (-40 C) | 1.9344 (-40 C) | 2.9240 (-40 C) |
 
-The specification's 66 dBc holds at every corner with over 33 dB to spare. Three mismatch samples (`--samples 3`) gave 104.5 to 109.3 dBc at tt_1v80_27C, and 97.9 to 100.6 dBc at ff_1v98_85C with at most 1.968 V gate-source (Mn_dly), 1.967 V gate-drain and 1.953 V drain-source.
+The specification's 66 dBc holds at every corner with over 30 dB to spare, and at -40 and 85 C the sampled SFDR stays between 96.1 and 108.7 dBc. The six crossings of `make crossings` are in the design notes (section Crossings). Their worst is ss_1v98_m40C_low, with 1.9590 V gate-source on Mn_dly.
 
-The lower boost slows the start of tracking a little. In the same runs the top plate is 15.1 mV from the input 20 ns after track start at ss_1v62_m40C, against 13.7 mV with Cb charged to vdda, and it is within 1 mV of the input 50 ns after track start at every corner, well inside the 375 ns track time.
+The lower boost slows the start of tracking a little. In the same runs the top plate is at most 5.5 mV from its input 20 ns after the sample clock rises (ss_1v62_m40C, 2.3 mV at tt_1v80_27C), and within 0.7 mV of it 50 ns after at every corner, well inside the 375 ns track time.
 
 ## Voltage rating (finding R10)
 
@@ -70,6 +71,16 @@ Gate-bulk reaches VIN + VDDA only on Msw and Min, whose channels are inverted wh
 
 Gate-source, gate-drain and drain-source must stay within 1.98 V, which at ff_1v98_85C is the supply itself. A node that swings from rail to rail overshoots that rail at each edge, through the gate-drain capacitance of the stage that drives it. Any device with such a node on one terminal and the opposite rail on another then sees more than 1.98 V, however briefly. With every clock stage on vdda and vssa, the sampler bench at ff_1v98_85C gave 2.011 V on the clock inverters (Mn_dly, Mp_hold, Mn_hold) and 2.002 to 2.004 V on Mcn, Mtop and Mkick, and 13 of the 15 devices were above 1.98 V. Damping capacitors cannot close this gap. The kit buffer that drives smp swings from -0.006 to 1.998 V by itself, so every device with its gate on smp and its source on a rail saw at least 1.998 V.
 
-The inset rails remove the cause rather than the overshoot. The overshoots are still there (smp_n reaches 42 mV above vddi at ff_1v98_85C), but no clock node reaches vdda any more, and smp itself only meets devices whose sources sit on vddi or vssi. The largest pair at ff_1v98_85C is 1.959 V on Mn_dly (smp_n to vssa), 21 mV inside the rule, and every clock device lies between 1.94 and 1.96 V. At ss_1v62_m40C the largest is drain-source on Mcas, 1.948 V, because with its gate on vddi its source x sits lower while g is boosted.
+The inset rails remove the cause rather than the overshoot. The overshoots are still there (smp_n reaches 48 mV above vddi at ff_1v98_85C and -40 C), but no clock node reaches vdda any more, and smp itself only meets devices whose sources sit on vddi or vssi. The largest pair is gate-source on Mn_dly (smp_n to vssa), which is the overshoot of smp_n above vddi. It is worst with low capacitors and in the cold: 1.9491 V at ff_1v98_85C at -40 C and 1.9590 V at ss_1v98_m40C_low. At 1.62 V the largest is drain-source on Mcas, 1.9558 V at ss_1v62_m40C, because with its gate on vddi its source x sits a threshold below vddi while g is boosted. That figure depends on vin and the threshold rather than on the supply, and it grows by about 8 mV when the inset grows from 3.3% to 4% of vdda.
 
-The fix costs the bleed (0.31 uA per switch, about 1.1 uW for both at tt_1v80_27C, added to the converter's analog supply power), about 1 pF of MIM, and a boost lower by the inset, which reduces Msw's gate drive by about 50 mV.
+The insets must scale with vdda, because the overshoot that they absorb comes on top of the full supply. An inset made from a current through a resistor tracks neither. The divider holds 4% of vdda at every corner, 79 mV at 1.98 V, and the clock load widens it on average.
+
+The peaks depend on where the simulator places its steps around the clock edges. The clock nodes repeat exactly from frame to frame, yet at ss_1v98_m40C_low the largest smp_n of each frame spreads from 1.937 to 1.959 V at the bench's own step (0.5 ns, at most 20 ns). A copy of the deck with a step of at most 0.05 ns over frames 2 to 4 (outside the repository, the same post functions) gave 1.9447 V gate-source on Mn_inv, against 1.9459 V from the bench's step over the same frames. The bench's step therefore does not understate the peak, and the row is judged on the larger figure that it prints.
+
+The fix costs the divider (0.27 uA per switch, about 1 uW for both at tt_1v80_27C, added to the converter's analog supply power), about 1 pF of MIM, about 6000 um of 0.35 um poly in each switch, and a boost lower by the inset. Against the bleed that it replaces, the divider lowers Msw's gate drive by a further 20 to 30 mV.
+
+## Failures met on the way
+
+**Inset rails that tracked neither supply nor resistor (finding F2).** The first inset rails came from a bleed current through ten long NMOS in series between Rtop and Rbot (150 um each). The current falls at the slow corner while the resistors fall at their low corner, so the insets ran from 23 to 92 mV, and the smallest came at high supply, where they are needed most. `signoff sim benches/crossings.toml sampler --corner ss_1v98_m40C_low` on commit 4f1ecfd (schematic) gave 1.985 V gate-source and 1.983 V gate-drain on the clock stages. The divider of Rtop, Rmid and Rbot replaces the bleed, and the same run on commit 59f469b gives 1.9590 V and 1.9578 V.
+
+**Divider too shallow at 1/30.** A first divider of 200, 5600 and 200 um (insets of 3.3%, 66 mV at 1.98 V) gave 1.971 V on Mn_dly at ss_1v98_m40C_low, because at low capacitors and -40 C smp_n overshoots vddi by about 57 mV. The divider now sets 4%. A 3 um Cinv instead brought gate-source to 1.944 V, but it slowed smp_n and raised Mcas's drain-source to 1.974 V there and to 1.969 V at ss_1v62_m40C, so Cinv stays at 2 um.
