@@ -37,7 +37,7 @@ N 480 -480 500 -480 {lab=smp_n}
 N 540 -630 540 -700 {lab=vddi}
 N 540 -570 540 -540 {lab=smp_d}
 N 540 -540 540 -510 {lab=smp_d}
-N 540 -450 540 400 {lab=vssa}
+N 540 -450 540 -420 {lab=vssi}
 N 540 -540 760 -540 {lab=smp_d}
 N 760 -480 760 400 {lab=vssa}
 N 760 -540 1000 -540 {lab=smp_d}
@@ -121,8 +121,7 @@ N -800 400 -520 400 {lab=vssa}
 N -520 400 -400 400 {lab=vssa}
 N -400 400 -300 400 {lab=vssa}
 N -300 400 240 400 {lab=vssa}
-N 240 400 540 400 {lab=vssa}
-N 540 400 760 400 {lab=vssa}
+N 240 400 760 400 {lab=vssa}
 N 760 400 1060 400 {lab=vssa}
 N 1060 400 1280 400 {lab=vssa}
 N 1280 400 1580 400 {lab=vssa}
@@ -221,11 +220,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 -600 2 0 {name=l7 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 540 -480 2 0 {name=l8 sig_type=std_logic lab=vssa}
-T {Wp 1, Wn 0.5: drives z, smp_e} 630 -690 0 0 0.2 0.2 {}
-T {and the slow hold stage} 630 -672 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -420 2 0 {name=l9 sig_type=std_logic lab=vssi}
+T {Wp 1, Wn 0.5: drives z, smp_e and the} 630 -690 0 0 0.2 0.2 {}
+T {hold stage; on vssi too, so smp_d} 630 -672 0 0 0.2 0.2 {}
+T {never pulls far below the kick on smp_n} 630 -654 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -510 0 0 {name=Cdly model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {Cdly, 2 um: as Cinv} 780 -470 0 0 0.2 0.2 {}
-C {lab_wire.sym} 940 -540 0 0 {name=l9 sig_type=std_logic lab=smp_d}
+C {lab_wire.sym} 940 -540 0 0 {name=l10 sig_type=std_logic lab=smp_d}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -600 0 0 {name=Mp_hold
 L=0.5
 W=0.42
@@ -252,8 +253,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -600 2 0 {name=l10 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1060 -480 2 0 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1060 -600 2 0 {name=l11 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1060 -480 2 0 {name=l12 sig_type=std_logic lab=vssa}
 T {W 0.42, L 0.5 each: weak, so cn} 1150 -690 0 0 0.2 0.2 {}
 T {is grounded only after g has} 1150 -672 0 0 0.2 0.2 {}
 T {fallen and stays grounded} 1150 -654 0 0 0.2 0.2 {}
@@ -261,8 +262,8 @@ T {while g charges} 1150 -636 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -510 0 0 {name=Chold model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {Chold, 7 um: slows both} 1300 -470 0 0 0.2 0.2 {}
 T {edges of hold to a few ns} 1300 -452 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1340 -540 0 0 {name=l12 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1460 -540 0 0 {name=l13 sig_type=std_logic lab=smp_d}
+C {lab_wire.sym} 1340 -540 0 0 {name=l13 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1460 -540 0 0 {name=l14 sig_type=std_logic lab=smp_d}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -600 0 0 {name=Mp_off
 L=0.15
 W=1
@@ -289,12 +290,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -600 2 0 {name=l14 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1580 -480 2 0 {name=l15 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1580 -600 2 0 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 -480 2 0 {name=l16 sig_type=std_logic lab=vssa}
 T {Wp 1, Wn 0.5: smp_e and z} 1670 -690 0 0 0.2 0.2 {}
 T {switch together from smp_d} 1670 -672 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1640 -540 0 0 {name=l16 sig_type=std_logic lab=smp_e}
-C {lab_pin.sym} 1980 -540 0 0 {name=l17 sig_type=std_logic lab=smp_d}
+C {lab_wire.sym} 1640 -540 0 0 {name=l17 sig_type=std_logic lab=smp_e}
+C {lab_pin.sym} 1980 -540 0 0 {name=l18 sig_type=std_logic lab=smp_d}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -600 0 0 {name=Mzp
 L=0.15
 W=0.5
@@ -321,9 +322,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 -600 2 0 {name=l18 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2100 -480 2 0 {name=l19 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2100 -420 2 0 {name=l20 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2100 -600 2 0 {name=l19 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2100 -480 2 0 {name=l20 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2100 -420 2 0 {name=l21 sig_type=std_logic lab=cn}
 T {W 0.5 each: z is pulled to cn and} 2190 -690 0 0 0.2 0.2 {}
 T {never below it, so Mtop sees} 2190 -672 0 0 0.2 0.2 {}
 T {vddi at most; narrow, so z} 2190 -654 0 0 0.2 0.2 {}
@@ -331,9 +332,9 @@ T {discharges gently into cn} 2190 -636 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -510 0 0 {name=Cz model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {Cz, 2 um: keeps the kick} 2340 -470 0 0 0.2 0.2 {}
 T {on z near the rails} 2340 -452 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2380 -540 0 0 {name=l21 sig_type=std_logic lab=z}
-C {lab_wire.sym} -160 -700 0 0 {name=l22 sig_type=std_logic lab=vddi}
-C {lab_wire.sym} -160 -380 0 0 {name=l23 sig_type=std_logic lab=vssi}
+C {lab_wire.sym} 2380 -540 0 0 {name=l22 sig_type=std_logic lab=z}
+C {lab_wire.sym} -160 -700 0 0 {name=l23 sig_type=std_logic lab=vddi}
+C {lab_wire.sym} -160 -380 0 0 {name=l24 sig_type=std_logic lab=vssi}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 2 0 {name=Mchg
 L=0.15
 W=1
@@ -347,7 +348,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2680 -270 0 0 {name=l24 sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 2680 -270 0 0 {name=l25 sig_type=std_logic lab=vddi}
 T {W 1: recharges Cb to vddi over} 2400 -300 0 0 0.2 0.2 {}
 T {the 29 hold cycles; well on cp} 2400 -282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -80 0 0 {name=Cb model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
@@ -367,13 +368,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2680 100 2 0 {name=l25 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2580 100 0 0 {name=l26 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2680 100 2 0 {name=l26 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2580 100 0 0 {name=l27 sig_type=std_logic lab=hold}
 T {W 10: grounds cn in hold; wide, so} 2370 150 0 0 0.2 0.2 {}
 T {cn stays within 40 mV of ground} 2370 168 0 0 0.2 0.2 {}
 T {while g charges from cp} 2370 186 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2800 -140 0 0 {name=l27 sig_type=std_logic lab=cp}
-C {lab_wire.sym} 2760 0 0 0 {name=l28 sig_type=std_logic lab=cn}
+C {lab_wire.sym} 2800 -140 0 0 {name=l28 sig_type=std_logic lab=cp}
+C {lab_wire.sym} 2760 0 0 0 {name=l29 sig_type=std_logic lab=cn}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -80 0 0 {name=Mtop
 L=0.15
 W=1
@@ -387,7 +388,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2840 -80 0 0 {name=l29 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2840 -80 0 0 {name=l30 sig_type=std_logic lab=z}
 T {W 1: connects cp to g; narrow, so g} 3020 -120 0 0 0.2 0.2 {}
 T {charges over about 1 ns; well on cp} 3020 -102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 100 0 1 {name=Min
@@ -403,9 +404,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2790 100 0 0 {name=l30 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2790 100 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {W 2: lifts cn to vin while tracking} 3020 90 0 0 0.2 0.2 {}
-C {lab_wire.sym} 3300 -200 0 0 {name=l31 sig_type=std_logic lab=g}
+C {lab_wire.sym} 3300 -200 0 0 {name=l32 sig_type=std_logic lab=g}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 100 0 0 {name=Msw
 L=0.15
 W=8
@@ -419,7 +420,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 100 2 0 {name=l32 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3300 100 2 0 {name=l33 sig_type=std_logic lab=vssa}
 C {opin.sym} 3400 20 0 0 {name=p2 lab=vout}
 C {ipin.sym} 2780 200 0 0 {name=p3 lab=vin}
 T {W 8: keeps the tracking error of a} 3340 130 0 0 0.2 0.2 {}
@@ -437,9 +438,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3520 -80 0 0 {name=l33 sig_type=std_logic lab=vddi}
-C {lab_pin.sym} 3600 -80 2 0 {name=l34 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} 3600 -20 0 0 {name=l35 sig_type=std_logic lab=x}
+C {lab_pin.sym} 3520 -80 0 0 {name=l34 sig_type=std_logic lab=vddi}
+C {lab_pin.sym} 3600 -80 2 0 {name=l35 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 3600 -20 0 0 {name=l36 sig_type=std_logic lab=x}
 T {W 10, gate on vddi: keeps the boosted} 3710 -170 0 0 0.2 0.2 {}
 T {g off Moff; ten times Moff, so x} 3710 -152 0 0 0.2 0.2 {}
 T {stays high while g falls} 3710 -134 0 0 0.2 0.2 {}
@@ -456,8 +457,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3520 40 0 0 {name=l36 sig_type=std_logic lab=smp_e}
-C {lab_pin.sym} 3600 40 2 0 {name=l37 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3520 40 0 0 {name=l37 sig_type=std_logic lab=smp_e}
+C {lab_pin.sym} 3600 40 2 0 {name=l38 sig_type=std_logic lab=vssa}
 T {W 1: weak, so g falls in about 1 ns} 3710 40 0 0 0.2 0.2 {}
 T {and Mcas stays within the rating} 3710 58 0 0 0.2 0.2 {}
 C {iopin.sym} -800 400 0 1 {name=p5 lab=vssa}
