@@ -74,11 +74,11 @@ The dac_range bench samples 1.2 V on both sides through the bootstrapped switche
 
 | Corner | s_v (V) | a_v (mV) | a (LSB) | s_minus_a_v (V) | Step 1 settling (ns) | Restore settling (ns) |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.1561 | 27.05 | 11.54 | 1.1290 | 8.93 | 1.54 |
-| ss_1v62_m40C | 1.1581 | 27.11 | 11.57 | 1.1310 | 11.95 | 1.64 |
-| ff_1v98_85C | 1.1541 | 26.87 | 11.46 | 1.1272 | 6.68 | 6.87 |
+| tt_1v80_27C | 1.1561 | 27.05 | 11.54 | 1.1290 | 8.94 | 1.56 |
+| ss_1v62_m40C | 1.1581 | 27.11 | 11.57 | 1.1310 | 11.95 | 1.65 |
+| ff_1v98_85C | 1.1541 | 26.87 | 11.46 | 1.1272 | 6.68 | 6.92 |
 
-Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER` on the schematic, on commit 59f469b of branch sampler. Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The six crossings of `make crossings` (design notes, section Crossings) give 7.8 to 10.5 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
+Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER` on the schematic, on commit 85bdfa3 of branch sampler. Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The six crossings of `make crossings` (design notes, section Crossings) give 7.8 to 10.5 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`, commit 59f469b, whose DAC is the same), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
 
 ## Findings R2 and R4
 

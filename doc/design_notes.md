@@ -173,31 +173,31 @@ includes signoff/phacal.toml and so nests a second include, so CI, which runs ev
 configuration in signoff/, never runs them. benches/crossings_table.tcl then gathers the rows
 of every log into build/crossings/table.md, and fails on a log that is missing or unreadable.
 
-The run below is `make crossings` on commit 59f469b of branch sampler (2026-12-21, schematic,
-23 minutes of wall time with two runs at a time). A switch row gives the worse of -40 and 85 C
-and names it.
+The run below is `make crossings` on commit 85bdfa3 of branch sampler (2026-12-22, schematic,
+25 minutes of wall time with two runs at a time). A switch row gives the worse
+of -40 and 85 C and names it.
 
 | Row | Limit | ss_1v98_m40C_low | ff_1v62_85C_high | ss_1v62_85C_low | ff_1v98_m40C_high | sf_1v62_m40C | fs_1v98_85C |
 |---|---|---|---|---|---|---|---|
-| converts_typical | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4404 |
-| converts | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4404 |
+| converts_typical | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4771 |
+| converts | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4771 |
 | comparator_noise | at most 0.4 mV rms | 0.217332 | 0.294495 | 0.442737 missed | 0.243115 | 0.226183 | 0.304111 |
 | comparator_decision_time | at most 15 ns | 1.0484 | 1.21 | 2.4076 | 0.7082 | 3.292 | 0.9933 |
-| sampled_sfdr | at least 66 dBc | 103.76 | 99.74 | 104.29 | 101.22 | 102.66 | 100.68 |
-| power | at most 15 uW | 11.1499 | 10.1068 | 9.11821 | 11.81 | 8.65784 | 12.7799 |
+| sampled_sfdr | at least 66 dBc | 106.63 | 100.08 | 103.58 | 101.82 | 98.92 | 101.1 |
+| power | at most 15 uW | 11.1478 | 10.0987 | 9.11676 | 11.8075 | 8.6564 | 12.7664 |
 | comparator_energy | at most 300 fJ | 1179.32 missed | 1043.01 missed | 972.15 missed | 1246.59 missed | 871.685 missed | 1439.71 missed |
-| dac_range_rule | at least 1.1 V | 1.12631 | 1.13029 | 1.1208 | 1.13206 | 1.12872 | 1.12793 |
-| dac_settling | at most 31.25 ns | 7.765 | 10.52 | 9.308 | 8.413 | 10.16 | 8.463 |
-| switch_gate_source | at most 1.98 V | 1.959 (-40 C) | 1.7504 (-40 C) | 1.796 (-40 C) | 1.9339 (-40 C) | 1.6958 (-40 C) | 1.9518 (-40 C) |
-| switch_gate_drain | at most 1.98 V | 1.9578 (-40 C) | 1.7504 (-40 C) | 1.7959 (-40 C) | 1.9333 (-40 C) | 1.6957 (-40 C) | 1.9509 (-40 C) |
-| switch_drain_source | at most 1.98 V | 1.9423 (-40 C) | 1.8176 (-40 C) | 1.9066 (-40 C) | 1.9337 (-40 C) | 1.8599 (-40 C) | 1.9529 (-40 C) |
+| dac_range_rule | at least 1.1 V | 1.12632 | 1.13029 | 1.1208 | 1.13206 | 1.12872 | 1.12794 |
+| dac_settling | at most 31.25 ns | 7.763 | 10.521 | 9.308 | 8.413 | 10.154 | 8.463 |
+| switch_gate_source | at most 1.98 V | 1.9429 (-40 C) | 1.75 (-40 C) | 1.7955 (-40 C) | 1.9337 (-40 C) | 1.6951 (-40 C) | 1.9387 (-40 C) |
+| switch_gate_drain | at most 1.98 V | 1.9439 (-40 C) | 1.75 (-40 C) | 1.7954 (-40 C) | 1.9282 (-40 C) | 1.695 (-40 C) | 1.9398 (-40 C) |
+| switch_drain_source | at most 1.98 V | 1.9429 (-40 C) | 1.8135 (-40 C) | 1.9085 (-40 C) | 1.9337 (-40 C) | 1.8236 (-40 C) | 1.9447 (-40 C) |
 | converter_overrange | at most 0 frames | 0 | 0 | 0 | 0 | 0 | 0 |
 | comparator_offset_sigma | at most 5 mV | 2.317438 | 3.160758 | 6.585781 missed | 2.444886 | 2.402822 | 3.459453 |
 
 Every row of the bootstrapped switch, the DAC and the converter holds at every crossing. The
-largest switch voltage is 1.959 V (gate-source on Mn_dly at ss_1v98_m40C_low), the case of
-finding F2, and the longest DAC settling is 10.5 ns against 31.25 ns. The comparator misses
-three rows. Its noise reads 0.443 mV rms at ss_1v62_85C_low (finding F1). Its offset sigma
+largest switch voltage is 1.9447 V (drain-source on Mcas at fs_1v98_85C), and the longest
+DAC settling is 10.5 ns against 31.25 ns. The comparator misses rows that are left to
+its own work. Its noise reads 0.443 mV rms at ss_1v62_85C_low (finding F1). Its offset sigma
 reads 6.59 mV at ss_1v62_85C_low, all of it at decision 12's common mode (2.36 mV at decision
 3). The energy stretch row is missed everywhere. The power row binds at typical only, so its
 figures here are for reference.

@@ -13,9 +13,9 @@ Each side samples its input on the DAC's top plate through one `bootstrap_switch
 
 The boost capacitor Cb (cp on top, cn below) is charged to the inset rail vddi during hold. While tracking, cn is lifted to vin and cp is connected to the switch gate g, so g sits near vin plus the stored voltage.
 
-The clock logic and the charger of Cb run from two inset rails of the cell's own. One divider of high-resistance poly, Rtop, Rmid and Rbot (240, 5520 and 240 um long, 0.35 um wide), runs from vdda to vssa and sets vddi at 96% of vdda and vssi at 4% of it. All three resistors are the same device, so the ratio holds over process, resistor corner and temperature, and the insets grow with the supply, which is where they are needed. Every clock inverter pulls up to vddi, the first one pulls down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb.
+The clock logic and the charger of Cb run from two inset rails of the cell's own. One divider of high-resistance poly, Rtop, Rmid and Rbot (240, 5520 and 240 um long, 0.35 um wide), runs from vdda to vssa and sets vddi at 96% of vdda and vssi at 4% of it. All three resistors are the same device, so the ratio holds over process, resistor corner and temperature, and the insets grow with the supply, which is where they are needed. Every clock inverter pulls up to vddi, the first two pull down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb.
 
-The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gives insets of 72 mV there. Its Thevenin resistance at vddi is about 265 kOhm, so the average clock current widens both insets. In the sampler bench at tt_1v80_27C, vddi sits 96 mV below vdda on average and never less than 72 mV, and vssi sits 87 mV above vssa on average and never less than 65 mV, because the falling edge of smp kicks it down briefly.
+The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gives insets of 72 mV there. Its Thevenin resistance at vddi is about 265 kOhm, so the average clock current widens both insets. In the sampler bench at tt_1v80_27C, vddi sits 96 mV below vdda on average and never less than 72 mV, and vssi sits 98 mV above vssa on average and never less than 68 mV, because the falling edge of smp kicks it down briefly.
 
 | Device | Size (um) | Role |
 |---|---|---|
@@ -27,7 +27,7 @@ The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gi
 | Mkick, Mzp | nfet 0.5 / 0.15, pfet 0.5 / 0.15 | Inverter from smp_d onto z, the gate of Mtop, with its low side on cn |
 | Mcas | nfet 10 / 0.15, gate vddi | Cascode that keeps the boosted g off Moff |
 | Moff | nfet 1 / 0.15, gate smp_e | Discharges g in hold |
-| Mp_inv, Mn_inv, Mp_dly, Mn_dly and Mp_off, Mn_off | 1 and 0.5 / 0.15 | smp_n, smp_d and smp_e |
+| Mp_inv, Mn_inv, Mp_dly, Mn_dly and Mp_off, Mn_off | 1 and 0.5 / 0.15 | smp_n, smp_d and smp_e; Mn_inv and Mn_dly on vssi |
 | Mp_hold, Mn_hold | 0.42 / 0.5 each | Slow inverter that makes hold, the gate of Mcn |
 | Cb | MIM 15 um square, 459 fF | Boost capacitor, over 15 times the g node's load |
 | Chold | MIM 7 um square | Slows both edges of hold to a few ns |
@@ -53,17 +53,17 @@ The post, `python3 benches/sampler_post.py`, reads the node voltages that the de
 
 ## Results
 
-Each row is `signoff sim signoff/phacal.toml sampler --corner CORNER` on the schematic, on commit 59f469b of branch sampler. The switch rows run the bench again at -40 and 85 C at every corner, and the voltage columns give the larger of the two.
+Each row is `signoff sim signoff/phacal.toml sampler --corner CORNER` on the schematic, on commit 85bdfa3 of branch sampler. The switch rows run the bench again at -40 and 85 C at every corner, and the voltage columns give the larger of the two.
 
 | Corner | sfdr_dbc | sndr_db | vgs_max_v | vgd_max_v | vds_max_v | vgb_max_v |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 106.84 | 101.18 | 1.7904 (-40 C) | 1.7902 (-40 C) | 1.8855 (-40 C) | 2.7806 (-40 C) |
-| ss_1v62_m40C | 108.61 | 104.51 | 1.8335 (-40 C) | 1.8334 (-40 C) | 1.9558 (-40 C) | 2.6334 (-40 C) |
-| ff_1v98_85C | 100.01 | 94.41 | 1.9491 (-40 C) | 1.9481 (-40 C) | 1.9344 (-40 C) | 2.9240 (-40 C) |
+| tt_1v80_27C | 99.99 | 98.55 | 1.7894 (-40 C) | 1.7892 (-40 C) | 1.8840 (-40 C) | 2.7819 (-40 C) |
+| ss_1v62_m40C | 104.81 | 101.74 | 1.8329 (-40 C) | 1.8329 (-40 C) | 1.9181 (-40 C) | 2.6337 (-40 C) |
+| ff_1v98_85C | 99.08 | 96.81 | 1.9352 (-40 C) | 1.9363 (-40 C) | 1.9352 (-40 C) | 2.9231 (-40 C) |
 
-The specification's 66 dBc holds at every corner with over 30 dB to spare, and at -40 and 85 C the sampled SFDR stays between 96.1 and 108.7 dBc. The six crossings of `make crossings` are in the design notes (section Crossings). Their worst is ss_1v98_m40C_low, with 1.9590 V gate-source on Mn_dly.
+The specification's 66 dBc holds at every corner with over 30 dB to spare, and at -40 and 85 C the sampled SFDR stays between 90.7 and 106.5 dBc. The six crossings of `make crossings` are in the design notes (section Crossings). Their worst is fs_1v98_85C, with 1.9447 V drain-source on Mcas.
 
-The lower boost slows the start of tracking a little. In the same runs the top plate is at most 5.5 mV from its input 20 ns after the sample clock rises (ss_1v62_m40C, 2.3 mV at tt_1v80_27C), and within 0.7 mV of it 50 ns after at every corner, well inside the 375 ns track time.
+The lower boost slows the start of tracking a little. In the same runs the top plate is at most 5.6 mV from its input 20 ns after the sample clock rises (ss_1v62_m40C, 2.4 mV at tt_1v80_27C), and within 0.7 mV of it 50 ns after at every corner, well inside the 375 ns track time.
 
 ## Voltage rating (finding R10)
 
@@ -71,16 +71,18 @@ Gate-bulk reaches VIN + VDDA only on Msw and Min, whose channels are inverted wh
 
 Gate-source, gate-drain and drain-source must stay within 1.98 V, which at ff_1v98_85C is the supply itself. A node that swings from rail to rail overshoots that rail at each edge, through the gate-drain capacitance of the stage that drives it. Any device with such a node on one terminal and the opposite rail on another then sees more than 1.98 V, however briefly. With every clock stage on vdda and vssa, the sampler bench at ff_1v98_85C gave 2.011 V on the clock inverters (Mn_dly, Mp_hold, Mn_hold) and 2.002 to 2.004 V on Mcn, Mtop and Mkick, and 13 of the 15 devices were above 1.98 V. Damping capacitors cannot close this gap. The kit buffer that drives smp swings from -0.006 to 1.998 V by itself, so every device with its gate on smp and its source on a rail saw at least 1.998 V.
 
-The inset rails remove the cause rather than the overshoot. The overshoots are still there (smp_n reaches 48 mV above vddi at ff_1v98_85C and -40 C), but no clock node reaches vdda any more, and smp itself only meets devices whose sources sit on vddi or vssi. The largest pair is gate-source on Mn_dly (smp_n to vssa), which is the overshoot of smp_n above vddi. It is worst with low capacitors and in the cold: 1.9491 V at ff_1v98_85C at -40 C and 1.9590 V at ss_1v98_m40C_low. At 1.62 V the largest is drain-source on Mcas, 1.9558 V at ss_1v62_m40C, because with its gate on vddi its source x sits a threshold below vddi while g is boosted. That figure depends on vin and the threshold rather than on the supply, and it grows by about 8 mV when the inset grows from 3.3% to 4% of vdda.
+The inset rails remove the cause rather than the overshoot. The overshoots are still there (smp_n reaches 46 mV above vddi at ff_1v98_85C and -40 C), but no clock node reaches vdda any more, and smp itself only meets devices whose sources sit on vddi or vssi. The largest pairs are the overshoots of the clock nodes above vddi, against vssa or against a node that sits low. They are worst with low capacitors and in the cold. At ff_1v98_85C at -40 C the largest is 1.9363 V gate-drain on Moff (smp_e against x), and at ss_1v98_m40C_low it is 1.9439 V, again on Moff. Among the crossings the largest is 1.9447 V drain-source on Mcas at fs_1v98_85C and -40 C. At lower supplies the largest is drain-source on Mcas, 1.9181 V at ss_1v62_m40C, because with its gate on vddi its source x sits a threshold below vddi while g is boosted. That figure depends on vin and the threshold rather than on the supply.
 
 The insets must scale with vdda, because the overshoot that they absorb comes on top of the full supply. An inset made from a current through a resistor tracks neither. The divider holds 4% of vdda at every corner, 79 mV at 1.98 V, and the clock load widens it on average.
 
-The peaks depend on where the simulator places its steps around the clock edges. The clock nodes repeat exactly from frame to frame, yet at ss_1v98_m40C_low the largest smp_n of each frame spreads from 1.937 to 1.959 V at the bench's own step (0.5 ns, at most 20 ns). A copy of the deck with a step of at most 0.05 ns over frames 2 to 4 (outside the repository, the same post functions) gave 1.9447 V gate-source on Mn_inv, against 1.9459 V from the bench's step over the same frames. The bench's step therefore does not understate the peak, and the row is judged on the larger figure that it prints.
+The peaks are kicks a few tens of ps wide, and their height depends on the simulator's step. The clock nodes repeat exactly from frame to frame, yet at the bench's own step (0.5 ns, at most 20 ns) the largest smp_n of each frame spread from 1.937 to 1.959 V at ss_1v98_m40C_low while Mn_dly still pulled down to vssa. Copies of the deck with a smaller largest step, run outside the repository over the first two to four frames and judged by the post's own functions, gave one smp_n peak in every frame, which rose as the step shrank: 1.9370 V at 0.1 ns, 1.9447 V at 0.05 ns, 1.9517 V at 0.02 ns and 1.9618 V at 0.01 ns, the last on Mn_dly. With Mn_dly on vssi the 0.01 ns run gives 1.9496 V (Mn_inv, smp against vssi). The figures at the bench's step are therefore not upper bounds. At this corner the bench reads about 7 mV below the 0.01 ns run, and the 0.01 ns figure had not settled yet.
 
-The fix costs the divider (0.27 uA per switch, about 1 uW for both at tt_1v80_27C, added to the converter's analog supply power), about 1 pF of MIM, about 6000 um of 0.35 um poly in each switch, and a boost lower by the inset. Against the bleed that it replaces, the divider lowers Msw's gate drive by a further 20 to 30 mV.
+The fix costs the divider (0.27 uA per switch, about 1 uW for both at tt_1v80_27C, which is part of the converter's analog supply power), about 1 pF of MIM, about 6000 um of 0.35 um poly in each switch, and a boost lower by the inset. Against the bleed that it replaces, the divider lowers Msw's gate drive by a further 20 to 30 mV. The divider draws a little less than the bleed did: `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` on commit 85bdfa3 (schematic) gives 10.47 uW for VDDA and VREF together, against 10.49 uW with the bleed, and the same 0.203 LSB largest error.
 
 ## Failures met on the way
 
 **Inset rails that tracked neither supply nor resistor (finding F2).** The first inset rails came from a bleed current through ten long NMOS in series between Rtop and Rbot (150 um each). The current falls at the slow corner while the resistors fall at their low corner, so the insets ran from 23 to 92 mV, and the smallest came at high supply, where they are needed most. `signoff sim benches/crossings.toml sampler --corner ss_1v98_m40C_low` on commit 4f1ecfd (schematic) gave 1.985 V gate-source and 1.983 V gate-drain on the clock stages. The divider of Rtop, Rmid and Rbot replaces the bleed, and the same run on commit 59f469b gives 1.9590 V and 1.9578 V.
 
 **Divider too shallow at 1/30.** A first divider of 200, 5600 and 200 um (insets of 3.3%, 66 mV at 1.98 V) gave 1.971 V on Mn_dly at ss_1v98_m40C_low, because at low capacitors and -40 C smp_n overshoots vddi by about 57 mV. The divider now sets 4%. A 3 um Cinv instead brought gate-source to 1.944 V, but it slowed smp_n and raised Mcas's drain-source to 1.974 V there and to 1.969 V at ss_1v62_m40C, so Cinv stays at 2 um.
+
+**Overshoot of smp_n against vssa.** With insets of 4%, the largest pair at ss_1v98_m40C_low was still the kick of smp_n above vddi, against vssa on Mn_dly and against the low smp_d on Mp_dly: 1.9590 V and 1.9578 V at the bench's step on commit 59f469b (`make crossings`), and 1.9618 V with a step of at most 0.01 ns. Mn_dly now pulls down to vssi, so smp_d also sits on vssi when low and both devices gain the inset. smp_d's low level of about 80 mV keeps the NMOS gates that it drives well off. The same runs give 1.9429 V gate-source and 1.9439 V gate-drain at the bench's step (commit 85bdfa3) and 1.9496 V at 0.01 ns.
