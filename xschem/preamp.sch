@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vdda}
 T {input pair quarter, area set by offset, L short for channel charge} 540 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M10
 L=7
-W=0.42
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,10 +171,10 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {diode load, narrow and long for a gain near 4} 840 245 0 0 0.2 0.2 {}
+T {diode load, overdrive for a gain near 3.5 with headroom for the pair when slow and hot} 840 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M11
 L=7
-W=0.42
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {diode load, narrow and long for a gain near 4} 1140 245 0 0 0.2 0.2 {}
+T {diode load, overdrive for a gain near 3.5 with headroom for the pair when slow and hot} 1140 245 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 200 0 0 {name=C1
 m=1
 value=2f}
