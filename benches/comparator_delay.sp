@@ -6,14 +6,19 @@ vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
 ibias ibias 0 1u
 
-* clock, enable and tail enable through kit buffers
+* clock and enable through kit buffers
 vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
 rclk clk_src clk_buf 1k
 xclk clk_buf 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 ven en_src 0 pwl(0 0 124.5n 0 125.5n {vdd})
 ren en_src en_buf 1k
 xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
-rtail en_src tail_buf 1k
+
+* The tail is on for the low half of each cycle, as the controller drives preamp_en: it
+* rises with each falling edge of CLK and falls with the rising edge that starts the
+* decision, so the latch decides while the preamplifier turns off.
+vtail tail_src 0 pulse(0 {vdd} 125n 1n 1n 61.5n 125n)
+rtail tail_src tail_buf 1k
 xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
 * The decisions' common modes scale with VREF and are written for VREF = 1.2 V.

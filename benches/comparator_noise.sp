@@ -12,12 +12,14 @@ vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
 ibias ibias 0 1u
 
-* clock held low, so the latch is in reset; enables on
+* The operating point is the end of the low half-cycle just before a decision: clock low,
+* so the latch is in reset, enable on, and the tail on as preamp_en holds it then.
 rclk 0 clk_buf 1k
 xclk clk_buf 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 ren vdig en_buf 1k
 xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
-xtail en_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
+rtail vdig tail_buf 1k
+xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
 * Source resistors are noiseless, so the figure is the comparator's own.
 * The decisions' common modes scale with VREF, and cm is given for VREF = 1.2 V.

@@ -6,13 +6,18 @@ vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
 ibias ibias 0 1u
 
-* one decision at 62.5 ns; the tail and enable are on from the start
+* one decision at 62.5 ns with the enable on from the start
 vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
 rclk clk_src clk_buf 1k
 xclk clk_buf 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 ren vdig en_buf 1k
 xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
-xtail en_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
+
+* The tail starts off and is on for the low half-cycle before the decision, as the
+* controller drives preamp_en, so every step starts the preamplifier from cold.
+vtail tail_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rtail tail_src tail_buf 1k
+xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
 
 * inputs at common mode cm with differential vid
 * The decisions' common modes scale with VREF, and cm is given for VREF = 1.2 V.

@@ -5,7 +5,8 @@
 // Frame state moves on the rising edge. Decisions are taken from the comparator's SR latch
 // on the falling edge, and the matching capacitor is switched on that same edge, so the DAC
 // settles while CLK is low and the comparator clock (CLK gated by cmp_en) only ever sees
-// an enable that changed while CLK was low.
+// an enable that changed while CLK was low. The preamplifier tail runs only in the low
+// half of each cycle that ends in a decision.
 module phacal_sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -54,7 +55,7 @@ module phacal_sequencer (
   end
 
   // decisions and DAC switching on the falling edge
-  logic deciding_a, deciding_b, decision;
+  logic deciding_a, deciding_b, decision, decides_next;
   logic [3:0] step;
 
   assign deciding_a = (cycle >= 5'(FirstA)) && (cycle <= 5'(LastA));
@@ -64,9 +65,30 @@ module phacal_sequencer (
   // A latch left undecided (both outputs equal) counts as a low decision.
   assign decision   = cmp_p & ~cmp_n;
 
+  // the rising edge that ends this cycle takes a decision
+  assign decides_next = ((cycle >= 5'(Hold)) && (cycle < 5'(LastA))) ||
+                        ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)));
+
+  // preamp_en rises on the falling edge before each decision and falls on the rising edge
+  // that takes it. It is the XOR of one flop on each edge, so only one of its inputs moves
+  // at a time and it cannot glitch. The latch decides within a few ns of that rising edge,
+  // well before the preamplifier outputs have collapsed.
+  logic tail_on_edge, tail_off_edge;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) tail_off_edge <= 1'b0;
+    else        tail_off_edge <= tail_on_edge;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) tail_on_edge <= 1'b0;
+    else        tail_on_edge <= decides_next ? ~tail_off_edge : tail_off_edge;
+  end
+
+  assign preamp_en = tail_on_edge ^ tail_off_edge;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      preamp_en <= 1'b0;
       cmp_en <= 1'b0;
       dac_p  <= '0;
       dac_n  <= '0;
@@ -75,11 +97,9 @@ module phacal_sequencer (
       bits_a <= '0;
       bits_b <= '0;
     end else begin
-      // The tail turns on half a cycle after the hold edge, once the switches are surely
-      // open, so that the pair's channel charge never reaches the sampled input.
-      preamp_en <= (cycle >= 5'(Hold)) && (cycle < 5'(LastB));
-      cmp_en <= ((cycle >= 5'(Hold)) && (cycle < 5'(LastA))) ||
-                ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)));
+      // The first tail pulse starts half a cycle after the hold edge, once the switches are
+      // surely open, so that the pair's channel charge never reaches the sampled input.
+      cmp_en <= decides_next;
 
       if (cycle == 5'(Hold)) begin
         inj_p <= 1'b1;
