@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=outp}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=outn}
-C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=tail_en}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=ibias}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vdda}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {devices/ipin.sym} -40 -20 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 840 -20 0 1 {name=p2 lab=inn}
+C {devices/opin.sym} 470 220 0 1 {name=p3 lab=outp}
+C {devices/opin.sym} 330 220 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -380 -170 0 0 {name=p5 lab=tail_en}
+C {devices/iopin.sym} 60 -150 0 1 {name=p6 lab=ibias}
+C {devices/iopin.sym} -380 -400 0 1 {name=p7 lab=vdda}
+C {devices/iopin.sym} -60 440 0 1 {name=p8 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -250 0 1 {name=M1
 L=1
 W=4
 nf=1 mult=1
@@ -23,12 +23,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {bias diode, W/L 4 keeps its overdrive low so the tail keeps its headroom} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 380 -250 0 0 {name=M2
 L=1
 W=14
 nf=1 mult=1
@@ -39,12 +34,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=tail_top}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {tail mirror, W ratio 3.5 gives about 2.6 uA} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 380 -130 0 0 {name=M3
 L=0.15
 W=4
 nf=1 mult=1
@@ -55,12 +45,25 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=tail_top}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {tail switch, wide for a drop of a few mV} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4
+N 240 -250 300 -250 {}
+N 300 -250 360 -250 {}
+N 200 -220 200 -190 {}
+N 200 -190 300 -190 {}
+N 300 -190 300 -250 {}
+N 200 -190 200 -150 {}
+N 200 -150 60 -150 {}
+N 400 -220 400 -190 {}
+N 400 -190 400 -160 {}
+C {devices/lab_wire.sym} 400 -190 0 0 {name=l13 sig_type=std_logic lab=tail_top}
+N 400 -100 400 -60 {}
+N 400 -60 400 20 {}
+N 200 -250 140 -250 {}
+C {devices/lab_pin.sym} 140 -250 0 0 {name=l1 sig_type=std_logic lab=vdda}
+N 400 -250 460 -250 {}
+C {devices/lab_pin.sym} 460 -250 0 1 {name=l2 sig_type=std_logic lab=vdda}
+N 400 -130 460 -130 {}
+C {devices/lab_pin.sym} 460 -130 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -230 0 0 {name=M4
 L=0.15
 W=1
 nf=1 mult=1
@@ -71,12 +74,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=tail_en}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdda}
-T {enable inverter, minimum} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8.sym} -260 -110 0 0 {name=M5
 L=0.15
 W=0.5
 nf=1 mult=1
@@ -87,12 +85,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=enable_b}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=tail_en}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {enable inverter, minimum} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6
+N -280 -230 -280 -170 {}
+N -280 -170 -280 -110 {}
+N -380 -170 -280 -170 {}
+N -240 -200 -240 -170 {}
+N -240 -170 -240 -140 {}
+N -240 -170 -100 -170 {}
+N -100 -170 -100 -130 {}
+N -100 -130 0 -130 {}
+N 0 -130 360 -130 {}
+C {devices/lab_wire.sym} 0 -130 0 0 {name=l14 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} -240 -60 0 1 {name=l4 sig_type=std_logic lab=vssa}
+N -240 -80 -240 -60 {}
+N -240 -230 -180 -230 {}
+C {devices/lab_pin.sym} -180 -230 0 1 {name=l5 sig_type=std_logic lab=vdda}
+N -240 -110 -180 -110 {}
+C {devices/lab_pin.sym} -180 -110 0 1 {name=l6 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 80 0 1 {name=M6
 L=1
 W=8
 nf=1 mult=1
@@ -103,12 +112,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vdda}
-T {input pair quarter, area set by offset, L short for channel charge} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=M7
 L=1
 W=8
 nf=1 mult=1
@@ -119,12 +123,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdda}
-T {input pair quarter, area set by offset, L short for channel charge} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 500 80 0 1 {name=M8
 L=1
 W=8
 nf=1 mult=1
@@ -135,12 +134,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=vdda}
-T {input pair quarter, area set by offset, L short for channel charge} 240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=M9
 L=1
 W=8
 nf=1 mult=1
@@ -151,12 +145,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l35 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vdda}
-T {input pair quarter, area set by offset, L short for channel charge} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M10
+N 80 50 80 20 {}
+N 320 50 320 20 {}
+N 480 50 480 20 {}
+N 720 50 720 20 {}
+N 80 20 320 20 {}
+N 320 20 400 20 {}
+N 400 20 480 20 {}
+N 480 20 640 20 {}
+N 640 20 720 20 {}
+C {devices/lab_wire.sym} 640 20 0 0 {name=l15 sig_type=std_logic lab=tail}
+N -40 -20 200 -20 {}
+N 200 -20 200 80 {}
+N 120 80 200 80 {}
+N 200 80 280 80 {}
+N 840 -20 600 -20 {}
+N 600 -20 600 80 {}
+N 520 80 600 80 {}
+N 600 80 680 80 {}
+N 80 80 20 80 {}
+C {devices/lab_pin.sym} 20 80 0 0 {name=l7 sig_type=std_logic lab=vdda}
+N 720 80 780 80 {}
+C {devices/lab_pin.sym} 780 80 0 1 {name=l8 sig_type=std_logic lab=vdda}
+N 320 80 400 80 {}
+N 400 80 480 80 {}
+N 400 80 400 110 {}
+C {devices/lab_pin.sym} 400 110 3 0 {name=l9 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 290 0 0 {name=M10
 L=7
 W=0.6
 nf=1 mult=1
@@ -167,12 +182,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {diode load, overdrive for a gain near 3.5 with headroom for the pair when slow and hot} 840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 290 0 1 {name=M11
 L=7
 W=0.6
 nf=1 mult=1
@@ -183,26 +193,66 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {diode load, overdrive for a gain near 3.5 with headroom for the pair when slow and hot} 1140 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 200 0 0 {name=C1
+N 80 110 80 140 {}
+N 80 140 200 140 {}
+N 200 140 320 140 {}
+N 320 110 320 140 {}
+N 480 110 480 140 {}
+N 480 140 600 140 {}
+N 600 140 720 140 {}
+N 720 110 720 140 {}
+N 200 140 200 220 {}
+N 200 220 200 260 {}
+N 160 290 160 220 {}
+N 160 220 200 220 {}
+N 600 140 600 220 {}
+N 600 220 600 260 {}
+N 640 290 640 220 {}
+N 640 220 600 220 {}
+N 200 220 330 220 {}
+N 600 220 470 220 {}
+N 200 320 200 440 {}
+N 600 320 600 440 {}
+N 200 290 260 290 {}
+C {devices/lab_pin.sym} 260 290 0 1 {name=l10 sig_type=std_logic lab=vssa}
+N 600 290 540 290 {}
+C {devices/lab_pin.sym} 540 290 0 0 {name=l11 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 20 290 0 0 {name=C2
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {wire estimate} 1440 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 400 0 0 {name=C2
+C {devices/capa.sym} 780 290 0 0 {name=C1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l47 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l48 sig_type=std_logic lab=vssa}
-T {wire estimate} -60 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 400 0 0 {name=C3
+C {devices/capa.sym} 330 -30 0 0 {name=C3
 m=1
 value=2f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l49 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {wire estimate} 240 445 0 0 0.2 0.2 {}
+N 80 140 20 140 {}
+N 20 140 20 260 {}
+N 20 320 20 440 {}
+N 720 140 780 140 {}
+N 780 140 780 260 {}
+N 780 320 780 440 {}
+N 400 -60 330 -60 {}
+C {devices/lab_pin.sym} 330 0 0 0 {name=l12 sig_type=std_logic lab=vssa}
+N -380 -400 -240 -400 {}
+N -240 -400 200 -400 {}
+N 200 -400 400 -400 {}
+N -240 -260 -240 -400 {}
+N 200 -280 200 -400 {}
+N 400 -280 400 -400 {}
+N -60 440 20 440 {}
+N 20 440 200 440 {}
+N 200 440 600 440 {}
+N 600 440 780 440 {}
+T {enable inverter, minimum} -470 -330 0 0 0.2 0.2 {}
+T {bias diode 4/1: low overdrive,} -20 -360 0 0 0.2 0.2 {}
+T {so the tail keeps its headroom} -20 -340 0 0 0.2 0.2 {}
+T {tail mirror 14/1: 3.5 x IBIAS, about 2.6 uA} 520 -270 0 0 0.2 0.2 {}
+T {tail switch 4/0.15: a few mV of drop} 520 -150 0 0 0.2 0.2 {}
+T {input pair: four 8/1 quarters, two a side,} 470 -110 0 0 0.2 0.2 {}
+T {16 um2 a side for offset, short L for channel charge} 470 -90 0 0 0.2 0.2 {}
+T {diode loads 0.6/7: gain near 3.5,} 250 330 0 0 0.2 0.2 {}
+T {pair saturated at 0 V when slow and hot} 250 350 0 0 0.2 0.2 {}
+T {wire estimate} -40 340 0 0 0.2 0.2 {}
+T {wire estimate} 730 340 0 0 0.2 0.2 {}
+T {wire estimate} 230 -90 0 0 0.2 0.2 {}

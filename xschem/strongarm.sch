@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=outp}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=outn}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {devices/ipin.sym} -100 -130 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 900 -130 0 1 {name=p2 lab=inn}
+C {devices/ipin.sym} -420 -190 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} 900 80 0 0 {name=p4 lab=outp}
+C {devices/opin.sym} -100 80 0 1 {name=p5 lab=outn}
+C {devices/iopin.sym} -420 -400 0 1 {name=p6 lab=vdda}
+C {devices/iopin.sym} -420 300 0 1 {name=p7 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M1
 L=0.15
 W=2
 nf=1 mult=1
@@ -22,12 +22,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {clock inverter} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} -300 -130 0 0 {name=M2
 L=0.15
 W=1
 nf=1 mult=1
@@ -38,12 +33,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vssa}
-T {clock inverter} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
+N -320 -250 -320 -190 {}
+N -320 -190 -320 -130 {}
+N -420 -190 -320 -190 {}
+N -280 -220 -280 -190 {}
+N -280 -190 -280 -160 {}
+N -280 -190 -160 -190 {}
+N -160 -190 -160 -250 {}
+N -160 -250 100 -250 {}
+N 100 -250 360 -250 {}
+C {devices/lab_wire.sym} 100 -250 0 0 {name=l1 sig_type=std_logic lab=clk_b}
+N -280 -100 -280 300 {}
+N -280 -250 -240 -250 {}
+C {devices/lab_pin.sym} -240 -250 0 1 {name=l2 sig_type=std_logic lab=vdda}
+N -280 -130 -240 -130 {}
+C {devices/lab_pin.sym} -240 -130 0 1 {name=l3 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -250 0 0 {name=M3
 L=0.15
 W=4
 nf=1 mult=1
@@ -54,12 +59,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {tail switch, wide so that the slow corner decides in a few ns} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -130 0 0 {name=M4
 L=0.5
 W=12
 nf=1 mult=1
@@ -70,12 +70,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=side_n}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdda}
-T {input pair, low threshold under a 0.9 V input, area for offset, L short for speed} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -130 0 1 {name=M5
 L=0.5
 W=12
 nf=1 mult=1
@@ -86,12 +81,23 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=side_p}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vdda}
-T {input pair, low threshold under a 0.9 V input, area for offset, L short for speed} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M6
+N 400 -220 400 -190 {}
+N 260 -160 260 -190 {}
+N 260 -190 330 -190 {}
+N 330 -190 400 -190 {}
+N 400 -190 540 -190 {}
+N 540 -190 620 -190 {}
+N 540 -160 540 -190 {}
+C {devices/lab_wire.sym} 330 -190 0 0 {name=l4 sig_type=std_logic lab=tail}
+N -100 -130 220 -130 {}
+N 900 -130 580 -130 {}
+N 400 -250 440 -250 {}
+C {devices/lab_pin.sym} 440 -250 0 1 {name=l5 sig_type=std_logic lab=vdda}
+N 260 -130 300 -130 {}
+C {devices/lab_pin.sym} 300 -130 0 1 {name=l6 sig_type=std_logic lab=vdda}
+N 540 -130 500 -130 {}
+C {devices/lab_pin.sym} 500 -130 0 0 {name=l7 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 1 {name=M6
 L=0.5
 W=2
 nf=1 mult=1
@@ -102,12 +108,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l23 sig_type=std_logic lab=side_n}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vdda}
-T {cross-coupled PMOS, low threshold to engage early at the slow corner} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=M7
 L=0.5
 W=2
 nf=1 mult=1
@@ -118,12 +119,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l27 sig_type=std_logic lab=side_p}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdda}
-T {cross-coupled PMOS, low threshold to engage early at the slow corner} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 280 140 0 1 {name=M8
 L=0.5
 W=1
 nf=1 mult=1
@@ -134,12 +130,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l31 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=vssa}
-T {cross-coupled NMOS, L 0.5 for matching} 240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 520 140 0 0 {name=M9
 L=0.5
 W=1
 nf=1 mult=1
@@ -150,12 +141,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l35 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {cross-coupled NMOS, L 0.5 for matching} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10
+N 260 -100 260 -70 {}
+N 260 -70 260 -30 {}
+N 540 -100 540 -70 {}
+N 540 -70 540 -30 {}
+N 260 30 260 50 {}
+N 260 50 260 80 {}
+N 260 80 260 110 {}
+N 540 30 540 50 {}
+N 540 50 540 80 {}
+N 540 80 540 110 {}
+N 300 0 300 90 {}
+N 300 90 300 140 {}
+N 500 0 500 90 {}
+N 500 90 500 140 {}
+N 260 50 500 90 {}
+N 540 50 300 90 {}
+N 260 170 260 300 {}
+N 540 170 540 300 {}
+N 260 0 220 0 {}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdda}
+N 540 0 580 0 {}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l9 sig_type=std_logic lab=vdda}
+N 260 140 220 140 {}
+C {devices/lab_pin.sym} 220 140 0 0 {name=l10 sig_type=std_logic lab=vssa}
+N 540 140 580 140 {}
+C {devices/lab_pin.sym} 580 140 0 1 {name=l11 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -40 0 0 {name=M12
 L=0.15
 W=0.5
 nf=1 mult=1
@@ -166,12 +178,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {reset, minimum} 840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 820 -40 0 1 {name=M13
 L=0.15
 W=0.5
 nf=1 mult=1
@@ -182,12 +189,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {reset, minimum} 1140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} -20 110 0 0 {name=M10
 L=0.15
 W=0.5
 nf=1 mult=1
@@ -198,12 +200,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 170 0 0 {name=l45 sig_type=std_logic lab=side_n}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l47 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vssa}
-T {reset, minimum} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 820 110 0 1 {name=M11
 L=0.15
 W=0.5
 nf=1 mult=1
@@ -214,38 +211,83 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=side_p}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vssa}
-T {reset, minimum} -60 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 400 0 0 {name=C1
+N 260 -70 200 -70 {}
+N 200 -70 140 -70 {}
+N 140 -70 0 -70 {}
+C {devices/lab_wire.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=side_n}
+N 540 -70 600 -70 {}
+N 600 -70 660 -70 {}
+N 660 -70 800 -70 {}
+C {devices/lab_wire.sym} 600 -70 0 0 {name=l13 sig_type=std_logic lab=side_p}
+N 260 80 140 80 {}
+N 140 80 0 80 {}
+N 0 80 -100 80 {}
+N 540 80 660 80 {}
+N 660 80 800 80 {}
+N 800 80 900 80 {}
+C {devices/lab_pin.sym} -40 -40 0 0 {name=l14 sig_type=std_logic lab=clk_b}
+N 0 -40 40 -40 {}
+C {devices/lab_pin.sym} 40 -40 0 1 {name=l15 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -40 110 0 0 {name=l16 sig_type=std_logic lab=clk_b}
+N 0 110 40 110 {}
+C {devices/lab_pin.sym} 40 110 0 1 {name=l17 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 840 -40 0 1 {name=l18 sig_type=std_logic lab=clk_b}
+N 800 -40 760 -40 {}
+C {devices/lab_pin.sym} 760 -40 0 0 {name=l19 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 840 110 0 1 {name=l20 sig_type=std_logic lab=clk_b}
+N 800 110 760 110 {}
+C {devices/lab_pin.sym} 760 110 0 0 {name=l21 sig_type=std_logic lab=vssa}
+N 0 -10 0 10 {}
+C {devices/lab_pin.sym} 0 10 0 1 {name=l22 sig_type=std_logic lab=vssa}
+N 800 -10 800 10 {}
+C {devices/lab_pin.sym} 800 10 0 1 {name=l23 sig_type=std_logic lab=vssa}
+N 0 140 0 300 {}
+N 800 140 800 300 {}
+C {devices/capa.sym} 140 -20 0 0 {name=C4
 m=1
 value=1f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l53 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l54 sig_type=std_logic lab=vssa}
-T {wire estimate} 240 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 400 0 0 {name=C2
+C {devices/capa.sym} 660 -20 0 0 {name=C3
 m=1
 value=1f}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l55 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l56 sig_type=std_logic lab=vssa}
-T {wire estimate} 540 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 400 0 0 {name=C3
+C {devices/capa.sym} 140 130 0 0 {name=C2
 m=1
 value=1f}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l57 sig_type=std_logic lab=side_p}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l58 sig_type=std_logic lab=vssa}
-T {wire estimate} 840 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 400 0 0 {name=C4
+C {devices/capa.sym} 660 130 0 0 {name=C1
 m=1
 value=1f}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l59 sig_type=std_logic lab=side_n}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l60 sig_type=std_logic lab=vssa}
-T {wire estimate} 1140 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 400 0 0 {name=C5
+C {devices/capa.sym} 620 -230 2 0 {name=C5
 m=1
 value=1f}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l61 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=l62 sig_type=std_logic lab=vssa}
-T {wire estimate} 1440 445 0 0 0.2 0.2 {}
+N 140 -70 140 -50 {}
+N 660 -70 660 -50 {}
+N 140 80 140 100 {}
+N 660 80 660 100 {}
+N 620 -190 620 -200 {}
+C {devices/lab_pin.sym} 620 -260 0 1 {name=l24 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 140 10 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 660 10 0 1 {name=l26 sig_type=std_logic lab=vssa}
+N 140 160 140 300 {}
+N 660 160 660 300 {}
+N -420 -400 -280 -400 {}
+N -280 -400 400 -400 {}
+N -280 -280 -280 -400 {}
+N 400 -280 400 -400 {}
+N -420 300 -280 300 {}
+N -280 300 0 300 {}
+N 0 300 140 300 {}
+N 140 300 260 300 {}
+N 260 300 540 300 {}
+N 540 300 660 300 {}
+N 660 300 800 300 {}
+T {clock inverter 2/0.15 and 1/0.15} -470 -330 0 0 0.2 0.2 {}
+T {tail switch 4/0.15: wide, so the slow} 450 -330 0 0 0.2 0.2 {}
+T {corner decides in a few ns} 450 -310 0 0 0.2 0.2 {}
+T {input pair lvt 12/0.5: low threshold under a 0.9 V} 600 -110 0 0 0.2 0.2 {}
+T {input, area for offset, short L for speed} 600 -90 0 0 0.2 0.2 {}
+T {cross-coupled PMOS lvt 2/0.5:} 310 -50 0 0 0.2 0.2 {}
+T {engage early at the slow corner} 310 -30 0 0 0.2 0.2 {}
+T {cross-coupled NMOS 1/0.5:} 310 190 0 0 0.2 0.2 {}
+T {L 0.5 for matching} 310 210 0 0 0.2 0.2 {}
+T {resets 0.5/0.15, minimum: sides and} -250 200 0 0 0.2 0.2 {}
+T {outputs low while clk is low} -250 220 0 0 0.2 0.2 {}
+T {C1 to C5: wire estimates} 650 200 0 0 0.2 0.2 {}
