@@ -55,8 +55,7 @@ N 200 -150 60 -150 {}
 N 400 -220 400 -190 {}
 N 400 -190 400 -160 {}
 C {devices/lab_wire.sym} 400 -190 0 0 {name=l13 sig_type=std_logic lab=tail_top}
-N 400 -100 400 -60 {}
-N 400 -60 400 20 {}
+N 400 -100 400 20 {}
 N 200 -250 140 -250 {}
 C {devices/lab_pin.sym} 140 -250 0 0 {name=l1 sig_type=std_logic lab=vdda}
 N 400 -250 460 -250 {}
@@ -200,7 +199,7 @@ N 320 110 320 140 {}
 N 480 110 480 140 {}
 N 480 140 600 140 {}
 N 600 140 720 140 {}
-N 720 110 720 140 {}
+N 720 140 720 110 {}
 N 200 140 200 220 {}
 N 200 220 200 260 {}
 N 160 290 160 220 {}
@@ -217,33 +216,14 @@ N 200 290 260 290 {}
 C {devices/lab_pin.sym} 260 290 0 1 {name=l10 sig_type=std_logic lab=vssa}
 N 600 290 540 290 {}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l11 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 20 290 0 0 {name=C2
-m=1
-value=2f}
-C {devices/capa.sym} 780 290 0 0 {name=C1
-m=1
-value=2f}
-C {devices/capa.sym} 330 -30 0 0 {name=C3
-m=1
-value=2f}
-N 80 140 20 140 {}
-N 20 140 20 260 {}
-N 20 320 20 440 {}
-N 720 140 780 140 {}
-N 780 140 780 260 {}
-N 780 320 780 440 {}
-N 400 -60 330 -60 {}
-C {devices/lab_pin.sym} 330 0 0 0 {name=l12 sig_type=std_logic lab=vssa}
 N -380 -400 -240 -400 {}
 N -240 -400 200 -400 {}
 N 200 -400 400 -400 {}
 N -240 -260 -240 -400 {}
 N 200 -280 200 -400 {}
 N 400 -280 400 -400 {}
-N -60 440 20 440 {}
-N 20 440 200 440 {}
+N -60 440 200 440 {}
 N 200 440 600 440 {}
-N 600 440 780 440 {}
 T {enable inverter, minimum} -470 -330 0 0 0.2 0.2 {}
 T {bias diode 4/1: low overdrive,} -20 -360 0 0 0.2 0.2 {}
 T {so the tail keeps its headroom} -20 -340 0 0 0.2 0.2 {}
@@ -253,6 +233,3 @@ T {input pair: four 8/1 quarters, two a side,} 470 -110 0 0 0.2 0.2 {}
 T {16 um2 a side for offset, short L for channel charge} 470 -90 0 0 0.2 0.2 {}
 T {diode loads 0.6/7: gain near 3.5,} 250 330 0 0 0.2 0.2 {}
 T {pair saturated at 0 V when slow and hot} 250 350 0 0 0.2 0.2 {}
-T {wire estimate} -40 340 0 0 0.2 0.2 {}
-T {wire estimate} 730 340 0 0 0.2 0.2 {}
-T {wire estimate} 230 -90 0 0 0.2 0.2 {}

@@ -60,8 +60,7 @@ N 120 -170 120 -130 {}
 N 120 -130 120 -90 {}
 N 120 -130 320 -130 {}
 N 320 -130 320 -90 {}
-N 320 -130 420 -130 {}
-N 420 -130 480 -130 {}
+N 320 -130 480 -130 {}
 N 120 -30 120 0 {}
 N 320 -30 320 0 {}
 N 80 -300 0 -300 {}
@@ -71,15 +70,9 @@ N 0 -60 80 -60 {}
 N -100 -180 0 -180 {}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l1 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 280 -60 0 0 {name=l2 sig_type=std_logic lab=qb}
-C {devices/capa.sym} 420 -80 0 0 {name=C1
-m=1
-value=1f}
-N 420 -130 420 -110 {}
-N 420 -50 420 0 {}
 N -100 -400 120 -400 {}
 N 0 0 120 0 {}
 N 120 0 320 0 {}
-N 320 0 420 0 {}
 N 120 -300 160 -300 {}
 C {devices/lab_pin.sym} 160 -300 0 1 {name=l3 sig_type=std_logic lab=vdda}
 N 120 -200 160 -200 {}
@@ -138,8 +131,7 @@ N 120 330 120 370 {}
 N 120 370 120 410 {}
 N 120 370 320 370 {}
 N 320 370 320 410 {}
-N 320 370 420 370 {}
-N 420 370 480 370 {}
+N 320 370 480 370 {}
 N 120 470 120 500 {}
 N 320 470 320 500 {}
 N 80 200 0 200 {}
@@ -149,15 +141,9 @@ N 0 440 80 440 {}
 N -100 320 0 320 {}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l7 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l8 sig_type=std_logic lab=q}
-C {devices/capa.sym} 420 420 0 0 {name=C2
-m=1
-value=1f}
-N 420 370 420 390 {}
-N 420 450 420 500 {}
 N 0 100 120 100 {}
 N -100 500 120 500 {}
 N 120 500 320 500 {}
-N 320 500 420 500 {}
 N 120 200 160 200 {}
 C {devices/lab_pin.sym} 160 200 0 1 {name=l9 sig_type=std_logic lab=vdda}
 N 120 300 160 300 {}
@@ -174,5 +160,3 @@ T {NMOS 0.5/0.15, minimum} 170 -20 0 0 0.2 0.2 {}
 T {NOR of s and q} 170 120 0 0 0.2 0.2 {}
 T {series PMOS 1/0.15: twice the NMOS width} 170 140 0 0 0.2 0.2 {}
 T {NMOS 0.5/0.15, minimum} 170 480 0 0 0.2 0.2 {}
-T {wire estimate} 440 -40 0 0 0.2 0.2 {}
-T {wire estimate} 440 460 0 0 0.2 0.2 {}

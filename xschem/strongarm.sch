@@ -86,7 +86,6 @@ N 260 -160 260 -190 {}
 N 260 -190 330 -190 {}
 N 330 -190 400 -190 {}
 N 400 -190 540 -190 {}
-N 540 -190 620 -190 {}
 N 540 -160 540 -190 {}
 C {devices/lab_wire.sym} 330 -190 0 0 {name=l4 sig_type=std_logic lab=tail}
 N -100 -130 220 -130 {}
@@ -212,18 +211,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 -70 200 -70 {}
-N 200 -70 140 -70 {}
-N 140 -70 0 -70 {}
+N 200 -70 0 -70 {}
 C {devices/lab_wire.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=side_n}
 N 540 -70 600 -70 {}
-N 600 -70 660 -70 {}
-N 660 -70 800 -70 {}
+N 600 -70 800 -70 {}
 C {devices/lab_wire.sym} 600 -70 0 0 {name=l13 sig_type=std_logic lab=side_p}
-N 260 80 140 80 {}
-N 140 80 0 80 {}
+N 260 80 0 80 {}
 N 0 80 -100 80 {}
-N 540 80 660 80 {}
-N 660 80 800 80 {}
+N 540 80 800 80 {}
 N 800 80 900 80 {}
 C {devices/lab_pin.sym} -40 -40 0 0 {name=l14 sig_type=std_logic lab=clk_b}
 N 0 -40 40 -40 {}
@@ -243,42 +238,15 @@ N 800 -10 800 10 {}
 C {devices/lab_pin.sym} 800 10 0 1 {name=l23 sig_type=std_logic lab=vssa}
 N 0 140 0 300 {}
 N 800 140 800 300 {}
-C {devices/capa.sym} 140 -20 0 0 {name=C4
-m=1
-value=1f}
-C {devices/capa.sym} 660 -20 0 0 {name=C3
-m=1
-value=1f}
-C {devices/capa.sym} 140 130 0 0 {name=C2
-m=1
-value=1f}
-C {devices/capa.sym} 660 130 0 0 {name=C1
-m=1
-value=1f}
-C {devices/capa.sym} 620 -230 2 0 {name=C5
-m=1
-value=1f}
-N 140 -70 140 -50 {}
-N 660 -70 660 -50 {}
-N 140 80 140 100 {}
-N 660 80 660 100 {}
-N 620 -190 620 -200 {}
-C {devices/lab_pin.sym} 620 -260 0 1 {name=l24 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 140 10 0 1 {name=l25 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 660 10 0 1 {name=l26 sig_type=std_logic lab=vssa}
-N 140 160 140 300 {}
-N 660 160 660 300 {}
 N -420 -400 -280 -400 {}
 N -280 -400 400 -400 {}
 N -280 -280 -280 -400 {}
 N 400 -280 400 -400 {}
 N -420 300 -280 300 {}
 N -280 300 0 300 {}
-N 0 300 140 300 {}
-N 140 300 260 300 {}
+N 0 300 260 300 {}
 N 260 300 540 300 {}
-N 540 300 660 300 {}
-N 660 300 800 300 {}
+N 540 300 800 300 {}
 T {clock inverter 2/0.15 and 1/0.15} -470 -330 0 0 0.2 0.2 {}
 T {tail switch 4/0.15: wide, so the slow} 450 -330 0 0 0.2 0.2 {}
 T {corner decides in a few ns} 450 -310 0 0 0.2 0.2 {}
@@ -290,4 +258,3 @@ T {cross-coupled NMOS 1/0.5:} 310 190 0 0 0.2 0.2 {}
 T {L 0.5 for matching} 310 210 0 0 0.2 0.2 {}
 T {resets 0.5/0.15, minimum: sides and} -250 200 0 0 0.2 0.2 {}
 T {outputs low while clk is low} -250 220 0 0 0.2 0.2 {}
-T {C1 to C5: wire estimates} 650 200 0 0 0.2 0.2 {}
