@@ -146,7 +146,8 @@ proc preamp_sweep::main {} {
     file mkdir $folder
     # ngspice leaves model check reports in its working folder
     cd $folder
-    set corners {ss_1v62_m40C ss -40 1.62 ff_1v98_85C ff 85 1.98}
+    # slow and hot at low supply leaves the pair the least headroom over its loads (finding F1)
+    set corners {ss_1v62_m40C ss -40 1.62 ss_1v62_85C ss 85 1.62 ff_1v98_85C ff 85 1.98}
 
     # pair variants
     set handle [open $netlist]
