@@ -2,7 +2,7 @@
 
 The comparator is a PMOS-input preamplifier with diode loads, followed by a StrongARM latch with a PMOS input pair and a NOR SR latch. The latch clock is CLK gated by the controller's enable in a kit AND gate (sky130_fd_sc_hd__and2_1), so its rising edge is CLK's own. The latch evaluates while CLK is high, with its outputs reset low while CLK is low, and the SR latch holds the decision for the controller's falling edge. The output outp is high when v(inp) > v(inn).
 
-The three leaf cells are xschem schematics (xschem/preamp.sch, strongarm.sch, sr_latch.sch) and spice/comparator.spice connects them with estimated wire loads.
+The three leaf cells are xschem schematics (xschem/preamp.sch, strongarm.sch, sr_latch.sch), drawn in their topology with each size's reason beside its device, and spice/comparator.spice connects them. Neither level carries estimated wire loads, because the comparator is being drawn and its extracted layout supplies them. Ideal capacitors would also fail LVS.
 
 ## Ports
 
@@ -11,87 +11,140 @@ The three leaf cells are xschem schematics (xschem/preamp.sch, strongarm.sch, sr
 | inp, inn | in | DAC top plates, common mode 0.02 to 0.59 V |
 | clk | in | CLK from a kit buffer, 8 MHz |
 | en | in | Convert enable, gates the latch clock |
-| tail_en | in | Preamplifier tail on while high (off while tracking) |
+| tail_en | in | Preamplifier tail on while high: the low half of each cycle that ends in a decision, off while tracking |
 | ibias | inout | 1 uA sunk by the bench from a diode-connected PMOS |
 | outp, outn | out | SR latch outputs, held from one rising edge of the latch clock to the next decision |
 | vdda, vssa | supply | 1.62 to 1.98 V |
 
 ## Preamplifier
 
-The input pair runs in weak inversion with about 1.3 uA a side, and the loads are narrow, long nfet_01v8_lvt diodes at a high overdrive, so the gain gm(pair)/gm(load) is near 4. The output common mode is one load VGS above ground (0.87 to 0.92 V). The tail mirrors IBIAS in a ratio of 3.5 and has a series switch driven by an inverted tail_en, so the tail is off while tracking. The pair shares one well tied to vdda.
+The input pair runs in weak inversion with about 1.3 uA a side, and the loads are narrow, long nfet_01v8_lvt diodes at a high overdrive, so the gain gm(pair)/gm(load) is near 3.5. The output common mode is one load VGS above ground (0.76 to 0.89 V over the corners). The tail mirrors IBIAS in a ratio of 3.5 and has a series switch driven by an inverted tail_en. The pair shares one well tied to vdda.
+
+### Tail gating (finding F5)
+
+The tail only runs while the preamplifier has work to do. The controller raises preamp_en on the falling edge of CLK before each decision, when the DAC switches, and drops it on the rising edge that takes the decision (rtl/phacal_sequencer.sv). The latch decides within a few ns of that edge while the preamplifier outputs are still held by their own capacitance, and the SR latch keeps the result through the high phase. The tail is therefore on for 24 half-cycles of the 32-cycle frame (cycles 3 to 14 and 16 to 27, low halves), where it used to run for the 26 whole cycles from the hold to the end of conversion B. The first pulse still starts half a cycle after the hold edge, so finding R3 holds.
+
+Each pulse starts the preamplifier from cold. The outputs come up from near ground and the differential then settles, both inside the 62.5 ns low phase, and this is what sets the tail current. A 10/1 mirror (about 1.9 uA) still passed the delay checks at tt_1v80_27C and ff_1v98_85C but settled less after a 50 mV decision, and an 8/1 mirror got decision 3 wrong (see the failures below), so the mirror stays at 14/1.
+
+The channel charge that the pair borrows from the floating top plates at each turn-on is returned at the turn-off that follows, so the top plates carry the same charge at every decision as with a tail that stays on.
+
+### Headroom when slow and hot (finding F1)
+
+The stack from vdda to ground is the tail, the pair and a load. At the common mode of decision 12 the pair's source sits one VSG above 0.02 V, and its drain one load VGS above ground. From -40 to 85 C on ss at 1.62 V the pair's source falls by about 150 mV while the load's VGS, at its high overdrive, rises by about 90 mV, because the load's lost mobility outweighs its lower threshold (tail and pair Vsd at 0 V in the sweeps with the first loads). With the first 0.42/7 loads this left the pair 53 mV at 0 V on ss, 1.62 V, 85 C, so it was in triode there and the gain fell below 1 (table below). The .noise estimate read 0.443 mV rms at decision 12 on that crossing, against 0.26 mV rms at decision 3. The wider 0.6/7 loads sit about 0.1 V lower and keep 157 mV across the pair at 0 V, at a gain of 3.4 to 3.6. A larger tail current would not have helped, since it raises the loads' VGS faster than the pair's VSG. Changing the pair was not needed, and a wider pair would have moved the DAC's top-plate capacitance.
+
+Pair Vsd and gain from `make preamp-sweep` at ss_1v62_85C, pfet_01v8 pair:
+
+| cm (V) | Loads 0.42/7: pair Vsd | gain | Loads 0.6/7: pair Vsd | gain |
+|---|---|---|---|---|
+| 0.00 | 0.053 | 0.92 | 0.157 | 3.44 |
+| 0.05 | 0.082 | 2.18 | 0.198 | 3.56 |
+| 0.10 | 0.119 | 3.64 | 0.239 | 3.60 |
+| 0.20 | 0.200 | 4.48 | 0.321 | 3.63 |
+
+The 0.42/7 column was made with the loads set back to 0.42/7 on a working copy of commit e82da15, the 0.6/7 column on that commit itself.
 
 ### Choice of input pair
 
-A pfet_01v8 pair and a pfet_01v8_lvt pair of the same size were swept from 0 to 0.65 V common mode at both extreme corners (`make preamp-sweep`). The lvt pair sits too low above the loads: its drain is near 0.9 V, so its source-drain voltage falls to 10 mV at 0 V on ss_1v62_m40C and 4 mV on ff_1v98_85C, and its gain collapses below 0.2 V at both corners. The pfet_01v8 pair keeps at least 0.2 V across itself everywhere, and its tail keeps 0.19 V at 0.25 V on ss_1v62_m40C (0.15 V is needed). Above 0.35 V the pfet_01v8 tail runs out of headroom at the slow corner and the gain falls to 1.5 at 0.6 V, which is enough for decisions 1 and 2. The pair is therefore pfet_01v8, which also has about half the mismatch of the lvt device for the same area.
+A pfet_01v8 pair and a pfet_01v8_lvt pair of the same size were swept from 0 to 0.65 V common mode at both extreme corners and at ss, 1.62 V, 85 C (`make preamp-sweep`). The lvt pair sits too low above the loads, so its source-drain voltage falls to 32 mV at 0 V on ss_1v62_m40C and 6 mV on ff_1v98_85C and ss_1v62_85C, and its gain collapses below 0.3 V. The pfet_01v8 pair keeps at least 0.15 V across itself everywhere, and its tail keeps 0.19 V at 0.25 V on ss_1v62_m40C (0.15 V is needed). Above 0.35 V the pfet_01v8 tail runs out of headroom at the slow corner and the gain falls to 1.3 at 0.6 V, which is enough for decisions 1 and 2. The pair is therefore pfet_01v8, which also has about half the mismatch of the lvt device for the same area.
 
-Output of `make preamp-sweep` (tail and pair Vsd in V, current per branch in uA):
+Output of `make preamp-sweep` (tail and pair Vsd in V, current per branch in uA), commit e82da15, without wire loads:
 
 ```
 corner         pair             cm_V tail_vsd_V pair_vsd_V    branch_uA   gain
-ss_1v62_m40C   pfet_01v8        0.00      0.392      0.296        1.217   4.35
-ss_1v62_m40C   pfet_01v8        0.05      0.352      0.338        1.214   4.34
-ss_1v62_m40C   pfet_01v8        0.10      0.313      0.379        1.211   4.33
-ss_1v62_m40C   pfet_01v8        0.15      0.273      0.420        1.207   4.32
-ss_1v62_m40C   pfet_01v8        0.20      0.233      0.461        1.202   4.31
-ss_1v62_m40C   pfet_01v8        0.25      0.193      0.503        1.196   4.29
-ss_1v62_m40C   pfet_01v8        0.30      0.154      0.544        1.185   4.27
-ss_1v62_m40C   pfet_01v8        0.35      0.115      0.587        1.164   4.22
-ss_1v62_m40C   pfet_01v8        0.40      0.077      0.637        1.097   4.10
-ss_1v62_m40C   pfet_01v8        0.45      0.046      0.706        0.894   3.73
-ss_1v62_m40C   pfet_01v8        0.50      0.023      0.800        0.569   3.01
-ss_1v62_m40C   pfet_01v8        0.55      0.010      0.897        0.284   2.13
-ss_1v62_m40C   pfet_01v8        0.60      0.004      0.977        0.119   1.46
-ss_1v62_m40C   pfet_01v8        0.65      0.002      1.037        0.045   1.09
-ff_1v98_85C    pfet_01v8        0.00      0.886      0.199        1.402   3.87
-ff_1v98_85C    pfet_01v8        0.05      0.845      0.241        1.400   3.92
-ff_1v98_85C    pfet_01v8        0.10      0.804      0.282        1.398   3.95
-ff_1v98_85C    pfet_01v8        0.15      0.764      0.324        1.396   3.96
-ff_1v98_85C    pfet_01v8        0.20      0.723      0.366        1.393   3.96
-ff_1v98_85C    pfet_01v8        0.25      0.682      0.407        1.391   3.96
-ff_1v98_85C    pfet_01v8        0.30      0.641      0.449        1.389   3.96
-ff_1v98_85C    pfet_01v8        0.35      0.601      0.490        1.386   3.96
-ff_1v98_85C    pfet_01v8        0.40      0.560      0.531        1.384   3.96
-ff_1v98_85C    pfet_01v8        0.45      0.519      0.573        1.381   3.95
-ff_1v98_85C    pfet_01v8        0.50      0.479      0.614        1.378   3.95
-ff_1v98_85C    pfet_01v8        0.55      0.438      0.655        1.375   3.94
-ff_1v98_85C    pfet_01v8        0.60      0.398      0.696        1.372   3.94
-ff_1v98_85C    pfet_01v8        0.65      0.358      0.737        1.368   3.93
-ss_1v62_m40C   pfet_01v8_lvt    0.00      0.556      0.010        1.229   0.11
-ss_1v62_m40C   pfet_01v8_lvt    0.05      0.555      0.017        1.229   0.26
-ss_1v62_m40C   pfet_01v8_lvt    0.10      0.554      0.033        1.229   0.64
-ss_1v62_m40C   pfet_01v8_lvt    0.15      0.550      0.058        1.228   1.47
-ss_1v62_m40C   pfet_01v8_lvt    0.20      0.542      0.092        1.228   2.53
-ss_1v62_m40C   pfet_01v8_lvt    0.25      0.526      0.131        1.227   3.22
-ss_1v62_m40C   pfet_01v8_lvt    0.30      0.500      0.171        1.225   3.55
-ss_1v62_m40C   pfet_01v8_lvt    0.35      0.468      0.212        1.223   3.68
-ss_1v62_m40C   pfet_01v8_lvt    0.40      0.432      0.253        1.221   3.73
-ss_1v62_m40C   pfet_01v8_lvt    0.45      0.395      0.294        1.218   3.77
-ss_1v62_m40C   pfet_01v8_lvt    0.50      0.356      0.335        1.215   3.76
-ss_1v62_m40C   pfet_01v8_lvt    0.55      0.316      0.376        1.211   3.74
-ss_1v62_m40C   pfet_01v8_lvt    0.60      0.277      0.417        1.207   3.73
-ss_1v62_m40C   pfet_01v8_lvt    0.65      0.237      0.457        1.202   3.70
-ff_1v98_85C    pfet_01v8_lvt    0.00      1.073      0.004        1.410   0.01
-ff_1v98_85C    pfet_01v8_lvt    0.05      1.073      0.005        1.410   0.02
-ff_1v98_85C    pfet_01v8_lvt    0.10      1.072      0.006        1.410   0.03
-ff_1v98_85C    pfet_01v8_lvt    0.15      1.071      0.007        1.410   0.03
-ff_1v98_85C    pfet_01v8_lvt    0.20      1.069      0.009        1.410   0.05
-ff_1v98_85C    pfet_01v8_lvt    0.25      1.065      0.013        1.409   0.10
-ff_1v98_85C    pfet_01v8_lvt    0.30      1.059      0.019        1.409   0.17
-ff_1v98_85C    pfet_01v8_lvt    0.35      1.050      0.029        1.409   0.31
-ff_1v98_85C    pfet_01v8_lvt    0.40      1.035      0.045        1.408   0.61
-ff_1v98_85C    pfet_01v8_lvt    0.45      1.012      0.069        1.407   1.16
-ff_1v98_85C    pfet_01v8_lvt    0.50      0.981      0.101        1.406   1.99
-ff_1v98_85C    pfet_01v8_lvt    0.55      0.945      0.138        1.404   2.77
-ff_1v98_85C    pfet_01v8_lvt    0.60      0.907      0.177        1.403   3.42
-ff_1v98_85C    pfet_01v8_lvt    0.65      0.867      0.219        1.401   3.62
+ss_1v62_m40C   pfet_01v8        0.00      0.392      0.380        1.217   3.56
+ss_1v62_m40C   pfet_01v8        0.05      0.353      0.422        1.214   3.55
+ss_1v62_m40C   pfet_01v8        0.10      0.313      0.463        1.211   3.54
+ss_1v62_m40C   pfet_01v8        0.15      0.273      0.504        1.207   3.53
+ss_1v62_m40C   pfet_01v8        0.20      0.233      0.545        1.202   3.52
+ss_1v62_m40C   pfet_01v8        0.25      0.193      0.586        1.196   3.50
+ss_1v62_m40C   pfet_01v8        0.30      0.154      0.628        1.185   3.48
+ss_1v62_m40C   pfet_01v8        0.35      0.115      0.670        1.164   3.44
+ss_1v62_m40C   pfet_01v8        0.40      0.077      0.717        1.097   3.35
+ss_1v62_m40C   pfet_01v8        0.45      0.046      0.779        0.895   3.05
+ss_1v62_m40C   pfet_01v8        0.50      0.023      0.860        0.570   2.46
+ss_1v62_m40C   pfet_01v8        0.55      0.010      0.942        0.284   1.77
+ss_1v62_m40C   pfet_01v8        0.60      0.004      1.010        0.119   1.26
+ss_1v62_m40C   pfet_01v8        0.65      0.002      1.064        0.045   0.98
+ss_1v62_85C    pfet_01v8        0.00      0.560      0.157        1.386   3.44
+ss_1v62_85C    pfet_01v8        0.05      0.522      0.198        1.384   3.56
+ss_1v62_85C    pfet_01v8        0.10      0.482      0.239        1.381   3.60
+ss_1v62_85C    pfet_01v8        0.15      0.443      0.280        1.378   3.63
+ss_1v62_85C    pfet_01v8        0.20      0.403      0.321        1.375   3.63
+ss_1v62_85C    pfet_01v8        0.25      0.364      0.361        1.371   3.63
+ss_1v62_85C    pfet_01v8        0.30      0.324      0.402        1.367   3.62
+ss_1v62_85C    pfet_01v8        0.35      0.285      0.443        1.363   3.62
+ss_1v62_85C    pfet_01v8        0.40      0.245      0.484        1.357   3.61
+ss_1v62_85C    pfet_01v8        0.45      0.206      0.525        1.350   3.60
+ss_1v62_85C    pfet_01v8        0.50      0.167      0.566        1.336   3.58
+ss_1v62_85C    pfet_01v8        0.55      0.129      0.610        1.307   3.54
+ss_1v62_85C    pfet_01v8        0.60      0.093      0.661        1.227   3.44
+ss_1v62_85C    pfet_01v8        0.65      0.063      0.727        1.042   3.19
+ff_1v98_85C    pfet_01v8        0.00      0.887      0.285        1.402   3.33
+ff_1v98_85C    pfet_01v8        0.05      0.846      0.326        1.400   3.34
+ff_1v98_85C    pfet_01v8        0.10      0.804      0.368        1.398   3.34
+ff_1v98_85C    pfet_01v8        0.15      0.764      0.410        1.396   3.34
+ff_1v98_85C    pfet_01v8        0.20      0.723      0.451        1.393   3.34
+ff_1v98_85C    pfet_01v8        0.25      0.682      0.493        1.391   3.34
+ff_1v98_85C    pfet_01v8        0.30      0.642      0.534        1.389   3.34
+ff_1v98_85C    pfet_01v8        0.35      0.601      0.576        1.386   3.33
+ff_1v98_85C    pfet_01v8        0.40      0.560      0.617        1.384   3.33
+ff_1v98_85C    pfet_01v8        0.45      0.520      0.658        1.381   3.33
+ff_1v98_85C    pfet_01v8        0.50      0.479      0.699        1.378   3.32
+ff_1v98_85C    pfet_01v8        0.55      0.439      0.740        1.375   3.31
+ff_1v98_85C    pfet_01v8        0.60      0.398      0.781        1.372   3.31
+ff_1v98_85C    pfet_01v8        0.65      0.358      0.822        1.368   3.30
+ss_1v62_m40C   pfet_01v8_lvt    0.00      0.562      0.032        1.229   0.61
+ss_1v62_m40C   pfet_01v8_lvt    0.05      0.559      0.058        1.229   1.35
+ss_1v62_m40C   pfet_01v8_lvt    0.10      0.556      0.092        1.229   2.22
+ss_1v62_m40C   pfet_01v8_lvt    0.15      0.552      0.131        1.229   2.75
+ss_1v62_m40C   pfet_01v8_lvt    0.20      0.544      0.171        1.228   2.99
+ss_1v62_m40C   pfet_01v8_lvt    0.25      0.528      0.212        1.227   3.08
+ss_1v62_m40C   pfet_01v8_lvt    0.30      0.502      0.253        1.225   3.12
+ss_1v62_m40C   pfet_01v8_lvt    0.35      0.470      0.294        1.223   3.13
+ss_1v62_m40C   pfet_01v8_lvt    0.40      0.434      0.335        1.221   3.12
+ss_1v62_m40C   pfet_01v8_lvt    0.45      0.396      0.376        1.218   3.12
+ss_1v62_m40C   pfet_01v8_lvt    0.50      0.357      0.417        1.215   3.10
+ss_1v62_m40C   pfet_01v8_lvt    0.55      0.318      0.458        1.211   3.09
+ss_1v62_m40C   pfet_01v8_lvt    0.60      0.278      0.499        1.207   3.07
+ss_1v62_m40C   pfet_01v8_lvt    0.65      0.239      0.540        1.203   3.05
+ss_1v62_85C    pfet_01v8_lvt    0.00      0.695      0.006        1.395   0.03
+ss_1v62_85C    pfet_01v8_lvt    0.05      0.694      0.008        1.395   0.04
+ss_1v62_85C    pfet_01v8_lvt    0.10      0.692      0.010        1.394   0.06
+ss_1v62_85C    pfet_01v8_lvt    0.15      0.690      0.013        1.394   0.09
+ss_1v62_85C    pfet_01v8_lvt    0.20      0.684      0.020        1.394   0.19
+ss_1v62_85C    pfet_01v8_lvt    0.25      0.675      0.031        1.393   0.35
+ss_1v62_85C    pfet_01v8_lvt    0.30      0.660      0.048        1.393   0.68
+ss_1v62_85C    pfet_01v8_lvt    0.35      0.638      0.073        1.391   1.27
+ss_1v62_85C    pfet_01v8_lvt    0.40      0.608      0.106        1.389   2.08
+ss_1v62_85C    pfet_01v8_lvt    0.45      0.573      0.143        1.387   2.74
+ss_1v62_85C    pfet_01v8_lvt    0.50      0.537      0.182        1.385   3.26
+ss_1v62_85C    pfet_01v8_lvt    0.55      0.498      0.223        1.382   3.39
+ss_1v62_85C    pfet_01v8_lvt    0.60      0.458      0.264        1.379   3.43
+ss_1v62_85C    pfet_01v8_lvt    0.65      0.419      0.305        1.376   3.45
+ff_1v98_85C    pfet_01v8_lvt    0.00      1.147      0.006        1.413   0.02
+ff_1v98_85C    pfet_01v8_lvt    0.05      1.146      0.007        1.413   0.04
+ff_1v98_85C    pfet_01v8_lvt    0.10      1.144      0.010        1.413   0.06
+ff_1v98_85C    pfet_01v8_lvt    0.15      1.141      0.012        1.413   0.08
+ff_1v98_85C    pfet_01v8_lvt    0.20      1.136      0.019        1.412   0.17
+ff_1v98_85C    pfet_01v8_lvt    0.25      1.128      0.029        1.412   0.31
+ff_1v98_85C    pfet_01v8_lvt    0.30      1.114      0.045        1.411   0.58
+ff_1v98_85C    pfet_01v8_lvt    0.35      1.092      0.069        1.411   1.09
+ff_1v98_85C    pfet_01v8_lvt    0.40      1.063      0.101        1.409   1.82
+ff_1v98_85C    pfet_01v8_lvt    0.45      1.028      0.138        1.408   2.46
+ff_1v98_85C    pfet_01v8_lvt    0.50      0.989      0.178        1.406   2.84
+ff_1v98_85C    pfet_01v8_lvt    0.55      0.950      0.219        1.405   3.10
+ff_1v98_85C    pfet_01v8_lvt    0.60      0.910      0.261        1.403   3.15
+ff_1v98_85C    pfet_01v8_lvt    0.65      0.869      0.303        1.401   3.17
 
 corner           cm_V   gain     bw_MHz
-tt_1v80_27C      0.20   4.11       30.8
-tt_1v80_27C      0.02   4.10       30.7
-ss_1v62_m40C     0.20   4.31       31.4
-ss_1v62_m40C     0.02   4.35       31.6
-ff_1v98_85C      0.20   3.96       30.5
-ff_1v98_85C      0.02   3.90       30.3
+tt_1v80_27C      0.20   3.42       34.4
+tt_1v80_27C      0.02   3.43       34.5
+ss_1v62_m40C     0.20   3.52       36.1
+ss_1v62_m40C     0.02   3.56       36.3
+ss_1v62_85C      0.20   3.62       27.7
+ss_1v62_85C      0.02   3.51       27.3
+ff_1v98_85C      0.20   3.34       33.5
+ff_1v98_85C      0.02   3.34       33.5
 ```
 
 The second table is the built preamplifier with the StrongARM latch (in reset) as its load.
@@ -101,41 +154,54 @@ The second table is the built preamplifier with the StrongARM latch (in reset) a
 | Device | Size (W/L in um) | Reason |
 |---|---|---|
 | Input pair, pfet_01v8 | 4 x 8/1, two per side | Offset: 16 um2 a side; short L keeps the channel charge low; four devices suit a common-centroid quad |
-| Loads, nfet_01v8_lvt | 0.42/7 | Overdrive near 0.4 V for a gain near 4 |
+| Loads, nfet_01v8_lvt | 0.6/7 | Overdrive for a gain near 3.5, low enough to keep the pair saturated at 0 V when slow and hot (finding F1) |
 | Bias diode, pfet_01v8 | 4/1 | Low overdrive, so the tail keeps its headroom at 0.25 V on the slow corner |
-| Tail mirror, pfet_01v8 | 14/1 | About 2.6 uA, which sets the 30 MHz bandwidth with the latch as load |
+| Tail mirror, pfet_01v8 | 14/1 | About 2.6 uA, which the cold start of each gated pulse needs to settle within the low phase |
 | Tail switch, pfet_01v8 | 4/0.15 | A few mV of drop |
+| Enable inverter | 1/0.15 and 0.5/0.15 | Minimum |
 
-The comparator draws 3.64 uA from vdda with the tail on at tt_1v80_27C (static_ua of comparator_delay), of which 1 uA is the bias branch. With the tail on 26 of 32 cycles the preamplifier and its bias therefore draw about 5.7 uW at typical, above the 5 uW budget. A smaller tail would cost bandwidth, because the load must stay at a high overdrive for the gain.
+The comparator draws 3.61 uA from vdda at the end of a low phase with the tail on at tt_1v80_27C (static_ua of comparator_delay), of which 1 uA is the bias branch. The bias branch runs all the time, since the bench sinks IBIAS continuously, and costs 1.8 uW and 225 fJ a decision. The tail's share of a frame is 24 half-cycles, about 1.8 uW at typical before the charge that each start-up takes.
 
 ## StrongARM latch and SR latch
 
-The preamplifier output sits near 0.9 V, so the latch input pair is a pfet_01v8_lvt device, 12/0.5. Its length is short because the pair runs at a low VSG on the slow corner (about 0.7 V at 1.62 V), where a longer pair decides too slowly. The cross-coupled PMOS are pfet_01v8_lvt too (2/0.5), so that regeneration starts early at the slow corner, and the cross-coupled NMOS are 1/0.5. The side nodes and outputs are reset low by minimum NMOS switches, and the latch has its own clock inverter for the tail (4/0.15) and the resets. Its offset is divided by the preamplifier gain, but it is still a large share of the comparator's offset, because its input pair also kicks charge back into the high-impedance preamplifier outputs.
+The preamplifier output sits near 0.8 V, so the latch input pair is a pfet_01v8_lvt device, 12/0.5. Its length is short because the pair runs at a low VSG on the slow corner (about 0.7 V at 1.62 V), where a longer pair decides too slowly. The cross-coupled PMOS are pfet_01v8_lvt too (2/0.5), so that regeneration starts early at the slow corner, and the cross-coupled NMOS are 1/0.5. The side nodes and outputs are reset low by minimum NMOS switches, and the latch has its own clock inverter for the tail (4/0.15) and the resets. Its offset is divided by the preamplifier gain, but it is still a large share of the comparator's offset, because its input pair also kicks charge back into the high-impedance preamplifier outputs.
 
 The SR latch is two NOR gates of minimum devices. Both inputs are low during reset, which is its hold state, and each output drives a kit buffer in the benches.
 
 ## Figures
 
-All figures are from the schematics with estimated wire loads, run by `signoff sim signoff/phacal.toml BENCH --corner CORNER` (with `--samples 30` for offset).
+All figures are from the schematics without wire loads, commit 39cef80 on branch circuit, run by `signoff sim signoff/phacal.toml BENCH --corner CORNER` (with `--samples 30` for offset). The noise at both ends of the temperature range comes from the row comparator_noise_temperature_ends, which runs the same bench at -40 and 85 C at each corner.
 
 | Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| Offset sigma, 30 samples (comparator_offset) | 2.44 mV | 2.32 mV | 3.32 mV | 5 mV |
-| Noise, .noise estimate (comparator_noise) | 0.259 mV rms | 0.215 mV rms | 0.298 mV rms | 0.4 mV rms |
-| Decision time, 1 mV (comparator_delay) | 1.13 ns | 4.56 ns | 0.88 ns | 15 ns |
-| Energy a decision (comparator_delay) | 1115 fJ | 864 fJ | 1471 fJ | 300 fJ stretch, typical |
+| Offset sigma, 30 samples (comparator_offset) | 2.52 mV | 2.46 mV | 3.14 mV | 5 mV |
+| Noise, .noise estimate (comparator_noise) | 0.294 mV rms | 0.247 mV rms | 0.335 mV rms | 0.4 mV rms |
+| Noise at -40 C | 0.259 mV rms | 0.247 mV rms | 0.271 mV rms | 0.4 mV rms |
+| Noise at 85 C | 0.319 mV rms | 0.302 mV rms | 0.335 mV rms | 0.4 mV rms |
+| Decision time, 1 mV (comparator_delay) | 0.95 ns | 2.33 ns | 0.79 ns | 15 ns |
+| Energy a decision (comparator_delay) | 922 fJ | 679 fJ | 1237 fJ | 300 fJ stretch, typical |
 | Decisions 1 and 2 check failures (comparator_delay) | 0 | 0 | 0 | 0 |
 
-The energy stretch row is not met. About 0.7 pJ of each decision is the preamplifier's static current over 125 ns, and the latch, clock gate and SR latch take the rest.
+The crossing of finding F1 (ss, 1.62 V, 85 C, low resistors and capacitors) was run from a configuration under build/ that includes signoff/phacal.toml and adds that one corner. It reads 0.302 mV rms of noise (0.443 before the fix, commit 26f3e93), a decision time of 1.64 ns and no check failures.
+
+The whole converter at tt_1v80_27C with the gated tail (`make all`, then `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C`) converted within 0.203 LSB and drew 9.25 uW at commit 2786177, with the comparator's wire loads, and 9.11 uW at commit 39cef80, without them. With the tail on for whole cycles it drew 10.49 uW (commit c00c9e6).
+
+The energy stretch row is not met, and it cannot be met with this bias and latch. IBIAS alone costs 225 fJ a decision, and the latch, clock gate and SR latch about 296 fJ (the 1115 fJ of commit c00c9e6 less its 819 fJ of static current), 521 fJ before any preamplifier current. Gating brought the figure from 1115 to 922 fJ. The three attempts are listed in signoff/pending.
 
 ## Benches
 
-**comparator_offset.** Each sample bisects the trip point with alterparam in 11 steps from +/-30 mV, at the common modes of decision 3 (0.20 V) and decision 12 (0.02 V). Every step is one decision from the operating point. The deck prints offset_d3_mv and offset_d12_mv, and offset_mv is the signed one of larger magnitude, so its sigma over samples keeps the sign of the worse common mode. A step whose latch ends with no valid output sets offset_mv to 1000.
+**comparator_offset.** Each sample bisects the trip point with alterparam in 11 steps from +/-30 mV, at the common modes of decision 3 (0.20 V) and decision 12 (0.02 V). Every step is one decision from the operating point, with the tail off at the start and on for the 62.5 ns before the clock edge, as the controller drives it, so each step starts the preamplifier from cold. The deck prints offset_d3_mv and offset_d12_mv, and offset_mv is the signed one of larger magnitude, so its sigma over samples keeps the sign of the worse common mode. A step whose latch ends with no valid output sets offset_mv to 1000.
 
-**comparator_noise.** The figure is an estimate from .noise, since ngspice has no periodic noise analysis. The StrongARM latch samples the preamplifier output at the clock edge in well under a nanosecond, which is much shorter than the preamplifier time constant (about 5 ns), so it sees the preamplifier output noise over the whole band. We therefore integrate the differential output noise of the preamplifier, loaded by the latch in reset, from 1 kHz to 10 GHz and divide it by the low-frequency gain. The source resistors are made noiseless so that the figure is the comparator's own. Flicker noise hardly matters: starting the integral at 1 MHz in place of 1 kHz lowers the tt_1v80_27C figure from 0.259 to 0.256 mV rms. The latch's own noise is left out. Referred through the gain of 4 it should be small, but the deck does not show it.
+**comparator_noise.** The figure is an estimate from .noise, since ngspice has no periodic noise analysis. The StrongARM latch samples the preamplifier output at the clock edge in well under a nanosecond, which is much shorter than the preamplifier time constant (about 5 ns), so it sees the preamplifier output noise over the whole band. We therefore integrate the differential output noise of the preamplifier, loaded by the latch in reset, from 1 kHz to 10 GHz and divide it by the low-frequency gain. The operating point is the end of a low phase: clock low, enable on and the tail on, as preamp_en holds it just before a decision. The source resistors are made noiseless so that the figure is the comparator's own. Flicker noise hardly matters: starting the integral at 1 MHz in place of 1 kHz lowered the tt_1v80_27C figure from 0.259 to 0.256 mV rms with the first sizes. The latch's own noise is left out. Referred through the gain of 4 it should be small, but the deck does not show it.
 
-**comparator_delay.** The bench runs decisions 1 to 12 of a conversion and then decisions 1 and 2 of a second one, with CLK, en and tail_en from kit buffers, 1 kOhm and 4.8 pF at each input, and kit buffers on the outputs. The tail is switched on at the falling edge before decision 1. Decisions 1 and 2 get 50 mV of opposite signs at 0.59 and 0.34 V, decisions 3 to 12 get 1 mV of alternating sign at their common modes, so the SR latch toggles at each decision, and the second conversion gets 1 mV at 0.59 and 0.34 V. decision_ns is the longest time from the latch clock input crossing 50% to the later of the two SR latch outputs crossing 50%, over decisions 3 to 12. d12_check_failures counts a wrong decision 1 or 2 at 50 mV, a wrong decision 3 (recovery after 50 mV), and a latch that has no valid level by the end of the high phase at 1 mV on decision 1 or 2. energy_fj is the charge drawn from vdda over decision 6 (125 ns, including the bias branch) times the supply. A decision that never arrives reads as 1000 ns.
+**comparator_delay.** The bench runs decisions 1 to 12 of a conversion and then decisions 1 and 2 of a second one, with CLK, en and tail_en from kit buffers, 1 kOhm and 4.8 pF at each input, and kit buffers on the outputs. tail_en is pulsed as the controller drives it, high from each falling edge of CLK to the rising edge of the next decision, starting at the falling edge before decision 1. Decisions 1 and 2 get 50 mV of opposite signs at 0.59 and 0.34 V, decisions 3 to 12 get 1 mV of alternating sign at their common modes, so the SR latch toggles at each decision, and the second conversion gets 1 mV at 0.59 and 0.34 V. decision_ns is the longest time from the latch clock input crossing 50% to the later of the two SR latch outputs crossing 50%, over decisions 3 to 12. d12_check_failures counts a wrong decision 1 or 2 at 50 mV, a wrong decision 3 (recovery after 50 mV), and a latch that has no valid level by the end of the high phase at 1 mV on decision 1 or 2. energy_fj is the charge drawn from vdda over decision 6 (125 ns, one high phase with the tail off and one low phase with it on, including the bias branch) times the supply. A decision that never arrives reads as 1000 ns.
 
 ## Planted fault
 
-tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy, comparator_delay reads 259 ns at tt_1v80_27C and 253 ns at ff_1v98_85C (a decision that is wrong or missing, so the SR latch output crosses two cycles later), and 1000 ns on ss_1v62_m40C, where no decision arrives.
+tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy of commit e82da15 (schematic, no wire loads), comparator_delay reads 503 ns at tt_1v80_27C and 269 ns at ss_1v62_m40C (a decision that is wrong, so the SR latch output crosses two or four cycles later), while ff_1v98_85C still decides in 2.6 ns. The patch is tied to the lines of xschem/strongarm.sch and was made again for the redrawn schematic.
+
+## Failures met on the way
+
+**Noise when slow and hot (finding F1).** The first 0.42/7 loads sat so high at ss, 1.62 V, 85 C that the input pair went into triode at the common mode of decision 12, and the .noise estimate read 0.443 mV rms there against 0.4. The locked corners never showed it, because the slow corner is cold and the hot corner is fast at high supply. The loads are now 0.6/7, and the row comparator_noise_temperature_ends holds the noise at both ends of the temperature range at every corner.
+
+**Cold start with a smaller tail.** With the tail gated, a tail mirror of 8/1 (about 1.6 uA) brought the preamplifier up too slowly. Decision 3, a 1 mV input after the 50 mV decision 2 of the other sign, came out wrong at tt_1v80_27C and ff_1v98_85C (decision_ns 251, d12_check_failures 1). The mirror was kept at 14/1.
