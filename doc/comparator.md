@@ -182,7 +182,7 @@ All figures are from the schematics without wire loads, commit 39cef80 on branch
 | Energy a decision (comparator_delay) | 922 fJ | 679 fJ | 1237 fJ | 300 fJ stretch, typical |
 | Decisions 1 and 2 check failures (comparator_delay) | 0 | 0 | 0 | 0 |
 
-The crossing of finding F1 (ss, 1.62 V, 85 C, low resistors and capacitors) was run from a configuration under build/ that includes signoff/phacal.toml and adds that one corner. It reads 0.302 mV rms of noise (0.443 before the fix, commit 26f3e93), a decision time of 1.64 ns and no check failures.
+The crossing of finding F1 (ss, 1.62 V, 85 C, low resistors and capacitors) was run from a configuration under build/ that includes signoff/phacal.toml and adds that one corner. It reads 0.302 mV rms of noise (0.443 before the fix, commit 26f3e93), a decision time of 1.64 ns and no check failures. The same configuration with the review's five other crossings (ff at 1.62 V and 85 C with high resistors and capacitors, ss at 1.98 V and -40 C with low ones, ff at 1.98 V and -40 C with high ones, sf at 1.62 V and -40 C, fs at 1.98 V and 85 C) gives at most 0.332 mV rms of noise, at most 1.97 ns of decision time and no check failures, at commit d24c784.
 
 The whole converter at tt_1v80_27C with the gated tail (`make all`, then `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C`) converted within 0.203 LSB and drew 9.25 uW at commit 2786177, with the comparator's wire loads, and 9.11 uW at commit 39cef80, without them. With the tail on for whole cycles it drew 10.49 uW (commit c00c9e6).
 
