@@ -68,3 +68,23 @@ tail-tracking: all
 
 near-zero: all
 	tclsh benches/converter_variants.tcl near_zero ss_1v62_m40C
+
+# Comparator layout: the GDS from the Magic script, and the schematic netlist that LVS
+# compares it with, assembled from the three leaf cells and the comparator level
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: gds render
+all: build/netlist/comparator.spice build/gds/comparator.gds
+gds: build/gds/comparator.gds
+
+build/netlist/comparator.spice: build/netlist/preamp.spice build/netlist/strongarm.spice build/netlist/sr_latch.spice spice/comparator.spice
+	cat $^ > $@
+
+build/gds/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/gds/comparator.log 2>&1 \
+	  || { tail -20 build/gds/comparator.log; exit 1; }
+	@test -s $@
+
+render: doc/comparator_layout.png
+doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@

@@ -5,11 +5,4 @@ xpreamp inp inn pre_p pre_n tail_en ibias vdda vssa preamp
 xgate clk en vssa vssa vdda vdda latch_clk sky130_fd_sc_hd__and2_1
 xlatch pre_p pre_n latch_clk arm_p arm_n vdda vssa strongarm
 xhold arm_p arm_n outp outn vdda vssa sr_latch
-
-* wire estimates between the blocks
-cpre_p pre_p vssa 2f
-cpre_n pre_n vssa 2f
-cclk latch_clk vssa 2f
-carm_p arm_p vssa 1f
-carm_n arm_n vssa 1f
 .ends

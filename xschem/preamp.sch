@@ -188,21 +188,3 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vssa}
 T {diode load, narrow and long for a gain near 4} 1140 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 200 0 0 {name=C1
-m=1
-value=2f}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {wire estimate} 1440 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 400 0 0 {name=C2
-m=1
-value=2f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l47 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l48 sig_type=std_logic lab=vssa}
-T {wire estimate} -60 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 400 0 0 {name=C3
-m=1
-value=2f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l49 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {wire estimate} 240 445 0 0 0.2 0.2 {}

@@ -138,15 +138,3 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=vssa}
 T {NOR, minimum} 240 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=C1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l33 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l34 sig_type=std_logic lab=vssa}
-T {wire estimate} 540 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 200 0 0 {name=C2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l35 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {wire estimate} 840 245 0 0 0.2 0.2 {}

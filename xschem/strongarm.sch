@@ -219,33 +219,3 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vssa}
 T {reset, minimum} -60 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 400 0 0 {name=C1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l53 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l54 sig_type=std_logic lab=vssa}
-T {wire estimate} 240 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 400 0 0 {name=C2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l55 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l56 sig_type=std_logic lab=vssa}
-T {wire estimate} 540 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 400 0 0 {name=C3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l57 sig_type=std_logic lab=side_p}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l58 sig_type=std_logic lab=vssa}
-T {wire estimate} 840 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 400 0 0 {name=C4
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l59 sig_type=std_logic lab=side_n}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l60 sig_type=std_logic lab=vssa}
-T {wire estimate} 1140 445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 400 0 0 {name=C5
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l61 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=l62 sig_type=std_logic lab=vssa}
-T {wire estimate} 1440 445 0 0 0.2 0.2 {}
