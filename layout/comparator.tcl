@@ -18,24 +18,27 @@ set enable_l 0.15
 set output build/gds/comparator.gds
 if {[info exists env(COMPARATOR_GDS)]} {set output $env(COMPARATOR_GDS)}
 
-# Every net runs on one vertical metal3 trunk at a fixed x. Device pads reach their
+# Every net runs on a vertical metal3 trunk at a fixed x. Device pads reach their
 # trunks by horizontal metal2 stubs, so metal2 stubs of one row must never overlap.
 # Left-half nets sit at negative x and their mirror partners at the same positive x.
+# The latch clocks switch at every decision, so each has a trunk on either side and
+# couples equally into pre_p and pre_n.
 array set trunk {
     tail 0      sa_tail 0
     pre_n -0.8  pre_p 0.8
     inp -1.6    inn 1.6
-    latch_clk -2.4  clk_b 2.4
-    side_p -3.2 side_n 3.2
-    arm_p -4.0  arm_n 4.0
-    outn -4.8   outp 4.8
-    qb_mid -5.6 q_mid 5.6
-    tail_en -6.4 tail_top 6.4
-    ibias -7.2  enable_b 7.2
+    clk_b {-2.4 2.4}
+    latch_clk {-3.2 3.2}
+    side_p -4.0 side_n 4.0
+    arm_p -4.8  arm_n 4.8
+    outn -5.6   outp 5.6
+    qb_mid -6.4 q_mid 6.4
+    tail_en -7.2 tail_top 7.2
+    ibias -8.0  enable_b 8.0
 }
 
 # side columns start here; the loads are the widest side devices
-set inner 8.2
+set inner 9.0
 set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
 set gap 0.8
 
@@ -69,19 +72,23 @@ proc trunk_x {net x} {
         vdda {return [expr {$x < 0 ? -$edge : $edge}]}
         vssa {return [expr {$x < 0 ? -($edge - 0.8) : $edge - 0.8}]}
     }
+    if {[llength $trunk($net)] == 2} {return [lindex $trunk($net) [expr {$x < 0 ? 0 : 1}]]}
     return $trunk($net)
 }
 
 # Pad on metal1 to its trunk: via1, metal2 stub, via2. A short stub is drawn as tall
 # as the via pads, since a thin one would leave a notch between them.
-proc route {net x y {contact 0}} {
+proc route {net x y {contact 0} {both 0}} {
     global spans
-    set to [trunk_x $net $x]
     if {$contact} {via1_contact $x $y} else {via1 $x $y}
-    set half [expr {abs($to - $x) < 0.8 ? 0.18 : 0.1}]
-    rect m2 [expr {min($x, $to)}] [expr {$y - $half}] [expr {max($x, $to)}] [expr {$y + $half}]
-    via2 $to $y
-    lappend spans($net,$to) $y
+    set ends [list [trunk_x $net $x]]
+    if {$both} {set ends [list [trunk_x $net -1] [trunk_x $net 1]]}
+    foreach to $ends {
+        set half [expr {abs($to - $x) < 0.8 ? 0.18 : 0.1}]
+        rect m2 [expr {min($x, $to)}] [expr {$y - $half}] [expr {max($x, $to)}] [expr {$y + $half}]
+        via2 $to $y
+        lappend spans($net,$to) $y
+    }
 }
 
 # device cells
@@ -113,14 +120,24 @@ proc place {type w l x y} {
 
 # Places one device and routes its pads. Each pad is {net y} for a contact, or
 # {net top|bottom} for the gate.
+# A device on the centre line reaches both trunks of a two-sided net, unless its pad
+# says "one".
 proc transistor {type w l x y left gate right} {
+    global trunk
     place $type $w $l $x $y
     set contact [expr {$l / 2.0 + 0.145}]
-    if {[llength $left]} {route [lindex $left 0] [expr {$x - $contact}] [expr {$y + [lindex $left 1]}] 1}
-    if {[llength $right]} {route [lindex $right 0] [expr {$x + $contact}] [expr {$y + [lindex $right 1]}] 1}
+    set centre [expr {$x == 0}]
+    foreach pad [list $left $right] sign {-1 1} {
+        if {![llength $pad]} continue
+        lassign $pad net offset one
+        set both [expr {$centre && $one ne "one" && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
+        route $net [expr {$x + $sign * $contact}] [expr {$y + $offset}] 1 $both
+    }
     set side [expr {[lindex $gate 1] eq "top" ? 1 : -1}]
     set offset [expr {$w / 2.0 + [gate_offset $type]}]
-    route [lindex $gate 0] $x [expr {$y + $side * $offset}]
+    set net [lindex $gate 0]
+    set both [expr {$centre && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
+    route $net $x [expr {$y + $side * $offset}] 0 $both
     gate_pad $x [expr {$y - $side * $offset}]
 }
 
@@ -172,30 +189,8 @@ proc end_row {half} {
 load comparator -silent
 box values 0 0 0 0
 
-# SR latch, PMOS
-tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 1]
-pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p bottom} {qb_mid 0}} {{vdda 0} {arm_n bottom} {q_mid 0}}
-end_row $h
-pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn bottom} {outp -0.3}}
-end_row $h
-
-# StrongARM latch, PMOS
-set h [extent pfet_01v8 2]
-transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0} {latch_clk top} {clk_b 0}
-end_row $h
-pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n top} {side_p -0.5}} {{arm_n 0.5} {arm_p bottom} {side_n -0.5}}
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 4]
-transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1} {clk_b top} {sa_tail -1}
-end_row $h
-set h [extent pfet_01v8_lvt 12]
-pair pfet_01v8_lvt 12 0.5 [next_row $h] {{side_p 2} {pre_n top} {sa_tail -2}} {{side_n 2} {pre_p top} {sa_tail -2}}
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-
 # preamplifier bias, tail and its switch
+tap_row n [next_row 0.2]; end_row 0.2
 set h [extent pfet_01v8 $enable_pw]
 transistor pfet_01v8 $enable_pw $enable_l 0 [next_row $h] {vdda 0} {tail_en top} {enable_b 0}
 end_row $h
@@ -216,7 +211,7 @@ tap_row n [next_row 0.2]; end_row 0.2
 set pitch [expr {2 * ($pair_l / 2.0 + 0.29) + 0.82}]
 set contact [expr {$pair_l / 2.0 + 0.145}]
 set h [extent pfet_01v8 $pair_w]
-set quad_top [expr {$y - $gap + 0.2}]
+set quad_top [expr {$y - $gap}]
 foreach row {1 2} {
     set yq [next_row $h]
     foreach k {-3 3} {
@@ -241,6 +236,30 @@ foreach row {1 2} {
     }
     end_row $h
 }
+# both input trunks span the whole quad, so that each sees the same pre_p and pre_n
+foreach net {inp inn} {lappend spans($net,$trunk($net)) $quad_top [expr {$y + 0.2}]}
+tap_row n [next_row 0.2]; end_row 0.2
+
+# StrongARM latch, PMOS
+set h [extent pfet_01v8_lvt 12]
+pair pfet_01v8_lvt 12 0.5 [next_row $h] {{side_p 2} {pre_n top} {sa_tail -2}} {{side_n 2} {pre_p top} {sa_tail -2}}
+end_row $h
+set h [extent pfet_01v8 4]
+transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1} {clk_b top} {sa_tail -1}
+end_row $h
+tap_row n [next_row 0.2]; end_row 0.2
+set h [extent pfet_01v8 2]
+pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n top} {side_p -0.5}} {{arm_n 0.5} {arm_p bottom} {side_n -0.5}}
+end_row $h
+transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0.5} {latch_clk top} {clk_b -0.5}
+end_row $h
+
+# SR latch, PMOS
+set h [extent pfet_01v8 1]
+pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn bottom} {outp -0.3}}
+end_row $h
+pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p bottom} {qb_mid 0}} {{vdda 0} {arm_n bottom} {q_mid 0}}
+end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
 set nwell_bottom [expr {$y - 0.5}]
 rect nwell [expr {-$edge - 0.6}] $nwell_bottom [expr {$edge + 0.6}] 0.6
@@ -248,8 +267,9 @@ rect nwell [expr {-$edge - 0.6}] $nwell_bottom [expr {$edge + 0.6}] 0.6
 # NMOS half, starting clear of the well
 set y [expr {$nwell_bottom - 0.8}]
 tap_row p [next_row 0.2]; end_row 0.2
-set h [extent nfet_01v8_lvt $load_w]
+
 # The loads are too narrow for two vias, so each drain reaches its gate on metal1.
+set h [extent nfet_01v8_lvt $load_w]
 set yl [next_row $h]
 pair nfet_01v8_lvt $load_w $load_l $yl {{vssa 0} {pre_n top} {}} {{vssa 0} {pre_p top} {}}
 set drain [expr {$inner + 0.145}]
@@ -257,12 +277,19 @@ set top [expr {$yl + $load_w / 2.0 + 0.275 + 0.115}]
 rect m1 [expr {-$drain - 0.3}] $yl [expr {-$drain + 0.115}] $top
 rect m1 [expr {$drain - 0.115}] $yl [expr {$drain + 0.3}] $top
 end_row $h
-set h [extent nfet_01v8 $enable_nw]
-transistor nfet_01v8 $enable_nw $enable_l 0 [next_row $h] {vssa 0} {tail_en top} {enable_b 0}
+
+# SR latch, NMOS
+set h [extent nfet_01v8 0.5]
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn bottom} {outp 0}}
+end_row $h
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
 end_row $h
 
 # StrongARM latch, NMOS
 set h [extent nfet_01v8 1]
+# too narrow for a second via; clk_b is bridged in the PMOS rows
+transistor nfet_01v8 1 0.15 0 [next_row $h] {vssa 0} {latch_clk top} {clk_b 0 one}
+end_row $h
 pair nfet_01v8 1 0.5 [next_row $h] {{vssa 0} {arm_n top} {arm_p 0}} {{vssa 0} {arm_p bottom} {arm_n 0}}
 end_row $h
 set h [extent nfet_01v8 0.5]
@@ -270,22 +297,17 @@ pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {arm_p 0}} {{vssa 0}
 end_row $h
 pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {side_p 0}} {{vssa 0} {clk_b top} {side_n 0}}
 end_row $h
-set h [extent nfet_01v8 1]
-transistor nfet_01v8 1 0.15 0 [next_row $h] {vssa 0} {latch_clk top} {clk_b 0}
-end_row $h
 tap_row p [next_row 0.2]; end_row 0.2
 
-# SR latch, NMOS
-set h [extent nfet_01v8 0.5]
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
-end_row $h
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn bottom} {outp 0}}
+# preamplifier tail switch driver, NMOS
+set h [extent nfet_01v8 $enable_nw]
+transistor nfet_01v8 $enable_nw $enable_l 0 [next_row $h] {vssa 0} {tail_en top} {enable_b 0}
 end_row $h
 tap_row p [next_row 0.2]; end_row 0.2
 
 # Clock gate: the kit's and2_1 with a tap cell for its well, output pin X on the latch_clk trunk
 set y [expr {$y - $gap - 3.0}]
-set x0 [expr {$trunk(latch_clk) - 2.07}]
+set x0 [expr {[trunk_x latch_clk -1] - 2.07}]
 box values [um $x0] [um $y] [um $x0] [um $y]
 getcell sky130_fd_sc_hd__and2_1 child 0 0
 box values [um [expr {$x0 + 2.30}]] [um $y] [um [expr {$x0 + 2.30}]] [um $y]
@@ -293,7 +315,7 @@ getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0
 set pin_y [expr {$y + 1.19}]
 set trunk(clk) [expr {$x0 + 0.23}]
 set trunk(en) [expr {$x0 + 1.15}]
-foreach {net x} [list clk $trunk(clk) en $trunk(en) latch_clk $trunk(latch_clk)] {
+foreach {net x} [list clk $trunk(clk) en $trunk(en) latch_clk [trunk_x latch_clk -1]] {
     box values [um [expr {$x - 0.085}]] [um [expr {$pin_y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$pin_y + 0.085}]]
     sky130::mcon_draw
     via1 $x $pin_y
