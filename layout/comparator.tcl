@@ -21,8 +21,9 @@ if {[info exists env(COMPARATOR_GDS)]} {set output $env(COMPARATOR_GDS)}
 # Every net runs on a vertical metal3 trunk at a fixed x. Device pads reach their
 # trunks by horizontal metal2 stubs, so metal2 stubs of one row must never overlap.
 # Left-half nets sit at negative x and their mirror partners at the same positive x.
-# The latch clocks switch at every decision, so each has a trunk on either side and
-# couples equally into pre_p and pre_n.
+# A net that both halves use has a trunk on either side ({left right}), joined by
+# the centre devices or by a bridge, so that every route has its mirror image and the
+# latch clocks couple equally into both halves.
 array set trunk {
     tail 0      sa_tail 0
     pre_n -0.8  pre_p 0.8
@@ -30,15 +31,15 @@ array set trunk {
     clk_b {-2.4 2.4}
     latch_clk {-3.2 3.2}
     side_p -4.0 side_n 4.0
-    arm_p -4.8  arm_n 4.8
-    outn -5.6   outp 5.6
-    qb_mid -6.4 q_mid 6.4
-    tail_en -7.2 tail_top 7.2
-    ibias -8.0  enable_b 8.0
+    arm_p {-4.8 5.6}  arm_n {-5.6 4.8}
+    outn {-6.4 7.2}   outp {-7.2 6.4}
+    qb_mid -8.0 q_mid 8.0
+    tail_en -8.8 tail_top 8.8
+    ibias -9.6  enable_b 9.6
 }
 
 # side columns start here; the loads are the widest side devices
-set inner 9.0
+set inner 10.4
 set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
 set gap 0.8
 
@@ -174,6 +175,17 @@ proc tap_row {kind y} {
     }
 }
 
+# joins the two trunks of a two-sided net
+proc bridge {net y} {
+    set left [trunk_x $net -1]
+    set right [trunk_x $net 1]
+    rect m2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+    foreach x [list $left $right] {
+        via2 $x $y
+        lappend ::spans($net,$x) $y
+    }
+}
+
 # Rows are stacked downwards from y = 0.
 set y 0
 proc next_row {half} {
@@ -249,17 +261,24 @@ transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1} {clk_b top} {sa_tail -1}
 end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
 set h [extent pfet_01v8 2]
-pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n top} {side_p -0.5}} {{arm_n 0.5} {arm_p bottom} {side_n -0.5}}
+pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n top} {side_p -0.5}} {{arm_n 0.5} {arm_p top} {side_n -0.5}}
 end_row $h
 transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0.5} {latch_clk top} {clk_b -0.5}
 end_row $h
 
 # SR latch, PMOS
 set h [extent pfet_01v8 1]
-pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn bottom} {outp -0.3}}
+pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn top} {outp -0.3}}
 end_row $h
 pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p bottom} {qb_mid 0}} {{vdda 0} {arm_n bottom} {q_mid 0}}
 end_row $h
+
+# bridges of the latch outputs, which cross the centre line
+foreach net {arm_p arm_n outn outp} {
+    bridge $net [next_row 0.2]
+    end_row 0.2
+    set y [expr {$y + 0.2}]
+}
 tap_row n [next_row 0.2]; end_row 0.2
 set nwell_bottom [expr {$y - 0.5}]
 rect nwell [expr {-$edge - 0.6}] $nwell_bottom [expr {$edge + 0.6}] 0.6
@@ -280,7 +299,7 @@ end_row $h
 
 # SR latch, NMOS
 set h [extent nfet_01v8 0.5]
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn bottom} {outp 0}}
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn top} {outp 0}}
 end_row $h
 pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
 end_row $h
@@ -290,7 +309,7 @@ set h [extent nfet_01v8 1]
 # too narrow for a second via; clk_b is bridged in the PMOS rows
 transistor nfet_01v8 1 0.15 0 [next_row $h] {vssa 0} {latch_clk top} {clk_b 0 one}
 end_row $h
-pair nfet_01v8 1 0.5 [next_row $h] {{vssa 0} {arm_n top} {arm_p 0}} {{vssa 0} {arm_p bottom} {arm_n 0}}
+pair nfet_01v8 1 0.5 [next_row $h] {{vssa 0} {arm_n top} {arm_p 0}} {{vssa 0} {arm_p top} {arm_n 0}}
 end_row $h
 set h [extent nfet_01v8 0.5]
 pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {arm_p 0}} {{vssa 0} {clk_b top} {arm_n 0}}
@@ -322,6 +341,8 @@ foreach {net x} [list clk $trunk(clk) en $trunk(en) latch_clk [trunk_x latch_clk
     via2 $x $pin_y
     lappend spans($net,$x) $pin_y
 }
+# the right latch_clk trunk runs as far down as the left one, which reaches the gate
+lappend spans(latch_clk,[trunk_x latch_clk 1]) $pin_y
 lappend spans(clk,$trunk(clk)) [expr {$y - 1.0}]
 lappend spans(en,$trunk(en)) [expr {$y - 1.0}]
 route vdda [expr {$x0 + 0.6}] [expr {$y + 2.72}]
