@@ -1,5 +1,4 @@
 Phacal comparator decision time and energy
-.include $ROOT/spice/comparator.spice
 
 * supplies
 vdd vdda 0 {vdd}

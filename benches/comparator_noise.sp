@@ -1,5 +1,4 @@
 Phacal comparator input noise, an estimate from .noise
-.include $ROOT/spice/comparator.spice
 
 * The figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 * The latch samples the preamplifier output at the clock edge, within a time much shorter

@@ -1,5 +1,4 @@
 Phacal comparator input offset by bisection
-.include $ROOT/spice/comparator.spice
 
 * supplies
 vdd vdda 0 {vdd}
