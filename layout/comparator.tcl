@@ -24,24 +24,31 @@ if {[info exists env(COMPARATOR_GDS)]} {set output $env(COMPARATOR_GDS)}
 # A net that both halves use has a trunk on either side ({left right}), joined by
 # the centre devices or by a bridge, so that every route has its mirror image and the
 # latch clocks couple equally into both halves.
-array set trunk {
+set pitch 0.7
+foreach {net place} {
     tail 0      sa_tail 0
-    pre_n -0.8  pre_p 0.8
-    inp -1.6    inn 1.6
-    clk_b {-2.4 2.4}
-    latch_clk {-3.2 3.2}
-    side_p -4.0 side_n 4.0
-    arm_p {-4.8 5.6}  arm_n {-5.6 4.8}
-    outn {-6.4 7.2}   outp {-7.2 6.4}
-    qb_mid -8.0 q_mid 8.0
-    tail_en -8.8 tail_top 8.8
-    ibias -9.6  enable_b 9.6
+    pre_n -1    pre_p 1
+    inp -2      inn 2
+    clk_b {-3 3}
+    latch_clk {-4 4}
+    side_p -5   side_n 5
+    arm_p {-6 8}    arm_n {-8 6}
+    outn {-9 11}    outp {-11 9}
+    qb_mid -12  q_mid 12
+    tail_en -13 tail_top 13
+    ibias -14   enable_b 14
+} {
+    set trunk($net) [lmap k $place {expr {$k * $pitch}}]
 }
 
+# Grounded trunks between the two latch outputs of each half, which would otherwise
+# couple across the latch and slow its regeneration
+set shields {-7 {arm_p arm_n} 7 {arm_n arm_p} -10 {outn outp} 10 {outp outn}}
+
 # side columns start here; the loads are the widest side devices
-set inner 10.4
+set inner [expr {15 * $pitch + 0.8}]
 set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
-set gap 0.8
+set gap 0.6
 
 proc um {value} {return [format %.3fum $value]}
 
@@ -122,7 +129,8 @@ proc place {type w l x y} {
 # Places one device and routes its pads. Each pad is {net y} for a contact, or
 # {net top|bottom} for the gate.
 # A device on the centre line reaches both trunks of a two-sided net, unless its pad
-# says "one".
+# says "one". A supply pad that says "both" reaches both edges, so that the centre
+# rows cross the trunks of either half alike.
 proc transistor {type w l x y left gate right} {
     global trunk
     place $type $w $l $x $y
@@ -130,8 +138,9 @@ proc transistor {type w l x y left gate right} {
     set centre [expr {$x == 0}]
     foreach pad [list $left $right] sign {-1 1} {
         if {![llength $pad]} continue
-        lassign $pad net offset one
-        set both [expr {$centre && $one ne "one" && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
+        lassign $pad net offset choice
+        set both [expr {$centre && $choice ne "one" && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
+        if {$choice eq "both"} {set both 1}
         route $net [expr {$x + $sign * $contact}] [expr {$y + $offset}] 1 $both
     }
     set side [expr {[lindex $gate 1] eq "top" ? 1 : -1}]
@@ -167,6 +176,7 @@ proc tap_row {kind y} {
     box values [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
     sky130::mcon_draw
     set net [expr {$kind eq "n" ? "vdda" : "vssa"}]
+    lappend ::taps($net) $y
     foreach side {-1 1} {
         set x [trunk_x $net $side]
         via1 $x $y
@@ -201,7 +211,19 @@ proc end_row {half} {
 load comparator -silent
 box values 0 0 0 0
 
+# An n-well from the current row down to where end_well is called
+proc start_well {} {
+    global well_top y
+    set well_top [expr {$y - 0.3}]
+}
+proc end_well {} {
+    global well_top y edge
+    rect nwell [expr {-$edge - 0.6}] [expr {$y - 0.5}] [expr {$edge + 0.6}] $well_top
+    set y [expr {$y - 1.3}]
+}
+
 # preamplifier bias, tail and its switch
+start_well
 tap_row n [next_row 0.2]; end_row 0.2
 set h [extent pfet_01v8 $enable_pw]
 transistor pfet_01v8 $enable_pw $enable_l 0 [next_row $h] {vdda 0} {tail_en top} {enable_b 0}
@@ -217,17 +239,37 @@ set h [extent pfet_01v8 $mirror_w]
 transistor pfet_01v8 $mirror_w $mirror_l 0 [next_row $h] [list vdda [expr {$mirror_w / 7.0}]] {ibias top} [list tail_top [expr {-$mirror_w / 7.0}]]
 end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
+end_well
+
+# preamplifier loads and the switch driver's NMOS. The loads are too narrow for two
+# vias, so each drain reaches its gate on metal1.
+tap_row p [next_row 0.2]; end_row 0.2
+set h [extent nfet_01v8_lvt $load_w]
+set yl [next_row $h]
+pair nfet_01v8_lvt $load_w $load_l $yl {{vssa 0} {pre_n top} {}} {{vssa 0} {pre_p top} {}}
+set drain [expr {$inner + 0.145}]
+set top [expr {$yl + $load_w / 2.0 + 0.275 + 0.115}]
+rect m1 [expr {-$drain - 0.3}] $yl [expr {-$drain + 0.115}] $top
+rect m1 [expr {$drain - 0.115}] $yl [expr {$drain + 0.3}] $top
+end_row $h
+set h [extent nfet_01v8 $enable_nw]
+transistor nfet_01v8 $enable_nw $enable_l 0 [next_row $h] {vssa 0} {tail_en top} {enable_b 0}
+end_row $h
+tap_row p [next_row 0.2]; end_row 0.2
+set y [expr {$y - 0.8}]
 
 # Input pair: a common-centroid quad, A (inp) and B (inn) crossed over two rows,
 # with a dummy at each end of a row. The dummies are tied to vdda on metal1.
-set pitch [expr {2 * ($pair_l / 2.0 + 0.29) + 0.82}]
+start_well
+tap_row n [next_row 0.2]; end_row 0.2
+set spacing [expr {2 * ($pair_l / 2.0 + 0.29) + 0.82}]
 set contact [expr {$pair_l / 2.0 + 0.145}]
 set h [extent pfet_01v8 $pair_w]
 set quad_top [expr {$y - $gap}]
 foreach row {1 2} {
     set yq [next_row $h]
     foreach k {-3 3} {
-        set x [expr {$k * $pitch / 2.0}]
+        set x [expr {$k * $spacing / 2.0}]
         place pfet_01v8 $pair_w $pair_l $x $yq
         rect m1 [expr {$x - $contact - 0.115}] [expr {$yq + $pair_w / 2.0 - 0.2}] \
             [expr {$x + $contact + 0.115}] [expr {$yq + $pair_w / 2.0 + 0.32 + 0.115}]
@@ -238,7 +280,7 @@ foreach row {1 2} {
         via2 $to $yq
         lappend spans(vdda,$to) $yq
     }
-    set x [expr {$pitch / 2.0}]
+    set x [expr {$spacing / 2.0}]
     if {$row == 1} {
         transistor pfet_01v8 $pair_w $pair_l -$x $yq [list pre_n [expr {$pair_w / 5.0}]] {inp bottom} [list tail [expr {-$pair_w / 5.0}]]
         transistor pfet_01v8 $pair_w $pair_l $x $yq [list tail [expr {-$pair_w / 5.0}]] {inn bottom} [list pre_p [expr {$pair_w / 5.0}]]
@@ -252,77 +294,62 @@ foreach row {1 2} {
 foreach net {inp inn} {lappend spans($net,$trunk($net)) $quad_top [expr {$y + 0.2}]}
 tap_row n [next_row 0.2]; end_row 0.2
 
-# StrongARM latch, PMOS
+# StrongARM latch and SR latch, PMOS. The cross-coupled pairs of both latches sit
+# on either side of the well's edge, which keeps the latch nodes short.
+set h [extent pfet_01v8 2]
+transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0.6 both} {latch_clk top} {clk_b -0.6}
+end_row $h
+set h [extent pfet_01v8 4]
+transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1 both} {clk_b top} {sa_tail -1}
+end_row $h
 set h [extent pfet_01v8_lvt 12]
 pair pfet_01v8_lvt 12 0.5 [next_row $h] {{side_p 2} {pre_n top} {sa_tail -2}} {{side_n 2} {pre_p top} {sa_tail -2}}
 end_row $h
-set h [extent pfet_01v8 4]
-transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1} {clk_b top} {sa_tail -1}
-end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 2]
-pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n top} {side_p -0.5}} {{arm_n 0.5} {arm_p top} {side_n -0.5}}
-end_row $h
-transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0.5} {latch_clk top} {clk_b -0.5}
-end_row $h
-
-# SR latch, PMOS
 set h [extent pfet_01v8 1]
 pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn top} {outp -0.3}}
 end_row $h
-pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p bottom} {qb_mid 0}} {{vdda 0} {arm_n bottom} {q_mid 0}}
+pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p top} {qb_mid 0}} {{vdda 0} {arm_n top} {q_mid 0}}
 end_row $h
-
-# bridges of the latch outputs, which cross the centre line
-foreach net {arm_p arm_n outn outp} {
-    bridge $net [next_row 0.2]
-    end_row 0.2
-    set y [expr {$y + 0.2}]
-}
+set h [extent pfet_01v8 2]
+pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n bottom} {side_p -0.5}} {{arm_n 0.5} {arm_p bottom} {side_n -0.5}}
+end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
-set nwell_bottom [expr {$y - 0.5}]
-rect nwell [expr {-$edge - 0.6}] $nwell_bottom [expr {$edge + 0.6}] 0.6
+set bridge_y [expr {$y - 0.9}]
+end_well
 
-# NMOS half, starting clear of the well
-set y [expr {$nwell_bottom - 0.8}]
+# Bridges of the latch outputs, which cross the centre line. Each has a neighbour of
+# its own half on one side and its mirror partner's on the other, and the outer two
+# are as far from the tap rows.
+foreach net {outn arm_p arm_n outp} {
+    bridge $net $bridge_y
+    set y [expr {$bridge_y - 0.3}]
+    set bridge_y [expr {$bridge_y - 0.75}]
+}
+
+# StrongARM latch and SR latch, NMOS
 tap_row p [next_row 0.2]; end_row 0.2
-
-# The loads are too narrow for two vias, so each drain reaches its gate on metal1.
-set h [extent nfet_01v8_lvt $load_w]
-set yl [next_row $h]
-pair nfet_01v8_lvt $load_w $load_l $yl {{vssa 0} {pre_n top} {}} {{vssa 0} {pre_p top} {}}
-set drain [expr {$inner + 0.145}]
-set top [expr {$yl + $load_w / 2.0 + 0.275 + 0.115}]
-rect m1 [expr {-$drain - 0.3}] $yl [expr {-$drain + 0.115}] $top
-rect m1 [expr {$drain - 0.115}] $yl [expr {$drain + 0.3}] $top
-end_row $h
-
-# SR latch, NMOS
-set h [extent nfet_01v8 0.5]
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn top} {outp 0}}
-end_row $h
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
-end_row $h
-
-# StrongARM latch, NMOS
 set h [extent nfet_01v8 1]
-# too narrow for a second via; clk_b is bridged in the PMOS rows
-transistor nfet_01v8 1 0.15 0 [next_row $h] {vssa 0} {latch_clk top} {clk_b 0 one}
-end_row $h
 pair nfet_01v8 1 0.5 [next_row $h] {{vssa 0} {arm_n top} {arm_p 0}} {{vssa 0} {arm_p top} {arm_n 0}}
 end_row $h
 set h [extent nfet_01v8 0.5]
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {arm_p 0}} {{vssa 0} {clk_b top} {arm_n 0}}
-end_row $h
 pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {side_p 0}} {{vssa 0} {clk_b top} {side_n 0}}
 end_row $h
-tap_row p [next_row 0.2]; end_row 0.2
-
-# preamplifier tail switch driver, NMOS
-set h [extent nfet_01v8 $enable_nw]
-transistor nfet_01v8 $enable_nw $enable_l 0 [next_row $h] {vssa 0} {tail_en top} {enable_b 0}
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {arm_p 0}} {{vssa 0} {clk_b top} {arm_n 0}}
+end_row $h
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
+end_row $h
+pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn top} {outp 0}}
+end_row $h
+# Too narrow for two vias in a row, so the source reaches the tap row below on metal1
+# and the drain alone goes both ways.
+set h [extent nfet_01v8 1]
+set yc [next_row $h]
+transistor nfet_01v8 1 0.15 0 $yc {} {latch_clk top} {clk_b 0}
 end_row $h
 tap_row p [next_row 0.2]; end_row 0.2
+rect m1 -0.9 [expr {$yc - 0.15}] -0.105 [expr {$yc + 0.15}]
+rect m1 -0.9 [expr {$y + 0.2}] -0.6 [expr {$yc + 0.15}]
 
 # Clock gate: the kit's and2_1 with a tap cell for its well, output pin X on the latch_clk trunk
 set y [expr {$y - $gap - 3.0}]
@@ -347,6 +374,26 @@ lappend spans(clk,$trunk(clk)) [expr {$y - 1.0}]
 lappend spans(en,$trunk(en)) [expr {$y - 1.0}]
 route vdda [expr {$x0 + 0.6}] [expr {$y + 2.72}]
 route vssa [expr {$x0 + 1.4}] $y
+
+# shields, each as long as the trunks beside it, grounded at the p-tap rows
+foreach {place nets} $shields {
+    set x [expr {$place * $pitch}]
+    set ys {}
+    foreach net $nets {
+        set side [trunk_x $net $x]
+        set ys [concat $ys $spans($net,$side)]
+    }
+    set ys [lsort -real $ys]
+    set low [expr {[lindex $ys 0] - 0.2}]
+    set high [expr {[lindex $ys end] + 0.2}]
+    rect m3 [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high
+    foreach tap $taps(vssa) {
+        if {$tap > $low && $tap < $high} {
+            via1 $x $tap
+            via2 $x $tap
+        }
+    }
+}
 
 # trunks
 foreach key [array names spans] {
