@@ -3,7 +3,7 @@
 # preamplifier sizes, W and L in um
 set pair_w 8
 set pair_l 1
-set load_w 0.42
+set load_w 0.6
 set load_l 7
 set bias_w 4
 set bias_l 1
