@@ -23,7 +23,8 @@ if {[info exists env(COMPARATOR_GDS)]} {set output $env(COMPARATOR_GDS)}
 # Left-half nets sit at negative x and their mirror partners at the same positive x.
 # A net that both halves use has a trunk on either side ({left right}), joined by
 # the centre devices or by a bridge, so that every route has its mirror image and the
-# latch clocks couple equally into both halves.
+# latch clocks and the tail enable, which all switch at every decision, couple equally
+# into both halves.
 set pitch 0.7
 foreach {net place} {
     tail 0      sa_tail 0
@@ -35,8 +36,10 @@ foreach {net place} {
     arm_p {-6 8}    arm_n {-8 6}
     outn {-9 11}    outp {-11 9}
     qb_mid -12  q_mid 12
-    tail_en -13 tail_top 13
-    ibias -14   enable_b 14
+    tail_en {-13 13}
+    enable_b {-14 14}
+    tail_top {-15 15}
+    ibias {-16 16}
 } {
     set trunk($net) [lmap k $place {expr {$k * $pitch}}]
 }
@@ -46,7 +49,7 @@ foreach {net place} {
 set shields {-7 {arm_p arm_n} 7 {arm_n arm_p} -10 {outn outp} 10 {outp outn}}
 
 # side columns start here; the loads are the widest side devices
-set inner [expr {15 * $pitch + 0.8}]
+set inner [expr {17 * $pitch + 0.8}]
 set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
 set gap 0.6
 
@@ -196,6 +199,13 @@ proc bridge {net y} {
     }
 }
 
+# left contact of a short centre NMOS at y to the tap row just drawn below it
+proc source_to_tap {y_device} {
+    global y
+    rect m1 -0.9 [expr {$y_device - 0.15}] -0.105 [expr {$y_device + 0.15}]
+    rect m1 -0.9 [expr {$y + 0.2}] -0.6 [expr {$y_device + 0.15}]
+}
+
 # Rows are stacked downwards from y = 0.
 set y 0
 proc next_row {half} {
@@ -226,17 +236,17 @@ proc end_well {} {
 start_well
 tap_row n [next_row 0.2]; end_row 0.2
 set h [extent pfet_01v8 $enable_pw]
-transistor pfet_01v8 $enable_pw $enable_l 0 [next_row $h] {vdda 0} {tail_en top} {enable_b 0}
+transistor pfet_01v8 $enable_pw $enable_l 0 [next_row $h] {vdda 0.3 both} {tail_en top} {enable_b -0.3}
 end_row $h
 set h [extent pfet_01v8 $switch_w]
 transistor pfet_01v8 $switch_w $switch_l 0 [next_row $h] [list tail [expr {$switch_w / 4.0}]] {enable_b top} [list tail_top [expr {-$switch_w / 4.0}]]
 end_row $h
 set h [extent pfet_01v8 $bias_w]
-transistor pfet_01v8 $bias_w $bias_l 0 [next_row $h] [list vdda [expr {$bias_w / 4.0}]] {ibias top} [list ibias [expr {-$bias_w / 4.0}]]
+transistor pfet_01v8 $bias_w $bias_l 0 [next_row $h] [list vdda [expr {$bias_w / 4.0}] both] {ibias top} [list ibias [expr {-$bias_w / 4.0}]]
 end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
 set h [extent pfet_01v8 $mirror_w]
-transistor pfet_01v8 $mirror_w $mirror_l 0 [next_row $h] [list vdda [expr {$mirror_w / 7.0}]] {ibias top} [list tail_top [expr {-$mirror_w / 7.0}]]
+transistor pfet_01v8 $mirror_w $mirror_l 0 [next_row $h] [list vdda [expr {$mirror_w / 7.0}] both] {ibias top} [list tail_top [expr {-$mirror_w / 7.0}]]
 end_row $h
 tap_row n [next_row 0.2]; end_row 0.2
 end_well
@@ -253,9 +263,11 @@ rect m1 [expr {-$drain - 0.3}] $yl [expr {-$drain + 0.115}] $top
 rect m1 [expr {$drain - 0.115}] $yl [expr {$drain + 0.3}] $top
 end_row $h
 set h [extent nfet_01v8 $enable_nw]
-transistor nfet_01v8 $enable_nw $enable_l 0 [next_row $h] {vssa 0} {tail_en top} {enable_b 0}
+set yc [next_row $h]
+transistor nfet_01v8 $enable_nw $enable_l 0 $yc {} {tail_en top} {enable_b 0}
 end_row $h
 tap_row p [next_row 0.2]; end_row 0.2
+source_to_tap $yc
 set y [expr {$y - 0.8}]
 
 # Input pair: a common-centroid quad, A (inp) and B (inn) crossed over two rows,
@@ -342,14 +354,13 @@ end_row $h
 pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn top} {outp 0}}
 end_row $h
 # Too narrow for two vias in a row, so the source reaches the tap row below on metal1
-# and the drain alone goes both ways.
+# and the drain alone goes both ways, as in the tail switch driver.
 set h [extent nfet_01v8 1]
 set yc [next_row $h]
 transistor nfet_01v8 1 0.15 0 $yc {} {latch_clk top} {clk_b 0}
 end_row $h
 tap_row p [next_row 0.2]; end_row 0.2
-rect m1 -0.9 [expr {$yc - 0.15}] -0.105 [expr {$yc + 0.15}]
-rect m1 -0.9 [expr {$y + 0.2}] -0.6 [expr {$yc + 0.15}]
+source_to_tap $yc
 
 # Clock gate: the kit's and2_1 with a tap cell for its well, output pin X on the latch_clk trunk
 set y [expr {$y - $gap - 3.0}]
