@@ -44,10 +44,6 @@ foreach {net place} {
     set trunk($net) [lmap k $place {expr {$k * $pitch}}]
 }
 
-# Grounded trunks between the two latch outputs of each half, which would otherwise
-# couple across the latch and slow its regeneration
-set shields {-7 {arm_p arm_n} 7 {arm_n arm_p} -10 {outn outp} 10 {outp outn}}
-
 # side columns start here; the loads are the widest side devices
 set inner [expr {17 * $pitch + 0.8}]
 set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
@@ -179,7 +175,6 @@ proc tap_row {kind y} {
     box values [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
     sky130::mcon_draw
     set net [expr {$kind eq "n" ? "vdda" : "vssa"}]
-    lappend ::taps($net) $y
     foreach side {-1 1} {
         set x [trunk_x $net $side]
         via1 $x $y
@@ -385,26 +380,6 @@ lappend spans(clk,$trunk(clk)) [expr {$y - 1.0}]
 lappend spans(en,$trunk(en)) [expr {$y - 1.0}]
 route vdda [expr {$x0 + 0.6}] [expr {$y + 2.72}]
 route vssa [expr {$x0 + 1.4}] $y
-
-# shields, each as long as the trunks beside it, grounded at the p-tap rows
-foreach {place nets} $shields {
-    set x [expr {$place * $pitch}]
-    set ys {}
-    foreach net $nets {
-        set side [trunk_x $net $x]
-        set ys [concat $ys $spans($net,$side)]
-    }
-    set ys [lsort -real $ys]
-    set low [expr {[lindex $ys 0] - 0.2}]
-    set high [expr {[lindex $ys end] + 0.2}]
-    rect m3 [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high
-    foreach tap $taps(vssa) {
-        if {$tap > $low && $tap < $high} {
-            via1 $x $tap
-            via2 $x $tap
-        }
-    }
-}
 
 # trunks
 foreach key [array names spans] {
