@@ -72,6 +72,7 @@ near-zero: all
 # Comparator layout: the GDS from the Magic script, and the schematic netlist that LVS
 # compares it with, assembled from the three leaf cells and the comparator level
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 .PHONY: gds render
 all: build/netlist/comparator.spice build/gds/comparator.gds
 gds: build/gds/comparator.gds

@@ -142,7 +142,7 @@ tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 
 
 ## Layout
 
-The comparator is drawn by one Magic script, layout/comparator.tcl, which places the kit's device generators (sky130::*_draw) and the kit's sky130_fd_sc_hd__and2_1 with a tapvpwrvgnd_1 beside it. `make gds` writes build/gds/comparator.gds, and `make render` draws doc/comparator_layout.png from it. The preamplifier sizes are variables at the top of the script, so a resized preamplifier needs no other edit as long as the pair keeps W of 3 um or more (four via levels in each finger).
+The comparator is drawn by one Magic script, layout/comparator.tcl, which places the kit's device generators (sky130::*_draw) and the kit's sky130_fd_sc_hd__and2_1 with a tapvpwrvgnd_1 beside it. `make gds` writes build/gds/comparator.gds, and `make render` draws doc/comparator_layout.png from it. The preamplifier sizes are variables at the top of the script, so a resized preamplifier needs no other edit as long as each finger of the pair stays at least 3 um wide and the bias, mirror and switch devices at least 2.5 um, which leaves room for their via levels.
 
 ![Comparator layout](comparator_layout.png)
 
@@ -159,46 +159,46 @@ The block is a column 45.4 um wide and 119.2 um tall (5408 um2), mirrored about 
 | substrate 2 | StrongARM cross-coupled NMOS and resets, SR latch NMOS, clock inverter (NMOS) |
 | bottom row | and2_1 clock gate and its tap cell |
 
-Each device row holds either one device on the centre line or a mirrored pair, one device in each half. Every net runs on a vertical metal3 trunk at a fixed x, on a 0.7 um pitch, and each device pad reaches its trunk by a horizontal metal2 stub. Metal1 is used only inside the devices, for the dummy ties and for the tap rows. The nets of the left half (pre_n, side_p, arm_p, outn and so on) have their trunks at negative x and their partners at the same positive x. A net that both halves use, or that a cross-coupled gate needs on the other side, has a trunk in each half. The two are joined either by a centre device that reaches both or by a bridge. This keeps every route of one half the mirror image of the other. The clocks (latch_clk, clk_b) and the tail enable and its complement switch at every decision, so they are two-sided too and couple equally into pre_p and pre_n. Grounded metal3 shields run between the two latch outputs of each half.
+Each device row holds either one device on the centre line or a mirrored pair, one device in each half. Every net runs on a vertical metal3 trunk at a fixed x, on a 0.7 um pitch, and each device pad reaches its trunk by a horizontal metal2 stub. Metal1 is used only inside the devices, for the dummy ties and for the tap rows. The nets of the left half (pre_n, side_p, arm_p, outn and so on) have their trunks at negative x and their partners at the same positive x. A net that both halves use, or that a cross-coupled gate needs on the other side, has a trunk in each half. The two are joined either by a centre device that reaches both or by a bridge. This keeps every route of one half the mirror image of the other. The clocks (latch_clk, clk_b) and the tail enable and its complement switch at every decision, so they are two-sided too and couple equally into pre_p and pre_n.
 
 Wells and substrate are tied inside the block by tap rows across its full width between groups of device rows (n-taps to vdda, p-taps to vssa), joined to the supply trunks at both edges. Every port is labelled on its metal3 trunk in the top cell, and so are pre_p, pre_n, arm_p, arm_n and latch_clk, which the benches probe.
 
 ### Matching
 
-The input pair is a common-centroid quad of its four 8/1 fingers in two rows, inp-inn in the upper row and inn-inp in the lower one, with a dummy of the same size at each end of both rows. The dummies have gate, source and drain tied to vdda on metal1, so LVS drops them. The drains of the quad cross over in metal2 at four separate heights, and the inp and inn trunks span both rows, so that each input sees the same length of pre_p and pre_n. The StrongARM pair, its cross-coupled devices and resets, and both NOR gates of the SR latch are mirrored about the centre line.
+The input pair is a common-centroid quad of its four 8/1 fingers in two rows, inp-inn in the upper row and inn-inp in the lower one, with a dummy of the same size at each end of both rows. The dummies have gate, source and drain tied to vdda on metal1, so LVS drops them. The drains of the lower row cross over each other in metal2 at separate heights, and the inp and inn trunks span both rows, so that each input sees the same length of pre_p and pre_n. The StrongARM pair, its cross-coupled devices and resets, and both NOR gates of the SR latch are mirrored about the centre line.
 
 Layout asymmetry shows up as a systematic offset, because the preamplifier gain is only about 4 and the latch is sensitive to a fraction of a femtofarad on its outputs. We checked it with comparator_offset at nominal process (no mismatch) on the extraction. The table gives the extracted wiring capacitance of the critical nets and the remaining offset.
 
 | Figure | Value |
 |---|---|
 | Wiring capacitance, pre_p and pre_n | 18.5 fF each |
-| Wiring capacitance, arm_p and arm_n | 17.5 fF each |
-| Wiring capacitance, side_p and side_n | 12.5 fF each |
-| Wiring capacitance, outp and outn | 16.9 fF each |
-| Systematic offset, extracted (tt_1v80_27C, ss_1v62_m40C, ff_1v98_85C) | -0.04, -0.07, -0.45 mV |
+| Wiring capacitance, arm_p and arm_n | 15.7 fF each |
+| Wiring capacitance, side_p and side_n | 12.4 fF each |
+| Wiring capacitance, outp and outn | 14.5 fF each |
+| Systematic offset, extracted (tt_1v80_27C, ss_1v62_m40C, ff_1v98_85C) | 0.01, -0.10, -0.69 mV |
 | Systematic offset, schematic (ff_1v98_85C) | -0.75 mV |
 
-The capacitances come from the pex netlist of `signoff run signoff/comparator.toml`, and the offsets are the larger of offset_d3_mv and offset_d12_mv from comparator_offset, run on the comparator alone at nominal process through a temporary configuration that was not committed, both on branch layout at commit 4e5c519.
+The capacitances come from the pex netlist of `signoff run signoff/comparator.toml`, and the offsets are the larger of offset_d3_mv and offset_d12_mv from comparator_offset, run on the comparator alone at nominal process through a temporary configuration that was not committed, both on branch layout at commit a34bdad. The schematic figure is from the same bench with `--schematic`.
 
 ### Sign-off
 
-`signoff run signoff/comparator.toml` on branch layout at commit 4e5c519 reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches 38 devices and 10 ports, the planted fault is caught by LVS, and the decision time row holds at all three corners.
+`signoff run signoff/comparator.toml` on branch layout at commit a34bdad reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches 38 devices and 10 ports, the planted fault is caught by LVS, and the decision time row holds at all three corners.
 
 | Figure (extracted) | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| Decision time, 1 mV (comparator_delay) | 2.55 ns | 6.32 ns | 2.05 ns | 15 ns |
-| Energy a decision (comparator_delay) | 1447 fJ | 1088 fJ | 1934 fJ | 300 fJ stretch, typical |
+| Decision time, 1 mV (comparator_delay) | 2.49 ns | 6.13 ns | 2.29 ns | 15 ns |
+| Energy a decision (comparator_delay) | 1432 fJ | 1077 fJ | 1935 fJ | 300 fJ stretch, typical |
 | Decisions 1 and 2 check failures | 0 | 0 | 0 | 0 |
 
-The extracted decision time is 2.7 times the schematic's at the slow corner (2.33 ns with no wire loads, `--schematic`). An experiment on an earlier, uncommitted version of the layout, with the wiring capacitors of single nets deleted from its extracted netlist, showed that the wiring of arm_p and arm_n costs the most, then that of side_p and side_n, then that of outp and outn.
+The extracted decision time is 2.6 times the schematic's at the slow corner (2.33 ns with no wire loads, `--schematic`). The energy figures come from `signoff sim signoff/comparator.toml comparator_delay` at each corner. An experiment on an earlier, uncommitted version of the layout, with the wiring capacitors of single nets deleted from its extracted netlist, showed that the wiring of arm_p and arm_n costs the most, then that of side_p and side_n, then that of outp and outn.
 
-In signoff/phacal.toml the comparator is now the listed leaf block with its layout, so every comparator row of the converter runs on the extraction. The comparator decks no longer include spice/comparator.spice: signoff drops a deck's own copy of a listed cell, and a run of comparator_delay at tt_1v80_27C gave the same figures with and without the include. The runs below use `signoff sim signoff/phacal.toml BENCH --corner tt_1v80_27C` on branch layout at commit c41171f, on the extracted comparator.
+In signoff/phacal.toml the comparator is now the listed leaf block with its layout, so every comparator row of the converter runs on the extraction. The comparator decks no longer include spice/comparator.spice: signoff drops a deck's own copy of a listed cell, and a run of comparator_delay at tt_1v80_27C gave the same figures with and without the include. The runs below use `signoff sim signoff/phacal.toml BENCH --corner tt_1v80_27C` on branch layout at commit a34bdad, on the extracted comparator, except the converter, which was run once at commit c41171f (the same layout with grounded shields between the latch outputs). signoff's own lines call these rows "met on the schematic", although the netlist that it simulated holds the extracted comparator with its wiring capacitors.
 
 | Bench | Figures at tt_1v80_27C |
 |---|---|
-| comparator_delay | decision_ns 2.549, energy_fj 1444, d12_check_failures 0 |
-| comparator_noise (.noise estimate) | noise_mv_rms 0.233 (0.205 at -40 C, 0.253 at 85 C) |
-| comparator_offset, `--samples 2` to show that it runs | offset_mv -0.13 and 0.72 |
+| comparator_delay | decision_ns 2.484, energy_fj 1432, d12_check_failures 0 |
+| comparator_noise (.noise estimate) | noise_mv_rms 0.233 (0.205 at -40 C, 0.253 at 85 C), against 0.294 on the schematic |
+| comparator_offset, `--samples 2` to show that it runs | offset_mv -0.04 and 0.51 |
 | dac_range | s_minus_a_v 1.127 (1.126 at ff_1v98_85C) |
 | converter (run once, at tt_1v80_27C only) | max_error_lsb 0.183, power_uw 11.97, overrange_failures 0 |
 
@@ -208,6 +208,6 @@ In signoff/phacal.toml the comparator is now the listed leaf block with its layo
 - The first DRC run had metal1 spacing errors between the source and drain vias of the 0.15 um devices, metal1 area errors on unused gate contacts, and metal2 and metal3 notches between via pads on one net. The contact vias now grow their metal1 along the contact, unused gate contacts get a metal1 pad, short stubs are as tall as their pads, and the trunks are as wide as the via2 pads.
 - The first clean extraction decided the same way at every 1 mV decision. latch_clk and clk_b had one trunk each, on opposite sides, which coupled 3.4 fF into pre_n and 3.0 fF into pre_p with opposite edges. Both clocks now have a trunk on either side.
 - At ff_1v98_85C the next version still failed at 1 mV. The cross-coupled gates crossed the centre line at different heights, and one latch_clk trunk was longer than the other. Two-sided trunks with bridges replaced the crossings.
-- arm_p and arm_n coupled 7.9 fF to each other along adjacent trunks, which slowed regeneration. The latch rows were moved to either side of the well edge and grounded shields were put between the latch outputs.
+- arm_p and arm_n coupled 7.9 fF to each other along adjacent trunks, which slowed regeneration. The latch rows were moved to either side of the well edge, which cut it to about 2.5 fF. Grounded shields between the latch outputs were tried as well, but the slow corner was slower with them (6.32 ns at commit 4e5c519 against 6.13 ns without), so they were left out.
 - A later version had -1.5 mV of systematic offset at ff_1v98_85C. The bridges were in the order arm_p, arm_n, outn, outp, so arm_n coupled 0.55 fF more to outn than arm_p did to outp. The order outn, arm_p, arm_n, outp with equal clearance to both tap rows brought it to -0.37 mV.
-- After the preamplifier tail was gated within each decision, the extraction had -6.2 mV of systematic offset at tt_1v80_27C and failed every 1 mV decision. tail_en and its complement now switch at the decision edge and had one trunk each, so they kicked pre_n and pre_p in opposite directions. With two-sided trunks the offset is -0.04 mV.
+- After the preamplifier tail was gated within each decision, the extraction had -6.2 mV of systematic offset at tt_1v80_27C and missed the 1 mV decisions at all three corners. tail_en and its complement now switch at the decision edge and had one trunk each, so they kicked pre_n and pre_p in opposite directions. With two-sided trunks the offset is -0.04 mV.
