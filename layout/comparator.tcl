@@ -16,7 +16,6 @@ set enable_nw 0.5
 set enable_l 0.15
 
 set output build/gds/comparator.gds
-if {[info exists env(COMPARATOR_GDS)]} {set output $env(COMPARATOR_GDS)}
 
 # Every net runs on a vertical metal3 trunk at a fixed x. Device pads reach their
 # trunks by horizontal metal2 stubs, so metal2 stubs of one row must never overlap.
@@ -126,10 +125,9 @@ proc place {type w l x y} {
 }
 
 # Places one device and routes its pads. Each pad is {net y} for a contact, or
-# {net top|bottom} for the gate.
-# A device on the centre line reaches both trunks of a two-sided net, unless its pad
-# says "one". A supply pad that says "both" reaches both edges, so that the centre
-# rows cross the trunks of either half alike.
+# {net top|bottom} for the gate. A device on the centre line reaches both trunks of a
+# two-sided net, and a supply pad marked {net y both} reaches both edges, so that the
+# centre rows cross the trunks of either half alike.
 proc transistor {type w l x y left gate right} {
     global trunk
     place $type $w $l $x $y
@@ -138,8 +136,7 @@ proc transistor {type w l x y left gate right} {
     foreach pad [list $left $right] sign {-1 1} {
         if {![llength $pad]} continue
         lassign $pad net offset choice
-        set both [expr {$centre && $choice ne "one" && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
-        if {$choice eq "both"} {set both 1}
+        set both [expr {$choice eq "both" || ($centre && [info exists trunk($net)] && [llength $trunk($net)] == 2)}]
         route $net [expr {$x + $sign * $contact}] [expr {$y + $offset}] 1 $both
     }
     set side [expr {[lindex $gate 1] eq "top" ? 1 : -1}]
