@@ -182,7 +182,7 @@ The capacitances come from the pex netlist of `signoff run signoff/comparator.to
 
 ### Sign-off
 
-`signoff run signoff/comparator.toml` on branch layout at commit a34bdad reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches 38 devices and 10 ports, the planted fault is caught by LVS, and the decision time row holds at all three corners.
+`signoff run signoff/comparator.toml` on branch layout at commit a56aa4b reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches 38 devices and 10 ports, the planted fault is caught by LVS, and the decision time row holds at all three corners.
 
 | Figure (extracted) | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
