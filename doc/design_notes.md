@@ -15,13 +15,19 @@ comparator evaluates during the high half.
 | Cycles | Phase | What the controller drives |
 |---|---|---|
 | 0 to 2 | track | sample high, every DAC input low (bottom plates at VREF), inj_p and inj_n low, preamplifier tail off |
-| 3 | hold | sample falls on the rising edge. inj_p rises and the tail turns on at the falling edge, half a cycle after the switches opened, so neither the injected charge nor the input pair's channel charge reaches the source |
+| 3 | hold | sample falls on the rising edge. inj_p rises and the first tail pulse starts at the falling edge, half a cycle after the switches opened, so neither the injected charge nor the input pair's channel charge reaches the source |
 | 4 to 15 | conversion A | cmp_en high from the falling edge of cycle 3. Decision k is registered on the falling edge of cycle 3 + k, and dac_p[k] or dac_n[k] rises with it for k up to 11 |
 | 15, falling edge | restore | every DAC input low, inj_p low and inj_n high, so conversion B starts from the sample plus a |
 | 16 | idle | comparator disabled, the DAC has 190 ns to settle after the restore |
 | 17 to 28 | conversion B | as A |
-| 28, falling edge | restore | every DAC input and inj_n low, tail off |
+| 28, falling edge | restore | every DAC input and inj_n low |
 | 29 to 31 | update | raw codes A and B registered, VALID high in cycle 30 |
+
+The preamplifier tail is pulsed within each decision. preamp_en rises on the falling edge
+before a decision and falls on the rising edge that takes it, so the preamplifier follows the
+DAC while it settles and the latch samples it at the rising edge, before its outputs collapse.
+It is the XOR of one flop on each clock edge, so only one input moves at a time and it cannot
+glitch. The tail is thus on for 24 half cycles of a frame in place of 26 whole cycles (finding F5).
 
 The comparator clock is CLK gated by cmp_en in a kit AND gate. cmp_en only changes on a
 falling edge, while CLK is low, so the gated clock has CLK's own rising edge and no glitch.
@@ -45,7 +51,7 @@ first frame after reset because that frame may sample before the bias has settle
 | rst_n | in | 1 | RST_N, asynchronous assert |
 | cmp_p, cmp_n | in | 1 each | SR latch outputs. A latch left with both outputs equal counts as a low decision |
 | sample | out | 1 | Bootstrapped switches on |
-| preamp_en | out | 1 | Preamplifier tail on (falling edge of cycle 3 to falling edge of cycle 28) |
+| preamp_en | out | 1 | Preamplifier tail on in the low half of each cycle that ends in a decision (cycles 3 to 14 and 16 to 27) |
 | cmp_en | out | 1 | Comparator clock enable |
 | dac_p, dac_n | out | 11 each | High puts capacitor k's bottom plate at ground |
 | inj_p, inj_n | out | 1 each | High puts that side's injection capacitor at ground |
@@ -96,12 +102,15 @@ If the preamplifier ran while the switches track, its input pair would be fully 
 input when the switches open and balanced again at the end of each conversion, and the channel
 charge that moves in between would shift the sample by an amount whose sign follows the input.
 Both conversions carry that shift, so the calibration cannot see it. The tail is therefore off
-while tracking and turns on with the hold edge.
+while tracking and its first pulse comes half a cycle after the hold edge.
 
 `make tail-tracking` (benches/converter_variants.tcl) runs the converter twice with six inputs
 between -0.3 and +0.3 V: once as designed, and once with the tail buffer's input held high by
 the bench, so that the tail also runs while tracking. It decodes both with the nominal weights.
-Run at tt_1v80_27C (schematic, 2026-12-21):
+The table below was run at tt_1v80_27C (schematic, 2026-12-21) before the tail was pulsed within
+each decision, when preamp_en stayed high from the hold to the end of conversion B. Since then
+the held input keeps the tail on through the whole frame, which still includes tracking, and
+the target has not been run again.
 
 | Input (V) | Tail switched, A and B (LSB) | Tail held on, A and B (LSB) | Shift (LSB) |
 |---|---|---|---|
