@@ -80,6 +80,8 @@ The dac_range bench samples 1.2 V on both sides through the bootstrapped switche
 
 Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER` on the schematic, on commit 85bdfa3 of branch sampler. Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The six crossings of `make crossings` (design notes, section Crossings) give 7.8 to 10.5 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`, commit 59f469b, whose DAC is the same), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
 
+On commit fd46b2e, which brings in the comparator whose tail is pulsed within each decision, the same bench gives 9.15 ns (step 1) and 1.41 ns (restore) at tt_1v80_27C, 12.25 and 1.60 ns at ss_1v62_m40C, and 6.50 and 17.22 ns at ff_1v98_85C, schematic. The restore at the fast corner is slower than with the earlier comparator, and it is still inside 31.25 ns.
+
 ## Findings R2 and R4
 
 Finding R2 asked for S - a at the cap-low corner with the real comparator input. The measured worst is 1.1267 V (ff_1v98_85C, mismatch included), and Cp + Cd comes to about 1.5% of the switched capacitance, well inside the 3.9% that the rule allows. The comparator input and switch junctions together come to about 40 fF at typical, less than half of the 100 fF first assumed.
