@@ -7,6 +7,10 @@ models. Nothing was simulated in the review. A second reading added cases S1 and
 case below held for the architecture as it stood, and each has the fix that was taken and the
 test or run that covers it. The last column says whether that test exists in the project yet.
 
+Cases F1 to F5 come from a later review of the first landed converter, which ran the blocks'
+own benches at six crossings of the specification's ranges outside the locked corners and read
+the schematics device by device.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 10 26 20 8
@@ -135,4 +139,53 @@ test or run that covers it. The last column says whether that test exists in the
      - offset_mv is the signed offset at whichever common mode has the larger magnitude.
      - comparator_offset, whose post script benches/offset_post.tcl makes the reduction,
        with tests/offset_post.test in both orders and signs
+     - Yes
+   * - F1
+     - The .noise estimate read 0.443 mV rms at ss, 1.62 V, 85 C with low resistors and
+       capacitors. The 0.42/7 loads' VGS rose while the pair's source fell, so at 0 V common
+       mode the pair had 53 mV across it and sat in triode with a gain of 0.92.
+     - Breaks comparator_noise inside the specification's ranges
+     - Loads widened to 0.6/7, which leaves the pair 157 mV at 0 V there with a gain of 3.44.
+       A larger tail current would have cost headroom, not bought it.
+     - Project row comparator_noise_temperature_ends (noise at -40 and 85 C at every corner),
+       ``make preamp-sweep`` at ss, 1.62 V, 85 C, and ``make crossings``
+     - Yes
+   * - F2
+     - The switch's inset clock rails came from a MOS bleed current through a poly
+       resistor, so they ran from 23 to 92 mV over process, resistor corner and temperature.
+       At 1.98 V with low resistors the largest gate-source voltage reached 1.985 V at
+       -40 C and 1.991 V at 85 C (ss), and the post script rounded the maxima to 1 mV.
+     - Breaks the switch voltage rows at a crossing
+     - One res_high_po divider sets both insets at 4% of VDDA, and the second clock
+       inverter pulls down to the inset rail. Maxima print with four decimals. A run at a
+       0.01 ns step at ss_1v98_m40C_low read 1.9496 V where the bench's step reads 1.9429 V,
+       which is written down in doc/sampler.md.
+     - The three switch rows held at -40 and 85 C at every corner, and ``make crossings``
+     - Yes
+   * - F3
+     - After step 1 the top plate undershoots by 284 mV at ss_1v62_m40C and comes back up.
+       The bench timed only the last downward crossing of its band and printed 1.13 ns,
+       where staying within 0.25 LSB took 21.4 ns.
+     - Margin, the preamplifier had less of the low phase than the plan gave it
+     - dac_range times the last exit from the band in either direction, after step 1 and
+       after the restore. The pull-ups of steps 2 to 6 were widened, which gives 11.95 ns
+       there.
+     - Project row dac_settling (at most 31.25 ns, half the low phase) at every corner
+     - Yes
+   * - F4
+     - converter.overrange_failures was printed but judged by no row, so a converter that
+       lost its end codes at +/-1.25 V still passed.
+     - A gap in the bench
+     - Project row converter_overrange with a maximum of 0.
+     - converter, at every corner
+     - Yes
+   * - F5
+     - The preamplifier tail and its bias drew about 3.8 uA for 26 of 32 cycles, about
+       5.5 of the 10.5 uW and 850 of the 1115 fJ a decision.
+     - Margin on power, and the reason the energy stretch row is missed
+     - The tail is pulsed in the low half of each cycle that ends in a decision, from the
+       controller's preamp_en. IBIAS is sunk by the bench all the time and stays, so its
+       225 fJ a decision cannot be gated. Three attempts at the stretch row are recorded
+       in signoff/pending.
+     - converter power and comparator_delay energy at every corner
      - Yes

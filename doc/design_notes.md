@@ -182,34 +182,41 @@ includes signoff/phacal.toml and so nests a second include, so CI, which runs ev
 configuration in signoff/, never runs them. benches/crossings_table.tcl then gathers the rows
 of every log into build/crossings/table.md, and fails on a log that is missing or unreadable.
 
-The run below is `make crossings` on commit 85bdfa3 of branch sampler (2026-12-22, schematic,
-25 minutes of wall time with two runs at a time). A switch row gives the worse
-of -40 and 85 C and names it.
+The run below is `make -j6 crossing-runs` followed by benches/crossings_table.tcl, the two
+steps of `make crossings` with all six corners at once, on commit 369dc84 (2026-12-22, the
+comparator from its extracted layout, the other blocks schematic, 8 min 37 s of wall time on
+8 cores). A row held at both ends of the temperature range gives the worse of -40 and 85 C and
+names it.
 
 | Row | Limit | ss_1v98_m40C_low | ff_1v62_85C_high | ss_1v62_85C_low | ff_1v98_m40C_high | sf_1v62_m40C | fs_1v98_85C |
 |---|---|---|---|---|---|---|---|
-| converts_typical | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4771 |
-| converts | at most 2 LSB | 0.2777 | 0.248 | 0.1913 | 0.1161 | 0.2345 | 0.4771 |
-| comparator_noise | at most 0.4 mV rms | 0.217332 | 0.294495 | 0.442737 missed | 0.243115 | 0.226183 | 0.304111 |
-| comparator_decision_time | at most 15 ns | 1.0484 | 1.21 | 2.4076 | 0.7082 | 3.292 | 0.9933 |
-| sampled_sfdr | at least 66 dBc | 106.63 | 100.08 | 103.58 | 101.82 | 98.92 | 101.1 |
-| power | at most 15 uW | 11.1478 | 10.0987 | 9.11676 | 11.8075 | 8.6564 | 12.7664 |
-| comparator_energy | at most 300 fJ | 1179.32 missed | 1043.01 missed | 972.15 missed | 1246.59 missed | 871.685 missed | 1439.71 missed |
-| dac_range_rule | at least 1.1 V | 1.12632 | 1.13029 | 1.1208 | 1.13206 | 1.12872 | 1.12794 |
-| dac_settling | at most 31.25 ns | 7.763 | 10.521 | 9.308 | 8.413 | 10.154 | 8.463 |
-| switch_gate_source | at most 1.98 V | 1.9429 (-40 C) | 1.75 (-40 C) | 1.7955 (-40 C) | 1.9337 (-40 C) | 1.6951 (-40 C) | 1.9387 (-40 C) |
-| switch_gate_drain | at most 1.98 V | 1.9439 (-40 C) | 1.75 (-40 C) | 1.7954 (-40 C) | 1.9282 (-40 C) | 1.695 (-40 C) | 1.9398 (-40 C) |
-| switch_drain_source | at most 1.98 V | 1.9429 (-40 C) | 1.8135 (-40 C) | 1.9085 (-40 C) | 1.9337 (-40 C) | 1.8236 (-40 C) | 1.9447 (-40 C) |
+| converts_typical | at most 2 LSB | 0.2934 | 0.2029 | 0.3196 | 0.2669 | 0.1833 | 0.1833 |
+| converts | at most 2 LSB | 0.2934 | 0.2029 | 0.3196 | 0.2669 | 0.1833 | 0.1833 |
+| comparator_noise | at most 0.4 mV rms | 0.196848 | 0.26305 | 0.241437 | 0.212775 | 0.204091 | 0.253927 |
+| comparator_decision_time | at most 15 ns | 2.344 | 2.6973 | 4.2313 | 1.658 | 5.3156 | 2.1535 |
+| sampled_sfdr | at least 66 dBc | 109.38 | 101.36 | 103.53 | 103.12 | 99.69 | 101.52 |
+| power | at most 15 uW | 13.0361 | 11.1842 | 10.0755 | 13.8009 | 9.55126 | 14.8599 |
+| comparator_energy | at most 300 fJ | 1581.65 missed | 1294.68 missed | 1201.14 missed | 1655.4 missed | 1073.11 missed | 1882.03 missed |
+| dac_range_rule | at least 1.1 V | 1.12399 | 1.12962 | 1.12175 | 1.13052 | 1.12675 | 1.1284 |
+| dac_settling | at most 31.25 ns | 7.774 | 10.918 | 10.134 | 8.426 | 10.309 | 16.22 |
+| switch_gate_source | at most 1.98 V | 1.9449 (-40 C) | 1.7499 (-40 C) | 1.7955 (-40 C) | 1.9337 (-40 C) | 1.6951 (-40 C) | 1.9388 (-40 C) |
+| switch_gate_drain | at most 1.98 V | 1.9446 (-40 C) | 1.7499 (-40 C) | 1.7953 (-40 C) | 1.9279 (-40 C) | 1.695 (-40 C) | 1.9399 (-40 C) |
+| switch_drain_source | at most 1.98 V | 1.943 (-40 C) | 1.8136 (-40 C) | 1.912 (-40 C) | 1.9337 (-40 C) | 1.8235 (-40 C) | 1.9448 (-40 C) |
 | converter_overrange | at most 0 frames | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator_offset_sigma | at most 5 mV | 2.317438 | 3.160758 | 6.585781 missed | 2.444886 | 2.402822 | 3.459453 |
+| comparator_noise_temperature_ends | at most 0.4 mV rms | 0.24256 (85 C) | 0.26305 (85 C) | 0.241437 (85 C) | 0.263463 (85 C) | 0.251396 (85 C) | 0.253927 (85 C) |
+| comparator_offset_sigma | at most 5 mV | 3.715136 | 3.955681 | 3.848479 | 3.697426 | 3.890044 | 4.551939 |
 
-Every row of the bootstrapped switch, the DAC and the converter holds at every crossing. The
-largest switch voltage is 1.9447 V (drain-source on Mcas at fs_1v98_85C), and the longest
-DAC settling is 10.5 ns against 31.25 ns. The comparator misses rows that are left to
-its own work. Its noise reads 0.443 mV rms at ss_1v62_85C_low (finding F1). Its offset sigma
-reads 6.59 mV at ss_1v62_85C_low, all of it at decision 12's common mode (2.36 mV at decision
-3). The energy stretch row is missed everywhere. The power row binds at typical only, so its
-figures here are for reference.
+Every row except the energy stretch row holds at every crossing. The largest switch voltage
+is 1.9449 V (gate-source at ss_1v98_m40C_low), the longest DAC settling is 16.2 ns (fs_1v98_85C)
+against 31.25 ns, and the largest offset sigma is 4.55 mV at fs_1v98_85C, the crossing with the
+least margin against its 5 mV limit. The power row binds at typical only, so its figures here
+are for reference; fs_1v98_85C draws 14.86 uW.
+
+An earlier run of the same target on the switch and DAC repairs alone (commit 85bdfa3, with the
+comparator's 0.42/7 loads and schematic wire estimates) missed two comparator rows at
+ss_1v62_85C_low: noise at 0.443 mV rms and offset sigma at 6.59 mV, nearly all of it at
+decision 12's common mode. Both sit at the 0 V end of the common-mode range, where the input
+pair was in triode (finding F1), and both are met with the 0.6/7 loads.
 
 ## Failures met on the way
 
