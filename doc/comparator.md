@@ -2,7 +2,7 @@
 
 The comparator is a PMOS-input preamplifier with diode loads, followed by a StrongARM latch with a PMOS input pair and a NOR SR latch. The latch clock is CLK gated by the controller's enable in a kit AND gate (sky130_fd_sc_hd__and2_1), so its rising edge is CLK's own. The latch evaluates while CLK is high, with its outputs reset low while CLK is low, and the SR latch holds the decision for the controller's falling edge. The output outp is high when v(inp) > v(inn).
 
-The three leaf cells are xschem schematics (xschem/preamp.sch, strongarm.sch, sr_latch.sch), drawn in their topology with each size's reason beside its device, and spice/comparator.spice connects them. Neither level carries estimated wire loads, because the comparator is being drawn and its extracted layout supplies them. Ideal capacitors would also fail LVS.
+The three leaf cells are xschem schematics (xschem/preamp.sch, strongarm.sch, sr_latch.sch), drawn in their topology with each size's reason beside its device, and spice/comparator.spice connects them. Neither level carries estimated wire loads, because the comparator is drawn (layout/comparator.tcl) and every bench runs it from its extracted layout. Ideal capacitors would also fail LVS.
 
 ## Ports
 
@@ -198,7 +198,7 @@ The energy stretch row is not met, and it cannot be met with this bias and latch
 
 ## Planted fault
 
-tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy of commit e82da15 (schematic, no wire loads), comparator_delay reads 503 ns at tt_1v80_27C and 269 ns at ss_1v62_m40C (a decision that is wrong, so the SR latch output crosses two or four cycles later), while ff_1v98_85C still decides in 2.6 ns. The patch is tied to the lines of xschem/strongarm.sch and was made again for the redrawn schematic.
+tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy of commit e82da15 (schematic, no wire loads), comparator_delay reads 503 ns at tt_1v80_27C and 269 ns at ss_1v62_m40C (a decision that is wrong, so the SR latch output crosses two or four cycles later), while ff_1v98_85C still decides in 2.6 ns. The patch is tied to the lines of xschem/strongarm.sch and was made again for the redrawn schematic. Once the comparator ran from its extraction, a slip in the schematic alone no longer reached any bench, so the patch now types the same length in the StrongARM row of layout/comparator.tcl as well, and its fault entry rebuilds with `make all`. `signoff run signoff/phacal.toml --only faults -j 2` on commit 9b88ce7 caught it on the extraction at 507.4 ns at tt_1v80_27C, with two of the three corners outside the limit.
 
 ## Failures met on the way
 
