@@ -18,26 +18,47 @@ each decision, and a SystemVerilog controller sequences the 32-cycle frame.
 
 ## Results
 
-All figures come from one CI run of `signoff run signoff/phacal.toml` on a clean clone of
-commit c00c9e6 (2026-12-21), on the schematics with junction areas and estimated wire loads.
-Nothing is drawn or extracted yet. The verdict of that run was SIGNOFF OPEN: every row below
-that has a figure was met, and the rows without one wait for parts that are not built yet
-(signoff/pending).
+All figures come from one CI run (`.ci/run`, CI=true, empty HOME) on a clean clone of commit
+dca499c (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
+signoff/phacal.toml. The comparator (preamplifier, StrongARM latch, SR latch and clock gate) is
+drawn in layout/comparator.tcl, and every comparator figure below, in both configurations,
+comes from its extracted layout (capacitance only). The switches and DACs are still schematics
+with junction areas and estimated wire loads, so the sampler, DAC and converter figures come
+from those schematics with the extracted comparator in place. signoff/comparator.toml read
+SIGNOFF PASS (DRC and LVS clean, 5408 um2, its row met, the layout fault caught), and
+signoff/phacal.toml read SIGNOFF OPEN: every row below that has a figure was met, and the rest
+are on signoff/pending. signoff's own table for signoff/phacal.toml labels every row "met on
+the schematic", even for the comparator rows that it simulates on the extraction; that is a
+tool row of signoff/pending, and .ci/run checks that the extraction was simulated.
 
-| Row | Limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
-|---|---|---|---|---|
-| Converter error, six DC inputs, both conversions, nominal weights | at most 2 LSB | 0.203 | 0.356 | 0.316 |
-| Analog supply plus reference power, 250 kS/s, double conversion | at most 15 uW | 10.49 | | |
-| Comparator offset sigma, 30 mismatch samples | at most 5 mV | 2.44 | 2.32 | 3.32 |
-| Comparator input noise (.noise estimate) | at most 0.4 mV rms | 0.259 | 0.215 | 0.298 |
-| Comparator decision time, 1 mV | at most 15 ns | 1.13 | 4.56 | 0.88 |
-| Sampled-value SFDR, 0 dBFS near Nyquist | at least 66 dBc | 110.8 | 103.8 | 99.9 |
-| S - a with the comparator on the top plates (own row) | at least 1.10 V | 1.129 | 1.131 | 1.127 |
-| Largest gate-source, gate-drain, drain-source voltage in the switches (own rows) | at most 1.98 V | 1.854 | 1.948 | 1.959 |
-| Comparator energy a decision (stretch) | at most 300 fJ | 1115 (missed) | | |
-| Calibrated SNDR, model, worst of 20 seeds | at least 56 dB | | not built | |
-| Model against transistors | within 1 LSB | not built | | |
-| Controller bench, reset test, flow slack and routing | | not built | | |
+| Row | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|---|---|
+| Converter error, six DC inputs, both conversions, nominal weights | at most 2 LSB | schematic, extracted comparator | 0.183 | 0.291 | 0.456 |
+| Over-range frames without the end codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
+| Analog supply plus reference power, 250 kS/s, double conversion | at most 15 uW | schematic, extracted comparator | 11.89 | | |
+| Comparator offset sigma, 30 mismatch samples | at most 5 mV | extracted | 3.72 | 3.76 | 4.16 |
+| Comparator input noise (.noise estimate) | at most 0.4 mV rms | extracted | 0.233 | 0.197 | 0.263 |
+| Same, worse of -40 and 85 C (own row) | at most 0.4 mV rms | extracted | 0.253 | 0.241 | 0.263 |
+| Comparator decision time, 1 mV | at most 15 ns | extracted | 2.48 | 6.10 | 2.35 |
+| Same, in signoff/comparator.toml | at most 15 ns | extracted | 2.49 | 6.13 | 2.29 |
+| Sampled-value SFDR, 0 dBFS near Nyquist | at least 66 dBc | schematic | 98.9 | 105.4 | 98.0 |
+| S - a with the comparator on the top plates (own row) | at least 1.10 V | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
+| DAC settling to 0.25 LSB after step 1 and the restore (own row) | at most 31.25 ns | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
+| Largest gate-source, gate-drain, drain-source voltage in the switches, worse of -40 and 85 C (own rows) | at most 1.98 V | schematic | 1.8841 | 1.9184 | 1.9363 |
+| Comparator energy a decision (stretch) | at most 300 fJ | extracted | 1432 (missed) | | |
+| Calibrated SNDR, model, worst of 20 seeds | at least 56 dB | model | | not built | |
+| Model against transistors | within 1 LSB | | not built | | |
+| Controller bench, reset test, flow slack and routing | | | not built | | |
+
+The largest switch voltage at every corner came at -40 C (gate-drain at ff_1v98_85C). These
+peaks are kicks a few tens of ps wide: at the crossing with the least margin
+(ss_1v98_m40C_low) a run of the sampler at a 0.01 ns step read 1.9496 V where the bench's own
+step reads 1.9429 V, and the peak had not settled with the step (doc/sampler.md). CI took 4 min 46 s of wall
+time on 8 cores, 20 s of it for the build and the unit tests.
+
+The same design was also run once, outside CI, at six crossings of the specification's ranges
+(`make crossings`, doc/design_notes.md, section Crossings): every row held except the energy
+stretch row.
 
 ## Use
 
@@ -51,16 +72,22 @@ The unit tests, which CI runs through `.ci/run` along with the whole sign-off ru
     make test
 
 `make signoff` builds everything and runs `signoff run signoff/phacal.toml`. Other corners
-take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`.
+take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`. `make gds` draws the comparator into
+build/gds/comparator.gds, `signoff run signoff/comparator.toml` checks its DRC, LVS and
+decision time, and `make render` redraws its picture in doc/. `make crossings` runs the
+blocks' benches once at six crossings of the specification's ranges outside the locked corners
+(about 9 minutes on 8 cores with `make -j6 crossing-runs`) and writes build/crossings/table.md.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every bench and row against the
-specification's limits in signoff/phacal.limits.toml (a locked copy). Its last line is the
+specification's limits in signoff/phacal.limits.toml and signoff/comparator.limits.toml
+(locked copies). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints.
 
-It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen), xschem, Tcl 8.6,
+It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen), xschem, Magic,
+netgen, KLayout with its Python module ($PYTHON_EXE, for the layout picture), Tcl 8.6,
 Python 3 with numpy and pytest, and the sky130A PDK under PDK_ROOT.
 
 ## Layout of the repository
@@ -69,6 +96,7 @@ Python 3 with numpy and pytest, and the sky130A PDK under PDK_ROOT.
 |---|---|
 | xschem/ | Leaf cells: bootstrap_switch, dac, preamp, strongarm, sr_latch |
 | spice/ | comparator and sar_adc, the levels above the leaf cells |
+| layout/ | comparator.tcl for Magic, and the generator of the layout picture in doc/ |
 | rtl/ | Controller (sequencer, top) and the d_cosim wrapper |
 | benches/ | ngspice decks, their post scripts and the spectrum module |
 | signoff/ | Sign-off configuration, locked limits and the pending list |

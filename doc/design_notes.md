@@ -76,25 +76,27 @@ benches/converter_post.tcl decodes both conversions of every frame and fits a li
 12 values. max_error_lsb is the largest distance from that line, or the gain error at full
 scale if the gain is off by more than 5%. The over-range frames must give the end codes.
 
-The CI run of commit c00c9e6 on a clean clone (`signoff run signoff/phacal.toml`, schematic,
-2026-12-21) decoded at tt_1v80_27C:
+The CI run of commit dca499c on a clean clone (`signoff run signoff/phacal.toml`, schematic
+switches and DACs with the extracted comparator, 2026-12-22) decoded at tt_1v80_27C:
 
 | Input (V) | A (LSB) | B (LSB) |
 |---|---|---|
-| -1.05 | -447.37 | -447.19 |
-| -0.62 | -263.99 | -263.99 |
+| -1.05 | -447.91 | -448.09 |
+| -0.62 | -264.59 | -264.59 |
 | -0.19 | -81.20 | -81.20 |
 | +0.23 | +97.92 | +97.92 |
-| +0.66 | +281.12 | +281.12 |
-| +1.04 | +442.74 | +442.74 |
+| +0.66 | +281.72 | +281.72 |
+| +1.04 | +443.65 | +443.65 |
 
-The largest error is 0.203 LSB against a limit of 2 LSB, the gain is 0.998 (the weights take
-40 fF of comparator input on each top plate, an estimate), the offset is -0.08 LSB and both
-over-range inputs gave the end codes. The same run gave 0.356 LSB at ss_1v62_m40C and
-0.316 LSB at ff_1v98_85C, also with both end codes. VDDA (IBIAS included) and VREF together
-draw 10.49 uW over the six frames at typical against a limit of 15 uW, of which about 1.1 uW is
-the bleed of the switches' inset clock rails (doc/sampler.md). One corner takes about 6 minutes
-of CPU, so the bench's limit is 12 minutes to leave room on a slower host.
+The largest error is 0.183 LSB against a limit of 2 LSB, the gain is 1.000 (the weights take
+40 fF of comparator input on each top plate, an estimate), the offset is -0.06 LSB and both
+over-range inputs gave the end codes. The same run gave 0.291 LSB at ss_1v62_m40C and
+0.456 LSB at ff_1v98_85C, also with both end codes. VDDA (IBIAS included) and VREF together
+draw 11.89 uW over the six frames at typical against a limit of 15 uW, of which about 1 uW is
+the divider that sets the switches' inset clock rails (doc/sampler.md). The schematic
+comparator drew 9.11 uW in the same bench (commit 39cef80), so its drawn wiring costs about
+2.8 uW. One corner takes about 4 minutes of CPU, so the bench's limit of 12 minutes leaves
+room on a slower host.
 
 ## Preamplifier tail while tracking (finding R3)
 
@@ -149,22 +151,24 @@ neither make target has been run again since.
 
 ## CI time (finding R9)
 
-One whole CI run (`.ci/run` on a clean clone of commit c00c9e6, CI=true and an empty HOME,
-8 cores) took 6 min 56 s of wall time and 1914 s of CPU. Building the netlists, the controller
-library and the weights and running the unit tests took 26 s, the sign-off's rows 376 s and
-the planted fault 13 s. Each run's time in that CI run, from its run folder:
+One whole CI run (`.ci/run` on a clean clone of commit dca499c, CI=true and an empty HOME,
+8 cores, 2026-12-22) took 4 min 46 s of wall time and about 1550 s of CPU. Building the
+netlists, the controller library, the weights and the comparator's GDS and running the unit
+tests took 20 s. signoff/comparator.toml took about 20 s (DRC, LVS, extraction, its row at
+three corners and the layout fault), and signoff/phacal.toml 240 s for its rows and 11 s for
+the planted fault. Each run's time in that CI run, from its run folder:
 
 | Bench | Runs a corner | Time a run |
 |---|---|---|
-| converter | 1 | 353 to 375 s |
-| sampler | 1 | 45 to 47 s |
+| converter | 1 | 229 to 239 s |
+| sampler | 3 (the corner, -40 and 85 C) | 24 to 28 s |
 | comparator_offset | 30 samples | 4 to 8 s |
-| comparator_delay | 1 | 11 to 13 s |
-| dac_range | 1 | 6 to 8 s |
-| comparator_noise | 1 | about 1 s |
+| comparator_delay | 1 | 7 to 9 s |
+| dac_range | 1 | 4 to 5 s |
+| comparator_noise | 3 (the corner, -40 and 85 C) | about 1 s |
 
 The three converter runs dominate, so on a 2-core host the whole run should take about
-16 minutes, within the 30 minutes that CI aims at. This is an estimate from the CPU time, not
+14 minutes, within the 30 minutes that CI aims at. This is an estimate from the CPU time, not
 a run on such a host.
 
 ## Crossings
