@@ -47,7 +47,9 @@ proc variants::run {mode corner decks} {
         fail "signoff/phacal.toml has no \[library\] or \[spice\] table"
     }
     set handle [open $folder/$mode.toml w]
-    puts $handle "include = \"signoff/phacal.limits.toml\"\n\n$library$spice"
+    # drawn cells keep their layout key, so the comparator runs from its extraction as in CI
+    set drawn [join [regexp -all -inline {\[\[cell\]\]\n.*?\n\n} $config] ""]
+    puts $handle "include = \"signoff/phacal.limits.toml\"\n\n$library$drawn$spice"
     dict for {name text} $decks {
         set deck_handle [open $folder/$name.sp w]
         puts -nonewline $deck_handle $text
