@@ -108,32 +108,32 @@ while tracking and its first pulse comes half a cycle after the hold edge.
 
 `make tail-tracking` (benches/converter_variants.tcl) runs the converter twice with six inputs
 between -0.3 and +0.3 V: once as designed, and once with the tail buffer's input held high by
-the bench, so that the tail also runs while tracking. It decodes both with the nominal weights.
-The table below was run at tt_1v80_27C (schematic, 2026-12-21) before the tail was pulsed within
-each decision, when preamp_en stayed high from the hold to the end of conversion B. Since then
-the held input keeps the tail on through the whole frame, which still includes tracking, and
-the target has not been run again.
+the bench, so that the tail runs through the whole frame, tracking included. It decodes both
+with the nominal weights. The table below is the run of commit 7ad944b at tt_1v80_27C
+(2026-12-22, switches and DACs schematic, the comparator from its extracted layout, the tail
+pulsed within each decision as designed).
 
 | Input (V) | Tail switched, A and B (LSB) | Tail held on, A and B (LSB) | Shift (LSB) |
 |---|---|---|---|
-| -0.30 | -127.98, -127.80 | -128.52, -128.70 | -0.72 |
-| +0.30 | +127.80, +127.98 | +128.70, +128.52 | +0.72 |
-| -0.20 | -85.05, -85.05 | -85.59, -85.59 | -0.54 |
-| +0.20 | +85.05, +85.05 | +85.59, +85.59 | +0.54 |
-| -0.10 | -42.72, -42.72 | -42.72, -42.72 | 0.00 |
-| +0.10 | +42.72, +42.72 | +42.72, +42.72 | 0.00 |
+| -0.30 | -127.92, -127.80 | -129.12, -128.70 | -1.05 |
+| +0.30 | +127.80, +127.92 | +128.70, +129.12 | +1.05 |
+| -0.20 | -85.05, -85.05 | -86.19, -86.19 | -1.14 |
+| +0.20 | +85.05, +85.05 | +86.19, +86.19 | +1.14 |
+| -0.10 | -42.72, -42.72 | -43.32, -43.32 | -0.60 |
+| +0.10 | +42.72, +42.72 | +43.32, +43.32 | +0.60 |
 
-With the tail held on, the inputs of +/-0.2 and +/-0.3 V move outward by 0.5 to 0.7 LSB, with
-the sign of the input, close to the 0.32 LSB that the review estimated for 2 um units and a
-1.78 uA tail. The step is smaller than one code at +/-0.1 V, where both runs decoded alike.
-With the tail switched, the decoded values are symmetric about zero and lie on one line.
+With the tail held on, every input moves outward by 0.6 to 1.1 LSB, with the sign of the input.
+That is more than the 0.5 to 0.7 LSB of the first run of this target (2026-12-21, schematic
+comparator, tail on from the hold to the end of conversion B), because a tail held on now also
+runs through the decisions in which the designed tail is off. With the tail switched, the
+decoded values are symmetric about zero and lie on one line.
 
 ## Inputs near zero at the slow corner (finding R1)
 
 Decisions 1 and 2 are taken at common modes of 0.59 and 0.34 V, where the slow corner leaves
 the preamplifier little headroom, and inputs near zero make those decisions hardest. The
 redundancy of the DAC must then correct whatever they get wrong. `make near-zero` runs the
-converter at ss_1v62_m40C with inputs of -2 to +2 LSB (run of 2026-12-21, schematic):
+converter at ss_1v62_m40C with inputs of -2 to +2 LSB:
 
 | Input (LSB) | A (LSB) | B (LSB) |
 |---|---|---|
@@ -144,10 +144,10 @@ converter at ss_1v62_m40C with inputs of -2 to +2 LSB (run of 2026-12-21, schema
 | +1.0 | +1.11 | +0.93 |
 | +2.0 | +1.71 | +1.71 |
 
-Every decoded value lies within 0.3 LSB of its input. This run and the tail runs above were made
-before the bootstrapped switch moved its clock stages onto inset rails (doc/sampler.md). The
-CI runs after that change decoded the six DC inputs at tt_1v80_27C exactly as before, and
-neither make target has been run again since.
+Every decoded value lies within 0.3 LSB of its input. The table is the run of commit 7ad944b
+(2026-12-22, switches and DACs schematic, the comparator from its extracted layout, the tail
+pulsed within each decision), which decoded every input exactly as the first run of this
+target had (2026-12-21, schematic comparator, tail on through each conversion).
 
 ## CI time (finding R9)
 
