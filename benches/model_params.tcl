@@ -1,0 +1,565 @@
+#!/usr/bin/env tclsh
+# Block runs at one corner that give the real-number model its parameter file
+
+source [file join [file dirname [info script]] dac_check.tcl]
+
+namespace eval model_params {
+    variable lsb [expr {2.4 / 1024}]
+    # decisions' common modes for VREF = 1.2 V: decisions 1, 2, 3, about 6 and 12
+    variable common_modes {0.02 0.10 0.20 0.35 0.59}
+    variable kit_cells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+    variable sampler_levels {-1.1 -0.825 -0.55 -0.275 0 0.275 0.55 0.825 1.1}
+}
+
+proc model_params::fail {message} {
+    return -code error -errorcode MODEL_PARAMS $message
+}
+
+proc model_params::read_text {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model_params::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# corner from the environment that signoff gives a command bench
+proc model_params::corner {} {
+    set corner [dict create]
+    foreach {key name} {
+        name SIGNOFF_CORNER dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+        vdd SIGNOFF_VDD temp SIGNOFF_TEMP vref SIGNOFF_VREF
+    } {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+        dict set corner $key $::env($name)
+    }
+    foreach key {vdd temp vref} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            fail "SIGNOFF_[string toupper $key] is not a number: [dict get $corner $key]"
+        }
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $corner $key]]} {
+            fail "[dict get $corner $key] is missing"
+        }
+    }
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    dict set corner pdk_root $pdk_root
+    return $corner
+}
+
+# The kit's standard cells that the decks use, cut from the library file, since the
+# listed cells do not carry them.
+proc model_params::write_kit_cells {corner path} {
+    variable kit_cells
+    set library [file join [dict get $corner pdk_root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set text [read_text $library]
+    set out ""
+    foreach cell $kit_cells {
+        set start [string first ".subckt $cell " $text]
+        if {$start < 0} {
+            fail "$library has no subcircuit $cell"
+        }
+        set stop [string first ".ends" $text $start]
+        append out [string range $text $start [expr {$stop + 4}]] \n
+    }
+    write_text $path $out
+}
+
+# MIM terms of the corner: the capacitor parameter file that the header includes, with
+# its corner factor, and the mismatch term of the global models
+proc model_params::corner_mim {corner} {
+    set header [read_text [dict get $corner header]]
+    if {![regexp {\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)} $header -> factor]} {
+        fail "the header sets no corner_factor"
+    }
+    if {![regexp {\.include\s+(\S*parameters_cap_\w+\.spice)} $header -> cap_file]} {
+        fail "the header includes no MIM capacitor parameters"
+    }
+    set text [read_text $cap_file]
+    set values {}
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+        set pattern "$name\\s*=\\s*\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}"
+        if {![regexp $pattern $text -> base shift]} {
+            fail "no value of $name in $cap_file"
+        }
+        dict set values $name [expr {$base + $factor * $shift}]
+    }
+    set global_file [file join [file dirname $cap_file] models_global.spice]
+    if {![regexp {sw_mm_cmim\s*=\s*([-+0-9.eE]+)} [read_text $global_file] -> mismatch]} {
+        fail "no value of sw_mm_cmim in $global_file"
+    }
+    return [dict create \
+        area [expr {[dict get $values sw_cap_mim_ca] * 1e15}] \
+        grow [expr {[dict get $values sw_cap_mim_dw] * 1e6}] \
+        mismatch $mismatch file $cap_file]
+}
+
+# Capacitor groups of the dac subcircuit: count, unit value (fF) and relative sigma of a unit
+proc model_params::capacitors {corner kit} {
+    set netlist [dac_check::read_netlist [dict get $corner netlist]]
+    set grouped [dac_check::group $netlist $kit]
+    set inputs [dict get $grouped inputs]
+    set sizes [dict create]
+    set top [lindex [dict get $netlist ports] 0]
+    foreach mim [dict get $netlist mims] {
+        lassign $mim name node_a node_b width length
+        dict set sizes [list $width $length] 1
+    }
+
+    set names {}
+    for {set k 1} {$k <= 11} {incr k} { lappend names c$k }
+    lappend names ca cd
+    set result [dict create plain_ff [dict get $grouped plain]]
+    foreach name $names input [concat $inputs dummy] {
+        set group [dict get $grouped groups $input]
+        set count [dict get $group instances]
+        set value [expr {[dict get $group value] / $count}]
+        set sigma [expr {sqrt([dict get $group variance] / $count) / $value}]
+        # every instance of a group must be the same size for one unit value to stand for it
+        if {[dict get $group units] != 0 && [dict get $group small] != 0} {
+            fail "group $name mixes 2 um units with other sizes"
+        }
+        dict set result $name [dict create count $count unit_ff $value unit_sigma $sigma]
+    }
+    if {[dict get $result cd count] < 1} {
+        fail "the DAC has no dummy capacitor"
+    }
+    return $result
+}
+
+# One ngspice run in the corner's folder: header, listed cells, kit cells, then the body.
+# Every "name = number" line of its log is a figure, and every expected name must come.
+proc model_params::run {corner name body expected} {
+    set dir [dict get $corner dir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set text "Phacal model parameters: $name\n"
+    append text ".include [dict get $corner header]\n"
+    append text ".include [dict get $corner netlist]\n"
+    append text ".include [file join $dir kit_cells.spice]\n"
+    append text $body
+    write_text $deck $text
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        fail "ngspice run $name failed, see $log"
+    }
+    set figures [dict create]
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]
+                && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    foreach key $expected {
+        if {![dict exists $figures $key]} {
+            fail "run $name printed no $key, see $log"
+        }
+    }
+    return $figures
+}
+
+# DAC: a and S of each side with the comparator on the top plates, as benches/dac_range.sp
+proc model_params::dac_run {corner} {
+    set body {
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref 0 {vref}
+vin vin_src 0 {vref}
+rin_p vin_src in_p 1k
+rin_n vin_src in_n 1k
+vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
+vinj_p inj_p_src 0 pwl(0 0 500n 0 501n {vdd} 2000n {vdd} 2001n 0)
+vd1_p d1_p_src 0 pwl(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0)
+vdr_p dr_p_src 0 pwl(0 0 1500n 0 1501n {vdd} 2000n {vdd} 2001n 0)
+vinj_n inj_n_src 0 pwl(0 0 2500n 0 2501n {vdd} 4000n {vdd} 4001n 0)
+vd1_n d1_n_src 0 pwl(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0)
+vdr_n dr_n_src 0 pwl(0 0 3500n 0 3501n {vdd} 4000n {vdd} 4001n 0)
+vtail tail_src 0 pwl(0 0 400n 0 401n {vdd})
+xb_smp smp_src 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
+xb_tail tail_src 0 0 vddd vddd tail_en sky130_fd_sc_hd__buf_2
+xb_inj_p inj_p_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
+xb_d1_p d1_p_src 0 0 vddd vddd d1_p sky130_fd_sc_hd__buf_2
+xb_dr_p dr_p_src 0 0 vddd vddd dr_p sky130_fd_sc_hd__buf_4
+xb_inj_n inj_n_src 0 0 vddd vddd inj_n sky130_fd_sc_hd__buf_2
+xb_d1_n d1_n_src 0 0 vddd vddd d1_n sky130_fd_sc_hd__buf_2
+xb_dr_n dr_n_src 0 0 vddd vddd dr_n sky130_fd_sc_hd__buf_4
+xsp in_p top_p smp vdda 0 bootstrap_switch
+xsn in_n top_n smp vdda 0 bootstrap_switch
+xdp top_p d1_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p inj_p vref 0 dac
+xdn top_n d1_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n inj_n vref 0 dac
+ibias ibias 0 1u
+xcmp top_p top_n 0 0 tail_en ibias cmp_p cmp_n vdda 0 comparator
+
+.control
+set num_threads=1
+save v(top_p) v(top_n)
+tran 0.1n 4500n 0 2n
+let count = 0
+foreach side p n
+  let start = count * 2000n
+  let count = count + 1
+  let t_inj = start + 490n
+  let t_one = start + 990n
+  let t_all = start + 1990n
+  let held = -100
+  let after_inj = -100
+  let after_all = -100
+  meas tran held find v(top_$side) at=$&t_inj
+  meas tran after_inj find v(top_$side) at=$&t_one
+  meas tran after_all find v(top_$side) at=$&t_all
+  if held = -100 or after_inj = -100 or after_all = -100
+    echo "dac run: a level on side $side was not measured"
+    quit 1
+  end
+  let a_$side = held - after_inj
+  let s_$side = after_inj - after_all
+end
+echo "a_p_v = $&a_p"
+echo "a_n_v = $&a_n"
+echo "s_p_v = $&s_p"
+echo "s_n_v = $&s_n"
+quit 0
+.endc
+.end
+}
+    return [run $corner dac $body {a_p_v a_n_v s_p_v s_n_v}]
+}
+
+# Sampler: held difference at DC inputs across the range, one warm-up frame first
+proc model_params::sampler_run {corner} {
+    variable sampler_levels
+    set vref [dict get $corner vref]
+    set vcm [expr {$vref / 2}]
+    set frame 4e-6
+    # each level is applied in the middle of the frame before its own
+    set points_p "0 $vcm"
+    set points_n "0 $vcm"
+    set index 1
+    foreach level $sampler_levels {
+        set time [expr {($index - 0.5) * $frame}]
+        set p [expr {$vcm + $level / 2.0}]
+        set n [expr {$vcm - $level / 2.0}]
+        set previous_p [lindex $points_p end]
+        set previous_n [lindex $points_n end]
+        append points_p " [format %.6e $time] $previous_p [format %.6e [expr {$time + 10e-9}]] $p"
+        append points_n " [format %.6e $time] $previous_n [format %.6e [expr {$time + 10e-9}]] $n"
+        incr index
+    }
+    set stop [expr {$index * $frame}]
+    set body "
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref 0 {vref}
+vsig_p sig_p 0 pwl($points_p)
+vsig_n sig_n 0 pwl($points_n)
+rsrc_p sig_p in_p 1k
+rsrc_n sig_n in_n 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 374n 4u)
+rclk clk_src clk_in 1k
+xbuf clk_in 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
+xsp in_p top_p smp vdda 0 bootstrap_switch
+xsn in_n top_n smp vdda 0 bootstrap_switch
+xdp top_p 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
+xdn top_n 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
+ibias ibias 0 1u
+xcmp top_p top_n 0 0 0 ibias cmp_p cmp_n vdda 0 comparator
+
+.control
+set num_threads=1
+save v(top_p) v(top_n)
+tran 0.5n [format %.6e $stop] 0 20n
+"
+    set expected {}
+    for {set i 1} {$i <= [llength $sampler_levels]} {incr i} {
+        # 100 ns after the switches open, well before the next frame's tracking
+        set at [format %.6e [expr {$i * $frame + 480e-9}]]
+        append body "let held_p = -100\nlet held_n = -100\n"
+        append body "meas tran held_p find v(top_p) at=$at\nmeas tran held_n find v(top_n) at=$at\n"
+        append body "if held_p = -100 or held_n = -100\n  echo \"sampler run: level $i was not measured\"\n  quit 1\nend\n"
+        append body "echo \"held_p_$i = \$&held_p\"\necho \"held_n_$i = \$&held_n\"\n"
+        lappend expected held_p_$i held_n_$i
+    }
+    append body "quit 0\n.endc\n.end\n"
+    set figures [run $corner sampler $body $expected]
+
+    set inputs {}
+    set outputs {}
+    set shifts {}
+    set i 1
+    foreach level $sampler_levels {
+        set p [dict get $figures held_p_$i]
+        set n [dict get $figures held_n_$i]
+        lappend inputs $level
+        lappend outputs [expr {$p - $n}]
+        lappend shifts [expr {($p + $n) / 2.0 - $vcm}]
+        incr i
+    }
+    set shift 0.0
+    foreach value $shifts { set shift [expr {$shift + $value}] }
+    set shift [expr {$shift / [llength $shifts]}]
+    lassign [polyfit $inputs $outputs 3] offset gain k2 k3
+    set worst 0.0
+    foreach x $inputs y $outputs {
+        set fitted [expr {$offset + $gain * $x + $k2 * $x * $x + $k3 * $x * $x * $x}]
+        set worst [expr {max($worst, abs($fitted - $y))}]
+    }
+    return [dict create offset $offset gain $gain k2 $k2 k3 $k3 cm_shift $shift \
+        fit_residue_v $worst levels [llength $inputs]]
+}
+
+# least-squares polynomial of the given order through the points, lowest power first
+proc model_params::polyfit {xs ys order} {
+    set size [expr {$order + 1}]
+    if {[llength $xs] < $size || [llength $xs] != [llength $ys]} {
+        fail "polyfit needs at least $size points and equal lists"
+    }
+    set matrix {}
+    for {set r 0} {$r < $size} {incr r} {
+        set row {}
+        for {set c 0} {$c < $size} {incr c} {
+            set sum 0.0
+            foreach x $xs { set sum [expr {$sum + pow($x, $r + $c)}] }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys { set sum [expr {$sum + $y * pow($x, $r)}] }
+        lappend row $sum
+        lappend matrix $row
+    }
+
+    # Gauss-Jordan elimination with partial pivoting
+    for {set c 0} {$c < $size} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $matrix $r $c]) > abs([lindex $matrix $pivot $c])} { set pivot $r }
+        }
+        if {abs([lindex $matrix $pivot $c]) < 1e-300} {
+            fail "polyfit: singular system"
+        }
+        set swap [lindex $matrix $c]
+        lset matrix $c [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set lead [lindex $matrix $c $c]
+        set row {}
+        foreach value [lindex $matrix $c] { lappend row [expr {$value / $lead}] }
+        lset matrix $c $row
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $c} continue
+            set factor [lindex $matrix $r $c]
+            set updated {}
+            foreach value [lindex $matrix $r] pivot_value $row {
+                lappend updated [expr {$value - $factor * $pivot_value}]
+            }
+            lset matrix $r $updated
+        }
+    }
+    set result {}
+    for {set r 0} {$r < $size} {incr r} { lappend result [lindex $matrix $r $size] }
+    return $result
+}
+
+# Comparator: trip point by bisection and the .noise estimate at each common mode
+proc model_params::comparator_runs {corner} {
+    variable common_modes
+    set cms [join $common_modes " "]
+    set fixture {
+vdd vdda 0 {vdd}
+vdig vdig 0 {vdd}
+ibias ibias 0 1u
+ren vdig en_buf 1k
+xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
+.param cm=0.2 vid=0
+cinp inp 0 4.8p
+cinn inn 0 4.8p
+xdut inp inn clk en tail_en ibias outp outn vdda 0 comparator
+xloadp outp 0 0 vdig vdig loadp sky130_fd_sc_hd__buf_1
+xloadn outn 0 0 vdig vdig loadn sky130_fd_sc_hd__buf_1
+}
+    # one decision at 62.5 ns, the tail on in the low half-cycle before it
+    set offset_body $fixture
+    append offset_body {
+vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
+rclk clk_src clk_buf 1k
+xclk clk_buf 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
+vtail tail_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rtail tail_src tail_buf 1k
+xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
+vinp inp_src 0 {cm*vref/1.2+vid/2}
+vinn inn_src 0 {cm*vref/1.2-vid/2}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let index = 0
+}
+    append offset_body "foreach cm $cms\n"
+    append offset_body {
+  let index = index + 1
+  set lo = -0.03
+  set hi = 0.03
+  let step = 0
+  while step < 11
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alterparam cm = $cm
+    alterparam vid = $mid
+    reset
+    tran 0.5n 125n
+    let last = length(v(outp)) - 1
+    if v(outp)[last] > v(outn)[last]
+      set hi = "$mid"
+    else
+      set lo = "$mid"
+    end
+    destroy all
+    let step = step + 1
+  end
+  let trip = ($lo + $hi)/2
+  echo "offset_v_$&index = $&trip"
+end
+quit 0
+.endc
+.end
+}
+    set expected {}
+    for {set i 1} {$i <= [llength $common_modes]} {incr i} { lappend expected offset_v_$i }
+    set offsets [run $corner comparator_offset $offset_body $expected]
+
+    # latch in reset, enable and tail on, as at the end of the low half-cycle
+    set noise_body $fixture
+    append noise_body {
+rclk 0 clk_buf 1k
+xclk clk_buf 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
+rtail vdig tail_buf 1k
+xtail tail_buf 0 0 vdig vdig tail_en sky130_fd_sc_hd__buf_2
+vinp inp_src 0 dc {cm*vref/1.2} ac 1
+vinn inn_src 0 dc {cm*vref/1.2}
+rinp inp_src inp 1k noisy=0
+rinn inn_src inn 1k noisy=0
+
+.control
+set num_threads=1
+let index = 0
+}
+    append noise_body "foreach cm $cms\n"
+    append noise_body {
+  let index = index + 1
+  set index = "$&index"
+  alterparam cm = $cm
+  reset
+  noise v(xdut.pre_p, xdut.pre_n) vinp dec 20 1k 10g
+  setplot previous
+  let gain = onoise_spectrum[0]/inoise_spectrum[0]
+  set gain = "$&gain"
+  setplot next
+  let referred = onoise_total/$gain
+  echo "noise_v_$index = $&referred"
+  destroy all
+end
+quit 0
+.endc
+.end
+}
+    set expected {}
+    for {set i 1} {$i <= [llength $common_modes]} {incr i} { lappend expected noise_v_$i }
+    set noises [run $corner comparator_noise $noise_body $expected]
+    return [dict create offsets $offsets noises $noises]
+}
+
+# Runs every block and writes the parameter file; returns its path
+proc model_params::make {{origin ""}} {
+    variable lsb
+    variable common_modes
+    set corner [corner]
+    set dir [dict get $corner dir]
+    file mkdir $dir
+    write_text [file join $dir .spiceinit] \
+        "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    write_kit_cells $corner [file join $dir kit_cells.spice]
+
+    set vref [dict get $corner vref]
+    set kit [corner_mim $corner]
+    set caps [capacitors $corner $kit]
+    set dac [dac_run $corner]
+    set sampler [sampler_run $corner]
+    set comparator [comparator_runs $corner]
+
+    # Cp from the measured range of each side, and the injection's gain against Ca
+    set switched 0.0
+    for {set k 1} {$k <= 11} {incr k} {
+        set switched [expr {$switched + [dict get $caps c$k count] * [dict get $caps c$k unit_ff]}]
+    }
+    set ca [expr {[dict get $caps ca count] * [dict get $caps ca unit_ff]}]
+    set cd [expr {[dict get $caps cd count] * [dict get $caps cd unit_ff]}]
+    set range [expr {([dict get $dac s_p_v] + [dict get $dac s_n_v]) / 2.0}]
+    set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
+    set total [expr {$vref * $switched / $range}]
+    set cp [expr {$total - $switched - $ca - $cd}]
+    if {$cp <= 0} {
+        fail [format "the measured range %.4f V leaves no top-plate parasitic" $range]
+    }
+    set injection_gain [expr {$injection / ($vref * $ca / $total)}]
+
+    set lines {}
+    if {$origin eq ""} {
+        set origin "[dict get $corner name] block runs of benches/model_params.tcl"
+    }
+    lappend lines "# $origin"
+    lappend lines [format "vref_v %.6f" $vref]
+    lappend lines [format "temp_c %.3f" [dict get $corner temp]]
+    foreach name {c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ca cd} {
+        lappend lines [format "%s_count %d" $name [dict get $caps $name count]]
+        lappend lines [format "%s_unit_ff %.6f" $name [dict get $caps $name unit_ff]]
+        lappend lines [format "%s_unit_sigma %.6e" $name [dict get $caps $name unit_sigma]]
+    }
+    lappend lines [format "cp_ff %.4f" $cp]
+    lappend lines [format "injection_gain %.6f" $injection_gain]
+    lappend lines [format "sampler_offset_v %.6e" [dict get $sampler offset]]
+    lappend lines [format "sampler_gain %.8f" [dict get $sampler gain]]
+    lappend lines [format "sampler_k2 %.6e" [dict get $sampler k2]]
+    lappend lines [format "sampler_k3 %.6e" [dict get $sampler k3]]
+    lappend lines [format "sampler_cm_shift_v %.6e" [dict get $sampler cm_shift]]
+    lappend lines [format "cmp_points %d" [llength $common_modes]]
+    set i 1
+    foreach cm $common_modes {
+        lappend lines [format "cmp_cm_v_%d %.4f" $i [expr {$cm * $vref / 1.2}]]
+        lappend lines [format "cmp_offset_v_%d %.6e" $i [dict get $comparator offsets offset_v_$i]]
+        lappend lines [format "cmp_noise_v_%d %.6e" $i [dict get $comparator noises noise_v_$i]]
+        incr i
+    }
+    set path [file join $dir model_params.txt]
+    write_text $path "[join $lines \n]\n"
+
+    # block figures for the bench's log
+    puts [format "param_cp_ff = %.3f" $cp]
+    puts [format "param_injection_gain = %.5f" $injection_gain]
+    puts [format "param_a_v = %.6f" $injection]
+    puts [format "param_s_v = %.5f" $range]
+    puts [format "param_sampler_gain = %.6f" [dict get $sampler gain]]
+    puts [format "param_sampler_fit_residue_mv = %.4f" [expr {1e3 * [dict get $sampler fit_residue_v]}]]
+    return $path
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {model_params::make [lindex $argv 0]} message]} {
+        puts stderr "model_params: $message"
+        exit 1
+    }
+    puts "model parameters in $message"
+}
