@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootstrap_switch dac preamp strongarm sr_latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv
+RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 
@@ -19,18 +19,26 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-# controller library for d_cosim; vlnggen names it after the first .v file
+# controller library for d_cosim; vlnggen names it after the first .v file and runs
+# Verilator inside build/rtl, where the generated weights include sits
 rtl: build/rtl/phacal_cosim.so
 
-build/rtl/phacal_cosim.so: $(RTL)
-	@mkdir -p build/rtl
-	verilator --lint-only -Wall --top-module phacal_cosim $(RTL)
-	cd build/rtl && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+build/rtl/phacal_cosim.so: $(RTL) build/rtl/phacal_weights.svh
+	verilator --lint-only -Wall -Ibuild/rtl --top-module phacal_cosim $(RTL)
+	cd build/rtl && ngspice vlnggen -I. $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@
-	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,control_vec,27,0)' 'VL_DATA(,code_vec,23,0)' \
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,dout_vec,9,0)' 'VL_DATA(,control_vec,27,0)' 'VL_DATA(,code_vec,23,0)' \
 	  | cmp -s - build/rtl/phacal_cosim_obj_dir/outputs.h \
 	  || { echo "vlnggen changed the wrapper's output order, which benches/converter.sp relies on"; rm -f $@; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in_vec,4,0)' \
+	  | cmp -s - build/rtl/phacal_cosim_obj_dir/inputs.h \
+	  || { echo "vlnggen changed the wrapper's input vector, which benches/converter.sp relies on"; rm -f $@; exit 1; }
+
+# nominal weights and a_hat as the LMS engine's reset values
+build/rtl/phacal_weights.svh: build/netlist/dac.spice benches/dac_check.tcl
+	@mkdir -p build/rtl
+	tclsh benches/dac_check.tcl build/netlist/dac.spice --svh $@ > /dev/null
 
 # DAC redundancy at 3 sigma; the nominal weights go to the converter's post
 weights: build/dac_weights.txt

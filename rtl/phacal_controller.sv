@@ -1,31 +1,40 @@
 // Phacal controller top
 //
 // The reset is asserted asynchronously and released on a rising edge of CLK through two
-// flops. The sequencer drives the sampler, the DAC and the comparator enables and hands out
-// the raw decisions of both conversions once a frame. VALID marks each frame's raw codes
-// from the second frame after reset on, since the first frame may sample before the
-// analog blocks have settled.
+// flops. The sequencer drives the sampler, the DAC and the comparator enables and hands each
+// decision to the LMS engine, which decodes both conversions, learns the weights and gives
+// DOUT. VALID marks each frame's DOUT and raw codes from the second frame after reset on,
+// since the first frame may sample before the analog blocks have settled.
 module phacal_controller (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        cmp_p,
-  input  logic        cmp_n,
-  output logic        sample,
-  output logic        preamp_en,
-  output logic        cmp_en,
-  output logic [10:0] dac_p,
-  output logic [10:0] dac_n,
-  output logic        inj_p,
-  output logic        inj_n,
-  output logic [11:0] code_a,
-  output logic [11:0] code_b,
-  output logic        valid
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               cmp_p,
+  input  logic               cmp_n,
+  input  logic               cal_en,
+  input  logic        [3:0]  mu_shift,
+  input  logic        [3:0]  weight_select,
+  input  logic               weight_write,
+  input  logic signed [25:0] weight_data,
+  output logic signed [25:0] weight_read,
+  output logic               sample,
+  output logic               preamp_en,
+  output logic               cmp_en,
+  output logic        [10:0] dac_p,
+  output logic        [10:0] dac_n,
+  output logic               inj_p,
+  output logic               inj_n,
+  output logic        [11:0] code_a,
+  output logic        [11:0] code_b,
+  output logic signed [9:0]  dout,
+  output logic               valid
 );
 
   logic [1:0] reset_sync;
   logic       rst_n_sync;
   logic       frame_done;
   logic       warmed_up;
+  logic       decision_strobe, decision_in_b, decision_high;
+  logic [3:0] decision_step;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -37,7 +46,16 @@ module phacal_controller (
   phacal_sequencer sequencer (
     .clk, .rst_n(rst_n_sync), .cmp_p, .cmp_n,
     .sample, .preamp_en, .cmp_en, .dac_p, .dac_n, .inj_p, .inj_n,
-    .code_a, .code_b, .frame_done
+    .code_a, .code_b, .frame_done,
+    .decision_strobe, .decision_in_b, .decision_step, .decision_high
+  );
+
+  phacal_lms lms (
+    .clk, .rst_n(rst_n_sync),
+    .decision_strobe, .decision_in_b, .decision_step, .decision_high,
+    .frame_done, .warmed_up, .code_a, .code_b,
+    .cal_en, .mu_shift, .weight_select, .weight_write,
+    .weight_data, .weight_read, .dout
   );
 
   // first frame is a warm-up

@@ -6,7 +6,8 @@
 // on the falling edge, and the matching capacitor is switched on that same edge, so the DAC
 // settles while CLK is low and the comparator clock (CLK gated by cmp_en) only ever sees
 // an enable that changed while CLK was low. The preamplifier tail runs only in the low
-// half of each cycle that ends in a decision.
+// half of each cycle that ends in a decision. Each decision is also handed to the LMS engine
+// with its conversion and step, held from its falling edge to the next one.
 module phacal_sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,7 +22,11 @@ module phacal_sequencer (
   output logic        inj_n,
   output logic [11:0] code_a,
   output logic [11:0] code_b,
-  output logic        frame_done
+  output logic        frame_done,
+  output logic        decision_strobe,
+  output logic        decision_in_b,
+  output logic [3:0]  decision_step,
+  output logic        decision_high
 );
 
   localparam int unsigned LastTrack  = 2;
@@ -96,6 +101,10 @@ module phacal_sequencer (
       inj_n  <= 1'b0;
       bits_a <= '0;
       bits_b <= '0;
+      decision_strobe <= 1'b0;
+      decision_in_b   <= 1'b0;
+      decision_step   <= '0;
+      decision_high   <= 1'b0;
     end else begin
       // The first tail pulse starts half a cycle after the hold edge, once the switches are
       // surely open, so that the pair's channel charge never reaches the sampled input.
@@ -105,7 +114,12 @@ module phacal_sequencer (
         inj_p <= 1'b1;
       end
 
+      decision_strobe <= deciding_a || deciding_b;
+
       if (deciding_a || deciding_b) begin
+        decision_in_b <= deciding_b;
+        decision_step <= step;
+        decision_high <= decision;
         if (deciding_a) bits_a[4'd11 - step] <= decision;
         else            bits_b[4'd11 - step] <= decision;
 
