@@ -31,6 +31,11 @@ rclk clk_src clk_in 1k
 vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_src rst 1k
 
+* cal_en held low freezes the weights at their nominal reset values, so the post can
+* check DOUT against its own decoding of the raw codes with the nominal weights
+vcal cal_src 0 0
+rcal cal_src cal_en 1k
+
 * inputs through 1 kOhm per side
 vinp inp_src 0 pwl(0 {vcm}
 + {tc(1)} {vcm} {tc(1)+1n} {vcm+vd1/2} {tc(2)} {vcm+vd1/2} {tc(2)+1n} {vcm+vd2/2}
@@ -54,10 +59,11 @@ xadc vinp vinn vref ibias clk_in clk
 
 * controller: analog to digital at the flops' inputs, the RTL, digital to analog at its output pins
 * d_cosim maps the lists onto the wrapper's vectors in port order, most significant bit first
-abridge_in [clk rst cmp_p cmp_n] [clk_dig rst_dig cmp_p_dig cmp_n_dig] to_digital
+abridge_in [clk rst cmp_p cmp_n cal_en] [clk_dig rst_dig cmp_p_dig cmp_n_dig cal_en_dig] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-acontroller [cmp_n_dig cmp_p_dig rst_dig clk_dig]
-+ [valid_dig inj_n_dig inj_p_dig
+acontroller [cal_en_dig cmp_n_dig cmp_p_dig rst_dig clk_dig]
++ [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
++  valid_dig inj_n_dig inj_p_dig
 +  dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 +  dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 +  cmp_en_dig preamp_en_dig sample_dig
@@ -76,11 +82,13 @@ abridge_out
 + to_pins
 .model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p input_load=1f
 
-* raw codes and VALID for the post script
+* raw codes, DOUT and VALID for the post script
 abridge_codes
-+ [valid_dig a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
++ [valid_dig a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++  o9 o8 o7 o6 o5 o4 o3 o2 o1 o0]
 + [valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0
-+  code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0]
++  code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
 + to_observe
 .model to_observe dac_bridge out_low=0 out_high=1 t_rise=200p t_fall=200p
 
@@ -90,6 +98,7 @@ abridge_codes
 + v(code_a5) v(code_a4) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
 + v(code_b11) v(code_b10) v(code_b9) v(code_b8) v(code_b7) v(code_b6)
 + v(code_b5) v(code_b4) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
++ v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
 .csparam vd1 = {vd1}
 .csparam vd2 = {vd2}
@@ -114,12 +123,12 @@ meas tran ivref avg i(vref) from=$&tstart to=$&tend
 let power_uw = -(ivdda*vdd_value + ivref*vref_value)*1e6
 echo "power_uw = $&power_uw"
 
-* inputs and codes on the 25 ns print grid for the post script
+* inputs, codes and DOUT on the 25 ns print grid for the post script
 echo "dc $&vd1 $&vd2 $&vd3 $&vd4 $&vd5 $&vd6" > converter_inputs.txt
 echo "overrange $&vd7 $&vd8" >> converter_inputs.txt
-linearize valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
+linearize valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 set wr_singlescale
 set wr_vecnames
-wrdata converter_codes.txt valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
+wrdata converter_codes.txt valid code_a11 code_a10 code_a9 code_a8 code_a7 code_a6 code_a5 code_a4 code_a3 code_a2 code_a1 code_a0 code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

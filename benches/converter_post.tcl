@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Decodes the converter bench's raw codes with nominal weights and prints its figures
+# Decodes the converter bench's raw codes with nominal weights, checks DOUT and prints figures
 
 namespace eval converter {
     variable lsb [expr {2.4 / 1024}]
@@ -73,7 +73,7 @@ proc converter::read_inputs {path} {
 }
 
 # Codes file as wrdata writes it with one time column and vector names: returns a list
-# of frames, each a pair of bit lists (decision 1 first) read while VALID is high.
+# of frames read while VALID is high, each the two bit lists (decision 1 first) and DOUT.
 proc converter::read_frames {path} {
     variable decisions
     if {![file readable $path]} {
@@ -88,6 +88,9 @@ proc converter::read_frames {path} {
         for {set bit [expr {$decisions - 1}]} {$bit >= 0} {incr bit -1} {
             lappend wanted code_${side}$bit
         }
+    }
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend wanted dout$bit
     }
     set index {}
     foreach name $wanted {
@@ -124,8 +127,15 @@ proc converter::read_frames {path} {
             incr high_rows
             if {$high_rows == 2} {
                 set bits_a [lrange $values 1 $decisions]
-                set bits_b [lrange $values [expr {$decisions + 1}] end]
-                lappend frames [list $bits_a $bits_b]
+                set bits_b [lrange $values [expr {$decisions + 1}] [expr {2 * $decisions}]]
+                set dout 0
+                foreach bit [lrange $values [expr {2 * $decisions + 1}] end] {
+                    set dout [expr {2 * $dout + $bit}]
+                }
+                if {$dout >= 512} {
+                    incr dout -1024
+                }
+                lappend frames [list $bits_a $bits_b $dout]
             }
         } else {
             set high_rows 0
@@ -143,6 +153,41 @@ proc converter::decode {bits weights} {
         incr k
     }
     return $sum
+}
+
+# DOUT as the LMS engine forms it: weights rounded to 16 fraction bits, (dA + dB)/2 rounded
+# to the nearest LSB with halves up, saturated to -512..511
+proc converter::expected_dout {bits_a bits_b weights} {
+    variable decisions
+    set sum 0
+    foreach bits [list $bits_a $bits_b] {
+        set k 1
+        foreach bit $bits {
+            set fixed [expr {entier(round([dict get $weights w$k] * 65536.0))}]
+            set sum [expr {$bit ? $sum + $fixed : $sum - $fixed}]
+            incr k
+        }
+    }
+    set dout [expr {($sum + (1 << 16)) >> 17}]
+    return [expr {max(-512, min(511, $dout))}]
+}
+
+# Frames whose DOUT differs from expected_dout; each entry is the frame's index and both values.
+proc converter::dout_mismatches {frames weights} {
+    set mismatches {}
+    set index 0
+    foreach frame $frames {
+        lassign $frame bits_a bits_b dout
+        if {$dout eq ""} {
+            error "frame $index has no DOUT"
+        }
+        set expected [expected_dout $bits_a $bits_b $weights]
+        if {$dout != $expected} {
+            lappend mismatches [list $index $dout $expected]
+        }
+        incr index
+    }
+    return $mismatches
 }
 
 # Least-squares line through (x, y); returns gain, offset and the largest residual.
@@ -202,7 +247,7 @@ proc converter::evaluate {frames weights inputs} {
     set failures 0
     foreach frame [lrange $frames $dc_frames end] input $overrange_inputs {
         set end_bit [expr {$input > 0 ? 1 : 0}]
-        foreach bits $frame {
+        foreach bits [lrange $frame 0 1] {
             foreach bit $bits {
                 if {$bit != $end_bit} {
                     incr failures
@@ -212,7 +257,8 @@ proc converter::evaluate {frames weights inputs} {
         }
     }
     return [dict create max_error_lsb $max_error gain $gain offset_lsb $offset \
-                overrange_failures $failures decoded $decoded]
+                overrange_failures $failures decoded $decoded \
+                dout_mismatches [dout_mismatches $frames $weights]]
 }
 
 proc converter::main {run_dir weights_path} {
@@ -224,14 +270,25 @@ proc converter::main {run_dir weights_path} {
     } message]} {
         fail $message
     }
-    foreach entry [dict get $result decoded] {
+    set decoded [dict get $result decoded]
+    foreach entry $decoded frame [lrange $frames 0 [expr {[llength $decoded] - 1}]] {
         lassign $entry input estimate_a estimate_b
-        puts [format "input %+.3f V decodes to %+.2f LSB (A) and %+.2f LSB (B)" $input $estimate_a $estimate_b]
+        puts [format "input %+.3f V decodes to %+.2f LSB (A) and %+.2f LSB (B), DOUT %d" \
+            $input $estimate_a $estimate_b [lindex $frame 2]]
+    }
+    set index [llength $decoded]
+    foreach frame [lrange $frames $index end] {
+        puts [format "over-range frame %d gives DOUT %d" [incr index] [lindex $frame 2]]
+    }
+    foreach miss [dict get $result dout_mismatches] {
+        lassign $miss index dout expected
+        puts "miss: frame [expr {$index + 1}] gives DOUT $dout, its codes decode to $expected"
     }
     puts [format "max_error_lsb = %.4f" [dict get $result max_error_lsb]]
     puts [format "gain = %.5f" [dict get $result gain]]
     puts [format "offset_lsb = %.3f" [dict get $result offset_lsb]]
     puts "overrange_failures = [dict get $result overrange_failures]"
+    puts "dout_mismatches = [llength [dict get $result dout_mismatches]]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

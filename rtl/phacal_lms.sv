@@ -6,6 +6,10 @@
 // registers DOUT; in cycle 30 every weight whose decisions differed moves by mu e at once.
 // a_hat is a constant, never learnt, because it anchors the scale of the weights.
 //
+// Only w1 to w9 learn. The LMS estimate of w10 to w12 is pulled off by the quantization
+// error, which is correlated with those decisions, while their own mismatch is below
+// 0.01 LSB, so they stay at their nominal values (doc/controller.md, section Design failures).
+//
 // Weights, accumulators and e are in LSB, signed with 16 fraction bits. The update step
 // 2 mu e is rounded to the nearest fraction bit with halves up, and a weight saturates at
 // the ends of its 26-bit range. DOUT is (dA + dB)/2 rounded to the nearest LSB with halves
@@ -33,6 +37,7 @@ module phacal_lms (
 `include "phacal_weights.svh"
 
   localparam int Decisions = 12;
+  localparam int Learned   = 9;
   localparam int SumWidth  = 30;
   localparam int StepWidth = 34;
 
@@ -130,7 +135,7 @@ module phacal_lms (
 
         if (weight_write && weight_select == 4'(k)) begin
           weight[k] <= weight_data;
-        end else if (update_pending && bit_a != bit_b) begin
+        end else if (update_pending && bit_a != bit_b && k < Learned) begin
           if (moved > StepWidth'(WeightMax))      weight[k] <= WeightMax;
           else if (moved < StepWidth'(WeightMin)) weight[k] <= WeightMin;
           else                                    weight[k] <= moved[25:0];

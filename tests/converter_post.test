@@ -20,28 +20,40 @@ proc convert {value weights} {
     return $bits
 }
 
+# DOUT in floating point, away from any half step
+proc mean_code {bits_a bits_b weights} {
+    set mean [expr {([converter::decode $bits_a $weights] + [converter::decode $bits_b $weights]) / 2}]
+    return [expr {max(-512, min(511, round($mean)))}]
+}
+
 # frames for the bench's inputs, with an optional error added to conversion B's input
 proc frames_for {weights {b_error 0.0}} {
     set frames {}
     set a [dict get $weights a]
     foreach input [concat [dict get $::bench_inputs dc] [dict get $::bench_inputs overrange]] {
         set value [expr {$input / $::converter::lsb}]
-        lappend frames [list [convert [expr {$value - $a}] $weights] \
-                             [convert [expr {$value + $a + $b_error}] $weights]]
+        set bits_a [convert [expr {$value - $a}] $weights]
+        set bits_b [convert [expr {$value + $a + $b_error}] $weights]
+        lappend frames [list $bits_a $bits_b [mean_code $bits_a $bits_b $weights]]
     }
     return $frames
 }
+
+proc ones {value} {lrepeat 12 $value}
 
 proc write_codes {path frames} {
     set handle [open $path w]
     set header {time valid}
     foreach side {a b} {for {set bit 11} {$bit >= 0} {incr bit -1} {lappend header code_${side}$bit}}
+    for {set bit 9} {$bit >= 0} {incr bit -1} {lappend header dout$bit}
     puts $handle " [join $header {  }]"
     set time 0.0
     foreach frame $frames {
         foreach valid {0 0 1 1 1 1 0} {
             set row [list $time $valid]
-            foreach bits $frame {foreach bit $bits {lappend row $bit.0}}
+            lassign $frame bits_a bits_b dout
+            foreach bit [concat $bits_a $bits_b] {lappend row $bit.0}
+            for {set bit 9} {$bit >= 0} {incr bit -1} {lappend row [expr {($dout >> $bit) & 1}].0}
             puts $handle " [join $row {  }]"
             set time [expr {$time + 25e-9}]
         }
@@ -88,6 +100,48 @@ test file_round_trip {codes written as the deck writes them read back} -setup {
     expr {$frames eq [frames_for $nominal]}
 } -cleanup {removeDirectory post_run} -result 1
 
+test dout_matches {DOUT of ideal frames has no mismatch} -body {
+    set frames [frames_for $nominal]
+    list [llength [converter::dout_mismatches $frames $nominal]] [lindex $frames 0 2] [lindex $frames end 2]
+} -result {0 -448 -481}
+
+test dout_ends {every decision high or low gives the sum of the weights, with its sign} -body {
+    list [converter::expected_dout [ones 1] [ones 1] $nominal] [converter::expected_dout [ones 0] [ones 0] $nominal]
+} -result {481 -481}
+
+test dout_halves_up {a mean of +0.5 or -0.5 LSB rounds up in both signs} -body {
+    set half [dict create a 0.0 w1 0.5]
+    for {set k 2} {$k <= 12} {incr k} {dict set half w$k 0.0}
+    list [converter::expected_dout [ones 1] [ones 1] $half] [converter::expected_dout [ones 0] [ones 0] $half]
+} -result {1 0}
+
+test dout_saturates {doubled weights saturate at 511 and -512} -body {
+    set doubled $nominal
+    dict for {name value} $nominal {dict set doubled $name [expr {2 * $value}]}
+    list [converter::expected_dout [ones 1] [ones 1] $doubled] [converter::expected_dout [ones 0] [ones 0] $doubled]
+} -result {511 -512}
+
+test dout_mismatch_counted {a DOUT one code off is a mismatch, in either direction} -body {
+    set frames [frames_for $nominal]
+    lset frames 2 2 [expr {[lindex $frames 2 2] + 1}]
+    lset frames 4 2 [expr {[lindex $frames 4 2] - 1}]
+    lmap miss [converter::dout_mismatches $frames $nominal] {lindex $miss 0}
+} -result {2 4}
+
+test dout_missing {a frame without DOUT fails} -body {
+    set frames [frames_for $nominal]
+    lset frames 1 [lrange [lindex $frames 1] 0 1]
+    converter::dout_mismatches $frames $nominal
+} -returnCodes error -match glob -result {frame 1 has no DOUT}
+
+test dout_file_negative {a negative DOUT reads back from its two's complement bits} -setup {
+    set dir [makeDirectory post_negative]
+    set frames [list [list [ones 0] [ones 0] -512] [list [ones 1] [ones 1] 511] [list [ones 0] [ones 1] -1]]
+    write_codes [file join $dir converter_codes.txt] $frames
+} -body {
+    lmap frame [converter::read_frames [file join $dir converter_codes.txt]] {lindex $frame 2}
+} -cleanup {removeDirectory post_negative} -result {-512 511 -1}
+
 test missing_frame {a lost frame fails} -body {
     converter::evaluate [lrange [frames_for $nominal] 1 end] $nominal $bench_inputs
 } -returnCodes error -match glob -result {found 7 valid frames, expected 8}
@@ -124,6 +178,17 @@ test garbled_file {a garbled codes file fails} -setup {
 } -body {
     converter::read_frames [file join $dir converter_codes.txt]
 } -cleanup {removeDirectory post_garbled} -returnCodes error -match glob -result {*fields*}
+
+test missing_dout_column {a codes file without the DOUT columns fails} -setup {
+    set dir [makeDirectory post_no_dout]
+    set handle [open [file join $dir converter_codes.txt] w]
+    set header {time valid}
+    foreach side {a b} {for {set bit 11} {$bit >= 0} {incr bit -1} {lappend header code_${side}$bit}}
+    puts $handle " [join $header {  }]"
+    close $handle
+} -body {
+    converter::read_frames [file join $dir converter_codes.txt]
+} -cleanup {removeDirectory post_no_dout} -returnCodes error -match glob -result {*no column dout9*}
 
 test missing_column {a codes file without a column fails} -setup {
     set dir [makeDirectory post_column]

@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# Reset test of the controller in Icarus, printing unknown_outputs
+
+namespace eval reset_test {
+    variable sources {
+        benches/reset_test.sv
+        rtl/phacal_controller.sv
+        rtl/phacal_sequencer.sv
+        rtl/phacal_lms.sv
+    }
+}
+
+proc reset_test::fail {message} {
+    return -code error -errorcode RESET_TEST $message
+}
+
+# The one figure of the simulation's output
+proc reset_test::read_unknowns {text} {
+    set values [regexp -all -inline -line {^\s*unknown_outputs\s*=\s*(\S*)\s*$} $text]
+    if {[llength $values] == 0} {
+        fail "no unknown_outputs in the output"
+    }
+    if {[llength $values] > 2} {
+        fail "unknown_outputs printed more than once"
+    }
+    set value [lindex $values 1]
+    if {![string is integer -strict $value] || $value < 0} {
+        fail "unknown_outputs is not a count: '$value'"
+    }
+    return $value
+}
+
+proc reset_test::main {} {
+    variable sources
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    set root [pwd]
+    set folder $::env(SIGNOFF_DIR)
+    file mkdir $folder
+    set include [file join $root build rtl]
+    if {![file readable [file join $include phacal_weights.svh]]} {
+        fail "no [file join $include phacal_weights.svh]; run make all first"
+    }
+    set files {}
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file readable $path]} {
+            fail "missing source $path"
+        }
+        lappend files $path
+    }
+    set compiled [file join $folder reset_test.vvp]
+    if {[catch {exec iverilog -g2012 -I $include -o $compiled {*}$files 2>@1} output]} {
+        fail "Icarus could not compile the test:\n$output"
+    }
+    if {[catch {exec vvp -n $compiled 2>@1} output]} {
+        fail "the reset test failed:\n$output"
+    }
+    set unknowns [read_unknowns $output]
+    foreach line [split $output \n] {
+        if {[string match "miss:*" $line]} {
+            puts $line
+        }
+    }
+    puts "unknown_outputs = $unknowns"
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {reset_test::main} message]} {
+        puts stderr "reset_test: $message"
+        exit 1
+    }
+}
