@@ -16,7 +16,8 @@ module logic_bench;
   localparam real  SineCycles = 0.0123457;
 
   // frame counts
-  localparam int   ReferenceDcFrames = 2000;
+  localparam int   ReferenceDcFrames = 100;
+  localparam int   DcLevels = 20;
   localparam int   ReferenceSineFrames = 6000;
   localparam int   ConvergenceMuShift = 5;
   localparam int   AveragedFrames = 20000;
@@ -177,6 +178,7 @@ module logic_bench;
   real    weight_mean [1:Decisions];
   int     mean_frames;
   string  run_name;
+  int     last_moves;
 
   task automatic read_weights();
     for (int k = 1; k <= Decisions; k++) begin
@@ -221,8 +223,9 @@ module logic_bench;
   // Runs frames and checks each against the reference and DOUT. With check_clipping, a
   // frame counts as clipped when either conversion's input lies beyond what the model's
   // DAC can cancel, or when it was a forced pattern, and then no weight may move.
-  task automatic run_frames(int frames, int mean_from, bit check_clipping);
+  task automatic run_frames(int frames, int mean_from, bit check_clipping, bit check_moves = 0);
     int updates = 0;
+    int moves = 0;
     int clipped_frames = 0;
     real range_volts = 0.0;
     for (int k = 1; k < Decisions; k++) range_volts += model.true_weight[k] * Lsb;
@@ -257,6 +260,7 @@ module logic_bench;
         if (rtl_weight[k] != reference[k]) differs = 1;
         previous_weight[k] = rtl_weight[k];
       end
+      if (moved) moves++;
       if (differs) begin
         reference_failures++;
         miss("reference", $sformatf("%s frame %0d: RTL weights differ from the reference (codes %03h %03h)",
@@ -285,8 +289,14 @@ module logic_bench;
       end
     end
 
-    $display("run %s: %0d frames to frame %0d, %0d updated, %0d clipped, weight sum %.4f LSB",
-             run_name, frames, frame_index, updates, clipped_frames, weight_sum());
+    $display("run %s: %0d frames to frame %0d, %0d updated, %0d moved a weight, %0d clipped, weight sum %.4f LSB",
+             run_name, frames, frame_index, updates, moves, clipped_frames, weight_sum());
+    last_moves = moves;
+    // a comparison with the reference in which no weight moved has checked little
+    if (check_moves && moves == 0) begin
+      reference_failures++;
+      miss("reference", $sformatf("%s: no weight moved", run_name));
+    end
     // a clipping check that saw no clipped frame has checked nothing
     if (check_clipping && clipped_frames == 0) begin
       clipping_failures++;
@@ -333,16 +343,38 @@ module logic_bench;
     sine_cycles = SineCycles;
   endtask
 
+  // DC levels spread over -0.95 a to 0.95 a by the golden ratio
+  function automatic real dc_level(int level);
+    real position = 0.618034 * (level + 1);
+    return (1.9 * (position - $floor(position)) - 0.95) * model.a_lsb * Lsb;
+  endfunction
+
   // finding R6: the RTL against the reference LMS, with a DC input inside +/-a and a sine
   task automatic reference_group();
+    // With the nominal weights, a_hat equals w6 and a fixed input repeats its codes with
+    // e = 0, so the run starts with three weights off and steps through several levels.
+    real factor [1:Decisions];
+    int moves = 0;
+    factor = unity;
+    factor[1] = 1.01;
+    factor[4] = 0.98;
+    factor[6] = 1.02;
     kind = DcInput;
-    dc_volts = 0.4 * model.a_lsb * Lsb;
-    start_run("dc inside a", 5, 1, unity);
-    run_frames(ReferenceDcFrames, ReferenceDcFrames, 0);
+    dc_volts = dc_level(0);
+    start_run("dc inside a", 5, 1, factor);
+    for (int level = 0; level < DcLevels; level++) begin
+      dc_volts = dc_level(level);
+      run_frames(ReferenceDcFrames, ReferenceDcFrames, 0);
+      moves += last_moves;
+    end
+    if (moves == 0) begin
+      reference_failures++;
+      miss("reference", "dc inside a: no weight moved at any level");
+    end
 
     use_sine(-1.0);
     start_run("sine at -1 dBFS", DefaultMuShift, 1, unity);
-    run_frames(ReferenceSineFrames, ReferenceSineFrames, 0);
+    run_frames(ReferenceSineFrames, ReferenceSineFrames, 0, 1);
   endtask
 
   // finding S1: single weights preloaded several percent wrong must reach the true weights
