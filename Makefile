@@ -63,6 +63,11 @@ converter: all
 	signoff sim $(CONFIG) converter --corner $(CORNER)
 
 
+# LMS step size against convergence time and weight noise, mu = 2^-5 to 2^-9 (about 2 min)
+.PHONY: step-size
+step-size: all
+	SIGNOFF_DIR=build/step_size tclsh benches/logic_bench.tcl step_size
+
 # Preamplifier common-mode sweep at the extreme corners (input pair choice)
 .PHONY: preamp-sweep
 preamp-sweep: build/netlist/preamp.spice build/netlist/strongarm.spice

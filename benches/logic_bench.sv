@@ -25,6 +25,8 @@ module logic_bench;
   localparam int   FullScaleFrames = 5000;
   localparam int   DriftStride = 50000;
   localparam int   DriftCheckpoints = 8;
+  localparam int   SweepFrames = 100000;
+  localparam int   SweepBlock = 2000;
   localparam real  OverRange [2] = '{1.25, -1.25};
 
   // convergence tolerance of each weight in LSB (doc/controller.md, section Benches)
@@ -478,6 +480,57 @@ module logic_bench;
     end
   endtask
 
+  // Step size against weight noise: from w1 3% high, the frames until every weight's mean
+  // over each block of SweepBlock frames stays within 0.1 LSB of its true value, then over
+  // the last quarter of the run the rms of the output error that the weight errors alone
+  // cause, (sum of (bAk + bBk) (wk - true wk)) / 2.
+  task automatic step_size_sweep();
+    real factor [1:Decisions];
+    factor = unity;
+    factor[1] = 1.03;
+    use_sine(-1.0);
+    for (int shift = 5; shift <= 9; shift++) begin
+      int frames = SweepFrames << (shift - 5);
+      int settled = -1;
+      real residue_square = 0.0;
+      int residue_frames = 0;
+      real block_sum [1:Decisions];
+      for (int k = 1; k <= Decisions; k++) block_sum[k] = 0.0;
+      start_run($sformatf("mu 2^-%0d", shift), shift, 1, factor);
+      for (int n = 0; n < frames; n++) begin
+        logic [11:0] a, b;
+        real worst = 0.0;
+        real residue = 0.0;
+        @(posedge clk iff valid);
+        a = code_a;
+        b = code_b;
+        frame_index++;
+        apply_input(frame_index);
+        read_weights();
+        for (int k = 1; k <= Decisions; k++) begin
+          real error = real'(rtl_weight[k]) / Fraction - target(k);
+          block_sum[k] += error;
+          residue += ((a[Decisions - k] ? 1.0 : -1.0) + (b[Decisions - k] ? 1.0 : -1.0)) / 2.0 * error;
+        end
+        if ((n + 1) % SweepBlock == 0) begin
+          for (int k = 1; k <= Decisions; k++) begin
+            if (magnitude(block_sum[k] / SweepBlock) > worst) worst = magnitude(block_sum[k] / SweepBlock);
+            block_sum[k] = 0.0;
+          end
+          if (worst < 0.1 && settled < 0) settled = n + 1;
+          if (worst >= 0.1) settled = -1;
+        end
+        if (n >= frames - frames / 4) begin
+          residue_square += residue * residue;
+          residue_frames++;
+        end
+      end
+      $display("sweep mu 2^-%0d: %0d frames, within 0.1 LSB from frame %0d (%.1f ms), weight residue %.4f LSB rms (%.4f mV)",
+               shift, frames, settled, settled * 4e-3, $sqrt(residue_square / residue_frames),
+               $sqrt(residue_square / residue_frames) * Lsb * 1e3);
+    end
+  endtask
+
   initial begin
     string part;
     for (int k = 1; k <= Decisions; k++) unity[k] = 1.0;
@@ -492,6 +545,7 @@ module logic_bench;
       "convergence": convergence_group();
       "clipping":    clipping_group();
       "drift":       drift_group();
+      "step_size":   step_size_sweep();
       default: $fatal(1, "logic_bench: unknown part %s", part);
     endcase
     $display("reference_failures = %0d", reference_failures);

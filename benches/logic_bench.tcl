@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Controller and model in Verilator: builds benches/logic_bench.sv and runs its four parts
+# Controller and model in Verilator: builds benches/logic_bench.sv and runs its parts
 
 namespace eval logic_bench {
     variable groups {reference convergence clipping drift dout}
@@ -18,7 +18,9 @@ namespace eval logic_bench {
         convergence {mismatch_seed_convergence 1207 noise_seed_convergence 4409}
         clipping    {mismatch_seed_clipping 2718 noise_seed_clipping 5521}
         drift       {mismatch_seed_drift 1207 noise_seed_drift 6637}
+        step_size   {mismatch_seed_step_size 1207 noise_seed_step_size 7717}
     }
+    variable checked_parts {reference convergence clipping drift}
 }
 
 proc logic_bench::fail {message} {
@@ -105,11 +107,23 @@ proc logic_bench::run_part {binary root part} {
     return $output
 }
 
-proc logic_bench::main {} {
+# With no part named, the checked parts run and their counts are summed. A part named on
+# the command line (step_size) only has its lines printed.
+proc logic_bench::main {arguments} {
     variable seeds
     variable groups
+    variable checked_parts
     if {![info exists ::env(SIGNOFF_DIR)]} {
         fail "SIGNOFF_DIR is not set"
+    }
+    set parts $checked_parts
+    if {[llength $arguments]} {
+        set parts $arguments
+        foreach part $parts {
+            if {![dict exists $seeds $part]} {
+                fail "unknown part $part"
+            }
+        }
     }
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
@@ -117,7 +131,8 @@ proc logic_bench::main {} {
     set binary [build $root $folder]
 
     set part_counts {}
-    dict for {part names} $seeds {
+    foreach part $parts {
+        set names [dict get $seeds $part]
         set output [run_part $binary $root $part]
         lappend part_counts [read_counts $output]
         puts "part $part, seeds [join [lmap {name value} $names {string cat $name " " $value}] {, }]"
@@ -125,6 +140,9 @@ proc logic_bench::main {} {
             if {[regexp {_failures\s*=} $line] || [string match "- *" $line] || $line eq ""} continue
             puts "  $line"
         }
+    }
+    if {[llength $arguments]} {
+        return
     }
     set sums [total $part_counts]
     foreach group $groups {
@@ -134,7 +152,7 @@ proc logic_bench::main {} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {logic_bench::main} message]} {
+    if {[catch {logic_bench::main $argv} message]} {
         puts stderr "logic_bench: $message"
         exit 1
     }

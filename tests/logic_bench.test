@@ -52,6 +52,11 @@ test bench-without-folder {the bench fails without SIGNOFF_DIR} -body {
 } -result {1 {logic_bench: SIGNOFF_DIR is not set
 child process exited abnormally}}
 
+test bench-unknown-part {a part that the bench does not have fails before any build} -body {
+    set code [catch {exec env SIGNOFF_DIR=[makeDirectory unknown_part] tclsh [file join $root benches logic_bench.tcl] nopart 2>@1} output]
+    list $code [string match "logic_bench: unknown part nopart*" $output]
+} -cleanup {removeDirectory unknown_part} -result {1 1}
+
 test unknowns-read {the reset test's count is read} -body {
     list [reset_test::read_unknowns "miss: x\nunknown_outputs = 68\n"] [reset_test::read_unknowns "unknown_outputs = 0"]
 } -result {68 0}
