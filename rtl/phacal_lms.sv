@@ -1,19 +1,18 @@
 // Phacal LMS weight engine
 //
-// The engine holds the twelve decision weights and decodes both conversions of a frame as
-// the decisions arrive, one add or subtract a decision, so dA and dB are complete when the
-// update cycles start. In cycle 29 it forms e = dB - dA - 2 a_hat, applies the guard and
-// registers DOUT; in cycle 30 every weight whose decisions differed moves by mu e at once.
-// a_hat is a constant, never learnt, because it anchors the scale of the weights.
+// The engine holds the twelve decision weights and decodes both conversions as the decisions
+// arrive, with one add or subtract a decision. At the end of cycle 29 it registers the step
+// 2 mu e (e = dB - dA - 2 a_hat), the guard's verdict and DOUT, and at the end of cycle 30
+// every learnt weight whose two decisions differed moves by that step at once. a_hat is a
+// constant because it anchors the scale of the weights.
 //
 // Only w1 to w9 learn. The LMS estimate of w10 to w12 is pulled off by the quantization
-// error, which is correlated with those decisions, while their own mismatch is below
-// 0.01 LSB, so they stay at their nominal values (doc/controller.md, section Design failures).
+// error, which is correlated with those decisions, and their own mismatch is below 0.01 LSB,
+// so they stay at their nominal values.
 //
-// Weights, accumulators and e are in LSB, signed with 16 fraction bits. The update step
-// 2 mu e is rounded to the nearest fraction bit with halves up, and a weight saturates at
-// the ends of its 26-bit range. DOUT is (dA + dB)/2 rounded to the nearest LSB with halves
-// up, then saturated to -512..511.
+// Weights, sums and e are in LSB with 16 fraction bits. The step is rounded to the nearest
+// fraction bit with halves up, and a weight saturates at the ends of its 26-bit range. DOUT
+// is (dA + dB)/2 rounded to the nearest LSB with halves up, then saturated to -512..511.
 module phacal_lms (
   input  logic               clk,
   input  logic               rst_n,

@@ -1,0 +1,232 @@
+# Controller
+
+The controller is one synthesisable SystemVerilog design in rtl/. The sequencer
+(`phacal_sequencer`) runs the 32-cycle frame and drives the sampler, the DACs and the
+comparator enables. The LMS engine (`phacal_lms`) decodes both conversions of every frame,
+learns the decision weights in the background and forms DOUT. The top (`phacal_controller`)
+synchronises the reset, marks the warm-up frame and ties the two together. The engine has its
+own module because a second channel (Q) will later share the sequencer and get its own
+weights and accumulators.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 8 MHz clock, frame state moves on its rising edge |
+| rst_n | in | 1 | Asserted asynchronously, released through two flops on a rising edge |
+| cmp_p, cmp_n | in | 1 | SR latch outputs of the comparator. A high decision is cmp_p high and cmp_n low |
+| cal_en | in | 1 | High lets the engine learn. Low freezes the weights, and DOUT is still decoded |
+| mu_shift | in | 4 | Step size, mu = 2^-mu_shift. The design's default is 7 |
+| weight_select | in | 4 | Register port: 0 to 11 select w1 to w12, 12 to 15 read as 0 |
+| weight_write | in | 1 | Loads weight_data into the selected weight on a rising edge of clk |
+| weight_data | in | 26 | Signed, 16 fraction bits, in LSB |
+| weight_read | out | 26 | The selected weight, same format |
+| sample, preamp_en, cmp_en | out | 1 | Sampler switches, preamplifier tail, comparator clock enable |
+| dac_p, dac_n | out | 11 | High puts that capacitor's bottom plate at ground |
+| inj_p, inj_n | out | 1 | Injection capacitors, high at ground |
+| code_a, code_b | out | 12 | Raw decisions of both conversions (debug), decision 1 in bit 11 |
+| dout | out | 10 | Two's complement, saturate(round((dA + dB)/2)) |
+| valid | out | 1 | High for one cycle a frame (cycle 30), from the second frame after reset on |
+
+The analog side of the frame (which capacitor switches when) is described in the design
+notes, section Frame. The sequencer's pins behave exactly as before the engine was added.
+
+## Decoding as the decisions arrive
+
+The sequencer hands every decision to the engine on the falling edge that registers it, as
+four signals held until the next falling edge.
+
+| Signal | Width | Meaning |
+|---|---|---|
+| decision_strobe | 1 | A decision was registered on the last falling edge |
+| decision_in_b | 1 | It belongs to conversion B |
+| decision_step | 4 | Its step, 0 for decision 1 up to 11 for decision 12 |
+| decision_high | 1 | bk = +1 (high) or -1 (low) |
+
+On the next rising edge the engine adds or subtracts the selected weight once: dA = sum(bAk wk)
+in conversion A and dB = sum(bBk wk) in conversion B. Step 0 loads the accumulator instead of
+adding, so no clear is needed. During conversion A the engine also sums the weights themselves,
+which gives the range end for the guard. There is one adder a conversion and no
+multiply-accumulate over the whole frame, so the update cycles only have to finish the frame
+(finding R6 of the design review).
+
+| Cycle | Engine |
+|---|---|
+| 4 to 15 | dA and the weight sum accumulate, one decision a cycle |
+| 17 to 28 | dB accumulates |
+| 29 | frame_done is high. At the rising edge that ends the cycle, the error step, the guard's verdict and DOUT are registered |
+| 30 | VALID is high with DOUT and the raw codes of the frame. Every weight whose two decisions differed moves at the rising edge that ends the cycle |
+| 31 | The new weights hold until the next update |
+
+## Fixed-point formats
+
+All quantities are in LSB (2.4 V/1024 = 2.344 mV, differential) with 16 fraction bits.
+
+| Quantity | Width | Range |
+|---|---|---|
+| Weights w1 to w12 | 26 bits signed | -512 to 512 LSB, saturating |
+| a_hat | 26 bits, constant | nominal a, 11.5443 LSB for the present DAC |
+| dA, dB, weight sum | 30 bits signed | cannot overflow with 12 weights |
+| e = dB - dA - 2 a_hat | 32 bits signed | |
+| Update step 2 mu e | 34 bits signed | |
+| DOUT | 10 bits signed | -512 to 511 |
+
+The reset values of the weights and a_hat come from the DAC netlist. `make all` runs
+`benches/dac_check.tcl build/netlist/dac.spice --svh build/rtl/phacal_weights.svh`, which
+writes them as one 312-bit vector (w12 down to w1, wk in bits 26(k - 1) and up) and a 26-bit
+a_hat, from the same six-decimal values as build/dac_weights.txt. Icarus takes no packed array
+parameters, so the include holds a plain vector.
+
+## Update and rounding
+
+In an accepted frame every learnt weight whose decisions differ moves at once:
+
+    wk <- wk - mu e (bBk - bAk)
+
+Since bBk - bAk is +2 or -2, the engine forms one step s = 2 mu e = 2e/2^mu_shift, rounded to
+the nearest fraction bit with halves up, and subtracts s where bBk is high and bAk low, or adds
+it where bAk is high and bBk low. A weight saturates at the ends of its 26-bit range. Writes
+through the register port take priority over an update of the same weight in the same cycle.
+
+a_hat is never learnt. Scaling every weight and a_hat together leaves e unchanged, so an
+adapted a_hat would let the whole scale drift toward zero (finding R8). Held at its nominal
+value it anchors the scale, and an error in the analog a becomes a gain error only. The
+weights converge to the true weights times a_hat/a.
+
+Only w1 to w9 learn. w10, w11 and w12 stay at their nominal values, since their LMS estimate
+is biased by the quantization error (section Design failures) while their own mismatch is
+below 0.01 LSB (doc/dac.md, section Capacitor array).
+
+## Guard
+
+A frame makes no update when any of these holds:
+
+- cal_en is low, or the frame is the warm-up frame after reset;
+- either conversion ends within 2 a_hat + w12 of either end of the range, that is
+  |dA| or |dB| is at least sum(wk) - 2 a_hat - w12;
+- the first three decisions of either conversion are all equal.
+
+Clipped conversions would otherwise drag the weights (finding R7). The leading-decision rule
+looks at three decisions and not two (finding S1): with two, every accepted frame has
+b2 = -b1 in both conversions, so dA and dB see only w1 - w2 and the loop can never learn
+w1 + w2. With the present weights the leading rule rejects every input beyond about
+w1 + w2 = 341 LSB, so the range rule only acts on its own when the weights are far from
+nominal (logic_bench preloads such weights to exercise it).
+
+## DOUT
+
+DOUT = saturate(round((dA + dB)/2)), rounded to the nearest LSB with halves up and saturated to
+-512..511. It is decoded with the weights in force during the frame, before the frame's own
+update, and is registered at the end of cycle 29, so it appears with VALID in cycle 30 together
+with the raw codes of the same frame. With the weights frozen (cal_en low) it is the nominal
+decoding, which the converter bench checks.
+
+## Step size
+
+The default step is mu = 2^-7, chosen from two opposing effects.
+
+Convergence. A weight moves only in frames where its two decisions differ. For w1 that happens
+only when the input is within a of zero, about 1.6% of the frames of a -1 dBFS sine
+(2a/(pi A) with A = 456 LSB), and the leading-decision guard rejects about half of all frames.
+A preloaded error of w1 spreads into w2 and w3 at first, and what remains can only be seen
+from inputs near zero, so it decays slowly. From 6.6 LSB (3% of w1) to 0.1 LSB is 4.2 time
+constants, so the table below gives a time constant of about 7600 frames at mu = 2^-5, and it
+doubles with every halving of mu.
+
+Weight noise. We estimate that e carries about 0.28 LSB rms of noise: the quantization of both
+conversions (0.17 LSB each, from the 0.6 LSB last step) and the comparator noise (0.1 LSB a
+decision). Each learnt weight then jitters by sqrt(mu/2) 0.28 LSB, 0.025 LSB at mu = 2^-7.
+The architecture budgets 0.15 mV rms at the output for the weight residue.
+
+`make step-size` starts the model (tests/cases/model_params_typical.txt, mismatch seed 1207,
+noise seed 7717) from w1 3% high with a -1 dBFS sine, and reports when the mean of every weight
+over blocks of 2000 frames stays within 0.1 LSB of its true value, and the rms output error
+that the weight errors cause over the last quarter of the run.
+
+| mu | Frames to 0.1 LSB | Time at 250 kS/s | Weight residue (LSB rms) | Weight residue (mV rms) |
+|---|---|---|---|---|
+| 2^-5 | 32000 | 0.13 s | 0.0839 | 0.197 |
+| 2^-6 | 70000 | 0.28 s | 0.0715 | 0.168 |
+| 2^-7 | 142000 | 0.57 s | 0.0614 | 0.144 |
+| 2^-8 | 288000 | 1.15 s | 0.0555 | 0.130 |
+| 2^-9 | 580000 | 2.32 s | 0.0429 | 0.101 |
+
+2^-7 is the fastest step within the 0.15 mV budget. The residue falls more slowly than
+sqrt(mu) because part of it is a fixed bias of the low weights (about 0.01 LSB on w8), which
+no step size removes. Figures from `make step-size` at commit 3a5c8fd.
+
+## d_cosim wrapper
+
+rtl/phacal_cosim.v wraps the controller for ngspice with one input vector and three output
+vectors, none wider than 32 bits. mu_shift is tied to 7 inside the wrapper and the register
+port is tied off. vlnggen orders the output vectors by their C type, so the deck lists
+dout_vec first, and the Makefile checks inputs.h and outputs.h against that order.
+
+| Vector | Bits, most significant first |
+|---|---|
+| in_vec[4:0] | cal_en, cmp_n, cmp_p, rst_n, clk |
+| dout_vec[9:0] | DOUT |
+| control_vec[27:0] | valid, inj_n, inj_p, dac_n[10:0], dac_p[10:0], cmp_en, preamp_en, sample |
+| code_vec[23:0] | code_b, code_a |
+
+The converter bench holds cal_en low. The weights then stay at their nominal values, so its
+post script can decode the raw codes with build/dac_weights.txt and check DOUT against its
+own fixed-point decoding (dout_mismatches).
+
+## Benches
+
+logic_bench (benches/logic_bench.sv, run by benches/logic_bench.tcl) builds the controller and
+the real-number model in Verilator inside $SIGNOFF_DIR and runs four parts, each with its own
+named mismatch and noise seeds, from the parameters in tests/cases/model_params_typical.txt.
+After every frame it reads all twelve weights back through the register port. It prints a
+count for each group, the total as failures, and every failing case as a miss.
+
+| Group | What counts as a failure |
+|---|---|
+| reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, and a -1 dBFS sine at the default step. A run in which no weight moved counts too |
+| convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, the mean of any weight over the last 20000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1). w1 to w3 settle for 40000 frames first, the others for 10000 |
+| clipping | A weight moves in a clipped frame (finding R7): forced patterns with all or the first three decisions equal, in one or both conversions; patterns that end near the range end, with w1 to w3 preloaded near 5 LSB so that the leading rule does not apply; DC inputs at +/-1.25 V; a 0 dBFS sine, where a frame counts as clipped when |x| + a exceeds the model's range. A run with no clipped frame counts too |
+| drift | At mu = 2^-5 with a -1 dBFS sine, the weight sum is more than 0.5% off the true sum times a_hat/a at any of eight checkpoints 50000 frames apart (finding R8). The sum and a_hat are printed at each checkpoint |
+| dout | DOUT differs from saturate(round((dA + dB)/2)) computed by the bench from the codes |
+
+The tolerance of 0.1 LSB follows from the weight noise. At mu = 2^-5 each weight jitters by
+sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about three of those,
+and the mean over 20000 frames lies well inside it. Every preloaded error is at least
+0.19 LSB (w9), so a weight that does not learn fails. The largest error of any weight at the
+end of the convergence runs was 0.017 LSB (w4 in the run from w4, commit 3a5c8fd).
+
+reset_test (benches/reset_test.sv, run by benches/reset_test.tcl) simulates the controller in
+Icarus with an LFSR in place of the comparator. Reset is asserted before the first clock edge,
+in cycle 10 of conversion A, in cycle 22 of conversion B and in update cycles 29 and 30, each
+time off the clock edges. Every output bit is checked for X or Z one nanosecond after every
+clock edge from the first assertion on, and for four frames after each release.
+unknown_outputs counts the edges with any unknown output. tests/reset_test.test runs it on a
+copy whose DOUT has no reset, which must count.
+
+The logic fault tests/faults/guard_two_leading_decisions.patch makes the guard test two leading
+decisions in place of three. On a copy of commit c6a52c3 with the patch applied and `make all`,
+logic_bench reported reference_failures = 146868 and convergence_failures = 14. In the run from
+w1 3% high, w1 settled at 222.61 and w2 at 125.49 LSB against true weights of 219.17 and
+122.05, so w1 - w2 was right to 0.01 LSB and w1 + w2 was never learnt, as finding S1 predicts.
+
+## Results
+
+| Run | Command | Commit | Figures |
+|---|---|---|---|
+
+## Design failures
+
+The LMS estimate of the smallest weights was biased. With all twelve weights learning, the
+convergence runs of logic_bench settled w10 between 1.004 and 1.007, w11 between 0.371 and
+0.446 and w12 between 0.115 and 0.182 LSB, against true values of 1.053, 0.600 and 0.300, and
+the weight residue of `make step-size` at mu = 2^-7 was 0.249 LSB rms (0.58 mV) in place of
+0.061 LSB (both on a copy of commit 3a5c8fd with Learned in rtl/phacal_lms.sv and
+LearnedWeights in benches/logic_bench.sv set to 12). The bias stayed with noise and mismatch
+off. The quantization error of each conversion is correlated with its last decisions, so the
+weights that minimise e^2 are not the capacitor weights there. The engine therefore learns w1
+to w9 and holds w10 to w12 at their nominal values.
+
+A DC input checked little at first. With the nominal weights a_hat equals w6 (both are 12
+units), so a fixed input repeated the same pair of codes with e = 0 exactly and no weight
+moved in 2000 frames. The DC run now starts from three preloaded errors and steps through
+twenty levels inside +/-a, and a comparison run in which no weight moves counts as a failure.
