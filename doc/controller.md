@@ -29,7 +29,8 @@ weights and accumulators.
 | valid | out | 1 | High for one cycle a frame (cycle 30), from the second frame after reset on |
 
 The analog side of the frame (which capacitor switches when) is described in the design
-notes, section Frame. The sequencer's pins behave exactly as before the engine was added.
+notes, section Frame. The engine added flops to the sequencer but no logic on the path to any
+of its pins, and the converter bench gives the same figures as before it.
 
 ## Decoding as the decisions arrive
 
@@ -46,8 +47,8 @@ four signals held until the next falling edge.
 On the next rising edge the engine adds or subtracts the selected weight once: dA = sum(bAk wk)
 in conversion A and dB = sum(bBk wk) in conversion B. Step 0 loads the accumulator instead of
 adding, so no clear is needed. During conversion A the engine also sums the weights themselves,
-which gives the range end for the guard. There is one adder a conversion and no
-multiply-accumulate over the whole frame, so the update cycles only have to finish the frame
+which gives the range end for the guard. With one add or subtract a decision and no
+multiply-accumulate over the whole frame, the update cycles only have to finish the frame
 (finding R6 of the design review).
 
 | Cycle | Engine |
@@ -55,7 +56,7 @@ multiply-accumulate over the whole frame, so the update cycles only have to fini
 | 4 to 15 | dA and the weight sum accumulate, one decision a cycle |
 | 17 to 28 | dB accumulates |
 | 29 | frame_done is high. At the rising edge that ends the cycle, the error step, the guard's verdict and DOUT are registered |
-| 30 | VALID is high with DOUT and the raw codes of the frame. Every weight whose two decisions differed moves at the rising edge that ends the cycle |
+| 30 | VALID is high with DOUT and the raw codes of the frame. Every learnt weight whose two decisions differed moves at the rising edge that ends the cycle |
 | 31 | The new weights hold until the next update |
 
 ## Fixed-point formats
@@ -151,9 +152,9 @@ that the weight errors cause over the last quarter of the run.
 | 2^-8 | 288000 | 1.15 s | 0.0555 | 0.130 |
 | 2^-9 | 580000 | 2.32 s | 0.0429 | 0.101 |
 
-2^-7 is the fastest step within the 0.15 mV budget. The residue falls more slowly than
-sqrt(mu) because part of it is a fixed bias of the low weights (about 0.01 LSB on w8), which
-no step size removes. Figures from `make step-size` at commit 3a5c8fd.
+2^-7 is the fastest step within the 0.15 mV budget. From 2^-5 to 2^-9 the residue falls by a
+factor of 2 and not of 4 as sqrt(mu) would give, so part of it does not depend on the step.
+Figures from `make step-size` at commit 3a5c8fd.
 
 ## d_cosim wrapper
 
@@ -190,10 +191,12 @@ count for each group, the total as failures, and every failing case as a miss.
 | dout | DOUT differs from saturate(round((dA + dB)/2)) computed by the bench from the codes |
 
 The tolerance of 0.1 LSB follows from the weight noise. At mu = 2^-5 each weight jitters by
-sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about three of those,
-and the mean over 20000 frames lies well inside it. Every preloaded error is at least
-0.19 LSB (w9), so a weight that does not learn fails. The largest error of any weight at the
-end of the convergence runs was 0.017 LSB (w4 in the run from w4, commit 3a5c8fd).
+sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about three of those.
+A mean over 20000 frames is far quieter for the fast modes, but the slow mode that w1 shares
+with w2 and w3 has a time constant of about 7600 frames, so its mean keeps about 0.03 LSB rms.
+Every preloaded error is at least 0.19 LSB (w9), so a weight that does not learn fails. The
+largest error at the end of the convergence runs was 0.044 LSB (w1 in the run from w6), and
+0.017 LSB for every other weight.
 
 reset_test (benches/reset_test.sv, run by benches/reset_test.tcl) simulates the controller in
 Icarus with an LFSR in place of the comparator. Reset is asserted before the first clock edge,
@@ -213,6 +216,14 @@ w1 3% high, w1 settled at 222.61 and w2 at 125.49 LSB against true weights of 21
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
+| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | 386a6b3 | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.045% and -0.016% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 47 s of wall time and 58 s of CPU, about half of it the Verilator build |
+| Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3 | unknown_outputs = 0, row logic_reset_unknowns met |
+| Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
+| Logic fault | logic_bench on a patched copy, above | c6a52c3 | reference_failures = 146868, convergence_failures = 14 |
+| Step size | `make step-size` | 3a5c8fd | table in section Step size |
+
+The controller has not been through the OpenROAD flow in this work, so its timing and area are
+not known here.
 
 ## Design failures
 
@@ -221,8 +232,8 @@ convergence runs of logic_bench settled w10 between 1.004 and 1.007, w11 between
 0.446 and w12 between 0.115 and 0.182 LSB, against true values of 1.053, 0.600 and 0.300, and
 the weight residue of `make step-size` at mu = 2^-7 was 0.249 LSB rms (0.58 mV) in place of
 0.061 LSB (both on a copy of commit 3a5c8fd with Learned in rtl/phacal_lms.sv and
-LearnedWeights in benches/logic_bench.sv set to 12). The bias stayed with noise and mismatch
-off. The quantization error of each conversion is correlated with its last decisions, so the
+LearnedWeights in benches/logic_bench.sv set to 12). With both seeds 0 (no noise, no
+mismatch) the bias stayed, with w11 between 0.233 and 0.303 LSB. The quantization error of each conversion is correlated with its last decisions, so the
 weights that minimise e^2 are not the capacitor weights there. The engine therefore learns w1
 to w9 and holds w10 to w12 at their nominal values.
 
