@@ -556,6 +556,98 @@ proc model_params::make {{origin ""}} {
     return $path
 }
 
+# Model testbench with the controller's RTL, built by Verilator in the given folder
+proc model_params::build_model {dir} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set weights_include [file join $root build rtl phacal_weights.svh]
+    if {![file readable $weights_include]} {
+        fail "$weights_include is missing; make all writes it"
+    }
+    set sources {}
+    foreach file {
+        model/phacal_model_tb.sv model/phacal_analog.sv
+        rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
+    } {
+        lappend sources [file join $root $file]
+    }
+    set folder [file join $dir model_build]
+    file delete -force $folder
+    set log [file join $dir model_build.log]
+    if {[catch {exec verilator --binary --timing --build-jobs 2 --timescale 1ns/1ps \
+            -I[file dirname $weights_include] --top-module phacal_model_tb \
+            -Mdir $folder -o phacal_model_tb {*}$sources > $log 2>@1}]} {
+        fail "the model did not build, see $log"
+    }
+    return [file join $folder phacal_model_tb]
+}
+
+# One model run; the options are plusargs without their plus sign
+proc model_params::run_model {binary name options} {
+    set dir [file dirname [file dirname $binary]]
+    set log [file join $dir $name.log]
+    set arguments {}
+    foreach option $options { lappend arguments +$option }
+    if {[catch {exec $binary {*}$arguments > $log 2>@1}]} {
+        fail "model run $name failed, see $log"
+    }
+    if {![regexp {\$finish} [read_text $log]]} {
+        fail "model run $name ended without finishing, see $log"
+    }
+    return $log
+}
+
+# "name value" lines as the testbench writes its truth file
+proc model_params::read_pairs {path} {
+    set pairs [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        dict set pairs [lindex $line 0] [lindex $line 1]
+    }
+    return $pairs
+}
+
+# Record lines "frame cal_en vin_v code_a code_b dout": returns a list of dicts
+proc model_params::read_record {path} {
+    set frames {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 6} {
+            fail "$path:$number: expected 6 fields: '$line'"
+        }
+        lassign $line frame cal vin code_a code_b dout
+        if {![string is integer -strict $frame] || ![string is double -strict $vin]
+                || ![string is xdigit -strict $code_a] || ![string is xdigit -strict $code_b]
+                || ![string is integer -strict $dout]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        lappend frames [dict create frame $frame cal $cal vin $vin \
+            code_a [expr {"0x$code_a"}] code_b [expr {"0x$code_b"}] dout $dout]
+    }
+    if {![llength $frames]} {
+        fail "$path holds no frame"
+    }
+    return $frames
+}
+
+# decoded value of a raw code, decision 1 in bit 11
+proc model_params::decode {code weights} {
+    set sum 0.0
+    for {set k 1} {$k <= 12} {incr k} {
+        set bit [expr {($code >> (12 - $k)) & 1}]
+        set sum [expr {$sum + ($bit ? 1 : -1) * [dict get $weights w$k]}]
+    }
+    return $sum
+}
+
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     if {[catch {model_params::make [lindex $argv 0]} message]} {
         puts stderr "model_params: $message"

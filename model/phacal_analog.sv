@@ -58,6 +58,12 @@ module phacal_analog (
   real top_p, top_n;
   int  decisions_without_preamp;
 
+  // a trip-point error at one decision of both conversions, for redundancy runs
+  int  error_step;
+  real error_lsb;
+  int  decision_count;
+  int  samples_taken, samples_counted;
+
   // seeded generators
   longint unsigned mismatch_state, noise_state;
   bit mismatch_on, noise_on;
@@ -159,6 +165,10 @@ module phacal_analog (
       $fatal(1, "phacal_analog: no +model_params=PATH");
     if (!$value$plusargs("mismatch_seed=%d", mismatch_seed)) mismatch_seed = 0;
     if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 0;
+    if (!$value$plusargs("decision_error_step=%d", error_step)) error_step = 0;
+    if (!$value$plusargs("decision_error_lsb=%f", error_lsb)) error_lsb = 0.0;
+    if (error_step < 0 || error_step > 12)
+      $fatal(1, "phacal_analog: +decision_error_step must be 1 to 12, or 0 for none");
     mismatch_on = (mismatch_seed != 0);
     noise_on = (noise_seed != 0);
     mismatch_state = seed_state(mismatch_seed);
@@ -214,6 +224,9 @@ module phacal_analog (
     cmp_p = 1'b0;
     cmp_n = 1'b1;
     decisions_without_preamp = 0;
+    decision_count = 0;
+    samples_taken = 0;
+    samples_counted = 0;
     preamp_pulses = 0;
     preamp_pulses_used = 0;
   end
@@ -228,6 +241,7 @@ module phacal_analog (
             + sampler_k3 * differential * differential * differential;
     held_p = common_mode + sampled / 2.0;
     held_n = common_mode - sampled / 2.0;
+    samples_taken++;
     if (noise_on) begin
       held_p += $sqrt(Boltzmann * temperature / total_p) * gaussian(noise_state);
       held_n += $sqrt(Boltzmann * temperature / total_n) * gaussian(noise_state);
@@ -260,8 +274,12 @@ module phacal_analog (
   always @(posedge clk) begin
     real common_mode, difference;
     if (cmp_en) begin
+      if (samples_taken != samples_counted) decision_count = 0;
+      samples_counted = samples_taken;
+      decision_count++;
       common_mode = (top_p + top_n) / 2.0;
       difference = top_p - top_n - interpolate(cmp_offset, common_mode);
+      if ((decision_count - 1) % 12 + 1 == error_step) difference -= error_lsb * Lsb;
       if (noise_on) difference += interpolate(cmp_noise, common_mode) * gaussian(noise_state);
       if (preamp_pulses == preamp_pulses_used) decisions_without_preamp++;
       preamp_pulses_used = preamp_pulses;

@@ -7,7 +7,7 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
-from spectrum import sfdr_dbc, sndr_db  # noqa: E402
+from spectrum import convert, dout, predicted_sndr_db, read_weights, sfdr_dbc, sndr_db  # noqa: E402
 
 NOISE_SEED = 17
 PHASE_SEED = 23
@@ -128,3 +128,108 @@ def check_failure(result, message):
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
     assert message in result.stderr
+
+
+# Prediction of a decoder's SNDR
+
+# -1 dBFS in LSB of 2.4 V / 1024
+AMPLITUDE = 1.2 * 10 ** (-1 / 20) / (2.4 / 1024)
+BINARY = [256, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.25, 0.125]
+# nominal DAC weights and a, from the DAC notes' table
+DESIGN = [219.342, 122.177, 67.342, 37.519, 21.165, 11.544, 6.734, 3.848, 1.924,
+          1.054, 0.601, 0.301]
+DESIGN_A = 11.544
+
+
+def quantizer_sndr(step):
+    return 10 * np.log10(AMPLITUDE**2 / 2 / (step**2 / 12))
+
+
+def test_convert_sign_and_value():
+    assert convert([100.0], BINARY)[0] == pytest.approx(100.0, abs=0.125)
+    assert convert([-100.0], BINARY)[0] == pytest.approx(-100.0, abs=0.125)
+    assert convert([37.3], DESIGN)[0] == pytest.approx(37.3, abs=0.5)
+
+
+def test_fine_binary_quantizer_without_rounding():
+    predicted = predicted_sndr_db(BINARY, AMPLITUDE, rounding=False)
+    assert predicted == pytest.approx(quantizer_sndr(0.25), abs=0.1)
+
+
+def test_halved_resolution_costs_6_db():
+    coarse = [2 * w for w in BINARY]
+    fine = predicted_sndr_db(BINARY, AMPLITUDE, rounding=False)
+    assert fine - predicted_sndr_db(coarse, AMPLITUDE, rounding=False) == pytest.approx(6.02, abs=0.1)
+
+
+def test_rounding_to_one_lsb():
+    assert predicted_sndr_db(BINARY, AMPLITUDE) == pytest.approx(quantizer_sndr(1.0), abs=0.1)
+
+
+def test_prediction_matches_a_record_of_the_same_decoder():
+    frames = np.arange(4096)
+    record = dout(AMPLITUDE * np.sin(2 * np.pi * 587 * frames / 4096), DESIGN, DESIGN_A)
+    predicted = predicted_sndr_db(DESIGN, AMPLITUDE, DESIGN_A)
+    assert predicted == pytest.approx(sndr_db(record, 587), abs=0.3)
+    assert 58 < predicted < 62
+
+
+def test_wrong_decoder_weight_lowers_the_prediction():
+    wrong = list(DESIGN)
+    wrong[4] += 1.0
+    exact = predicted_sndr_db(DESIGN, AMPLITUDE, DESIGN_A)
+    assert predicted_sndr_db(DESIGN, AMPLITUDE, DESIGN_A, decoder_weights=wrong) < exact - 3
+
+
+def test_dout_saturates():
+    assert dout([600.0], BINARY, 0.0)[0] == 511
+    assert dout([-600.0], BINARY, 0.0)[0] == -512
+
+
+@pytest.mark.parametrize("weights, amplitude", [
+    (BINARY[:11], AMPLITUDE),
+    (BINARY[:11] + [float("nan")], AMPLITUDE),
+    (BINARY[:11] + [-0.125], AMPLITUDE),
+    (BINARY, 0.0),
+    (BINARY, float("inf")),
+])
+def test_prediction_rejects_bad_input(weights, amplitude):
+    with pytest.raises(ValueError):
+        predicted_sndr_db(weights, amplitude)
+
+
+def run_predict(*arguments):
+    return subprocess.run(
+        [sys.executable, str(BENCHES / "spectrum.py"), *map(str, arguments)],
+        capture_output=True, text=True, timeout=60,
+    )
+
+
+def test_cli_prediction(tmp_path):
+    path = tmp_path / "weights.txt"
+    path.write_text("# binary\n" + "".join(f"w{k} {w}\n" for k, w in enumerate(BINARY, start=1)))
+    result = run_predict("--predict", path, "--amplitude", AMPLITUDE)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split(" = ")[1])
+    assert value == pytest.approx(quantizer_sndr(1.0), abs=0.1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("".join(f"w{k} 1\n" for k in range(1, 12)), "no w12"),
+    ("w1 abc\n", "not a number"),
+    ("w1 1 2\n", "expected 'name value'"),
+])
+def test_cli_prediction_rejects_bad_weights(tmp_path, text, message):
+    path = tmp_path / "weights.txt"
+    path.write_text(text)
+    check_failure(run_predict("--predict", path, "--amplitude", AMPLITUDE), message)
+
+
+def test_cli_prediction_rejects_missing_file(tmp_path):
+    check_failure(run_predict("--predict", tmp_path / "absent.txt", "--amplitude", 100), "cannot read")
+
+
+def test_read_weights_in_order(tmp_path):
+    path = tmp_path / "weights.txt"
+    path.write_text("".join(f"w{k} {k}\n" for k in range(12, 0, -1)))
+    assert list(read_weights(path)) == list(range(1, 13))
