@@ -142,13 +142,23 @@ proc model_params::capacitors {corner kit} {
 # Every "name = number" line of its log is a figure, and every expected name must come.
 proc model_params::run {corner name body expected} {
     set dir [dict get $corner dir]
+    set text "Phacal model parameters: $name\n"
+    append text [includes $corner]
+    append text $body
+    return [run_deck $corner $name $text $expected]
+}
+
+proc model_params::includes {corner} {
+    set text ".include [dict get $corner header]\n"
+    append text ".include [dict get $corner netlist]\n"
+    append text ".include [file join [dict get $corner dir] kit_cells.spice]\n"
+    return $text
+}
+
+proc model_params::run_deck {corner name text expected} {
+    set dir [dict get $corner dir]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    set text "Phacal model parameters: $name\n"
-    append text ".include [dict get $corner header]\n"
-    append text ".include [dict get $corner netlist]\n"
-    append text ".include [file join $dir kit_cells.spice]\n"
-    append text $body
     write_text $deck $text
     set here [pwd]
     cd $dir
@@ -170,6 +180,15 @@ proc model_params::run {corner name body expected} {
         }
     }
     return $figures
+}
+
+# folder with .spiceinit and the kit cells, once a corner
+proc model_params::prepare {corner} {
+    set dir [dict get $corner dir]
+    file mkdir $dir
+    write_text [file join $dir .spiceinit] \
+        "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    write_kit_cells $corner [file join $dir kit_cells.spice]
 }
 
 # DAC: a and S of each side with the comparator on the top plates, as benches/dac_range.sp
@@ -488,10 +507,7 @@ proc model_params::make {{origin ""}} {
     variable common_modes
     set corner [corner]
     set dir [dict get $corner dir]
-    file mkdir $dir
-    write_text [file join $dir .spiceinit] \
-        "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-    write_kit_cells $corner [file join $dir kit_cells.spice]
+    prepare $corner
 
     set vref [dict get $corner vref]
     set kit [corner_mim $corner]

@@ -126,10 +126,12 @@ module phacal_model_tb;
     $fclose(handle);
   endtask
 
-  // differential input of frame n, set while the switches track
+  // Differential input of frame n, set while the switches track. Frame 0 is the warm-up
+  // frame, which gives no VALID, so a DC list starts with frame 1.
   function automatic real input_of(int n);
     if (input_kind == "sine") return amplitude * $sin(6.283185307179586 * cycles * n / frames);
-    return levels[(n / frames_per_level) % levels.size()];
+    if (n == 0) return levels[0];
+    return levels[((n - 1) / frames_per_level) % levels.size()];
   endfunction
 
   int frame_index = 0;
