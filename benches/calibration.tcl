@@ -17,18 +17,18 @@ namespace eval calibration {
     # the design's default mu, 2^-7, for the whole acquisition
     variable mu_shift 7
     variable cal_frames 200000
-    # w1 to w10 must lie within this of the seed's true weights scaled to a_hat
+    # w1 to w9, the weights that the engine learns, must lie within this of the seed's
+    # true weights scaled to a_hat
     variable tolerance_lsb 0.1
-    variable checked_weights 10
+    variable checked_weights 9
 }
 
 proc calibration::fail {message} {
     return -code error -errorcode CALIBRATION $message
 }
 
-# Largest distance of w1 to w10 from the true weights scaled to a_hat. w11 and w12 are
-# left out because both resolve the last window of a conversion, and the LMS engine shares
-# that residue between them rather than finding either one.
+# Largest distance of the learnt weights from the true weights scaled to a_hat; w10 to w12
+# stay at their nominal values in the engine.
 proc calibration::weight_error {truth} {
     variable checked_weights
     foreach key {true_a a_hat} {

@@ -191,35 +191,34 @@ proc model_params::prepare {corner} {
     write_kit_cells $corner [file join $dir kit_cells.spice]
 }
 
-# DAC: a and S of each side with the comparator on the top plates, as benches/dac_range.sp
+# DAC: the injection and step 1 of each side with the comparator on the top plates, as in
+# benches/dac_range.sp but sampled at mid-scale. The top plates then move over the range that
+# a conversion uses, and step 1 sets the top plate's total capacitance there (the comparator
+# input is voltage dependent, so a step from 1.2 V down to ground reads about 10 fF more).
 proc model_params::dac_run {corner} {
     set body {
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
-vin vin_src 0 {vref}
+vin vin_src 0 {vref/2}
 rin_p vin_src in_p 1k
 rin_n vin_src in_n 1k
 vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
 vinj_p inj_p_src 0 pwl(0 0 500n 0 501n {vdd} 2000n {vdd} 2001n 0)
 vd1_p d1_p_src 0 pwl(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0)
-vdr_p dr_p_src 0 pwl(0 0 1500n 0 1501n {vdd} 2000n {vdd} 2001n 0)
 vinj_n inj_n_src 0 pwl(0 0 2500n 0 2501n {vdd} 4000n {vdd} 4001n 0)
 vd1_n d1_n_src 0 pwl(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0)
-vdr_n dr_n_src 0 pwl(0 0 3500n 0 3501n {vdd} 4000n {vdd} 4001n 0)
 vtail tail_src 0 pwl(0 0 400n 0 401n {vdd})
 xb_smp smp_src 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
 xb_tail tail_src 0 0 vddd vddd tail_en sky130_fd_sc_hd__buf_2
 xb_inj_p inj_p_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
 xb_d1_p d1_p_src 0 0 vddd vddd d1_p sky130_fd_sc_hd__buf_2
-xb_dr_p dr_p_src 0 0 vddd vddd dr_p sky130_fd_sc_hd__buf_4
 xb_inj_n inj_n_src 0 0 vddd vddd inj_n sky130_fd_sc_hd__buf_2
 xb_d1_n d1_n_src 0 0 vddd vddd d1_n sky130_fd_sc_hd__buf_2
-xb_dr_n dr_n_src 0 0 vddd vddd dr_n sky130_fd_sc_hd__buf_4
 xsp in_p top_p smp vdda 0 bootstrap_switch
 xsn in_n top_n smp vdda 0 bootstrap_switch
-xdp top_p d1_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p inj_p vref 0 dac
-xdn top_n d1_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n inj_n vref 0 dac
+xdp top_p d1_p 0 0 0 0 0 0 0 0 0 0 inj_p vref 0 dac
+xdn top_n d1_n 0 0 0 0 0 0 0 0 0 0 inj_n vref 0 dac
 ibias ibias 0 1u
 xcmp top_p top_n 0 0 tail_en ibias cmp_p cmp_n vdda 0 comparator
 
@@ -231,31 +230,31 @@ let count = 0
 foreach side p n
   let start = count * 2000n
   let count = count + 1
-  let t_inj = start + 490n
-  let t_one = start + 990n
-  let t_all = start + 1990n
+  let t_held = start + 490n
+  let t_inj = start + 990n
+  let t_one = start + 1490n
   let held = -100
   let after_inj = -100
-  let after_all = -100
-  meas tran held find v(top_$side) at=$&t_inj
-  meas tran after_inj find v(top_$side) at=$&t_one
-  meas tran after_all find v(top_$side) at=$&t_all
-  if held = -100 or after_inj = -100 or after_all = -100
+  let after_one = -100
+  meas tran held find v(top_$side) at=$&t_held
+  meas tran after_inj find v(top_$side) at=$&t_inj
+  meas tran after_one find v(top_$side) at=$&t_one
+  if held = -100 or after_inj = -100 or after_one = -100
     echo "dac run: a level on side $side was not measured"
     quit 1
   end
   let a_$side = held - after_inj
-  let s_$side = after_inj - after_all
+  let one_$side = after_inj - after_one
 end
 echo "a_p_v = $&a_p"
 echo "a_n_v = $&a_n"
-echo "s_p_v = $&s_p"
-echo "s_n_v = $&s_n"
+echo "step_p_v = $&one_p"
+echo "step_n_v = $&one_n"
 quit 0
 .endc
 .end
 }
-    return [run $corner dac $body {a_p_v a_n_v s_p_v s_n_v}]
+    return [run $corner dac $body {a_p_v a_n_v step_p_v step_n_v}]
 }
 
 # Sampler: held difference at DC inputs across the range, one warm-up frame first
@@ -516,19 +515,20 @@ proc model_params::make {{origin ""}} {
     set sampler [sampler_run $corner]
     set comparator [comparator_runs $corner]
 
-    # Cp from the measured range of each side, and the injection's gain against Ca
+    # Cp from step 1 of each side, and the injection's gain against Ca
     set switched 0.0
     for {set k 1} {$k <= 11} {incr k} {
         set switched [expr {$switched + [dict get $caps c$k count] * [dict get $caps c$k unit_ff]}]
     }
+    set c1 [expr {[dict get $caps c1 count] * [dict get $caps c1 unit_ff]}]
     set ca [expr {[dict get $caps ca count] * [dict get $caps ca unit_ff]}]
     set cd [expr {[dict get $caps cd count] * [dict get $caps cd unit_ff]}]
-    set range [expr {([dict get $dac s_p_v] + [dict get $dac s_n_v]) / 2.0}]
+    set step [expr {([dict get $dac step_p_v] + [dict get $dac step_n_v]) / 2.0}]
     set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
-    set total [expr {$vref * $switched / $range}]
+    set total [expr {$vref * $c1 / $step}]
     set cp [expr {$total - $switched - $ca - $cd}]
     if {$cp <= 0} {
-        fail [format "the measured range %.4f V leaves no top-plate parasitic" $range]
+        fail [format "the measured step 1 of %.4f V leaves no top-plate parasitic" $step]
     }
     set injection_gain [expr {$injection / ($vref * $ca / $total)}]
 
@@ -566,7 +566,7 @@ proc model_params::make {{origin ""}} {
     puts [format "param_cp_ff = %.3f" $cp]
     puts [format "param_injection_gain = %.5f" $injection_gain]
     puts [format "param_a_v = %.6f" $injection]
-    puts [format "param_s_v = %.5f" $range]
+    puts [format "param_step_one_v = %.5f" $step]
     puts [format "param_sampler_gain = %.6f" [dict get $sampler gain]]
     puts [format "param_sampler_fit_residue_mv = %.4f" [expr {1e3 * [dict get $sampler fit_residue_v]}]]
     return $path
