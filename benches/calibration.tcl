@@ -72,7 +72,7 @@ proc calibration::sndr {record cycles} {
         puts $channel [dict get $frame dout]
     }
     close $channel
-    set spectrum [file join [file dirname [info script]] spectrum.py]
+    set spectrum [file join $model_params::root benches spectrum.py]
     if {[catch {exec python3 $spectrum $path --cycles $cycles} output]} {
         fail "spectrum.py failed on $path: $output"
     }
@@ -137,7 +137,7 @@ proc calibration::main {} {
         puts $channel "w$k [dict get $pairs true_w$k]"
     }
     close $channel
-    set spectrum [file join [file dirname [info script]] spectrum.py]
+    set spectrum [file join $model_params::root benches spectrum.py]
     set lsb [expr {2.4 / 1024}]
     if {[catch {exec python3 $spectrum --predict $weights_file \
             --amplitude [expr {$amplitude / $lsb}] --injection [dict get $pairs true_a]} output]

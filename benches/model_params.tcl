@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] dac_check.tcl]
 
 namespace eval model_params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable lsb [expr {2.4 / 1024}]
     # decisions' common modes for VREF = 1.2 V: decisions 1, 2, 3, about 6 and 12
     variable common_modes {0.02 0.10 0.20 0.35 0.59}
@@ -574,7 +575,7 @@ proc model_params::make {{origin ""}} {
 
 # Model testbench with the controller's RTL, built by Verilator in the given folder
 proc model_params::build_model {dir} {
-    set root [file normalize [file join [file dirname [info script]] ..]]
+    variable root
     set weights_include [file join $root build rtl phacal_weights.svh]
     if {![file readable $weights_include]} {
         fail "$weights_include is missing; make all writes it"
