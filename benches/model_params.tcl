@@ -590,7 +590,7 @@ proc model_params::build_model {dir} {
     set folder [file join $dir model_build]
     file delete -force $folder
     set log [file join $dir model_build.log]
-    if {[catch {exec verilator --binary --timing --build-jobs 2 --timescale 1ns/1ps \
+    if {[catch {exec verilator --binary --timing --build-jobs 1 --timescale 1ns/1ps \
             -I[file dirname $weights_include] --top-module phacal_model_tb \
             -Mdir $folder -o phacal_model_tb {*}$sources > $log 2>@1}]} {
         fail "the model did not build, see $log"
