@@ -50,6 +50,15 @@ proc calibration::weight_error {truth} {
     return [list $worst $worst_k]
 }
 
+# the truth with other final weights, w1 to w12 from a weights file
+proc calibration::with_final {truth weights} {
+    for {set k 1} {$k <= 12} {incr k} {
+        if {![dict exists $weights w$k]} { fail "weights have no w$k" }
+        dict set truth final_w$k [dict get $weights w$k]
+    }
+    return $truth
+}
+
 # name and value of the lowest figure
 proc calibration::worst {figures} {
     if {![dict size $figures]} { fail "no figures to take the worst of" }
@@ -98,6 +107,10 @@ proc calibration::main {} {
     set common [list model_params=$params input=sine frames=$frames cycles=$cycles \
         amplitude=$amplitude mu_shift=$mu_shift]
 
+    # The nominal weights are where every seed starts, so their distance from a seed's
+    # true weights tells whether that seed can show a calibration that never moved.
+    set nominal [model_params::read_pairs [file join $model_params::root build dac_weights.txt]]
+
     # calibrated runs, one a seed
     set figures [dict create]
     set misses {}
@@ -106,12 +119,16 @@ proc calibration::main {} {
         set truth [file join $dir $name.truth]
         model_params::run_model $binary $name [concat $common \
             [list mismatch_seed=$seed noise_seed=$seed cal_frames=$cal_frames \
-                 record=$record truth=$truth]]
+                 record=$record truth=$truth weights_record=[file join $dir $name.weights] \
+                 weights_every=2000]]
         set value [sndr $record $cycles]
         dict set figures $name $value
-        lassign [weight_error [model_params::read_pairs $truth]] error k
+        set pairs [model_params::read_pairs $truth]
+        lassign [weight_error $pairs] error k
+        lassign [weight_error [with_final $pairs $nominal]] start
         puts [format "sndr_%s_db = %.3f" $name $value]
         puts [format "weight_error_%s_lsb = %.4f" $name $error]
+        puts [format "start_error_%s_lsb = %.4f" $name $start]
         if {$error > $tolerance_lsb} {
             lappend misses $name
             puts [format "miss: seed %s did not converge, w%d is %.4f LSB from its true weight scaled to a_hat (tolerance %.2f LSB)" \

@@ -118,6 +118,28 @@ def predicted_sndr_db(weights, amplitude, injection=0.0, decoder_weights=None,
     return _ratio_db(signal, max(rest, 0.0))
 
 
+def linearity(codes, first, last):
+    """DNL and INL in LSB of codes first to last from a uniform ramp's histogram.
+
+    INL is the running sum of DNL with its end-point line taken off. Codes outside the
+    range are an error, since a ramp that runs past the ends must be cut by the caller.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError("need a 1-D list of codes")
+    if not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError("codes must be whole numbers")
+    if last <= first:
+        raise ValueError("the last code must lie above the first")
+    if codes.min() < first or codes.max() > last:
+        raise ValueError(f"codes outside {first} to {last}")
+    counts = np.bincount(codes - first, minlength=last - first + 1)
+    dnl = counts / counts.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.linspace(inl[0], inl[-1], inl.size)
+    return dnl, inl
+
+
 def read_weights(path):
     """w1 to w12 from 'name value' lines."""
     values = {}

@@ -1,6 +1,6 @@
 // Controller RTL around the real-number analog model, writing one record line a frame
 //
-// The input is a coherent sine or a list of DC levels. Calibration runs with cal_en high
+// The input is a coherent sine, a slow ramp over the recorded frames or a list of DC levels. Calibration runs with cal_en high
 // for the first +cal_frames valid frames, then the weights are frozen and +frames frames
 // are recorded. Weights can be preloaded through the register port before the first frame.
 
@@ -34,7 +34,7 @@ module phacal_model_tb;
 
   // run settings
   int    cal_frames, frames, weights_every, mu_plusarg, frames_per_level;
-  real   amplitude, cycles, vcm;
+  real   amplitude, cycles, vcm, ramp_from, ramp_to;
   string input_kind, record_path, weights_path, truth_path, preload, dc_path;
   real   levels[$];
   int    record_handle, weights_handle;
@@ -130,6 +130,7 @@ module phacal_model_tb;
   // frame, which gives no VALID, so a DC list starts with frame 1.
   function automatic real input_of(int n);
     if (input_kind == "sine") return amplitude * $sin(6.283185307179586 * cycles * n / frames);
+    if (input_kind == "ramp") return ramp_from + (ramp_to - ramp_from) * (n - 1 - cal_frames) / frames;
     if (n == 0) return levels[0];
     return levels[((n - 1) / frames_per_level) % levels.size()];
   endfunction
@@ -157,6 +158,8 @@ module phacal_model_tb;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1.2 * $pow(10.0, -1.0 / 20.0);
     if (!$value$plusargs("cycles=%f", cycles)) cycles = 587;
     if (!$value$plusargs("vcm=%f", vcm)) vcm = 0.6;
+    if (!$value$plusargs("ramp_from=%f", ramp_from)) ramp_from = -1.2;
+    if (!$value$plusargs("ramp_to=%f", ramp_to)) ramp_to = 1.2;
     if (!$value$plusargs("frames_per_level=%d", frames_per_level)) frames_per_level = 1;
     if (!$value$plusargs("record=%s", record_path)) record_path = "";
     if (!$value$plusargs("weights_record=%s", weights_path)) weights_path = "";
@@ -168,8 +171,8 @@ module phacal_model_tb;
     if (input_kind == "dc") begin
       if (!$value$plusargs("dc_list=%s", dc_path)) $fatal(1, "phacal_model_tb: +input=dc needs +dc_list=PATH");
       read_levels(dc_path);
-    end else if (input_kind != "sine") begin
-      $fatal(1, "phacal_model_tb: +input must be sine or dc, not %s", input_kind);
+    end else if (input_kind != "sine" && input_kind != "ramp") begin
+      $fatal(1, "phacal_model_tb: +input must be sine, ramp or dc, not %s", input_kind);
     end
 
     record_handle = 0;

@@ -7,7 +7,7 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
-from spectrum import convert, dout, predicted_sndr_db, read_weights, sfdr_dbc, sndr_db  # noqa: E402
+from spectrum import convert, dout, linearity, predicted_sndr_db, read_weights, sfdr_dbc, sndr_db  # noqa: E402
 
 NOISE_SEED = 17
 PHASE_SEED = 23
@@ -233,3 +233,48 @@ def test_read_weights_in_order(tmp_path):
     path = tmp_path / "weights.txt"
     path.write_text("".join(f"w{k} {k}\n" for k in range(12, 0, -1)))
     assert list(read_weights(path)) == list(range(1, 13))
+
+
+# DNL and INL from a ramp's histogram
+
+def ramp_codes(edges, hits=100):
+    """codes of a uniform ramp through a converter with the given code edges"""
+    inputs = np.linspace(edges[0], edges[-1], hits * (len(edges) - 1), endpoint=False)
+    return np.searchsorted(edges, inputs, side="right") - 1
+
+
+def test_ideal_ramp_has_no_error():
+    dnl, inl = linearity(ramp_codes(np.arange(0.0, 65.0)), 0, 63)
+    assert np.max(np.abs(dnl)) < 0.02
+    assert np.max(np.abs(inl)) < 0.02
+
+
+@pytest.mark.parametrize("wide, narrow", [(10, 40), (40, 10)])
+def test_wide_and_narrow_codes(wide, narrow):
+    edges = np.arange(0.0, 65.0)
+    edges[wide + 1:] += 0.5
+    edges[narrow + 1:] -= 0.5
+    dnl, inl = linearity(ramp_codes(edges), 0, 63)
+    assert dnl[wide] == pytest.approx(0.5, abs=0.03)
+    assert dnl[narrow] == pytest.approx(-0.5, abs=0.03)
+    # the INL between the two codes is offset by half an LSB with the sign of the first
+    middle = (wide + narrow) // 2
+    assert inl[middle] - inl[0] == pytest.approx(0.5 if wide < narrow else -0.5, abs=0.05)
+
+
+def test_missing_code():
+    edges = np.arange(0.0, 65.0)
+    edges[21] = edges[20]
+    dnl, _ = linearity(ramp_codes(edges), 0, 63)
+    assert dnl[20] == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, first, last", [
+    (np.array([], dtype=int), 0, 10),
+    (np.array([1.5, 2.0]), 0, 10),
+    (np.array([0, 11]), 0, 10),
+    (np.array([0, 1]), 5, 5),
+])
+def test_linearity_rejects_bad_input(codes, first, last):
+    with pytest.raises(ValueError):
+        linearity(codes, first, last)
