@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] dac_check.tcl]
 
 namespace eval model_params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable lsb [expr {2.4 / 1024}]
     # decisions' common modes for VREF = 1.2 V: decisions 1, 2, 3, about 6 and 12
     variable common_modes {0.02 0.10 0.20 0.35 0.59}
@@ -142,13 +143,23 @@ proc model_params::capacitors {corner kit} {
 # Every "name = number" line of its log is a figure, and every expected name must come.
 proc model_params::run {corner name body expected} {
     set dir [dict get $corner dir]
+    set text "Phacal model parameters: $name\n"
+    append text [includes $corner]
+    append text $body
+    return [run_deck $corner $name $text $expected]
+}
+
+proc model_params::includes {corner} {
+    set text ".include [dict get $corner header]\n"
+    append text ".include [dict get $corner netlist]\n"
+    append text ".include [file join [dict get $corner dir] kit_cells.spice]\n"
+    return $text
+}
+
+proc model_params::run_deck {corner name text expected} {
+    set dir [dict get $corner dir]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    set text "Phacal model parameters: $name\n"
-    append text ".include [dict get $corner header]\n"
-    append text ".include [dict get $corner netlist]\n"
-    append text ".include [file join $dir kit_cells.spice]\n"
-    append text $body
     write_text $deck $text
     set here [pwd]
     cd $dir
@@ -172,35 +183,43 @@ proc model_params::run {corner name body expected} {
     return $figures
 }
 
-# DAC: a and S of each side with the comparator on the top plates, as benches/dac_range.sp
+# folder with .spiceinit and the kit cells, once a corner
+proc model_params::prepare {corner} {
+    set dir [dict get $corner dir]
+    file mkdir $dir
+    write_text [file join $dir .spiceinit] \
+        "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    write_kit_cells $corner [file join $dir kit_cells.spice]
+}
+
+# DAC: the injection and step 1 of each side with the comparator on the top plates, as in
+# benches/dac_range.sp but sampled at mid-scale. The top plates then move over the range that
+# a conversion uses, and step 1 sets the top plate's total capacitance there (the comparator
+# input is voltage dependent, so a step from 1.2 V down to ground reads about 10 fF more).
 proc model_params::dac_run {corner} {
     set body {
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
-vin vin_src 0 {vref}
+vin vin_src 0 {vref/2}
 rin_p vin_src in_p 1k
 rin_n vin_src in_n 1k
 vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
 vinj_p inj_p_src 0 pwl(0 0 500n 0 501n {vdd} 2000n {vdd} 2001n 0)
 vd1_p d1_p_src 0 pwl(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0)
-vdr_p dr_p_src 0 pwl(0 0 1500n 0 1501n {vdd} 2000n {vdd} 2001n 0)
 vinj_n inj_n_src 0 pwl(0 0 2500n 0 2501n {vdd} 4000n {vdd} 4001n 0)
 vd1_n d1_n_src 0 pwl(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0)
-vdr_n dr_n_src 0 pwl(0 0 3500n 0 3501n {vdd} 4000n {vdd} 4001n 0)
 vtail tail_src 0 pwl(0 0 400n 0 401n {vdd})
 xb_smp smp_src 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
 xb_tail tail_src 0 0 vddd vddd tail_en sky130_fd_sc_hd__buf_2
 xb_inj_p inj_p_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
 xb_d1_p d1_p_src 0 0 vddd vddd d1_p sky130_fd_sc_hd__buf_2
-xb_dr_p dr_p_src 0 0 vddd vddd dr_p sky130_fd_sc_hd__buf_4
 xb_inj_n inj_n_src 0 0 vddd vddd inj_n sky130_fd_sc_hd__buf_2
 xb_d1_n d1_n_src 0 0 vddd vddd d1_n sky130_fd_sc_hd__buf_2
-xb_dr_n dr_n_src 0 0 vddd vddd dr_n sky130_fd_sc_hd__buf_4
 xsp in_p top_p smp vdda 0 bootstrap_switch
 xsn in_n top_n smp vdda 0 bootstrap_switch
-xdp top_p d1_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p inj_p vref 0 dac
-xdn top_n d1_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n inj_n vref 0 dac
+xdp top_p d1_p 0 0 0 0 0 0 0 0 0 0 inj_p vref 0 dac
+xdn top_n d1_n 0 0 0 0 0 0 0 0 0 0 inj_n vref 0 dac
 ibias ibias 0 1u
 xcmp top_p top_n 0 0 tail_en ibias cmp_p cmp_n vdda 0 comparator
 
@@ -212,31 +231,31 @@ let count = 0
 foreach side p n
   let start = count * 2000n
   let count = count + 1
-  let t_inj = start + 490n
-  let t_one = start + 990n
-  let t_all = start + 1990n
+  let t_held = start + 490n
+  let t_inj = start + 990n
+  let t_one = start + 1490n
   let held = -100
   let after_inj = -100
-  let after_all = -100
-  meas tran held find v(top_$side) at=$&t_inj
-  meas tran after_inj find v(top_$side) at=$&t_one
-  meas tran after_all find v(top_$side) at=$&t_all
-  if held = -100 or after_inj = -100 or after_all = -100
+  let after_one = -100
+  meas tran held find v(top_$side) at=$&t_held
+  meas tran after_inj find v(top_$side) at=$&t_inj
+  meas tran after_one find v(top_$side) at=$&t_one
+  if held = -100 or after_inj = -100 or after_one = -100
     echo "dac run: a level on side $side was not measured"
     quit 1
   end
   let a_$side = held - after_inj
-  let s_$side = after_inj - after_all
+  let one_$side = after_inj - after_one
 end
 echo "a_p_v = $&a_p"
 echo "a_n_v = $&a_n"
-echo "s_p_v = $&s_p"
-echo "s_n_v = $&s_n"
+echo "step_p_v = $&one_p"
+echo "step_n_v = $&one_n"
 quit 0
 .endc
 .end
 }
-    return [run $corner dac $body {a_p_v a_n_v s_p_v s_n_v}]
+    return [run $corner dac $body {a_p_v a_n_v step_p_v step_n_v}]
 }
 
 # Sampler: held difference at DC inputs across the range, one warm-up frame first
@@ -488,10 +507,7 @@ proc model_params::make {{origin ""}} {
     variable common_modes
     set corner [corner]
     set dir [dict get $corner dir]
-    file mkdir $dir
-    write_text [file join $dir .spiceinit] \
-        "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-    write_kit_cells $corner [file join $dir kit_cells.spice]
+    prepare $corner
 
     set vref [dict get $corner vref]
     set kit [corner_mim $corner]
@@ -500,19 +516,20 @@ proc model_params::make {{origin ""}} {
     set sampler [sampler_run $corner]
     set comparator [comparator_runs $corner]
 
-    # Cp from the measured range of each side, and the injection's gain against Ca
+    # Cp from step 1 of each side, and the injection's gain against Ca
     set switched 0.0
     for {set k 1} {$k <= 11} {incr k} {
         set switched [expr {$switched + [dict get $caps c$k count] * [dict get $caps c$k unit_ff]}]
     }
+    set c1 [expr {[dict get $caps c1 count] * [dict get $caps c1 unit_ff]}]
     set ca [expr {[dict get $caps ca count] * [dict get $caps ca unit_ff]}]
     set cd [expr {[dict get $caps cd count] * [dict get $caps cd unit_ff]}]
-    set range [expr {([dict get $dac s_p_v] + [dict get $dac s_n_v]) / 2.0}]
+    set step [expr {([dict get $dac step_p_v] + [dict get $dac step_n_v]) / 2.0}]
     set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
-    set total [expr {$vref * $switched / $range}]
+    set total [expr {$vref * $c1 / $step}]
     set cp [expr {$total - $switched - $ca - $cd}]
     if {$cp <= 0} {
-        fail [format "the measured range %.4f V leaves no top-plate parasitic" $range]
+        fail [format "the measured step 1 of %.4f V leaves no top-plate parasitic" $step]
     }
     set injection_gain [expr {$injection / ($vref * $ca / $total)}]
 
@@ -550,10 +567,102 @@ proc model_params::make {{origin ""}} {
     puts [format "param_cp_ff = %.3f" $cp]
     puts [format "param_injection_gain = %.5f" $injection_gain]
     puts [format "param_a_v = %.6f" $injection]
-    puts [format "param_s_v = %.5f" $range]
+    puts [format "param_step_one_v = %.5f" $step]
     puts [format "param_sampler_gain = %.6f" [dict get $sampler gain]]
     puts [format "param_sampler_fit_residue_mv = %.4f" [expr {1e3 * [dict get $sampler fit_residue_v]}]]
     return $path
+}
+
+# Model testbench with the controller's RTL, built by Verilator in the given folder
+proc model_params::build_model {dir} {
+    variable root
+    set weights_include [file join $root build rtl phacal_weights.svh]
+    if {![file readable $weights_include]} {
+        fail "$weights_include is missing; make all writes it"
+    }
+    set sources {}
+    foreach file {
+        model/phacal_model_tb.sv model/phacal_analog.sv
+        rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
+    } {
+        lappend sources [file join $root $file]
+    }
+    set folder [file join $dir model_build]
+    file delete -force $folder
+    set log [file join $dir model_build.log]
+    if {[catch {exec verilator --binary --timing --build-jobs 1 --timescale 1ns/1ps \
+            -I[file dirname $weights_include] --top-module phacal_model_tb \
+            -Mdir $folder -o phacal_model_tb {*}$sources > $log 2>@1}]} {
+        fail "the model did not build, see $log"
+    }
+    return [file join $folder phacal_model_tb]
+}
+
+# One model run; the options are plusargs without their plus sign
+proc model_params::run_model {binary name options} {
+    set dir [file dirname [file dirname $binary]]
+    set log [file join $dir $name.log]
+    set arguments {}
+    foreach option $options { lappend arguments +$option }
+    if {[catch {exec $binary {*}$arguments > $log 2>@1}]} {
+        fail "model run $name failed, see $log"
+    }
+    if {![regexp {\$finish} [read_text $log]]} {
+        fail "model run $name ended without finishing, see $log"
+    }
+    return $log
+}
+
+# "name value" lines as the testbench writes its truth file
+proc model_params::read_pairs {path} {
+    set pairs [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        dict set pairs [lindex $line 0] [lindex $line 1]
+    }
+    return $pairs
+}
+
+# Record lines "frame cal_en vin_v code_a code_b dout": returns a list of dicts
+proc model_params::read_record {path} {
+    set frames {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 6} {
+            fail "$path:$number: expected 6 fields: '$line'"
+        }
+        lassign $line frame cal vin code_a code_b dout
+        if {![string is integer -strict $frame] || ![string is double -strict $vin]
+                || ![string is xdigit -strict $code_a] || ![string is xdigit -strict $code_b]
+                || ![string is integer -strict $dout]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        lappend frames [dict create frame $frame cal $cal vin $vin \
+            code_a [expr {"0x$code_a"}] code_b [expr {"0x$code_b"}] dout $dout]
+    }
+    if {![llength $frames]} {
+        fail "$path holds no frame"
+    }
+    return $frames
+}
+
+# decoded value of a raw code, decision 1 in bit 11
+proc model_params::decode {code weights} {
+    set sum 0.0
+    for {set k 1} {$k <= 12} {incr k} {
+        set bit [expr {($code >> (12 - $k)) & 1}]
+        set sum [expr {$sum + ($bit ? 1 : -1) * [dict get $weights w$k]}]
+    }
+    return $sum
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
