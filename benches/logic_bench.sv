@@ -20,6 +20,7 @@ module logic_bench;
   localparam int   DcLevels = 20;
   localparam int   ReferenceSineFrames = 6000;
   localparam int   ConvergenceMuShift = 5;
+  localparam int   SettlingFrames = 40000;
   localparam int   AveragedFrames = 20000;
   localparam int   OverRangeFrames = 50;
   localparam int   FullScaleFrames = 5000;
@@ -381,17 +382,17 @@ module logic_bench;
 
   // finding S1: single weights preloaded several percent wrong must reach the true weights
   task automatic convergence_group();
-    // w1 to w3 also excite the slow mode of the loop, so their runs settle for longer
+    // Every run settles for several time constants of the slow mode, which carries any
+    // error of the scale (a_hat/a away from 1) as well as an error of w1 to w3.
     int  preloaded [7] = '{1, 2, 3, 4, 6, 8, 9};
     real factors [7] = '{1.03, 0.96, 1.05, 0.95, 1.06, 0.92, 1.10};
-    int  settling [7] = '{40000, 40000, 40000, 10000, 10000, 10000, 10000};
     for (int run = 0; run < 7; run++) begin
       real factor [1:Decisions];
       factor = unity;
       factor[preloaded[run]] = factors[run];
       use_sine(-1.0);
       start_run($sformatf("w%0d at %.2f of nominal", preloaded[run], factors[run]), ConvergenceMuShift, 1, factor);
-      run_frames(settling[run] + AveragedFrames, settling[run], 0);
+      run_frames(SettlingFrames + AveragedFrames, SettlingFrames, 0);
       for (int k = 1; k <= Decisions; k++) begin
         real mean = weight_mean[k] / mean_frames;
         real tolerance = Tolerance;
