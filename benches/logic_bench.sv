@@ -30,7 +30,7 @@ module logic_bench;
   localparam int   SweepBlock = 2000;
   localparam real  OverRange [2] = '{1.25, -1.25};
 
-  // convergence tolerance of each weight in LSB (doc/controller.md, section Benches)
+  // convergence tolerance of each weight in LSB, derived in the controller notes (Benches)
   localparam real  Tolerance = 0.1;
 
   // controller and model
@@ -481,10 +481,10 @@ module logic_bench;
     end
   endtask
 
-  // Step size against weight noise: from w1 3% high, the frames until every weight's mean
-  // over each block of SweepBlock frames stays within 0.1 LSB of its true value, then over
-  // the last quarter of the run the rms of the output error that the weight errors alone
-  // cause, (sum of (bAk + bBk) (wk - true wk)) / 2.
+  // Step size against weight noise: from w1 3% high, the frames until the mean error of w1
+  // over a block of SweepBlock frames first falls below a tenth of its start (2.3 time
+  // constants), then over the last quarter of the run the rms of the output error that the
+  // weight errors alone cause, (sum of (bAk + bBk) (wk - true wk)) / 2.
   task automatic step_size_sweep();
     real factor [1:Decisions];
     factor = unity;
@@ -495,12 +495,12 @@ module logic_bench;
       int settled = -1;
       real residue_square = 0.0;
       int residue_frames = 0;
-      real block_sum [1:Decisions];
-      for (int k = 1; k <= Decisions; k++) block_sum[k] = 0.0;
+      real block_error = 0.0;
+      real start_error;
       start_run($sformatf("mu 2^-%0d", shift), shift, 1, factor);
+      start_error = magnitude(real'(reference[1]) / Fraction - target(1));
       for (int n = 0; n < frames; n++) begin
         logic [11:0] a, b;
-        real worst = 0.0;
         real residue = 0.0;
         @(posedge clk iff valid);
         a = code_a;
@@ -510,24 +510,20 @@ module logic_bench;
         read_weights();
         for (int k = 1; k <= Decisions; k++) begin
           real error = real'(rtl_weight[k]) / Fraction - target(k);
-          block_sum[k] += error;
           residue += ((a[Decisions - k] ? 1.0 : -1.0) + (b[Decisions - k] ? 1.0 : -1.0)) / 2.0 * error;
         end
+        block_error += real'(rtl_weight[1]) / Fraction - target(1);
         if ((n + 1) % SweepBlock == 0) begin
-          for (int k = 1; k <= Decisions; k++) begin
-            if (magnitude(block_sum[k] / SweepBlock) > worst) worst = magnitude(block_sum[k] / SweepBlock);
-            block_sum[k] = 0.0;
-          end
-          if (worst < 0.1 && settled < 0) settled = n + 1;
-          if (worst >= 0.1) settled = -1;
+          if (settled < 0 && magnitude(block_error / SweepBlock) < 0.1 * start_error) settled = n + 1;
+          block_error = 0.0;
         end
         if (n >= frames - frames / 4) begin
           residue_square += residue * residue;
           residue_frames++;
         end
       end
-      $display("sweep mu 2^-%0d: %0d frames, within 0.1 LSB from frame %0d (%.1f ms), weight residue %.4f LSB rms (%.4f mV)",
-               shift, frames, settled, settled * 4e-3, $sqrt(residue_square / residue_frames),
+      $display("sweep mu 2^-%0d: %0d frames, w1 from %.3f LSB to a tenth at frame %0d (%.1f ms), weight residue %.4f LSB rms (%.4f mV)",
+               shift, frames, start_error, settled, settled * 4e-3, $sqrt(residue_square / residue_frames),
                $sqrt(residue_square / residue_frames) * Lsb * 1e3);
     end
   endtask

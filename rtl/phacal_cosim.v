@@ -10,7 +10,7 @@ module phacal_cosim (
   output wire [9:0]  dout_vec
 );
 
-  // mu = 2^-7, the design's default (doc/controller.md)
+  // mu = 2^-7, the design's default (controller notes, section Step size)
   localparam [3:0] DefaultMuShift = 4'd7;
 
   wire        sample, preamp_en, cmp_en, inj_p, inj_n, valid;

@@ -96,7 +96,7 @@ weights converge to the true weights times a_hat/a.
 
 Only w1 to w9 learn. w10, w11 and w12 stay at their nominal values, since their LMS estimate
 is biased by the quantization error (section Design failures) while their own mismatch is
-below 0.01 LSB (doc/dac.md, section Capacitor array).
+below 0.01 LSB (DAC notes, section Capacitor array).
 
 ## Guard
 
