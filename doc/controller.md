@@ -130,31 +130,38 @@ Convergence. A weight moves only in frames where its two decisions differ. For w
 only when the input is within a of zero, about 1.6% of the frames of a -1 dBFS sine
 (2a/(pi A) with A = 456 LSB), and the leading-decision guard rejects about half of all frames.
 A preloaded error of w1 spreads into w2 and w3 at first, and what remains can only be seen
-from inputs near zero, so it decays slowly. From 6.6 LSB (3% of w1) to 0.1 LSB is 4.2 time
-constants, so the table below gives a time constant of about 7600 frames at mu = 2^-5, and it
-doubles with every halving of mu.
+from inputs near zero, so it decays slowly. The sweep below times it to a tenth of its start,
+which is 2.3 time constants. That gives about 7800 frames at mu = 2^-5, doubling with every
+halving of mu, so 28000 frames (0.11 s) at 2^-7.
 
 Weight noise. We estimate that e carries about 0.28 LSB rms of noise: the quantization of both
 conversions (0.17 LSB each, from the 0.6 LSB last step) and the comparator noise (0.1 LSB a
 decision). Each learnt weight then jitters by sqrt(mu/2) 0.28 LSB, 0.025 LSB at mu = 2^-7.
-The architecture budgets 0.15 mV rms at the output for the weight residue.
+The architecture budgets 0.15 mV rms at the output for the weight residue, within a total of
+0.80 mV rms for 59.5 dB.
 
 `make step-size` starts the model (tests/cases/model_params_typical.txt, mismatch seed 1207,
-noise seed 7717) from w1 3% high with a -1 dBFS sine, and reports when the mean of every weight
-over blocks of 2000 frames stays within 0.1 LSB of its true value, and the rms output error
-that the weight errors cause over the last quarter of the run.
+noise seed 7717) from w1 3% high with a -1 dBFS sine. It reports when the error of w1, averaged
+over blocks of 2000 frames, first falls below a tenth of its start, and the rms output error
+that the weight errors alone cause over the last quarter of the run, (sum of (bAk + bBk)
+(wk - true wk))/2. Figures from commit 2845669:
 
-| mu | Frames to 0.1 LSB | Time at 250 kS/s | Weight residue (LSB rms) | Weight residue (mV rms) |
-|---|---|---|---|---|
-| 2^-5 | 32000 | 0.13 s | 0.0839 | 0.197 |
-| 2^-6 | 70000 | 0.28 s | 0.0715 | 0.168 |
-| 2^-7 | 142000 | 0.57 s | 0.0614 | 0.144 |
-| 2^-8 | 288000 | 1.15 s | 0.0555 | 0.130 |
-| 2^-9 | 580000 | 2.32 s | 0.0429 | 0.101 |
+| mu | Run (frames) | w1 to a tenth (frames) | Time at 250 kS/s | Weight residue (LSB rms) | Weight residue (mV rms) |
+|---|---|---|---|---|---|
+| 2^-5 | 100000 | 18000 | 0.07 s | 0.169 | 0.397 |
+| 2^-6 | 200000 | 36000 | 0.14 s | 0.094 | 0.219 |
+| 2^-7 | 400000 | 64000 | 0.26 s | 0.080 | 0.188 |
+| 2^-8 | 800000 | 134000 | 0.54 s | 0.066 | 0.154 |
+| 2^-9 | 1600000 | 272000 | 1.09 s | 0.050 | 0.117 |
 
-2^-7 is the fastest step within the 0.15 mV budget. From 2^-5 to 2^-9 the residue falls by a
-factor of 2 and not of 4 as sqrt(mu) would give, so part of it does not depend on the step.
-Figures from `make step-size` at commit 3a5c8fd.
+At 2^-7 the residue is 0.04 mV above its budget item, which takes the budgeted SNDR from
+59.55 to 59.47 dB. Only 2^-9 meets the item, at four times the convergence time, and the
+calibrated SNDR row is what the residue has to hold, so we keep 2^-7. The residue falls more
+slowly than sqrt(mu), so part of it does not depend on the step. It also depends on how far
+the analog a sits from w6, since a_hat equals w6 in the nominal weights. The same sweep with
+the injection gain of the earlier parameter file (1.000696 in place of 0.995339, everything else
+unchanged) gave 0.066 LSB (0.155 mV) at 2^-7, and at commit 3a5c8fd, with that earlier file
+whole, 0.061 LSB (0.144 mV).
 
 ## d_cosim wrapper
 
@@ -185,7 +192,7 @@ count for each group, the total as failures, and every failing case as a miss.
 | Group | What counts as a failure |
 |---|---|
 | reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, and a -1 dBFS sine at the default step. A run in which no weight moved counts too |
-| convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, the mean of any weight over the last 20000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1). w1 to w3 settle for 40000 frames first, the others for 10000 |
+| convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, the mean of any weight over the last 20000 of 60000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1) |
 | clipping | A weight moves in a clipped frame (finding R7): forced patterns with all or the first three decisions equal, in one or both conversions; patterns that end near the range end, with w1 to w3 preloaded near 5 LSB so that the leading rule does not apply; DC inputs at +/-1.25 V; a 0 dBFS sine, where a frame counts as clipped when |x| + a exceeds the model's range. A run with no clipped frame counts too |
 | drift | At mu = 2^-5 with a -1 dBFS sine, the weight sum is more than 0.5% off the true sum times a_hat/a at any of eight checkpoints 50000 frames apart (finding R8). The sum and a_hat are printed at each checkpoint |
 | dout | DOUT differs from saturate(round((dA + dB)/2)) computed by the bench from the codes |
@@ -193,10 +200,12 @@ count for each group, the total as failures, and every failing case as a miss.
 The tolerance of 0.1 LSB follows from the weight noise. At mu = 2^-5 each weight jitters by
 sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about three of those.
 A mean over 20000 frames is far quieter for the fast modes, but the slow mode that w1 shares
-with w2 and w3 has a time constant of about 7600 frames, so its mean keeps about 0.03 LSB rms.
-Every preloaded error is at least 0.19 LSB (w9), so a weight that does not learn fails. The
-largest error at the end of the convergence runs was 0.044 LSB (w1 in the run from w6), and
-0.017 LSB for every other weight.
+with w2 and w3 has a time constant of about 7800 frames, so we expect its mean to keep about
+0.03 LSB rms. Every preloaded error is at least 0.19 LSB (w9), so a weight that does not learn fails. The
+largest error at the end of the convergence runs was 0.037 LSB (w1), and 0.021 LSB for every
+other weight (commit adc9966). Every run settles for 40000 frames, five time constants of the
+slow mode, before the mean is taken. That mode also carries the scale: with the typical
+parameters the analog a is 0.5% below a_hat, so every weight starts 0.5% below its target.
 
 reset_test (benches/reset_test.sv, run by benches/reset_test.tcl) simulates the controller in
 Icarus with an LFSR in place of the comparator. Reset is asserted before the first clock edge,
@@ -207,20 +216,20 @@ unknown_outputs counts the edges with any unknown output. tests/reset_test.test 
 copy whose DOUT has no reset, which must count.
 
 The logic fault tests/faults/guard_two_leading_decisions.patch makes the guard test two leading
-decisions in place of three. On a copy of commit c6a52c3 with the patch applied and `make all`,
-logic_bench reported reference_failures = 146868 and convergence_failures = 14. In the run from
-w1 3% high, w1 settled at 222.61 and w2 at 125.49 LSB against true weights of 219.17 and
-122.05, so w1 - w2 was right to 0.01 LSB and w1 + w2 was never learnt, as finding S1 predicts.
+decisions in place of three. On a copy of commit adc9966 with the patch applied and `make all`,
+logic_bench reported reference_failures = 171661 and convergence_failures = 14. In the run from
+w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 220.35 and
+122.71, so w1 - w2 was right to 0.02 LSB and w1 + w2 was never learnt, as finding S1 predicts.
 
 ## Results
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
-| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | 386a6b3 | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.045% and -0.016% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 47 s of wall time and 58 s of CPU, about half of it the Verilator build |
+| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | adc9966 | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.015% and -0.056% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 57 s of wall time and 68 s of CPU, about 25 s of it the Verilator build |
 | Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3 | unknown_outputs = 0, row logic_reset_unknowns met |
 | Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
-| Logic fault | logic_bench on a patched copy, above | c6a52c3 | reference_failures = 146868, convergence_failures = 14 |
-| Step size | `make step-size` | 3a5c8fd | table in section Step size |
+| Logic fault | logic_bench on a patched copy, above | adc9966 | reference_failures = 171661, convergence_failures = 14 |
+| Step size | `make step-size` | 2845669 | table in section Step size |
 
 The controller has not been through the OpenROAD flow in this work, so its timing and area are
 not known here.
