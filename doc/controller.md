@@ -225,9 +225,9 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
-| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | adc9966 | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.015% and -0.056% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 57 s of wall time and 68 s of CPU, about 25 s of it the Verilator build |
-| Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3 | unknown_outputs = 0, row logic_reset_unknowns met |
-| Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
+| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | adc9966 and e601fad, same figures | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.015% and -0.056% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 57 s of wall time and 68 s of CPU, about 25 s of it the Verilator build |
+| Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3 and e601fad | unknown_outputs = 0, row logic_reset_unknowns met |
+| Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 and e601fad, same figures | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
 | Logic fault | logic_bench on a patched copy, above | adc9966 | reference_failures = 171661, convergence_failures = 14 |
 | Step size | `make step-size` | 2845669 | table in section Step size |
 
