@@ -98,7 +98,7 @@ module phacal_lms (
     end
   end
 
-  // error and DOUT in cycle 29
+  // step, verdict and DOUT at the end of cycle 29
   logic update_pending;
   logic signed [StepWidth-1:0] update_step;
 
