@@ -193,15 +193,17 @@ proc model_params::prepare {corner} {
 }
 
 # DAC: the injection and step 1 of each side with the comparator on the top plates, as in
-# benches/dac_range.sp but sampled at mid-scale. The top plates then move over the range that
-# a conversion uses, and step 1 sets the top plate's total capacitance there (the comparator
-# input is voltage dependent, so a step from 1.2 V down to ground reads about 10 fF more).
-proc model_params::dac_run {corner} {
-    set body {
+# benches/dac_range.sp but sampled at the given level. Step 1 gives the top plate's total
+# capacitance over the span that it covers, and two levels give its slope, because the
+# comparator input and the switch junctions are voltage dependent.
+proc model_params::dac_run {corner name level} {
+    set body "
+vin vin_src 0 $level
+"
+    append body {
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
-vin vin_src 0 {vref/2}
 rin_p vin_src in_p 1k
 rin_n vin_src in_n 1k
 vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
@@ -246,16 +248,19 @@ foreach side p n
   end
   let a_$side = held - after_inj
   let one_$side = after_inj - after_one
+  let middle_$side = (after_inj + after_one) / 2
 end
 echo "a_p_v = $&a_p"
 echo "a_n_v = $&a_n"
 echo "step_p_v = $&one_p"
 echo "step_n_v = $&one_n"
+echo "middle_p_v = $&middle_p"
+echo "middle_n_v = $&middle_n"
 quit 0
 .endc
 .end
 }
-    return [run $corner dac $body {a_p_v a_n_v step_p_v step_n_v}]
+    return [run $corner $name $body {a_p_v a_n_v step_p_v step_n_v middle_p_v middle_n_v}]
 }
 
 # Sampler: held difference at DC inputs across the range, one warm-up frame first
@@ -512,11 +517,13 @@ proc model_params::make {{origin ""}} {
     set vref [dict get $corner vref]
     set kit [corner_mim $corner]
     set caps [capacitors $corner $kit]
-    set dac [dac_run $corner]
+    set dac [dac_run $corner dac [expr {$vref / 2.0}]]
+    set dac_high [dac_run $corner dac_high [expr {$vref * 11.0 / 12.0}]]
     set sampler [sampler_run $corner]
     set comparator [comparator_runs $corner]
 
-    # Cp from step 1 of each side, and the injection's gain against Ca
+    # Cp at mid-scale and its slope from step 1 at two levels, and the injection's gain
+    # against Ca at mid-scale
     set switched 0.0
     for {set k 1} {$k <= 11} {incr k} {
         set switched [expr {$switched + [dict get $caps c$k count] * [dict get $caps c$k unit_ff]}]
@@ -524,15 +531,25 @@ proc model_params::make {{origin ""}} {
     set c1 [expr {[dict get $caps c1 count] * [dict get $caps c1 unit_ff]}]
     set ca [expr {[dict get $caps ca count] * [dict get $caps ca unit_ff]}]
     set cd [expr {[dict get $caps cd count] * [dict get $caps cd unit_ff]}]
-    set step [expr {([dict get $dac step_p_v] + [dict get $dac step_n_v]) / 2.0}]
-    set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
-    set total [expr {$vref * $c1 / $step}]
-    set cp [expr {$total - $switched - $ca - $cd}]
-    if {$cp <= 0} {
-        fail [format "the measured step 1 of %.4f V leaves no top-plate parasitic" $step]
+    set array [expr {$switched + $ca + $cd}]
+    set points {}
+    foreach run [list $dac $dac_high] {
+        set step [expr {([dict get $run step_p_v] + [dict get $run step_n_v]) / 2.0}]
+        set middle [expr {([dict get $run middle_p_v] + [dict get $run middle_n_v]) / 2.0}]
+        lappend points $middle [expr {$vref * $c1 / $step - $array}]
     }
+    lassign $points middle_low cp_low middle_high cp_high
+    if {$middle_high - $middle_low < 0.1} {
+        fail "the two DAC runs moved the top plate over nearly the same span"
+    }
+    set slope [expr {($cp_high - $cp_low) / ($middle_high - $middle_low)}]
+    set cp [expr {$cp_low + $slope * ($vref / 2.0 - $middle_low)}]
+    if {$cp <= 0} {
+        fail [format "step 1 leaves no top-plate parasitic (%.2f fF)" $cp]
+    }
+    set total [expr {$array + $cp}]
+    set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
     set injection_gain [expr {$injection / ($vref * $ca / $total)}]
-
     set lines {}
     if {$origin eq ""} {
         set origin "[dict get $corner name] block runs of benches/model_params.tcl"
@@ -546,6 +563,7 @@ proc model_params::make {{origin ""}} {
         lappend lines [format "%s_unit_sigma %.6e" $name [dict get $caps $name unit_sigma]]
     }
     lappend lines [format "cp_ff %.4f" $cp]
+    lappend lines [format "cp_slope_ff_per_v %.4f" $slope]
     lappend lines [format "injection_gain %.6f" $injection_gain]
     lappend lines [format "sampler_offset_v %.6e" [dict get $sampler offset]]
     lappend lines [format "sampler_gain %.8f" [dict get $sampler gain]]
@@ -567,7 +585,7 @@ proc model_params::make {{origin ""}} {
     puts [format "param_cp_ff = %.3f" $cp]
     puts [format "param_injection_gain = %.5f" $injection_gain]
     puts [format "param_a_v = %.6f" $injection]
-    puts [format "param_step_one_v = %.5f" $step]
+    puts [format "param_cp_slope_ff_per_v = %.3f" $slope]
     puts [format "param_sampler_gain = %.6f" [dict get $sampler gain]]
     puts [format "param_sampler_fit_residue_mv = %.4f" [expr {1e3 * [dict get $sampler fit_residue_v]}]]
     return $path

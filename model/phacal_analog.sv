@@ -41,7 +41,7 @@ module phacal_analog (
   // capacitances of each side in F, after mismatch
   real cap_p[1:13];
   real cap_n[1:13];
-  real cap_parasitic;
+  real cap_parasitic, cap_slope;
   real total_p, total_n;
 
   real vref;
@@ -178,6 +178,7 @@ module phacal_analog (
     vref             = lookup("vref_v");
     temperature      = lookup("temp_c") + 273.15;
     cap_parasitic    = lookup("cp_ff") * 1e-15;
+    cap_slope        = lookup("cp_slope_ff_per_v") * 1e-15;
     injection_gain   = lookup("injection_gain");
     sampler_offset   = lookup("sampler_offset_v");
     sampler_gain     = lookup("sampler_gain");
@@ -248,15 +249,22 @@ module phacal_analog (
     end
   end
 
-  // top-plate charge: each capacitor moves the top plate by C (Vbottom - VREF) / Ctot,
-  // since every bottom plate but Cd's was at VREF when the charge was sampled
+  // Top-plate charge. Every bottom plate but Cd's was at VREF when the charge was sampled,
+  // so the switched charge is D = -VREF (sum of the grounded capacitors). Cp grows with the
+  // top-plate voltage as Cp(V) = Cp + Cp' (V - VREF/2), so the shift x = V - Vheld solves
+  //   (Ctot + Cp' (Vheld - VREF/2)) x + Cp'/2 x^2 = D,
+  // where Ctot holds Cp at mid-scale; the root is taken in the form that holds for Cp' = 0.
   function automatic real top_plate(real held, logic [10:0] dac, logic inj,
                                     real caps[1:13], real total);
-    real shift = 0.0;
+    real switched = 0.0;
+    real linear, root;
     for (int k = 1; k <= Steps; k++)
-      if (dac[k - 1]) shift -= vref * caps[k];
-    if (inj) shift -= injection_gain * vref * caps[Ca];
-    return held + shift / total;
+      if (dac[k - 1]) switched -= vref * caps[k];
+    if (inj) switched -= injection_gain * vref * caps[Ca];
+    linear = total + cap_slope * (held - vref / 2.0);
+    root = linear * linear + 2.0 * cap_slope * switched;
+    if (root < 0) root = 0;
+    return held + 2.0 * switched / (linear + $sqrt(root));
   endfunction
 
   always_comb begin
