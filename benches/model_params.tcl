@@ -193,25 +193,27 @@ proc model_params::prepare {corner} {
 }
 
 # DAC: the injection and step 1 of each side with the comparator on the top plates, as in
-# benches/dac_range.sp but sampled at the given level. Step 1 gives the top plate's total
-# capacitance over the span that it covers, and two levels give its slope, because the
-# comparator input and the switch junctions are voltage dependent.
-proc model_params::dac_run {corner name level} {
+# benches/dac_range.sp. The side that switches samples level and the other side other, as a
+# conversion has them at decision 1, and the second half swaps the sides. Step 1 gives the top
+# plate's total capacitance over the span that it covers, and two levels give its slope,
+# because the comparator input and the switch junctions are voltage dependent.
+proc model_params::dac_run {corner name level other} {
     set body "
-vin vin_src 0 $level
+vin_p vin_p_src 0 pwl(0 $level 2000n $level 2001n $other)
+vin_n vin_n_src 0 pwl(0 $other 2000n $other 2001n $level)
 "
     append body {
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
-rin_p vin_src in_p 1k
-rin_n vin_src in_n 1k
-vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
+rin_p vin_p_src in_p 1k
+rin_n vin_n_src in_n 1k
+vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0 2010n 0 2011n {vdd} 2385n {vdd} 2386n 0)
 vinj_p inj_p_src 0 pwl(0 0 500n 0 501n {vdd} 2000n {vdd} 2001n 0)
 vd1_p d1_p_src 0 pwl(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0)
 vinj_n inj_n_src 0 pwl(0 0 2500n 0 2501n {vdd} 4000n {vdd} 4001n 0)
 vd1_n d1_n_src 0 pwl(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0)
-vtail tail_src 0 pwl(0 0 400n 0 401n {vdd})
+vtail tail_src 0 pwl(0 0 400n 0 401n {vdd} 2000n {vdd} 2001n 0 2400n 0 2401n {vdd})
 xb_smp smp_src 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
 xb_tail tail_src 0 0 vddd vddd tail_en sky130_fd_sc_hd__buf_2
 xb_inj_p inj_p_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
@@ -517,8 +519,8 @@ proc model_params::make {{origin ""}} {
     set vref [dict get $corner vref]
     set kit [corner_mim $corner]
     set caps [capacitors $corner $kit]
-    set dac [dac_run $corner dac [expr {$vref / 2.0}]]
-    set dac_high [dac_run $corner dac_high [expr {$vref * 11.0 / 12.0}]]
+    set dac [dac_run $corner dac [expr {$vref / 2.0}] [expr {$vref / 2.0}]]
+    set dac_high [dac_run $corner dac_high [expr {$vref * 11.0 / 12.0}] [expr {$vref / 12.0}]]
     set sampler [sampler_run $corner]
     set comparator [comparator_runs $corner]
 
