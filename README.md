@@ -74,7 +74,8 @@ The unit tests, which CI runs through `.ci/run` along with the whole sign-off ru
 `make signoff` builds everything and runs `signoff run signoff/phacal.toml`. Other corners
 take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`. `make gds` draws the comparator into
 build/gds/comparator.gds, `signoff run signoff/comparator.toml` checks its DRC, LVS and
-decision time, and `make render` redraws its picture in doc/. `make crossings` runs the
+decision time, and `make render` redraws its picture in doc/. `make redundancy-check` and
+`make plots` run the real-number model (doc/model.md) outside CI. `make crossings` runs the
 blocks' benches once at six crossings of the specification's ranges outside the locked corners
 (about 9 minutes on 8 cores with `make -j6 crossing-runs`) and writes build/crossings/table.md.
 
@@ -86,9 +87,10 @@ specification's limits in signoff/phacal.limits.toml and signoff/comparator.limi
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints.
 
-It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen), xschem, Magic,
-netgen, KLayout with its Python module ($PYTHON_EXE, for the layout picture), Tcl 8.6,
-Python 3 with numpy and pytest, and the sky130A PDK under PDK_ROOT.
+It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen, and on its own
+for the real-number model's testbench), xschem, Magic, netgen, KLayout with its Python module
+($PYTHON_EXE, for the layout picture), Tcl 8.6, Python 3 with numpy and pytest, matplotlib for
+`make plots` only, and the sky130A PDK under PDK_ROOT.
 
 ## Layout of the repository
 
@@ -98,6 +100,7 @@ Python 3 with numpy and pytest, and the sky130A PDK under PDK_ROOT.
 | spice/ | comparator and sar_adc, the levels above the leaf cells |
 | layout/ | comparator.tcl for Magic, and the generator of the layout picture in doc/ |
 | rtl/ | Controller (sequencer, top) and the d_cosim wrapper |
+| model/ | Real-number model of the samplers, DACs and comparator, and its testbench |
 | benches/ | ngspice decks, their post scripts and the spectrum module |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | tests/ | Unit tests, own cases and planted faults |
