@@ -144,24 +144,24 @@ The architecture budgets 0.15 mV rms at the output for the weight residue, withi
 noise seed 7717) from w1 3% high with a -1 dBFS sine. It reports when the error of w1, averaged
 over blocks of 2000 frames, first falls below a tenth of its start, and the rms output error
 that the weight errors alone cause over the last quarter of the run, (sum of (bAk + bBk)
-(wk - true wk))/2. Figures from commit 2845669:
+(wk - true wk))/2. Figures from commit 69bc894:
 
 | mu | Run (frames) | w1 to a tenth (frames) | Time at 250 kS/s | Weight residue (LSB rms) | Weight residue (mV rms) |
 |---|---|---|---|---|---|
-| 2^-5 | 100000 | 18000 | 0.07 s | 0.169 | 0.397 |
-| 2^-6 | 200000 | 36000 | 0.14 s | 0.094 | 0.219 |
-| 2^-7 | 400000 | 64000 | 0.26 s | 0.080 | 0.188 |
-| 2^-8 | 800000 | 134000 | 0.54 s | 0.066 | 0.154 |
-| 2^-9 | 1600000 | 272000 | 1.09 s | 0.050 | 0.117 |
+| 2^-5 | 100000 | 18000 | 0.07 s | 0.167 | 0.392 |
+| 2^-6 | 200000 | 36000 | 0.14 s | 0.092 | 0.217 |
+| 2^-7 | 400000 | 64000 | 0.26 s | 0.081 | 0.189 |
+| 2^-8 | 800000 | 134000 | 0.54 s | 0.066 | 0.155 |
+| 2^-9 | 1600000 | 272000 | 1.09 s | 0.050 | 0.118 |
 
 At 2^-7 the residue is 0.04 mV above its budget item, which takes the budgeted SNDR from
-59.55 to 59.47 dB. Only 2^-9 meets the item, at four times the convergence time, and the
+59.55 to 59.46 dB. Only 2^-9 meets the item, at four times the convergence time, and the
 calibrated SNDR row is what the residue has to hold, so we keep 2^-7. The residue falls more
 slowly than sqrt(mu), so part of it does not depend on the step. It also depends on how far
 the analog a sits from w6, since a_hat equals w6 in the nominal weights. The same sweep with
-the injection gain of the earlier parameter file (1.000696 in place of 0.995339, everything else
-unchanged) gave 0.066 LSB (0.155 mV) at 2^-7, and at commit 3a5c8fd, with that earlier file
-whole, 0.061 LSB (0.144 mV).
+the injection gain of the first parameter file (1.000696 in place of 0.995339, everything else
+as at commit 2845669) gave 0.066 LSB (0.155 mV) at 2^-7, where 0.080 LSB came with 0.995339,
+and at commit 3a5c8fd, with the first file whole, 0.061 LSB (0.144 mV).
 
 ## d_cosim wrapper
 
@@ -202,8 +202,8 @@ sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about thr
 A mean over 20000 frames is far quieter for the fast modes, but the slow mode that w1 shares
 with w2 and w3 has a time constant of about 7800 frames, so we expect its mean to keep about
 0.03 LSB rms. Every preloaded error is at least 0.19 LSB (w9), so a weight that does not learn fails. The
-largest error at the end of the convergence runs was 0.037 LSB (w1), and 0.021 LSB for every
-other weight (commit adc9966). Every run settles for 40000 frames, five time constants of the
+largest error at the end of the convergence runs was 0.026 LSB (w1), and 0.016 LSB for every
+other weight (commit 69bc894). Every run settles for 40000 frames, five time constants of the
 slow mode, before the mean is taken. That mode also carries the scale: with the typical
 parameters the analog a is 0.5% below a_hat, so every weight starts 0.5% below its target.
 
@@ -225,11 +225,11 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
-| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | adc9966 and e601fad, same figures | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.015% and -0.056% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 57 s of wall time and 68 s of CPU, about 25 s of it the Verilator build |
-| Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3 and e601fad | unknown_outputs = 0, row logic_reset_unknowns met |
+| Logic bench | `signoff sim signoff/phacal.toml logic_bench` | 69bc894 | failures = 0, every group 0, row logic_bench_failures met. Weight sum within +0.020% and -0.044% of the true sum times a_hat/a over 4e5 frames. At 0 dBFS, 1109 of 5000 frames clipped and none moved a weight. 57 s of wall time and 68 s of CPU at adc9966, about 25 s of it the Verilator build |
+| Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3, e601fad and 69bc894 | unknown_outputs = 0, row logic_reset_unknowns met |
 | Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 and e601fad, same figures | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
 | Logic fault | logic_bench on a patched copy, above | adc9966 | reference_failures = 171661, convergence_failures = 14 |
-| Step size | `make step-size` | 2845669 | table in section Step size |
+| Step size | `make step-size` | 69bc894 | table in section Step size. At 2845669, before the top-plate slope entered the model, the figures were within 0.002 LSB of these |
 
 The controller has not been through the OpenROAD flow in this work, so its timing and area are
 not known here.
