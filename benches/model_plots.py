@@ -82,16 +82,17 @@ def plot_weights(weights_path, truth_path, title, out):
 def plot_linearity(ramp_path, title, out):
     rows = read_columns(ramp_path, 6)
     codes = np.array([int(row[5]) for row in rows])
-    # the ends of the ramp sit beyond the range, so the end codes and their neighbours are left out
-    first, last = -500, 500
+    # Beyond S - a one of the two conversions clips and DOUT moves at half the slope, and the
+    # ramp runs past the ends, so 16 codes at each end are left out.
+    first, last = int(codes.min()) + 16, int(codes.max()) - 16
     inside = codes[(codes >= first) & (codes <= last)]
     dnl, inl = spectrum.linearity(inside, first, last)
     axis = np.arange(first, last + 1)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
     upper.plot(axis, dnl, linewidth=0.5)
     upper.set_ylabel("DNL (LSB)")
-    upper.set_title(f"{title}: DNL {dnl.min():+.2f}/{dnl.max():+.2f}, "
-                    f"INL {inl.min():+.2f}/{inl.max():+.2f} LSB", fontsize=9)
+    upper.set_title(f"{title}, codes {first} to {last}: DNL {dnl.min():+.2f}/{dnl.max():+.2f}, "
+                    f"INL {inl.min():+.2f}/{inl.max():+.2f} LSB", fontsize=8)
     lower.plot(axis, inl, linewidth=0.7)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("DOUT")
@@ -100,7 +101,7 @@ def plot_linearity(ramp_path, title, out):
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
-    return dnl, inl
+    return dnl, inl, first, last
 
 
 def main(argv=None):
@@ -118,11 +119,13 @@ def main(argv=None):
                       os.path.join(arguments.out, "model_spectrum.png"))
         plot_weights(arguments.weights, arguments.truth, f"Weights from nominal, {arguments.label}",
                      os.path.join(arguments.out, "model_weights.png"))
-        dnl, inl = plot_linearity(arguments.ramp, f"Ramp, calibrated weights, {arguments.label}",
+        dnl, inl, first, last = plot_linearity(arguments.ramp, f"Ramp, calibrated weights, {arguments.label}",
                                   os.path.join(arguments.out, "model_linearity.png"))
     except (OSError, ValueError) as error:
         print(f"model_plots.py: {error}", file=sys.stderr)
         return 1
+    print(f"linearity_first_code = {first}")
+    print(f"linearity_last_code = {last}")
     print(f"dnl_min_lsb = {dnl.min():.3f}")
     print(f"dnl_max_lsb = {dnl.max():.3f}")
     print(f"inl_min_lsb = {inl.min():.3f}")

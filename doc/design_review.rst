@@ -57,9 +57,10 @@ the schematics device by device.
      - Rk = sum of the steps below k, plus s11, minus sk, positive for k = 1 to 10 at
        3 sigma and zero at k = 11. The bottom steps are not binary.
      - ``make dac-check`` over the netlist's capacitors, with a binary bottom step that
-       must fail in tests/dac_check.test. The model run with half-tolerance errors waits
-       for the model.
-     - Partly
+       must fail in tests/dac_check.test. ``make redundancy-check`` runs the model with a
+       trip-point error of half of Rk at each decision k up to 10 (recorded in
+       doc/model.md).
+     - Yes
    * - R5
      - The SNDR budget left out each conversion's own quantization (0.6 mV rms with a
        0.89 LSB smallest step).
@@ -67,8 +68,8 @@ the schematics device by device.
      - Smallest step near 0.6 LSB, using smaller MIM capacitors for the last two steps.
        Budget 59.5 dB.
      - Model run with exact weights and no noise against the spectrum module's own
-       prediction
-     - No (waits for the model)
+       prediction, in the calibration bench
+     - Yes
    * - R6
      - One serial multiply-accumulate cannot finish 33 to 40 operations in three update
        cycles.
