@@ -259,7 +259,18 @@ the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calib
 the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
 the whole range (256 frames a code) with that seed's calibrated weights and its noise.
 
-PLOTS
+`make plots` on commit eea27da found the worst seed again in amber (60.24 dB). Its spectrum shows no spur above
+the noise floor. Its weights start 1.2 LSB (w1) to 0.1 LSB (w5) below their targets and reach
+them within about 150000 frames at mu = 2^-7, w1 last, which is why the bench calibrates for
+200000 frames. Over codes -480 to 480 the ramp gave DNL from -0.42 to +0.40 LSB and INL from
+-0.42 to +0.32 LSB, with no missing code. Beyond S - a (about 482 codes) one of the two
+conversions clips and DOUT moves at half the slope, so those codes are left out.
+
+![Calibrated spectrum](model_spectrum.png)
+
+![Weights converging](model_weights.png)
+
+![DNL and INL](model_linearity.png)
 
 ## Planted fault
 
@@ -275,7 +286,12 @@ below 56 dB, so the row sndr_calibrated catches it.
 The negative redundancy that a wrong step count would give (C8[7:0] in place of C8[3:0], so
 R8 = -3.53 LSB at 3 sigma) is not used as the planted fault, because `make all` stops on it:
 benches/dac_check.tcl fails the build on a redundancy that is not positive, which is the
-design rule that it exists to hold. NEGR
+design rule that it exists to hold. With the build forced past it on
+a copy of the same commit (dac_check writes both weight files before it fails), the model gave
+sndr_db = 50.26 dB at ss_1v62_m40C, so the model would catch that slip too. For such a fault
+to count, the build would have to go on to simulation while still reporting the failed DAC
+check, for instance a separate target that writes the weights without judging them, run only
+by the fault's build. The check itself must stay as it is.
 
 ## Failures met on the way
 
