@@ -102,7 +102,7 @@ corner's nominal devices, without the comparator's own mismatch, so the model ho
 capacitors' mismatch. The sampler's polynomial is static, from DC levels. DAC settling,
 metastability and leakage of the floating top plates are not modelled.
 
-All the block runs take about 35 s of CPU at one corner. tests/cases/model_params_typical.txt
+All the block runs take about 30 s of CPU at one corner. tests/cases/model_params_typical.txt
 is one such file from tt_1v80_27C, with its origin in its first line, for benches that run the
 model without block runs (logic_bench and the tests).
 
@@ -133,7 +133,8 @@ a -1 dBFS sine of 587 cycles (a prime) in 4096 frames, near fs/7, for 20 mismatc
 readable names (amber to tamarack), each also its noise seed. Every run starts from the
 nominal weights, calibrates for 200000 frames with cal_en high at the design's default mu of
 2^-7, and then records 4096 frames with the weights frozen. sndr_db is the worst seed's SNDR
-from benches/spectrum.py, and every seed's SNDR is printed too.
+from benches/spectrum.py, and every seed's SNDR is printed too. The whole bench takes about
+2 minutes of CPU at one corner.
 
 A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
 within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
@@ -259,12 +260,13 @@ the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calib
 the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
 the whole range (256 frames a code) with that seed's calibrated weights and its noise.
 
-`make plots` on commit eea27da found the worst seed again in amber (60.24 dB). Its spectrum shows no spur above
-the noise floor. Its weights start 1.2 LSB (w1) to 0.1 LSB (w5) below their targets and reach
-them within about 150000 frames at mu = 2^-7, w1 last, which is why the bench calibrates for
-200000 frames. Over codes -480 to 480 the ramp gave DNL from -0.42 to +0.40 LSB and INL from
--0.42 to +0.32 LSB, with no missing code. Beyond S - a (about 482 codes) one of the two
-conversions clips and DOUT moves at half the slope, so those codes are left out.
+`make plots` on commit eea27da found the worst seed again in amber (60.24 dB). Its spectrum
+shows no spur above the noise floor. Its weights start 1.2 LSB (w1) to 0.1 LSB (w5) below
+their targets and reach them within about 150000 frames at mu = 2^-7, w1 last, which is why
+the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL from -0.42
+to +0.40 LSB and INL from -0.42 to +0.32 LSB, with no missing code. Beyond S - a (about 482
+codes) one of the two conversions clips and DOUT moves at half the slope, so those codes are
+left out.
 
 ![Calibrated spectrum](model_spectrum.png)
 
