@@ -126,7 +126,7 @@ doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # Real-number model: finding R4 (a trip-point error of half the redundancy at each decision)
-# on the typical parameters, and the plots of doc/model.md from model runs at the slow corner
+# on the typical parameters, and the plots of the model notes from runs at the slow corner
 .PHONY: redundancy-check plots
 redundancy-check: build/rtl/phacal_weights.svh
 	tclsh benches/redundancy_check.tcl tests/cases/model_params_typical.txt build/model/redundancy

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the model runs for doc/model.md: spectrum, weight convergence, DNL and INL."""
+"""Plots of the model runs for the model notes: spectrum, weight convergence, DNL and INL."""
 
 import argparse
 import os

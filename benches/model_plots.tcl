@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Model runs behind the plots of doc/model.md, at the slow corner
+# Model runs behind the plots of the model notes, at the slow corner
 
 source [file join [file dirname [info script]] calibration.tcl]
 

@@ -59,7 +59,7 @@ the schematics device by device.
      - ``make dac-check`` over the netlist's capacitors, with a binary bottom step that
        must fail in tests/dac_check.test. ``make redundancy-check`` runs the model with a
        trip-point error of half of Rk at each decision k up to 10 (recorded in
-       doc/model.md).
+       the model notes, section Redundancy check).
      - Yes
    * - R5
      - The SNDR budget left out each conversion's own quantization (0.6 mV rms with a

@@ -75,7 +75,7 @@ The unit tests, which CI runs through `.ci/run` along with the whole sign-off ru
 take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`. `make gds` draws the comparator into
 build/gds/comparator.gds, `signoff run signoff/comparator.toml` checks its DRC, LVS and
 decision time, and `make render` redraws its picture in doc/. `make redundancy-check` and
-`make plots` run the real-number model (doc/model.md) outside CI. `make crossings` runs the
+`make plots` run the real-number model (model notes) outside CI. `make crossings` runs the
 blocks' benches once at six crossings of the specification's ranges outside the locked corners
 (about 9 minutes on 8 cores with `make -j6 crossing-runs`) and writes build/crossings/table.md.
 
