@@ -329,6 +329,10 @@ same at +0.23 V and 0.6 LSB higher at +1.04 V, so the model lacks an offset of a
 and a small gain term at this corner only. Neither Cp with the comparator's tail off
 (55.7 fF) nor its slope (up to 4 fF/V) moves the figure when the model is rerun against the
 same transistor codes. The floating top plates leak at that corner (about 0.16 mV/us on the
-side near ground after step 1 in the mid-scale DAC run, a third of that near 0.6 V), and a
-leakage term is the next candidate. Until then the row model_agreement is missed at
-ff_1v98_85C.
+side near ground after step 1 in the mid-scale DAC run, a third of that near 0.6 V), which
+amounts to about 0.1 LSB over a conversion. A one-off deck (not in the project) held a
+sampled difference of 20 mV on the top plates and pulsed the comparator's clock, enable and
+tail through 12 decisions with no DAC step: the difference shrank by 1.2% at ff_1v98_85C and
+by 0.4% at the other two corners, so the charge that the pulsed input pair moves on the
+floating top plates is the next candidate for the model. Until then the row model_agreement
+is missed at ff_1v98_85C.
