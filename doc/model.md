@@ -333,6 +333,6 @@ side near ground after step 1 in the mid-scale DAC run, a third of that near 0.6
 amounts to about 0.1 LSB over a conversion. A one-off deck (not in the project) held a
 sampled difference of 20 mV on the top plates and pulsed the comparator's clock, enable and
 tail through 12 decisions with no DAC step: the difference shrank by 1.2% at ff_1v98_85C and
-by 0.4% at the other two corners, so the charge that the pulsed input pair moves on the
-floating top plates is the next candidate for the model. Until then the row model_agreement
-is missed at ff_1v98_85C.
+by 0.4% at the other two corners. The model holds no such charge from the pulsed input
+pair, and whether it accounts for the miss has not been worked out. Until then the row
+model_agreement is missed at ff_1v98_85C.
