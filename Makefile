@@ -126,10 +126,14 @@ doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # Real-number model: finding R4 (a trip-point error of half the redundancy at each decision)
-# on the typical parameters, and the plots of the model notes from runs at the slow corner
-.PHONY: redundancy-check plots
+# and R7 on the typical parameters, and the plots of the model notes from runs at the slow corner
+.PHONY: redundancy-check clipping-check plots
 redundancy-check: build/rtl/phacal_weights.svh
 	tclsh benches/redundancy_check.tcl tests/cases/model_params_typical.txt build/model/redundancy
+
+# finding R7: calibrated on a 0 dBFS sine, which clips, then -1 dBFS with the weights frozen
+clipping-check: build/rtl/phacal_weights.svh
+	tclsh benches/clipping_check.tcl tests/cases/model_params_typical.txt build/model/clipping
 
 plots: build/rtl/phacal_weights.svh
 	tclsh benches/model_plots.tcl build/model/plots doc

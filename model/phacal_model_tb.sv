@@ -34,7 +34,7 @@ module phacal_model_tb;
 
   // run settings
   int    cal_frames, frames, weights_every, mu_plusarg, frames_per_level;
-  real   amplitude, cycles, vcm, ramp_from, ramp_to;
+  real   amplitude, cal_amplitude, cycles, vcm, ramp_from, ramp_to;
   string input_kind, record_path, weights_path, truth_path, preload, dc_path;
   real   levels[$];
   int    record_handle, weights_handle;
@@ -129,7 +129,8 @@ module phacal_model_tb;
   // Differential input of frame n, set while the switches track. Frame 0 is the warm-up
   // frame, which gives no VALID, so a DC list starts with frame 1.
   function automatic real input_of(int n);
-    if (input_kind == "sine") return amplitude * $sin(6.283185307179586 * cycles * n / frames);
+    if (input_kind == "sine")
+      return (n <= cal_frames ? cal_amplitude : amplitude) * $sin(6.283185307179586 * cycles * n / frames);
     if (input_kind == "ramp") return ramp_from + (ramp_to - ramp_from) * (n - 1 - cal_frames) / frames;
     if (n == 0) return levels[0];
     return levels[((n - 1) / frames_per_level) % levels.size()];
@@ -156,6 +157,7 @@ module phacal_model_tb;
     if (!$value$plusargs("mu_shift=%d", mu_plusarg)) mu_plusarg = 7;
     if (!$value$plusargs("input=%s", input_kind)) input_kind = "sine";
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1.2 * $pow(10.0, -1.0 / 20.0);
+    if (!$value$plusargs("cal_amplitude=%f", cal_amplitude)) cal_amplitude = amplitude;
     if (!$value$plusargs("cycles=%f", cycles)) cycles = 587;
     if (!$value$plusargs("vcm=%f", vcm)) vcm = 0.6;
     if (!$value$plusargs("ramp_from=%f", ramp_from)) ramp_from = -1.2;

@@ -116,6 +116,7 @@ build/rtl. It takes these plusargs, besides the model's own:
 |---|---|---|
 | +input=sine, ramp or dc | sine | Differential input, about +vcm=0.6 |
 | +amplitude, +cycles | 1.069 V, 587 | Sine of that peak with that many cycles in +frames frames |
+| +cal_amplitude | +amplitude | Peak of the sine while calibrating |
 | +ramp_from, +ramp_to | -1.2, 1.2 V | Ramp over the recorded frames |
 | +dc_list, +frames_per_level | | File of DC levels (V), each for that many frames |
 | +cal_frames | 0 | Frames with cal_en high before the record; cal_en then falls |
@@ -252,6 +253,17 @@ quantization, and the contrast of 9.7 LSB at decision 5 gave 4.86 LSB.
 
 These Rk are those of the nominal array with the measured Cp, without the 3 sigma margin that
 benches/dac_check.tcl takes (R10 = 0.13 LSB there).
+
+## Calibration on a clipped sine (finding R7)
+
+`make clipping-check` calibrates the model on tests/cases/model_params_typical.txt (seed 101,
+noise on) with a 0 dBFS sine for 200000 frames at mu = 2^-7. That sine passes S - a, so one
+or both conversions clip in part of every period and the engine's guard must keep those frames
+out. The weights are then frozen and a -1 dBFS sine is converted, which fails below 56 dB. On
+commit 372be5f with the testbench's +cal_amplitude added, it gave sndr_db = 60.21 dB, and w1
+ended 0.104 LSB from its true weight scaled by a_hat/a. The same run with the ss_1v62_m40C
+parameters of the calibration bench gave 60.29 dB, against 60.24 dB after calibrating on
+-1 dBFS.
 
 ## Plots
 
