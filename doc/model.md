@@ -260,10 +260,10 @@ benches/dac_check.tcl takes (R10 = 0.13 LSB there).
 noise on) with a 0 dBFS sine for 200000 frames at mu = 2^-7. That sine passes S - a, so one
 or both conversions clip in part of every period and the engine's guard must keep those frames
 out. The weights are then frozen and a -1 dBFS sine is converted, which fails below 56 dB. On
-commit 372be5f with the testbench's +cal_amplitude added, it gave sndr_db = 60.21 dB, and w1
+commit b6898fd it gave sndr_db = 60.21 dB, and w1
 ended 0.104 LSB from its true weight scaled by a_hat/a. The same run with the ss_1v62_m40C
-parameters of the calibration bench gave 60.29 dB, against 60.24 dB after calibrating on
--1 dBFS.
+parameters of the calibration bench (seed amber, the testbench run by hand) gave 60.29 dB,
+against 60.24 dB after calibrating on -1 dBFS.
 
 ## Plots
 
