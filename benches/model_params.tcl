@@ -347,6 +347,122 @@ tran 0.5n [format %.6e $stop] 0 20n
         fit_residue_v $worst levels [llength $inputs]]
 }
 
+# The model's top-plate equation, as model/phacal_analog.sv solves it: capacitances in F,
+# switched charge in C
+proc model_params::top_plate {held switched total slope vref} {
+    set linear [expr {$total + $slope * ($held - $vref / 2.0)}]
+    set root [expr {max(0.0, $linear * $linear + 2.0 * $slope * $switched)}]
+    return [expr {$held + 2.0 * $switched / ($linear + sqrt($root))}]
+}
+
+# Conversion A as the controller runs it, with the bits forced: the sampler, both DACs and the
+# comparator with its clock, enable and tail pulsed as in a conversion, and the top-plate
+# difference read just before decision 12. The bits are those of the model's own nominal
+# steps, and the model predicts the same residue from the static sampler; the difference
+# holds what the static runs miss, such as the charge that the pulsed input pair moves on the
+# floating top plates. Returns the difference (V) at each input.
+proc model_params::conversion_runs {corner model levels} {
+    set vref [dict get $corner vref]
+    set vcm [expr {$vref / 2.0}]
+    dict with model {}
+    set errors {}
+    set index 0
+    foreach vd $levels {
+        incr index
+        set residue [expr {$vd - $injection_gain * $vref * $ca / $total}]
+        set bits {}
+        for {set k 1} {$k <= 11} {incr k} {
+            set step [expr {$vref * [lindex $steps [expr {$k - 1}]] / $total}]
+            if {$residue > 0} {
+                lappend bits 1
+                set residue [expr {$residue - $step}]
+            } else {
+                lappend bits 0
+                set residue [expr {$residue + $step}]
+            }
+        }
+
+        set body "
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref 0 {vref}
+vin_p vin_p_src 0 [expr {$vcm + $vd / 2.0}]
+vin_n vin_n_src 0 [expr {$vcm - $vd / 2.0}]
+"
+        append body {rin_p vin_p_src in_p 1k
+rin_n vin_n_src in_n 1k
+vsmp smp_src 0 pwl(0 0 10n 0 11n {vdd} 385n {vdd} 386n 0)
+vclk clk_src 0 pulse(0 {vdd} 500n 1n 1n 61.5n 125n)
+ven en_src 0 pwl(0 0 440n 0 441n {vdd})
+vtail tail_src 0 pulse(0 {vdd} 437.5n 1n 1n 61.5n 125n)
+vinj inj_src 0 pwl(0 0 450n 0 451n {vdd})
+xb_smp smp_src 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
+xb_clk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+xb_en en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xb_tail tail_src 0 0 vddd vddd tail_en sky130_fd_sc_hd__buf_2
+xb_inj inj_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
+}
+        # capacitor k falls on the falling edge after decision k, on the side that was higher
+        set inputs_p {}
+        set inputs_n {}
+        for {set k 1} {$k <= 11} {incr k} {
+            set edge [expr {500 + 125 * ($k - 1) + 62.5}]
+            set side [expr {[lindex $bits [expr {$k - 1}]] ? "p" : "n"}]
+            append body "vd$k d${k}_src 0 pwl(0 0 ${edge}n 0 [expr {$edge + 1}]n {vdd})\n"
+            append body "xb_d$k d${k}_src 0 0 vddd vddd d${side}$k sky130_fd_sc_hd__buf_1\n"
+            lappend inputs_p [expr {$side eq "p" ? "dp$k" : 0}]
+            lappend inputs_n [expr {$side eq "n" ? "dn$k" : 0}]
+        }
+        append body "xsp in_p top_p smp vdda 0 bootstrap_switch\n"
+        append body "xsn in_n top_n smp vdda 0 bootstrap_switch\n"
+        append body "xdp top_p [join $inputs_p] inj_p vref 0 dac\n"
+        append body "xdn top_n [join $inputs_n] 0 vref 0 dac\n"
+        append body {ibias ibias 0 1u
+xcmp top_p top_n clk en tail_en ibias cmp_p cmp_n vdda 0 comparator
+
+.control
+set num_threads=1
+save v(top_p) v(top_n)
+tran 0.1n 1900n 0 2n
+let end_p = -100
+let end_n = -100
+meas tran end_p find v(top_p) at=1870n
+meas tran end_n find v(top_n) at=1870n
+if end_p = -100 or end_n = -100
+  echo "conversion run: the residue was not measured"
+  quit 1
+end
+echo "end_p_v = $&end_p"
+echo "end_n_v = $&end_n"
+quit 0
+.endc
+.end
+}
+        set figures [run $corner conversion_$index $body {end_p_v end_n_v}]
+
+        # the model's residue for the same bits
+        set sampled [expr {$sampler_offset + $sampler_gain * $vd + $sampler_k2 * $vd * $vd
+                           + $sampler_k3 * $vd * $vd * $vd}]
+        set held_p [expr {$vcm + $sampler_cm_shift + $sampled / 2.0}]
+        set held_n [expr {$vcm + $sampler_cm_shift - $sampled / 2.0}]
+        set switched_p [expr {-$injection_gain * $vref * $ca}]
+        set switched_n 0.0
+        for {set k 1} {$k <= 11} {incr k} {
+            set charge [expr {$vref * [lindex $steps [expr {$k - 1}]]}]
+            if {[lindex $bits [expr {$k - 1}]]} {
+                set switched_p [expr {$switched_p - $charge}]
+            } else {
+                set switched_n [expr {$switched_n - $charge}]
+            }
+        }
+        set predicted [expr {[top_plate $held_p $switched_p $total $slope $vref]
+                             - [top_plate $held_n $switched_n $total $slope $vref]}]
+        set measured [expr {[dict get $figures end_p_v] - [dict get $figures end_n_v]}]
+        lappend errors [expr {$measured - $predicted}]
+    }
+    return $errors
+}
+
 # least-squares polynomial of the given order through the points, lowest power first
 proc model_params::polyfit {xs ys order} {
     set size [expr {$order + 1}]
@@ -552,6 +668,23 @@ proc model_params::make {{origin ""}} {
     set total [expr {$array + $cp}]
     set injection [expr {([dict get $dac a_p_v] + [dict get $dac a_n_v]) / 2.0}]
     set injection_gain [expr {$injection / ($vref * $ca / $total)}]
+
+    # The static sampler's offset and gain, corrected by the residue that the conversion runs
+    # leave against the model, as a line through the three inputs
+    set steps {}
+    for {set k 1} {$k <= 11} {incr k} {
+        lappend steps [expr {[dict get $caps c$k count] * [dict get $caps c$k unit_ff] * 1e-15}]
+    }
+    set model [dict create steps $steps ca [expr {$ca * 1e-15}] total [expr {$total * 1e-15}] \
+        slope [expr {$slope * 1e-15}] injection_gain $injection_gain \
+        sampler_offset [dict get $sampler offset] sampler_gain [dict get $sampler gain] \
+        sampler_k2 [dict get $sampler k2] sampler_k3 [dict get $sampler k3] \
+        sampler_cm_shift [dict get $sampler cm_shift]]
+    set levels [list [expr {-0.9 * $vref / 1.2}] 0.0 [expr {0.9 * $vref / 1.2}]]
+    set residues [conversion_runs $corner $model $levels]
+    lassign [polyfit $levels $residues 1] offset_correction gain_correction
+    set sampler_offset [expr {[dict get $sampler offset] + $offset_correction}]
+    set sampler_gain [expr {[dict get $sampler gain] + $gain_correction}]
     set lines {}
     if {$origin eq ""} {
         set origin "[dict get $corner name] block runs of benches/model_params.tcl"
@@ -567,8 +700,8 @@ proc model_params::make {{origin ""}} {
     lappend lines [format "cp_ff %.4f" $cp]
     lappend lines [format "cp_slope_ff_per_v %.4f" $slope]
     lappend lines [format "injection_gain %.6f" $injection_gain]
-    lappend lines [format "sampler_offset_v %.6e" [dict get $sampler offset]]
-    lappend lines [format "sampler_gain %.8f" [dict get $sampler gain]]
+    lappend lines [format "sampler_offset_v %.6e" $sampler_offset]
+    lappend lines [format "sampler_gain %.8f" $sampler_gain]
     lappend lines [format "sampler_k2 %.6e" [dict get $sampler k2]]
     lappend lines [format "sampler_k3 %.6e" [dict get $sampler k3]]
     lappend lines [format "sampler_cm_shift_v %.6e" [dict get $sampler cm_shift]]
@@ -588,7 +721,9 @@ proc model_params::make {{origin ""}} {
     puts [format "param_injection_gain = %.5f" $injection_gain]
     puts [format "param_a_v = %.6f" $injection]
     puts [format "param_cp_slope_ff_per_v = %.3f" $slope]
-    puts [format "param_sampler_gain = %.6f" [dict get $sampler gain]]
+    puts [format "param_sampler_gain = %.6f" $sampler_gain]
+    puts [format "param_conversion_gain_correction = %.3e" $gain_correction]
+    puts [format "param_conversion_offset_mv = %.4f" [expr {1e3 * $offset_correction}]]
     puts [format "param_sampler_fit_residue_mv = %.4f" [expr {1e3 * [dict get $sampler fit_residue_v]}]]
     return $path
 }
