@@ -89,7 +89,8 @@ $SIGNOFF_NETLIST with one ngspice thread.
 | c1_unit_sigma ... cd_unit_sigma | 1 | sw_mm_cmim / sqrt(grown area in um2) of one unit, as the kit's MIM model has it |
 | cp_ff, cp_slope_ff_per_v | fF, fF/V | DAC runs: step 1 of each side with the comparator on the top plates and its tail on, once from mid-scale (both sides at 0.6 V) and once from 1.1 V with the other side at 0.1 V, as at decision 1 of a near full-scale input. Each step gives Ctot over the span that it covers, and the two give Cp at mid-scale and its slope |
 | injection_gain | 1 | The Ca step of the mid-scale run against VREF Ca/Ctot |
-| sampler_offset_v, sampler_gain, sampler_k2, sampler_k3 | V, 1, 1/V, 1/V2 | Sampler run: both switches into both DACs with the comparator as load and its tail off, nine DC differential levels from -1.1 to +1.1 V, each held for a frame, read 100 ns after the switches open; least-squares cubic through the nine held differences |
+| sampler_offset_v, sampler_gain, sampler_k2, sampler_k3 | V, 1, 1/V, 1/V2 | Sampler run: both switches into both DACs with the comparator as load and its tail off, nine DC differential levels from -1.1 to +1.1 V, each held for a frame, read 100 ns after the switches open; least-squares cubic through the nine held differences. Offset and gain are then corrected by the conversion runs (below) |
+| (correction of sampler_offset_v and sampler_gain) | V, 1 | Conversion runs: conversion A at -0.9, 0 and +0.9 V on the sampler, both DACs and the comparator with its clock, enable and tail pulsed as the controller drives them, the bits forced to those of the model's nominal steps, and the top-plate difference read just before decision 12. The line through the three differences from the model's own residue is added to the static offset and gain |
 | sampler_cm_shift_v | V | The same run: mean shift of the held common mode |
 | cmp_points, cmp_cm_v_i | -, V | Common modes of decisions 12, about 6, 3, 2 and 1 (0.02, 0.10, 0.20, 0.35 and 0.59 V at VREF = 1.2 V) |
 | cmp_offset_v_i | V | Comparator run: trip point by bisection at each common mode (11 steps from +-30 mV, as the comparator_offset bench does), tail pulsed before the decision, with the corner's nominal devices |
@@ -99,10 +100,11 @@ The comparator's noise is an estimate from .noise, because ngspice has no period
 analysis and its devices are silent in transient, so the model's comparator noise is that
 estimate drawn as white Gaussian noise at each decision. The trip points come from the
 corner's nominal devices, without the comparator's own mismatch, so the model holds only the
-capacitors' mismatch. The sampler's polynomial is static, from DC levels. DAC settling,
-metastability and leakage of the floating top plates are not modelled.
+capacitors' mismatch. The sampler's polynomial is static, from DC levels, and only its offset
+and gain take up what a conversion adds, for instance the charge that the pulsed input pair
+moves on the floating top plates. DAC settling and metastability are not modelled.
 
-All the block runs take about 30 s of CPU at one corner. tests/cases/model_params_typical.txt
+All the block runs take about 45 s of CPU at one corner. tests/cases/model_params_typical.txt
 is one such file from tt_1v80_27C, with its origin in its first line, for benches that run the
 model without block runs (logic_bench and the tests).
 
@@ -170,59 +172,64 @@ comparator, through `signoff sim`, at the commits named.
 
 ### Calibrated SNDR
 
-`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on commit dcf28f7 gave a
-worst seed of 60.24 dB (amber) against the specification's 56 dB, and every seed converged.
-The weights started 1.10 to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly
-because the measured injection is 0.56% below VREF Ca/Ctot at that corner (injection_gain
-0.9944), and all of them ended within 0.071 LSB.
+`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on commit 8be3a5c gave a
+worst seed of 60.20 dB (lichen) against the specification's 56 dB. The weights started 1.10
+to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly because the measured
+injection is 0.56% below VREF Ca/Ctot at that corner (injection_gain 0.9944). Nineteen seeds
+ended within 0.1 LSB. Seed ember is printed as a miss: its w1 ended 0.112 LSB from the target,
+since w1 settles slowest and its residue after 200000 frames runs up to about 0.1 LSB, while
+its SNDR was 60.27 dB.
 
 | Seed | SNDR (dB) | Weight error (LSB) | Start error (LSB) |
 |---|---|---|---|
-| amber | 60.24 | 0.030 | 1.22 |
-| basalt | 60.30 | 0.068 | 1.23 |
-| cedar | 60.30 | 0.055 | 1.32 |
-| dune | 60.33 | 0.019 | 1.19 |
-| ember | 60.43 | 0.022 | 1.29 |
-| fjord | 60.37 | 0.038 | 1.23 |
-| garnet | 60.33 | 0.015 | 1.36 |
-| heath | 60.31 | 0.023 | 1.44 |
-| indigo | 60.40 | 0.040 | 1.35 |
-| juniper | 60.33 | 0.046 | 1.13 |
-| kestrel | 60.48 | 0.045 | 1.21 |
-| lichen | 60.33 | 0.071 | 1.26 |
-| marble | 60.34 | 0.021 | 1.10 |
-| nettle | 60.36 | 0.033 | 1.24 |
-| onyx | 60.31 | 0.021 | 1.38 |
-| pumice | 60.40 | 0.025 | 1.27 |
-| quartz | 60.31 | 0.046 | 1.16 |
-| rowan | 60.34 | 0.036 | 1.35 |
-| slate | 60.30 | 0.027 | 1.21 |
-| tamarack | 60.31 | 0.034 | 1.39 |
+| amber | 60.30 | 0.025 | 1.22 |
+| basalt | 60.41 | 0.037 | 1.23 |
+| cedar | 60.29 | 0.032 | 1.32 |
+| dune | 60.26 | 0.031 | 1.19 |
+| ember | 60.27 | 0.112 | 1.29 |
+| fjord | 60.34 | 0.071 | 1.23 |
+| garnet | 60.44 | 0.036 | 1.36 |
+| heath | 60.34 | 0.031 | 1.44 |
+| indigo | 60.30 | 0.046 | 1.35 |
+| juniper | 60.23 | 0.042 | 1.13 |
+| kestrel | 60.27 | 0.022 | 1.21 |
+| lichen | 60.20 | 0.055 | 1.26 |
+| marble | 60.28 | 0.050 | 1.10 |
+| nettle | 60.27 | 0.055 | 1.24 |
+| onyx | 60.39 | 0.047 | 1.38 |
+| pumice | 60.36 | 0.048 | 1.27 |
+| quartz | 60.27 | 0.041 | 1.16 |
+| rowan | 60.45 | 0.046 | 1.35 |
+| slate | 60.30 | 0.031 | 1.21 |
+| tamarack | 60.32 | 0.034 | 1.39 |
 
-With exact weights and no noise (seed amber's capacitors) the model gave 60.28 dB, and the
+With exact weights and no noise (seed amber's capacitors) the model gave 60.29 dB, and the
 spectrum module predicted 60.25 dB for the same weights, the two conversions and the rounding
-of DOUT (finding R5). The calibrated seeds lie within 0.05 dB below the exact-weight figure
-and up to 0.2 dB above it, since each seed has its own noise and capacitors, so the converter
-is held by the quantization of DOUT and both conversions, not by the weights or the noise.
-The block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, sampler gain
-0.99994 and a comparator noise estimate of 0.195 to 0.399 mV rms over the common modes
-(0.399 mV at decision 1).
+of DOUT (finding R5). The calibrated seeds lie between 0.09 dB below and 0.16 dB above the
+exact-weight figure, since each seed has its own noise and capacitors, so the converter is
+held by the quantization of DOUT and both conversions, not by the weights or the noise. The
+block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, a sampler gain of
+0.99919 after the conversion runs' correction of -7.5e-4, and a comparator noise estimate of
+0.195 to 0.399 mV rms over the common modes (0.399 mV at decision 1).
 
 ### Agreement with the transistors
 
 `signoff sim signoff/phacal.toml agreement --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C -j 2`
-on commit f46a142 gave:
+on commit f066479 gave:
 
-| Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) |
-|---|---|---|---|---|
-| tt_1v80_27C | 0.000 | 1 | 59.4 | 1.1 |
-| ss_1v62_m40C | 0.602 | 1 | 65.9 | -14.5 |
-| ff_1v98_85C | 1.203 (missed) | 1 | 57.6 | -0.4 |
+| Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) | Gain and offset from the conversion runs |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 0.602 | 1 | 59.4 | 1.1 | -6.3e-5, -0.111 mV |
+| ss_1v62_m40C | 0.602 | 1 | 65.9 | -14.5 | -7.5e-4, -0.139 mV |
+| ff_1v98_85C | 0.904 | 1 | 57.6 | -0.4 | +3.5e-4, -0.136 mV |
 
-At tt_1v80_27C every decision of both conversions of all six inputs matched. At the other two
-corners each difference is one or two flips of decision 11 or 12 (0.60 and 1.20 LSB with the
-nominal weights). The miss at ff_1v98_85C is described under Failures. Each corner takes about
-4.5 minutes of CPU, most of it the transistor converter.
+The differences come from the last decisions. With the nominal weights 0.60 LSB is a flip of
+decision 12 and 0.90 LSB a flip of decisions 11 and 12 together, and one conversion at
+tt_1v80_27C ends 0.06 LSB off with other last bits. Between 6 and 10 of the 12 decoded values
+match exactly at each corner. The residue before decision 12 is within about 1 mV of zero, so a model error of a few
+tenths of a mV decides whether those last decisions flip, and the row is held with little
+margin at ff_1v98_85C. Each corner takes about 4.5 minutes of CPU, most of it the transistor
+converter.
 
 ## Redundancy check (finding R4)
 
@@ -234,22 +241,23 @@ below k) + s11 - sk, and both conversions are decoded with the true weights. The
 if either conversion of any input decodes more than 1 LSB from it. It also shows that an error
 well beyond the redundancy (1.5 R5 + 2 LSB at decision 5) is seen.
 
-On commit dcf28f7 every decision held (redundancy_failures = 0). The worst input decoded
-0.347 LSB from its value with and without the errors, which is the last window's own
-quantization, and the contrast of 9.7 LSB at decision 5 gave 4.86 LSB.
+On commit 8be3a5c every decision held (redundancy_failures = 0). The worst input decoded
+0.419 LSB from its value with no error, which is the last window's own quantization with the
+sampler's gain and offset, and at most 0.423 LSB with the errors. The contrast of 9.7 LSB at
+decision 5 gave 4.89 LSB.
 
 | Decision | Rk (LSB) | Error (LSB) | Worst, +error (LSB) | Worst, -error (LSB) |
 |---|---|---|---|---|
-| 1 | 55.17 | 27.59 | 0.347 | 0.347 |
-| 2 | 30.16 | 15.08 | 0.347 | 0.347 |
-| 3 | 17.65 | 8.83 | 0.347 | 0.347 |
-| 4 | 9.95 | 4.98 | 0.347 | 0.347 |
-| 5 | 5.14 | 2.57 | 0.347 | 0.347 |
-| 6 | 3.22 | 1.61 | 0.347 | 0.347 |
-| 7 | 1.30 | 0.65 | 0.347 | 0.347 |
-| 8 | 0.33 | 0.17 | 0.347 | 0.347 |
-| 9 | 0.33 | 0.17 | 0.347 | 0.347 |
-| 10 | 0.15 | 0.07 | 0.347 | 0.347 |
+| 1 | 55.17 | 27.59 | 0.419 | 0.419 |
+| 2 | 30.16 | 15.08 | 0.419 | 0.419 |
+| 3 | 17.65 | 8.83 | 0.419 | 0.419 |
+| 4 | 9.95 | 4.98 | 0.419 | 0.419 |
+| 5 | 5.14 | 2.57 | 0.423 | 0.419 |
+| 6 | 3.22 | 1.61 | 0.419 | 0.419 |
+| 7 | 1.30 | 0.65 | 0.419 | 0.419 |
+| 8 | 0.33 | 0.17 | 0.419 | 0.419 |
+| 9 | 0.33 | 0.17 | 0.419 | 0.419 |
+| 10 | 0.15 | 0.07 | 0.419 | 0.419 |
 
 These Rk are those of the nominal array with the measured Cp, without the 3 sigma margin that
 benches/dac_check.tcl takes (R10 = 0.13 LSB there).
@@ -260,10 +268,10 @@ benches/dac_check.tcl takes (R10 = 0.13 LSB there).
 noise on) with a 0 dBFS sine for 200000 frames at mu = 2^-7. That sine passes S - a, so one
 or both conversions clip in part of every period and the engine's guard must keep those frames
 out. The weights are then frozen and a -1 dBFS sine is converted, which fails below 56 dB. On
-commit b6898fd it gave sndr_db = 60.21 dB, and w1
-ended 0.104 LSB from its true weight scaled by a_hat/a. The same run with the ss_1v62_m40C
-parameters of the calibration bench (seed amber, the testbench run by hand) gave 60.29 dB,
-against 60.24 dB after calibrating on -1 dBFS.
+commit 8be3a5c it gave sndr_db = 60.22 dB, and every learnt weight ended within 0.023 LSB of
+its true weight scaled by a_hat/a. An earlier run with the ss_1v62_m40C parameters of commit
+dcf28f7 (seed amber, the testbench run by hand) gave 60.29 dB, against 60.24 dB after
+calibrating on -1 dBFS.
 
 ## Plots
 
@@ -272,13 +280,13 @@ the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calib
 the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
 the whole range (256 frames a code) with that seed's calibrated weights and its noise.
 
-`make plots` on commit eea27da found the worst seed again in amber (60.24 dB). Its spectrum
-shows no spur above the noise floor. Its weights start 1.2 LSB (w1) to 0.1 LSB (w5) below
-their targets and reach them within about 150000 frames at mu = 2^-7, w1 last, which is why
-the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL from -0.42
-to +0.40 LSB and INL from -0.42 to +0.32 LSB, with no missing code. Beyond S - a (about 482
-codes) one of the two conversions clips and DOUT moves at half the slope, so those codes are
-left out.
+`make plots` on commit 8be3a5c found the worst seed in lichen (60.20 dB). Its spectrum shows
+no spur above the noise floor. Its weights start 1.25 LSB (w1) to 0.1 LSB (w5) below their
+targets, and within about 150000 frames at mu = 2^-7 they come within 0.05 LSB, w1 last,
+which is why the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL
+from -0.45 to +0.40 LSB and INL from -0.50 to +0.26 LSB, with no missing code. Beyond S - a
+(about 482 codes) one of the two conversions clips and DOUT moves at half the slope, so those
+codes are left out.
 
 ![Calibrated spectrum](model_spectrum.png)
 
@@ -294,14 +302,14 @@ Ca[111:0] in place of Ca[11:0]. The DAC check still passes, since no redundancy 
 clips in both conversions.
 
 `signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on a copy of commit
-f46a142 with the patch applied and `make all` run (which passed) gave sndr_db = 24.53 dB, far
+8be3a5c with the patch applied and `make all` run (which passed) gave sndr_db = 24.55 dB, far
 below 56 dB, so the row sndr_calibrated catches it.
 
 The negative redundancy that a wrong step count would give (C8[7:0] in place of C8[3:0], so
 R8 = -3.53 LSB at 3 sigma) is not used as the planted fault, because `make all` stops on it:
 benches/dac_check.tcl fails the build on a redundancy that is not positive, which is the
 design rule that it exists to hold. With the build forced past it on
-a copy of the same commit (dac_check writes both weight files before it fails), the model gave
+a copy of commit f46a142 (dac_check writes both weight files before it fails), the model gave
 sndr_db = 50.26 dB at ss_1v62_m40C, so the model would catch that slip too. For such a fault
 to count, the build would have to go on to simulation while still reporting the failed DAC
 check, for instance a separate target that writes the weights without judging them, run only
@@ -315,7 +323,7 @@ at tt_1v80_27C. The model then decoded 0.13% more gain than the transistors, up 
 at the ends of the range (agreement bench, tt_1v80_27C, commit c9eb7cd with the engine
 merged). The comparator input and the switch junctions hold more charge near ground than a
 conversion's top plates ever reach. Cp now comes from step 1 alone, over the span that
-decision 1 covers, and the same corner agrees to 0.000 LSB.
+decision 1 covers, and the same corner then agreed to 0.000 LSB (commit f46a142).
 
 **Slope read with both sides high.** A second DAC run from 1.1 V on both sides gave the slope
 of Cp. With both gates at 1.1 V the comparator's input pair runs out of headroom, which no
@@ -334,17 +342,13 @@ w12 at their nominal values.
 falling edge after RST_N rose, while the controller's reset synchroniser still held the
 engine in reset, so w1 kept its nominal value. It now waits three cycles.
 
-**Agreement at the fast corner, open.** At ff_1v98_85C the model decodes up to 1.20 LSB from
-the transistors (at -0.19 V, conversion A), above the limit of 1 LSB. The transistors read
-0.3 to 1.2 LSB lower than the model from -1.05 to -0.19 V and 0.6 LSB lower at +0.66 V, the
-same at +0.23 V and 0.6 LSB higher at +1.04 V, so the model lacks an offset of about -1 mV
-and a small gain term at this corner only. Neither Cp with the comparator's tail off
-(55.7 fF) nor its slope (up to 4 fF/V) moves the figure when the model is rerun against the
-same transistor codes. The floating top plates leak at that corner (about 0.16 mV/us on the
-side near ground after step 1 in the mid-scale DAC run, a third of that near 0.6 V), which
-amounts to about 0.1 LSB over a conversion. A one-off deck (not in the project) held a
-sampled difference of 20 mV on the top plates and pulsed the comparator's clock, enable and
-tail through 12 decisions with no DAC step: the difference shrank by 1.2% at ff_1v98_85C and
-by 0.4% at the other two corners. The model holds no such charge from the pulsed input
-pair, and whether it accounts for the miss has not been worked out. Until then the row
-model_agreement is missed at ff_1v98_85C.
+**Agreement at the fast corner.** With the parameters from static runs alone (commit f46a142)
+the model agreed exactly at tt_1v80_27C, to 0.60 LSB at ss_1v62_m40C and to 1.20 LSB at
+ff_1v98_85C, above the limit of 1 LSB. Neither Cp with the comparator's tail off nor its slope
+moved the fast corner when the model was rerun against the same transistor codes, and the
+leakage of the floating top plates there (about 0.16 mV/us near ground) amounts to about
+0.1 LSB over a conversion. A one-off deck that held 20 mV on the top plates and pulsed the
+comparator's clock, enable and tail through 12 decisions with no DAC step saw the difference
+shrink by 1.2% at ff_1v98_85C and by 0.4% at the other corners, which none of the static runs
+sees. The conversion runs were added to catch such effects in the parameters: with their
+correction the fast corner agrees to 0.90 LSB (commit f066479).
