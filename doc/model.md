@@ -226,10 +226,10 @@ on commit f066479 gave:
 The differences come from the last decisions. With the nominal weights 0.60 LSB is a flip of
 decision 12 and 0.90 LSB a flip of decisions 11 and 12 together, and one conversion at
 tt_1v80_27C ends 0.06 LSB off with other last bits. Between 6 and 10 of the 12 decoded values
-match exactly at each corner. The residue before decision 12 is within about 1 mV of zero, so a model error of a few
-tenths of a mV decides whether those last decisions flip, and the row is held with little
-margin at ff_1v98_85C. Each corner takes about 4.5 minutes of CPU, most of it the transistor
-converter.
+match exactly at each corner. The residue before decision 12 is within about 1 mV of zero, so a
+model error of a few tenths of a mV decides whether those last decisions flip, and the row is
+held with little margin at ff_1v98_85C. Each corner takes about 4.5 minutes of CPU, most of it
+the transistor converter.
 
 ## Redundancy check (finding R4)
 
