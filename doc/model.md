@@ -1,0 +1,354 @@
+# Real-number model
+
+model/phacal_analog.sv describes both bootstrapped samplers, both capacitor DACs and the
+comparator in real numbers, so that the controller's RTL can run records far too long for the
+transistors: the calibration over hundreds of thousands of frames, a sine of 4096 frames for
+its SNDR, and slow ramps for linearity. Verilator runs about 45000 frames a second on one core.
+Every parameter of the model comes from short block runs at the same corner, made inside the
+bench that uses them, and the model is held against the transistor converter by the agreement
+bench.
+
+## Equations
+
+Each side (p and n) holds the 11 switched steps C1 to C11, the injection capacitor Ca, the
+dummy Cd and the top-plate parasitic Cp. A step is the sum of its MIM units, and every unit
+draws its own mismatch, as the units of the schematic do:
+
+    Ck = sum over the units of Cu (1 + sigma_u g),  g from the mismatch generator
+    Ctot = C1 + ... + C11 + Ca + Cd + Cp
+
+The sampler sets the held voltage of each side when sample falls. Gain, offset and distortion
+act on the difference vd = vin_p - vin_n, a shift on the common mode vc, and kT/C noise on
+each side:
+
+    vs = g0 + g1 vd + g2 vd^2 + g3 vd^3
+    Vheld,p = vc + dvc + vs/2 + sqrt(kT/Ctot,p) n1
+    Vheld,n = vc + dvc - vs/2 + sqrt(kT/Ctot,n) n2
+
+After that the top plate is floating, so its charge is kept. Every bottom plate but Cd's was
+at VREF while tracking, so with the grounded capacitors of that moment the switched charge is
+D = -VREF (sum of Ck with dk high, plus gi Ca if inj is high), where gi is the injection's
+gain. Cp grows with the top-plate voltage as Cp(V) = Cp + Cp' (V - VREF/2), and the top plate
+moves by x = V - Vheld, the root of
+
+    (Ctot + Cp' (Vheld - VREF/2)) x + Cp'/2 x^2 = D
+
+With Cp' = 0 this is the familiar x = D/Ctot. While sample is high the top plate follows the
+input.
+
+On each rising edge of clk with cmp_en high, the comparator decides on the difference of the
+top plates less its trip point and a noise draw, both taken at the present common mode
+Vcm = (Vtop,p + Vtop,n)/2 by linear interpolation between the measured points (held flat
+beyond the ends):
+
+    decision = (Vtop,p - Vtop,n - Vos(Vcm) + sigma_n(Vcm) n3) > 0
+
+cmp_p and cmp_n hold the decision until the next one, as the SR latch does. A decision with
+no preamp_en pulse since the last one still decides and is counted in
+decisions_without_preamp, so that a bench can see a controller that left the tail off.
+
+The model publishes the weights of its own capacitors for the benches, at mid-scale:
+
+    true_weight[k] = (VREF Ck,p/Ctot,p + VREF Ck,n/Ctot,n) / 2 / LSB,  k = 1 to 11
+    true_weight[12] = true_weight[11] / 2
+    a_lsb = gi VREF (Ca,p/Ctot,p + Ca,n/Ctot,n) / 2 / LSB
+
+A high decision lowers the p side by its own step and a low one the n side by its own, so the
+decoding weight is the mean of the two, and their half difference is an offset common to all
+codes.
+
+Both generators are 64-bit xorshift with Box-Muller. +mismatch_seed=N draws the capacitors
+(0 gives the nominal array) and +noise_seed=N the kT/C and comparator noise (0 gives none).
++decision_error_step=K and +decision_error_lsb=E add E LSB to the trip point of decision K in
+both conversions, for the redundancy check.
+
+## Ports
+
+| Port | Dir | Type | Function |
+|---|---|---|---|
+| clk | in | logic | Comparator clock; it decides on the rising edge while cmp_en is high |
+| sample, preamp_en, cmp_en | in | logic | From the controller |
+| dac_p, dac_n | in | logic [10:0] | High puts that capacitor's bottom plate at ground |
+| inj_p, inj_n | in | logic | High puts that side's Ca at ground |
+| vin_p, vin_n | in | real | Input voltages (V), held when sample falls |
+| cmp_p, cmp_n | out | logic | SR latch outputs, holding the last decision |
+
+## Parameters
+
+The parameter file has one `name value` line each, and a line starting with `#` is a comment.
+The model stops with $fatal at time 0 if the file given by +model_params is missing, if a
+line cannot be read, or if a name is missing or given twice. benches/model_params.tcl writes
+the file into the bench's own folder from the runs below, all through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST with one ngspice thread.
+
+| Name | Unit | Source |
+|---|---|---|
+| vref_v, temp_c | V, C | The corner (SIGNOFF_VREF, SIGNOFF_TEMP) |
+| c1_count to c11_count, ca_count, cd_count | units | The dac subcircuit of $SIGNOFF_NETLIST, grouped by the input that drives each bottom plate (the grouping of benches/dac_check.tcl) |
+| c1_unit_ff ... cd_unit_ff | fF | Width and length of the unit, grown by the corner's sw_cap_mim_dw, times the corner's sw_cap_mim_ca, both from the capacitor parameter file that the header includes |
+| c1_unit_sigma ... cd_unit_sigma | 1 | sw_mm_cmim / sqrt(grown area in um2) of one unit, as the kit's MIM model has it |
+| cp_ff, cp_slope_ff_per_v | fF, fF/V | DAC runs: step 1 of each side with the comparator on the top plates and its tail on, once from mid-scale (both sides at 0.6 V) and once from 1.1 V with the other side at 0.1 V, as at decision 1 of a near full-scale input. Each step gives Ctot over the span that it covers, and the two give Cp at mid-scale and its slope |
+| injection_gain | 1 | The Ca step of the mid-scale run against VREF Ca/Ctot |
+| sampler_offset_v, sampler_gain, sampler_k2, sampler_k3 | V, 1, 1/V, 1/V2 | Sampler run: both switches into both DACs with the comparator as load and its tail off, nine DC differential levels from -1.1 to +1.1 V, each held for a frame, read 100 ns after the switches open; least-squares cubic through the nine held differences. Offset and gain are then corrected by the conversion runs (below) |
+| (correction of sampler_offset_v and sampler_gain) | V, 1 | Conversion runs: conversion A at -0.9, 0 and +0.9 V on the sampler, both DACs and the comparator with its clock, enable and tail pulsed as the controller drives them, the bits forced to those of the model's nominal steps, and the top-plate difference read just before decision 12. The line through the three differences from the model's own residue is added to the static offset and gain |
+| sampler_cm_shift_v | V | The same run: mean shift of the held common mode |
+| cmp_points, cmp_cm_v_i | -, V | Common modes of decisions 12, about 6, 3, 2 and 1 (0.02, 0.10, 0.20, 0.35 and 0.59 V at VREF = 1.2 V) |
+| cmp_offset_v_i | V | Comparator run: trip point by bisection at each common mode (11 steps from +-30 mV, as the comparator_offset bench does), tail pulsed before the decision, with the corner's nominal devices |
+| cmp_noise_v_i | V rms | Comparator run: .noise estimate at each common mode, input-referred, as the comparator_noise bench forms it |
+
+The comparator's noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient, so the model's comparator noise is that
+estimate drawn as white Gaussian noise at each decision. The trip points come from the
+corner's nominal devices, without the comparator's own mismatch, so the model holds only the
+capacitors' mismatch. The sampler's polynomial is static, from DC levels, and only its offset
+and gain take up what a conversion adds, for instance the charge that the pulsed input pair
+moves on the floating top plates. DAC settling and metastability are not modelled.
+
+All the block runs take about 45 s of CPU at one corner. tests/cases/model_params_typical.txt
+is one such file from tt_1v80_27C, with its origin in its first line, for benches that run the
+model without block runs (logic_bench and the tests).
+
+## Testbench
+
+model/phacal_model_tb.sv wires the model to phacal_controller. The benches build it with
+Verilator (`--binary --timing`) in their own folder, with the generated reset weights from
+build/rtl. It takes these plusargs, besides the model's own:
+
+| Plusarg | Default | Function |
+|---|---|---|
+| +input=sine, ramp or dc | sine | Differential input, about +vcm=0.6 |
+| +amplitude, +cycles | 1.069 V, 587 | Sine of that peak with that many cycles in +frames frames |
+| +cal_amplitude | +amplitude | Peak of the sine while calibrating |
+| +ramp_from, +ramp_to | -1.2, 1.2 V | Ramp over the recorded frames |
+| +dc_list, +frames_per_level | | File of DC levels (V), each for that many frames |
+| +cal_frames | 0 | Frames with cal_en high before the record; cal_en then falls |
+| +frames | 4096 | Frames recorded after the calibration |
+| +mu_shift | 7 | The design's default step, mu = 2^-7 |
+| +preload=true or FILE | | Weights written through the register port before the first update: the model's true weights, or w1 to w12 from a file |
+| +record | | One line a frame: frame, cal_en, sampled input (V), code_a and code_b in hex, DOUT |
+| +weights_record, +weights_every | | All twelve weights every N frames, read through the register port |
+| +truth | | The model's true weights and a, a_hat, the final weights and decisions_without_preamp |
+
+## Calibration bench
+
+benches/calibration.tcl runs the block runs at the corner, builds the testbench and converts
+a -1 dBFS sine of 587 cycles (a prime) in 4096 frames, near fs/7, for 20 mismatch seeds with
+readable names (amber to tamarack), each also its noise seed. Every run starts from the
+nominal weights, calibrates for 200000 frames with cal_en high at the design's default mu of
+2^-7, and then records 4096 frames with the weights frozen. sndr_db is the worst seed's SNDR
+from benches/spectrum.py, and every seed's SNDR is printed too. The whole bench takes about
+2 minutes of CPU at one corner.
+
+A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
+within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
+nominal value, so the weights settle at the true weights times a_hat/a. w10 to w12 stay at
+their nominal values in the engine and are not judged. A seed that misses is printed as a miss
+and counted in unconverged_seeds, which no row gates. The bench also prints each seed's
+start_error, the same distance for the nominal weights: a seed whose start error is already
+inside 0.1 LSB cannot show a calibration that never moved, because the capacitor mismatch of
+2 um units is that small (finding S1). logic_bench, which preloads single weights several
+percent wrong, is the check that the engine learns.
+
+For finding R5 the bench converts the same sine once more with the first seed's capacitors, no
+noise and the model's true weights preloaded, and prints that SNDR beside the spectrum
+module's prediction for the same weights (predicted_sndr_db in benches/spectrum.py). The
+prediction converts a sine through an ideal SAR with those weights at 65536 evenly spread
+phases, both conversions and the rounding of DOUT, and splits the error into the part in
+phase with the sine, DC and the rest, as the spectrum does.
+
+## Agreement bench
+
+benches/agreement.tcl runs benches/converter.sp as signoff runs it (the corner's header and
+listed cells in place of the comparator level, $ROOT written out) on its six DC inputs, and
+the model with the same corner's parameters, no mismatch and no noise on the same six inputs.
+Both raw codes of each frame are decoded with the nominal weights of build/dac_weights.txt,
+conversion A plus a and B less a, and max_error_lsb is the largest of the 12 differences.
+Each difference is printed as difference_a_i_lsb and difference_b_i_lsb.
+
+## Results
+
+The figures below come from model runs on the schematic switches and DACs with the extracted
+comparator, through `signoff sim`, at the commits named.
+
+### Calibrated SNDR
+
+`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on commit 8be3a5c gave a
+worst seed of 60.20 dB (lichen) against the specification's 56 dB. The weights started 1.10
+to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly because the measured
+injection is 0.56% below VREF Ca/Ctot at that corner (injection_gain 0.9944). Nineteen seeds
+ended within 0.1 LSB. Seed ember is printed as a miss: its w1 ended 0.112 LSB from the target,
+since w1 settles slowest and its residue after 200000 frames runs up to about 0.1 LSB, while
+its SNDR was 60.27 dB.
+
+| Seed | SNDR (dB) | Weight error (LSB) | Start error (LSB) |
+|---|---|---|---|
+| amber | 60.30 | 0.025 | 1.22 |
+| basalt | 60.41 | 0.037 | 1.23 |
+| cedar | 60.29 | 0.032 | 1.32 |
+| dune | 60.26 | 0.031 | 1.19 |
+| ember | 60.27 | 0.112 | 1.29 |
+| fjord | 60.34 | 0.071 | 1.23 |
+| garnet | 60.44 | 0.036 | 1.36 |
+| heath | 60.34 | 0.031 | 1.44 |
+| indigo | 60.30 | 0.046 | 1.35 |
+| juniper | 60.23 | 0.042 | 1.13 |
+| kestrel | 60.27 | 0.022 | 1.21 |
+| lichen | 60.20 | 0.055 | 1.26 |
+| marble | 60.28 | 0.050 | 1.10 |
+| nettle | 60.27 | 0.055 | 1.24 |
+| onyx | 60.39 | 0.047 | 1.38 |
+| pumice | 60.36 | 0.048 | 1.27 |
+| quartz | 60.27 | 0.041 | 1.16 |
+| rowan | 60.45 | 0.046 | 1.35 |
+| slate | 60.30 | 0.031 | 1.21 |
+| tamarack | 60.32 | 0.034 | 1.39 |
+
+With exact weights and no noise (seed amber's capacitors) the model gave 60.29 dB, and the
+spectrum module predicted 60.25 dB for the same weights, the two conversions and the rounding
+of DOUT (finding R5). The calibrated seeds lie between 0.09 dB below and 0.16 dB above the
+exact-weight figure, since each seed has its own noise and capacitors, so the converter is
+held by the quantization of DOUT and both conversions, not by the weights or the noise. The
+block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, a sampler gain of
+0.99919 after the conversion runs' correction of -7.5e-4, and a comparator noise estimate of
+0.195 to 0.399 mV rms over the common modes (0.399 mV at decision 1).
+
+### Agreement with the transistors
+
+`signoff sim signoff/phacal.toml agreement --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C -j 2`
+on commit f066479 gave:
+
+| Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) | Gain and offset from the conversion runs |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 0.602 | 1 | 59.4 | 1.1 | -6.3e-5, -0.111 mV |
+| ss_1v62_m40C | 0.602 | 1 | 65.9 | -14.5 | -7.5e-4, -0.139 mV |
+| ff_1v98_85C | 0.904 | 1 | 57.6 | -0.4 | +3.5e-4, -0.136 mV |
+
+The differences come from the last decisions. With the nominal weights 0.60 LSB is a flip of
+decision 12 and 0.90 LSB a flip of decisions 11 and 12 together, and one conversion at
+tt_1v80_27C ends 0.06 LSB off with other last bits. Between 6 and 10 of the 12 decoded values
+match exactly at each corner. The residue before decision 12 is within about 1 mV of zero, so a
+model error of a few tenths of a mV decides whether those last decisions flip, and the row is
+held with little margin at ff_1v98_85C. Each corner takes about 4.5 minutes of CPU, most of it
+the transistor converter.
+
+## Redundancy check (finding R4)
+
+`make redundancy-check` runs the model on tests/cases/model_params_typical.txt with no
+mismatch and no noise, over 4001 DC inputs from -1.08 to +1.08 V, once with no error and then
+with a trip-point error of plus and minus half the redundancy Rk at each decision k up to 10,
+in both conversions. Rk is the redundancy of the model's own weights, Rk = (sum of the steps
+below k) + s11 - sk, and both conversions are decoded with the true weights. The check fails
+if either conversion of any input decodes more than 1 LSB from it. It also shows that an error
+well beyond the redundancy (1.5 R5 + 2 LSB at decision 5) is seen.
+
+On commit 8be3a5c every decision held (redundancy_failures = 0). The worst input decoded
+0.419 LSB from its value with no error, which is the last window's own quantization with the
+sampler's gain and offset, and at most 0.423 LSB with the errors. The contrast of 9.7 LSB at
+decision 5 gave 4.89 LSB.
+
+| Decision | Rk (LSB) | Error (LSB) | Worst, +error (LSB) | Worst, -error (LSB) |
+|---|---|---|---|---|
+| 1 | 55.17 | 27.59 | 0.419 | 0.419 |
+| 2 | 30.16 | 15.08 | 0.419 | 0.419 |
+| 3 | 17.65 | 8.83 | 0.419 | 0.419 |
+| 4 | 9.95 | 4.98 | 0.419 | 0.419 |
+| 5 | 5.14 | 2.57 | 0.423 | 0.419 |
+| 6 | 3.22 | 1.61 | 0.419 | 0.419 |
+| 7 | 1.30 | 0.65 | 0.419 | 0.419 |
+| 8 | 0.33 | 0.17 | 0.419 | 0.419 |
+| 9 | 0.33 | 0.17 | 0.419 | 0.419 |
+| 10 | 0.15 | 0.07 | 0.419 | 0.419 |
+
+These Rk are those of the nominal array with the measured Cp, without the 3 sigma margin that
+benches/dac_check.tcl takes (R10 = 0.13 LSB there).
+
+## Calibration on a clipped sine (finding R7)
+
+`make clipping-check` calibrates the model on tests/cases/model_params_typical.txt (seed 101,
+noise on) with a 0 dBFS sine for 200000 frames at mu = 2^-7. That sine passes S - a, so one
+or both conversions clip in part of every period and the engine's guard must keep those frames
+out. The weights are then frozen and a -1 dBFS sine is converted, which fails below 56 dB. On
+commit 8be3a5c it gave sndr_db = 60.22 dB, and every learnt weight ended within 0.023 LSB of
+its true weight scaled by a_hat/a. An earlier run with the ss_1v62_m40C parameters of commit
+dcf28f7 (seed amber, the testbench run by hand) gave 60.29 dB, against 60.24 dB after
+calibrating on -1 dBFS.
+
+## Plots
+
+`make plots` (benches/model_plots.tcl and benches/model_plots.py, which need matplotlib) runs
+the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calibrated spectrum,
+the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
+the whole range (256 frames a code) with that seed's calibrated weights and its noise.
+
+`make plots` on commit 8be3a5c found the worst seed in lichen (60.20 dB). Its spectrum shows
+no spur above the noise floor. Its weights start 1.25 LSB (w1) to 0.1 LSB (w5) below their
+targets, and within about 150000 frames at mu = 2^-7 they come within 0.05 LSB, w1 last,
+which is why the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL
+from -0.45 to +0.40 LSB and INL from -0.50 to +0.26 LSB, with no missing code. Beyond S - a
+(about 482 codes) one of the two conversions clips and DOUT moves at half the slope, so those
+codes are left out.
+
+![Calibrated spectrum](model_spectrum.png)
+
+![Weights converging](model_weights.png)
+
+![DNL and INL](model_linearity.png)
+
+## Planted fault
+
+tests/faults/dac_injection_units.patch types the injection array of xschem/dac.sch as
+Ca[111:0] in place of Ca[11:0]. The DAC check still passes, since no redundancy changes, and
+`make all` builds, but a grows to about 100 LSB and S - a falls to 0.76 V, so a -1 dBFS sine
+clips in both conversions.
+
+`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on a copy of commit
+8be3a5c with the patch applied and `make all` run (which passed) gave sndr_db = 24.55 dB, far
+below 56 dB, so the row sndr_calibrated catches it.
+
+The negative redundancy that a wrong step count would give (C8[7:0] in place of C8[3:0], so
+R8 = -3.53 LSB at 3 sigma) is not used as the planted fault, because `make all` stops on it:
+benches/dac_check.tcl fails the build on a redundancy that is not positive, which is the
+design rule that it exists to hold. With the build forced past it on
+a copy of commit f46a142 (dac_check writes both weight files before it fails), the model gave
+sndr_db = 50.26 dB at ss_1v62_m40C, so the model would catch that slip too. For such a fault
+to count, the build would have to go on to simulation while still reporting the failed DAC
+check, for instance a separate target that writes the weights without judging them, run only
+by the fault's build. The check itself must stay as it is.
+
+## Failures met on the way
+
+**Top-plate parasitic from the whole range.** The first parameter library took Cp from the
+range S of the dac_range bench, all 11 steps from 1.2 V down to near ground, and read 67.6 fF
+at tt_1v80_27C. The model then decoded 0.13% more gain than the transistors, up to 0.60 LSB
+at the ends of the range (agreement bench, tt_1v80_27C, commit c9eb7cd with the engine
+merged). The comparator input and the switch junctions hold more charge near ground than a
+conversion's top plates ever reach. Cp now comes from step 1 alone, over the span that
+decision 1 covers, and the same corner then agreed to 0.000 LSB (commit f46a142).
+
+**Slope read with both sides high.** A second DAC run from 1.1 V on both sides gave the slope
+of Cp. With both gates at 1.1 V the comparator's input pair runs out of headroom, which no
+conversion does, and it read 40 fF/V at tt_1v80_27C, so that corner moved to 1.20 LSB (commit
+5095b47). The run now samples the other side at 0.1 V, as decision 1 of a near full-scale input
+has it, and reads 1.1 fF/V there.
+
+**LSB weights that the engine cannot learn.** The first calibration runs at ss_1v62_m40C, with
+every weight learnt, settled w11 near 0.19 LSB and w12 near 0.10 LSB against true values of
+0.62 and 0.31, and the worst seed fell to 56.2 dB (commit 3f9233c). A reference LMS in
+floating point with exact decisions and no noise drives both to zero, so the quantization of
+the last decisions, not noise or the fixed point, pulls them off. The engine now holds w10 to
+w12 at their nominal values.
+
+**Preload lost in reset.** The testbench first wrote its preloaded weights on the first
+falling edge after RST_N rose, while the controller's reset synchroniser still held the
+engine in reset, so w1 kept its nominal value. It now waits three cycles.
+
+**Agreement at the fast corner.** With the parameters from static runs alone (commit f46a142)
+the model agreed exactly at tt_1v80_27C, to 0.60 LSB at ss_1v62_m40C and to 1.20 LSB at
+ff_1v98_85C, above the limit of 1 LSB. Neither Cp with the comparator's tail off nor its slope
+moved the fast corner when the model was rerun against the same transistor codes, and the
+leakage of the floating top plates there (about 0.16 mV/us near ground) amounts to about
+0.1 LSB over a conversion. A one-off deck that held 20 mV on the top plates and pulsed the
+comparator's clock, enable and tail through 12 decisions with no DAC step saw the difference
+shrink by 1.2% at ff_1v98_85C and by 0.4% at the other corners, which none of the static runs
+sees. The conversion runs were added to catch such effects in the parameters: with their
+correction the fast corner agrees to 0.90 LSB (commit f066479).
