@@ -9,7 +9,8 @@ test or run that covers it. The last column says whether that test exists in the
 
 Cases F1 to F5 come from a later review of the first landed converter, which ran the blocks'
 own benches at six crossings of the specification's ranges outside the locked corners and read
-the schematics device by device.
+the schematics device by device. Case C1 comes from the first calibration runs of the LMS
+engine on the real-number model, and changed the architecture's engine.
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +78,25 @@ the schematics device by device.
      - dA and dB accumulate as decisions arrive, and every changed weight updates at
        once.
      - logic_bench with a DC input inside +/-a and with a -1 dBFS sine against a
-       reference LMS
-     - No (waits for the LMS engine)
+       reference LMS, checked after every frame
+     - Yes
    * - R7
      - The LMS engine learned from clipped frames and lost 40% of a in 0.8 s at 0 dBFS.
      - Breaks the calibration inside the input range
      - No update when a conversion ends within 2a + w12 of either end or when the leading
        decisions are all equal.
-     - Model run of 2e5 frames at 0 dBFS, then -1 dBFS frozen, held to 56 dB. A
-       logic_bench vector of clipped patterns that must change no weight.
-     - No (waits for the model and the LMS engine)
+     - ``make clipping-check``, a model run of 2e5 frames at 0 dBFS, then -1 dBFS frozen,
+       held to 56 dB (the model notes, section Calibration on a clipped sine). logic_bench
+       counts every weight that moves in a clipped or 0 dBFS frame.
+     - Yes
    * - R8
      - Scaling every weight and a together leaves e unchanged, so the scale drifts to
        zero over minutes.
      - Breaks background operation
      - a is held at its nominal value. DOUT saturates at -512 and 511.
-     - Model at mu = 2^-5 for 4e5 frames printing the weight sum, and the same run in
-       fixed point in logic_bench
-     - No (waits for the model and the LMS engine)
+     - logic_bench runs the RTL around the model at mu = 2^-5 for 4e5 frames at -1 dBFS,
+       printing the weight sum every 5e4 frames, and fails on a drift above 0.5%
+     - Yes
    * - R9
      - Faults aimed at the converter or agreement rows rerun 6 to 8 minute runs at three
        corners, so CI overran 30 minutes.
@@ -131,8 +133,9 @@ the schematics device by device.
      - The guard counts the first three decisions. logic_bench starts runs with single
        weights several percent wrong in differing directions and fails unless every
        weight converges to the model's true value.
-     - logic_bench
-     - No (waits for the LMS engine, listed in signoff/pending)
+     - logic_bench. The planted fault tests/faults/guard_two_leading_decisions.patch
+       makes the guard look at two decisions, and logic_bench fails on it.
+     - Yes
    * - S2
      - Reducing the offsets at two common modes to the worse magnitude drops the sign,
        so sigma over samples reads 40% low (4.8 mV for a true 8 mV).
@@ -189,4 +192,16 @@ the schematics device by device.
        225 fJ a decision cannot be gated. Three attempts at the stretch row are recorded
        in signoff/pending.
      - converter power and comparator_delay energy at every corner
+     - Yes
+   * - C1
+     - With all twelve weights learnt, the LMS loop settled w11 near 0.19 LSB and w12 near
+       0.10 LSB against true values of 0.62 and 0.31 at ss_1v62_m40C, even with no noise and
+       no mismatch, because the quantization error of the last decisions is correlated with
+       them. The worst of 20 seeds fell to 56.2 dB.
+     - Breaks the calibrated SNDR margin
+     - Only w1 to w9 learn. w10 to w12 stay at their nominal values, since their own
+       mismatch is below 0.01 LSB, and they are still held in the engine and writable
+       through its register port.
+     - The calibration bench (20 seeds at ss_1v62_m40C), logic_bench and ``make step-size``
+       (the controller notes, sections Update and rounding and Step size)
      - Yes
