@@ -21,7 +21,7 @@ comparator evaluates during the high half.
 | 16 | idle | comparator disabled, the DAC has 190 ns to settle after the restore |
 | 17 to 28 | conversion B | as A |
 | 28, falling edge | restore | every DAC input and inj_n low |
-| 29 to 31 | update | raw codes A and B registered, VALID high in cycle 30 |
+| 29 to 31 | update | error, guard and DOUT registered in cycle 29, VALID with DOUT and the raw codes in cycle 30, learnt weights moved at the end of cycle 30 |
 
 The preamplifier tail is pulsed within each decision. preamp_en rises on the falling edge
 before a decision and falls on the rising edge that takes it, so the preamplifier follows the
@@ -35,34 +35,20 @@ falling edge, while CLK is low, so the gated clock has CLK's own rising edge and
 Each raw code holds the 12 decisions of one conversion, decision 1 in bit 11, a one meaning
 that top_p was above top_n. With the weights w1 to w12 (w12 = w11/2) and bk = +1 or -1, the
 conversions decode as dA = sum(bAk wk) and dB = sum(bBk wk). Conversion A sees the input less
-a and B the input plus a, so dA + a and dB - a both estimate the input. The LMS engine that
-learns the weights in the background is not built yet. Until it is, the converter bench
-decodes with the nominal weights that benches/dac_check.tcl reads off the DAC netlist.
+a and B the input plus a, so dA + a and dB - a both estimate the input. The LMS engine
+(rtl/phacal_lms.sv) forms both sums as the decisions arrive, learns the weights from the
+difference of the two and gives DOUT = (dA + dB)/2. It is described in doc/controller.md. The
+converter bench holds CAL_EN low, so its post script decodes the raw codes with the nominal
+weights that benches/dac_check.tcl reads off the DAC netlist and checks DOUT against them.
 
 ## Controller
 
 rtl/phacal_controller.sv holds the reset synchroniser (asynchronous assert, release on the
-second rising edge), the sequencer (rtl/phacal_sequencer.sv) and VALID, which stays low in the
-first frame after reset because that frame may sample before the bias has settled.
-
-| Port | Dir | Width | Function |
-|---|---|---|---|
-| clk | in | 1 | CLK after its kit buffer |
-| rst_n | in | 1 | RST_N, asynchronous assert |
-| cmp_p, cmp_n | in | 1 each | SR latch outputs. A latch left with both outputs equal counts as a low decision |
-| sample | out | 1 | Bootstrapped switches on |
-| preamp_en | out | 1 | Preamplifier tail on in the low half of each cycle that ends in a decision (cycles 3 to 14 and 16 to 27) |
-| cmp_en | out | 1 | Comparator clock enable |
-| dac_p, dac_n | out | 11 each | High puts capacitor k's bottom plate at ground |
-| inj_p, inj_n | out | 1 each | High puts that side's injection capacitor at ground |
-| code_a, code_b | out | 12 each | Raw decisions of the last frame |
-| valid | out | 1 | Raw codes of a new frame, one cycle |
-
-For ngspice the controller is compiled by Verilator through `ngspice vlnggen` into
-build/rtl/phacal_cosim.so. The wrapper rtl/phacal_cosim.v has one input vector and two output
-vectors, because the d_cosim shim tests each output bit with a 32-bit shift, which breaks every
-bit above 31 of a wider vector. The Makefile checks that vlnggen kept the two output vectors in
-the order that the converter deck wires them.
+second rising edge), the sequencer (rtl/phacal_sequencer.sv), the LMS engine
+(rtl/phacal_lms.sv) and VALID, which stays low in the first frame after reset because that
+frame may sample before the bias has settled. Its ports, the engine and the d_cosim wrapper
+(one input vector and three output vectors, none wider than 32 bits, in the order that the
+Makefile checks) are in doc/controller.md.
 
 ## Converter
 
