@@ -7,7 +7,7 @@ RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/p
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all netlists rtl weights dac-check test signoff pending converter
+.PHONY: all netlists rtl weights dac-check test signoff pending converter flow
 all: netlists rtl weights
 
 netlists: $(NETLISTS)
@@ -57,6 +57,17 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# controller from RTL to a routed layout in build/flow, with its timing and power
+NUM_CORES ?= 2
+flow: build/rtl/phacal_weights.svh
+	NUM_CORES=$(NUM_CORES) tclsh flow/phacal_flow.tcl
+
+# picture of the routed controller from the last make flow
+.PHONY: flow-render
+flow-render:
+	PHACAL_ODB=build/flow/results/sky130hd/phacal/base/6_final.odb PHACAL_PNG=doc/controller_layout.png \
+	  QT_QPA_PLATFORM=offscreen openroad -no_splash -exit flow/render.tcl
 
 # whole converter at one corner, printing its decoded outputs
 converter: all

@@ -13,12 +13,16 @@ module activity_tb;
   wire sample, preamp_en, cmp_en, inj_p, inj_n, valid;
   wire [10:0] dac_p, dac_n;
   wire [11:0] code_a, code_b;
+  wire [9:0] dout;
+  wire [25:0] weight_read;
 
   phacal_controller dut (
     .clk(clk), .rst_n(rst_n), .cmp_p(cmp_p), .cmp_n(cmp_n),
     .sample(sample), .preamp_en(preamp_en), .cmp_en(cmp_en),
     .dac_p(dac_p), .dac_n(dac_n), .inj_p(inj_p), .inj_n(inj_n),
-    .code_a(code_a), .code_b(code_b), .valid(valid)
+    .code_a(code_a), .code_b(code_b), .dout(dout), .valid(valid),
+    .cal_en(1'b1), .mu_shift(4'd7), .weight_select(4'd0), .weight_write(1'b0),
+    .weight_data(26'd0), .weight_read(weight_read)
   );
 
   // 8 MHz
@@ -37,7 +41,7 @@ module activity_tb;
   integer unknown = 0;
 
   always @(negedge clk) begin
-    if (rst_n && ^{sample, preamp_en, cmp_en, dac_p, dac_n, inj_p, inj_n, valid} === 1'bx)
+    if (rst_n && ^{sample, preamp_en, cmp_en, dac_p, dac_n, inj_p, inj_n, code_a, code_b, dout, weight_read, valid} === 1'bx)
       unknown = unknown + 1;
     if (valid) frames = frames + 1;
   end

@@ -4,8 +4,9 @@
 namespace eval phacal_flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable design phacal_controller
-    variable rtl {rtl/phacal_controller.sv rtl/phacal_sequencer.sv}
-    variable include_dirs {}
+    variable rtl {rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv}
+    variable include_dirs {build/rtl}
+    variable generated {build/rtl/phacal_weights.svh}
     variable corners {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
     variable typical sky130_fd_sc_hd__tt_025C_1v80.lib
     variable frames 200
@@ -13,8 +14,13 @@ namespace eval phacal_flow {
 
 # figures file
 
+# A plain decimal number, never nan or inf
+proc phacal_flow::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
 # Reads "name value" lines and returns the named figures as a dict. A missing file or name,
-# a line of any other form, a value that is not a finite number or a name given twice fails.
+# a line of any other form, a value that is not a plain number or a name given twice fails.
 proc phacal_flow::read_figures {path names} {
     if {![file exists $path]} { error "no figures file $path" }
     set handle [open $path r]
@@ -23,13 +29,9 @@ proc phacal_flow::read_figures {path names} {
     set figures {}
     foreach line $lines {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "cannot read line '$line' of $path"
-        }
+        if {[llength $line] != 2} { error "cannot read line '$line' of $path" }
         lassign $line name value
-        if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "figure $name of $path is $value"
-        }
+        if {![is_number $value]} { error "figure $name of $path is $value" }
         if {[dict exists $figures $name]} { error "figure $name given twice in $path" }
         dict set figures $name $value
     }
@@ -43,7 +45,7 @@ proc phacal_flow::read_figures {path names} {
 proc phacal_flow::worst {values} {
     if {![llength $values]} { error "no values to take the worst of" }
     foreach value $values {
-        if {![string is double -strict $value]} { error "cannot read slack '$value'" }
+        if {![is_number $value]} { error "cannot read slack '$value'" }
     }
     return [tcl::mathfunc::min {*}$values]
 }
@@ -70,6 +72,17 @@ proc phacal_flow::route_violations {path} {
         }
     }
     return $count
+}
+
+# The detailed router's last count in its log, which must agree with its report
+proc phacal_flow::router_log_violations {path} {
+    if {![file exists $path]} { error "no detailed-route log $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set counts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$} $text]
+    if {![llength $counts]} { error "no violation count in $path" }
+    return [lindex $counts end]
 }
 
 # run steps
@@ -100,7 +113,9 @@ proc phacal_flow::write_config {run cores} {
     variable design
     variable rtl
     variable include_dirs
+    variable generated
     variable corners
+    foreach file $generated { require [file join $root $file] "generated include (make all)" }
     set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
     set sources {}
     foreach file $rtl { lappend sources [require [file join $root $file] "RTL source"] }
@@ -115,12 +130,19 @@ proc phacal_flow::write_config {run cores} {
     append text "export VERILOG_FILES = [join $sources]\n"
     if {[llength $includes]} { append text "export VERILOG_INCLUDE_DIRS = [join $includes]\n" }
     append text "export SYNTH_HDL_FRONTEND = slang\n"
-    append text "export SYNTH_ARGS = -noabc\n"
-    append text "export SDC_FILE = [require [file join $root flow phacal.sdc] constraints]\n"
-    append text "export PHACAL_SDC = \$(SDC_FILE)\n"
+    append text "export SYNTH_ARGS =\n"
+    append text "export SYNTH_OPERATIONS_ARGS = -noabc\n"
+    set sdc [require [file join $root flow phacal.sdc] constraints]
+    append text "export SDC_FILE = $sdc\n"
+    append text "export PHACAL_SDC = $sdc\n"
     append text "export IO_CONSTRAINTS = [require [file join $root flow pins.tcl] {pin placement}]\n"
-    append text "export CORE_UTILIZATION = 40\n"
+    append text "export CORE_UTILIZATION = 35\n"
     append text "export PLACE_DENSITY = 0.55\n"
+    append text "export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2\n"
+    append text "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1\n"
+    append text "export FASTROUTE_TCL = [require [file join $root flow fastroute.tcl] {routing layers}]\n"
+    append text "export GPL_TIMING_DRIVEN = 0\n"
+    append text "export SKIP_REPORT_METRICS = 1\n"
     append text "export CORE_MARGIN = 2\n"
     append text "export CORNERS = slow fast\n"
     append text "export SLOW_LIB_FILES = $library/[dict get $corners slow]\n"
@@ -162,6 +184,10 @@ proc phacal_flow::main {} {
     set netlist [require [file join $results 6_final.v] "routed netlist"]
     set spef [require [file join $results 6_final.spef] "routed parasitics"]
     set violations [route_violations [file join $reports 5_route_drc.rpt]]
+    set logged [router_log_violations [file join $run logs sky130hd phacal base 5_2_route.log]]
+    if {$logged != $violations} {
+        error "the detailed router's report lists $violations violations and its log $logged"
+    }
 
     # workload: the routed netlist with the kit's cell models
     set models $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -24,20 +24,24 @@ with_output_to_variable report {
 puts $report
 if {[string trim $report] ne ""} { error "timing.tcl: check_setup is not clean at $::env(PHACAL_CORNER)" }
 
-set figures [open $::env(PHACAL_FIGURES) w]
+# worst slacks, or power from the workload
 if {$::env(PHACAL_VCD) eq ""} {
     report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
     report_check_types -max_slew -max_capacitance -max_fanout -violators
     set setup [worst_slack -max]
     set hold [worst_slack -min]
-    puts $figures "setup_slack_ns [format %.4f $setup]"
-    puts $figures "hold_slack_ns [format %.4f $hold]"
+    if {abs($setup) > 1e6 || abs($hold) > 1e6} { error "timing.tcl: no constrained path at $::env(PHACAL_CORNER)" }
+    set lines [list "setup_slack_ns [format %.4f $setup]" "hold_slack_ns [format %.4f $hold]"]
 } else {
     read_vcd -scope activity_tb/dut $::env(PHACAL_VCD)
     report_activity_annotation
-    report_power
+    report_power -digits 4
+    # design_power gives internal, switching, leakage and total, in W
     set total [lindex [sta::design_power [sta::cmd_scene]] 3]
-    puts $figures "power_uw [format %.4f [expr {$total * 1e6}]]"
+    set lines [list "power_uw [format %.4f [expr {$total * 1e6}]]"]
 }
+
+set figures [open $::env(PHACAL_FIGURES) w]
+puts $figures [join $lines \n]
 close $figures
