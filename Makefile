@@ -74,6 +74,11 @@ converter: all
 	signoff sim $(CONFIG) converter --corner $(CORNER)
 
 
+# LMS step size against convergence time and weight noise, mu = 2^-5 to 2^-9 (about 2 min)
+.PHONY: step-size
+step-size: all
+	SIGNOFF_DIR=build/step_size tclsh benches/logic_bench.tcl step_size
+
 # Preamplifier common-mode sweep at the extreme corners (input pair choice)
 .PHONY: preamp-sweep
 preamp-sweep: build/netlist/preamp.spice build/netlist/strongarm.spice
@@ -130,3 +135,12 @@ build/gds/comparator.gds: layout/comparator.tcl
 render: doc/comparator_layout.png
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# Real-number model: finding R4 (a trip-point error of half the redundancy at each decision)
+# on the typical parameters, and the plots of doc/model.md from model runs at the slow corner
+.PHONY: redundancy-check plots
+redundancy-check: build/rtl/phacal_weights.svh
+	tclsh benches/redundancy_check.tcl tests/cases/model_params_typical.txt build/model/redundancy
+
+plots: build/rtl/phacal_weights.svh
+	tclsh benches/model_plots.tcl build/model/plots doc
