@@ -63,12 +63,6 @@ NUM_CORES ?= 2
 flow: build/rtl/phacal_weights.svh
 	NUM_CORES=$(NUM_CORES) tclsh flow/phacal_flow.tcl
 
-# picture of the routed controller from the last make flow
-.PHONY: flow-render
-flow-render:
-	PHACAL_ODB=build/flow/results/sky130hd/phacal/base/6_final.odb PHACAL_PNG=doc/controller_layout.png \
-	  QT_QPA_PLATFORM=offscreen openroad -no_splash -exit flow/render.tcl
-
 # whole converter at one corner, printing its decoded outputs
 converter: all
 	signoff sim $(CONFIG) converter --corner $(CORNER)
