@@ -156,7 +156,6 @@ proc phacal_flow::write_config {run cores} {
 
 proc phacal_flow::main {} {
     variable root
-    variable design
     variable corners
     variable typical
     variable frames
@@ -209,6 +208,7 @@ proc phacal_flow::main {} {
         error "the workload simulation printed no summary (log $log)"
     }
     if {$unknown > 0} { error "the routed netlist drove $unknown unknown outputs in the workload" }
+    # VALID starts in the second frame, and the reset synchroniser delays the first
     if {$valid_frames < $frames - 3} { error "the routed netlist gave $valid_frames frames of $frames" }
     set vcd [require [file join $run activity.vcd] "workload VCD"]
 

@@ -35,21 +35,23 @@ step, missing report or unread figure. The figures it prints are listed below.
 | flow/fastroute.tcl | Global routing layers and their adjustment (FASTROUTE_TCL) |
 | flow/timing.tcl | OpenSTA at one corner: slacks, or power from a VCD |
 | flow/activity_tb.v | Workload for the power figure |
-| flow/render.tcl | doc/controller_layout.png from the routed database (`make flow-render`) |
 
 ## Synthesis and floorplan
 
 Yosys reads the SystemVerilog through its built-in slang frontend, with build/rtl as the
 include folder for the generated weights (`make all` writes build/rtl/phacal_weights.svh).
 Synthesis runs with `-noabc` in its coarse script (SYNTH_OPERATIONS_ARGS), which also leaves
-out the stock Kogge-Stone carry map. The clock is 125 ns, so a ripple carry in the 34-bit
-update adders costs nothing, and the engine came out at 9,828 cells in place of 11,955.
+out the stock Kogge-Stone carry map. The clock is 125 ns, so a slower carry in the 34-bit
+update adders costs nothing. On the engine's first cut (twelve learnt weights) this gave
+9,828 cells in place of 11,955 with SYNTH_ARGS = -noabc and the stock map. The present engine
+(nine learnt weights) synthesises to 8,340 cells, 540 of them flops.
 
-The LMS engine dominates the area. Each of the twelve weights has its own update and
+The LMS engine dominates the area. Each of the nine learnt weights has its own update and
 saturation logic, because the update moves every changed weight at once, and two 12-way
 multiplexers (the decision's weight and the read-back port) reach every weight bit. The core
-is placed at 35% utilization with a placement density of 0.45, and the global router is kept
-to half of met1 and two thirds of met2, so that the long weight nets go up to met3 and met4.
+is placed at 35% utilization with a placement density of 0.55. Cells are padded by 2 sites in
+global placement and 1 site in detailed placement, and the global router is kept to half of
+met1 and two thirds of met2, so that the long weight nets go up to met3 and met4.
 The analog controls, the comparator inputs and CLK leave on the top edge, which faces the DAC
 and the comparator. The register port, the reset and the results sit on the bottom edge.
 
@@ -98,9 +100,59 @@ decision 3 ns after each rising edge at which cmp_en is high and holds it otherw
 latch does. The script fails if the routed netlist drives an unknown output after reset or
 gives fewer than 197 frames. OpenSTA reads the VCD (read_vcd) with the typical Liberty
 (sky130_fd_sc_hd__tt_025C_1v80) and the routed parasitics, and logic_power_uw is its
-report_power total. Random decisions keep the weights moving every accepted frame, so the
-figure is on the high side of what a converged engine on a real input draws.
+report_power total. The random decisions keep the datapath busier than a converged engine
+on a real input would, although most of the power is the clock (see below).
 
 ## Results
 
+| Figure | By hand | Under signoff |
+|---|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 1.594 | 1.594 |
+| hold_slack_ns (slow) | 0.077 | 0.077 |
+| setup and hold slack at fast | 3.534, 0.113 | 3.534, 0.113 |
+| route_violations | 0 | 0 |
+| logic_power_uw | 565.6 | 565.6 |
+| flow_seconds on 2 cores | 899 | 836 |
+
+The run by hand was `tclsh flow/phacal_flow.tcl` at commit 8201aa5, and the run under signoff
+was `signoff sim signoff/phacal.toml flow` at commit c04cf12, which changes nothing that the
+flow reads. Both ran with NUM_CORES unset, so on 2 cores, and their figures agree exactly.
+Signoff read logic_setup_slack, logic_hold_slack and logic_route_violations as met and
+printed logic_power.
+The core is 460 um by 457 um (210,000 um2) and holds 8,772 cells besides fill, taps and
+diodes. The final antenna check of the flow is empty.
+
+Most of the power is the clock. Every one of the 540 flops is clocked on every cycle, and
+the clock tree and the flops' own clock pins take 74% of the total (clock 41%, sequential
+33%), although the weights change at most once a frame. Gating the clock of the weight
+registers and of the update step would be the first saving.
+
+The run takes 14 to 15 minutes on 2 cores, well past the 10 minutes that the verification
+plan gives the flow, so the bench is given 25. The detailed router takes 11 of them: about
+4 minutes for the first route, then two rounds of antenna repair (25 violations, then 2),
+each of which routes again.
+
 ## Failures met on the way
+
+The flow stopped right after synthesis, where it first reads the SDC, on its first run after
+the engine's register port was added to the SDC. The controller on main did not have those
+ports yet, and OpenSTA's get_ports on a missing bus stopped the read. The host group is now every
+port that the SDC does not name, so the SDC reads on both.
+
+The detailed router was far too slow on the engine's first cut (twelve learnt weights). We
+stopped three runs in its early iterations, each of which took 2.5 to 3 minutes. All three
+had no cell padding and the platform's routing adjustment of 20% on every layer.
+
+| Floorplan | Violations after each iteration |
+|---|---|
+| 40% utilization, density 0.55 | 2,193 at 40% of the first |
+| 50% utilization, density 0.62 | 6,952, then 5,645 at 80% of the second |
+| 35% utilization, density 0.45 | 5,747, 3,549, 3,095 |
+
+Of the 5,747 violations of the last one, 3,285 were met1 shorts and 892 met1 spacing, with
+met1 and met2 carrying 191 mm and 206 mm of wire against 39 mm and 45 mm on met3 and met4.
+Two changes fixed it: placement padding of 2 sites in global and 1 in detailed placement,
+which leaves room to reach the pins on met1, and flow/fastroute.tcl, which keeps the global
+router off half of met1 and a third of met2 so that long nets go up to met3 and met4. With
+those and the engine's nine learnt weights, the router went from 2,737 violations to 857, 563,
+6 and 0 in five iterations.
