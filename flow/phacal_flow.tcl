@@ -150,6 +150,7 @@ proc phacal_flow::write_config {run cores} {
     append text "export HOLD_SLACK_MARGIN = 0.1\n"
     append text "export SKIP_CTS_REPAIR_TIMING = 1\n"
     append text "export POST_CTS_TCL = [require [file join $root flow post_cts.tcl] {post-CTS step}]\n"
+    append text "export PRE_GLOBAL_ROUTE_TCL = [require [file join $root flow global_route.tcl] {global-route step}]\n"
     append text "export NUM_CORES = $cores\n"
     write_file [file join $run config.mk] $text
 }
