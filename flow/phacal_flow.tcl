@@ -147,7 +147,7 @@ proc phacal_flow::write_config {run cores} {
     append text "export CORNERS = slow fast\n"
     append text "export SLOW_LIB_FILES = $library/[dict get $corners slow]\n"
     append text "export FAST_LIB_FILES = $library/[dict get $corners fast]\n"
-    append text "export HOLD_SLACK_MARGIN = 0.1\n"
+    append text "export HOLD_SLACK_MARGIN = 0.5\n"
     append text "export SKIP_CTS_REPAIR_TIMING = 1\n"
     append text "export POST_CTS_TCL = [require [file join $root flow post_cts.tcl] {post-CTS step}]\n"
     append text "export PRE_GLOBAL_ROUTE_TCL = [require [file join $root flow global_route.tcl] {global-route step}]\n"
