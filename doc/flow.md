@@ -33,6 +33,7 @@ step, missing report or unread figure. The figures it prints are listed below.
 | flow/post_cts.tcl | Timing repair after the clock tree (POST_CTS_TCL) |
 | flow/pins.tcl | Pin placement (IO_CONSTRAINTS) |
 | flow/fastroute.tcl | Global routing layers and their adjustment (FASTROUTE_TCL) |
+| flow/global_route.tcl | Antenna margin of the global-route step (PRE_GLOBAL_ROUTE_TCL) |
 | flow/timing.tcl | OpenSTA at one corner: slacks, or power from a VCD |
 | flow/activity_tb.v | Workload for the power figure |
 
@@ -81,7 +82,7 @@ sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 Liberty files. T
 nearest that the kit has to the ends of the specification's range (1.62 to 1.98 V, -40 to
 85 C), and lie just outside it. The flow's repair after the clock tree is skipped
 (SKIP_CTS_REPAIR_TIMING = 1) and done in POST_CTS_TCL once the constraints have been read
-again with the tree built, with a hold margin of 0.1 ns. The SDC sets a 5% derate on cells
+again with the tree built, with a hold margin of 0.5 ns (see the failures below). The SDC sets a 5% derate on cells
 and nets (early 0.95, late 1.05), for the flow and for sign-off alike.
 
 After the flow, OpenSTA reads the routed netlist, the SDC and the SPEF that OpenRCX extracted
@@ -105,32 +106,33 @@ on a real input would, although most of the power is the clock (see below).
 
 ## Results
 
-| Figure | By hand | Under signoff |
-|---|---|---|
-| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 1.594 | 1.594 |
-| hold_slack_ns (slow) | 0.077 | 0.077 |
-| setup and hold slack at fast | 3.534, 0.113 | 3.534, 0.113 |
-| route_violations | 0 | 0 |
-| logic_power_uw | 565.6 | 565.6 |
-| flow_seconds on 2 cores | 899 | 836 |
+| Figure | Value |
+|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 1.622 |
+| hold_slack_ns (fast) | 0.480 |
+| setup and hold slack at slow | 1.622, 0.761 |
+| setup and hold slack at fast | 3.547, 0.480 |
+| route_violations | 0 |
+| logic_power_uw | 569.8 |
+| flow_seconds on 2 cores | 691 |
 
-The run by hand was `tclsh flow/phacal_flow.tcl` at commit 8201aa5, and the run under signoff
-was `signoff sim signoff/phacal.toml flow` at commit c04cf12, which changes nothing that the
-flow reads. Both ran with NUM_CORES unset, so on 2 cores, and their figures agree exactly.
-Signoff read logic_setup_slack, logic_hold_slack and logic_route_violations as met and
-printed logic_power.
-The core is 460 um by 457 um (210,000 um2) and holds 8,772 cells besides fill, taps and
-diodes. The final antenna check of the flow is empty.
+These come from `signoff sim signoff/phacal.toml flow` at commit 120d2ac, with NUM_CORES
+unset (2 cores). The whole bench took 11.5 minutes. Signoff read logic_setup_slack,
+logic_hold_slack and logic_route_violations as met and printed logic_power. The core is
+460 um by 457 um (210,000 um2). After synthesis it held 8,340 cells, and the flow adds about
+530 hold buffers for the 0.5 ns margin, besides the diodes, fill and taps. The final antenna
+check of the flow is empty.
 
-Most of the power is the clock. Every one of the 540 flops is clocked on every cycle, and
-the clock tree and the flops' own clock pins take 74% of the total (clock 41%, sequential
-33%), although the weights change at most once a frame. Gating the clock of the weight
-registers and of the update step would be the first saving.
+Most of the power is the clock. Every one of the 540 flops is clocked on every cycle, and in
+an earlier run (commit 8201aa5, 565.6 uW) the clock tree and the flops' own clock pins took
+74% of the total (clock 41%, sequential 33%), although the weights change at most once a
+frame. Gating the clock of the weight registers and of the update step would be the first
+saving.
 
-The run takes 14 to 15 minutes on 2 cores, well past the 10 minutes that the verification
-plan gives the flow, so the bench is given 25. The detailed router takes 11 of them: about
-4 minutes for the first route, then two rounds of antenna repair (25 violations, then 2),
-each of which routes again.
+The run takes 11 to 12 minutes on 2 cores, past the 10 minutes that the verification plan
+gives the flow, so the bench is given 25. The detailed router takes most of it: about
+4 minutes for the first route and 3 more for the one round of antenna repair after it, which
+routes again.
 
 ## Failures met on the way
 
@@ -156,3 +158,18 @@ which leaves room to reach the pins on met1, and flow/fastroute.tcl, which keeps
 router off half of met1 and a third of met2 so that long nets go up to met3 and met4. With
 those and the engine's nine learnt weights, the router went from 2,737 violations to 857, 563,
 6 and 0 in five iterations.
+
+Antenna repair after detailed routing cost two rounds (25 violations, then 2), each of which
+ran the detailed router again, so the run took 15 minutes (899 s at commit 8201aa5, 836 s
+under signoff at commit c04cf12, all other figures equal). The global-route step repairs
+antennas on its own estimate of the wires. flow/global_route.tcl gives that repair a ratio
+margin, so that fewer nets break the rule once they are routed. A margin of 30% left one
+round of 10 violations (733 s, by hand with that file added to commit 47c4743), and 60% one
+round of 3 (661 s under signoff at commit 9e8cfe3).
+
+That run at commit 9e8cfe3 missed hold at the slow corner by 0.400 ns, on weight_data[23]
+into a weight flop. The flow had repaired hold to its 0.1 ns margin, so its own view of that
+path was about 0.5 ns more optimistic than the routed and extracted one. The earlier runs,
+with the same margin, had 0.077 and 0.111 ns. We have not found the cause of the difference.
+The hold margin is now 0.5 ns, which costs about 530 delay buffers, and gave 0.480 ns at
+commit 120d2ac.
