@@ -7,7 +7,7 @@ RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/p
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all netlists rtl weights dac-check test signoff pending converter
+.PHONY: all netlists rtl weights dac-check test signoff pending converter flow
 all: netlists rtl weights
 
 netlists: $(NETLISTS)
@@ -57,6 +57,11 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# controller from RTL to a routed layout in build/flow, with its timing and power
+NUM_CORES ?= 2
+flow: build/rtl/phacal_weights.svh
+	NUM_CORES=$(NUM_CORES) tclsh flow/phacal_flow.tcl
 
 # whole converter at one corner, printing its decoded outputs
 converter: all

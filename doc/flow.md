@@ -1,0 +1,175 @@
+# Controller layout flow
+
+The controller (`phacal_controller` with `phacal_sequencer` and `phacal_lms`, without the d_cosim
+wrapper) is taken from its RTL to a routed sky130hd layout by the stock OpenROAD-flow-scripts
+flow, which is driven by one Tcl script. The same script then times the routed netlist with
+OpenSTA at the slow and the fast Liberty corner, one at a time, and reports the power of a
+simulated workload at typical.
+
+    make all
+    make flow                       # by hand, in build/flow
+    signoff sim signoff/phacal.toml flow
+
+flow/phacal_flow.tcl writes the flow's config.mk into its run folder (build/flow by hand,
+$SIGNOFF_DIR under signoff), runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...` with
+NUM_CORES from the environment (2 when unset) and reads the results. It fails on any failed
+step, missing report or unread figure. The figures it prints are listed below.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | Worst setup slack over the slow and the fast corner, routed parasitics, 5% derate |
+| hold_slack_ns | Worst hold slack over the same two corners |
+| route_violations | Violations left by the detailed router (its DRC report, checked against its log) |
+| logic_power_uw | OpenSTA's total power at typical for the workload below |
+| setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | The same slacks at each corner |
+| flow_seconds | Wall time of the whole script |
+
+## Files
+
+| File | Contents |
+|---|---|
+| flow/phacal_flow.tcl | The script: config.mk, the flow, the workload, timing and power, the figures |
+| flow/phacal.sdc | Constraints, read by the flow and by the sign-off timing |
+| flow/post_cts.tcl | Timing repair after the clock tree (POST_CTS_TCL) |
+| flow/pins.tcl | Pin placement (IO_CONSTRAINTS) |
+| flow/fastroute.tcl | Global routing layers and their adjustment (FASTROUTE_TCL) |
+| flow/global_route.tcl | Antenna margin of the global-route step (PRE_GLOBAL_ROUTE_TCL) |
+| flow/timing.tcl | OpenSTA at one corner: slacks, or power from a VCD |
+| flow/activity_tb.v | Workload for the power figure |
+
+## Synthesis and floorplan
+
+Yosys reads the SystemVerilog through its built-in slang frontend, with build/rtl as the
+include folder for the generated weights (`make all` writes build/rtl/phacal_weights.svh).
+Synthesis runs with `-noabc` in its coarse script (SYNTH_OPERATIONS_ARGS), which also leaves
+out the stock Kogge-Stone carry map. The clock is 125 ns, so a slower carry in the 34-bit
+update adders costs nothing. On the engine's first cut (twelve learnt weights) this gave
+9,828 cells in place of 11,955 with SYNTH_ARGS = -noabc and the stock map. The present engine
+(nine learnt weights) synthesises to 8,340 cells, 540 of them flops.
+
+The LMS engine dominates the area. Each of the nine learnt weights has its own update and
+saturation logic, because the update moves every changed weight at once, and two 12-way
+multiplexers (the decision's weight and the read-back port) reach every weight bit. The core
+is placed at 35% utilization with a placement density of 0.55. Cells are padded by 2 sites in
+global placement and 1 site in detailed placement, and the global router is kept to half of
+met1 and two thirds of met2, so that the long weight nets go up to met3 and met4.
+The analog controls, the comparator inputs and CLK leave on the top edge, which faces the DAC
+and the comparator. The register port, the reset and the results sit on the bottom edge.
+
+## Constraints
+
+CLK is 8 MHz (125 ns) with 0.1 ns of uncertainty and the specification's 1 ns edges. Every
+delay counts from CLK at its port, because the comparator's clock gate and the DAC drivers see
+that same pin.
+
+| Ports | Delay | Load or driver | Reason |
+|---|---|---|---|
+| cmp_p, cmp_n | 20 ns max, 1 ns min after the rising edge | nor2_1 | The SR latch settles within the 15 ns decision time plus the clock gate, and is registered on the falling edge |
+| cal_en, mu_shift, weight_select, weight_write, weight_data | 25 ns max, 0.5 ns min after the rising edge | buf_2 | A host flop on the rising edge, a fifth of the period |
+| rst_n | 10 ns max delay, no hold check | buf_2 | Asserted at any time and only reaches the synchroniser's two flops |
+| sample, preamp_en, cmp_en, dac_p, dac_n, inj_p, inj_n | out within 5 ns of the edge that launches them | 10 fF | Each drives one kit buffer on VDDD, and the DAC settles in the half cycle after its edge |
+| code_a, code_b, dout, valid, weight_read | 25 ns max before the next rising edge | 20 fF | A host flop on the next rising edge |
+
+The 5 ns bound on the analog controls is written as an output delay of half the period less
+5 ns against both edges of CLK, because preamp_en is the XOR of one flop on each edge.
+Every input and output that the SDC does not name belongs to the host group, so a port that
+the register interface gains is constrained without an edit.
+
+## Corners and derate
+
+The flow repairs both corners at once (CORNERS = slow fast) with the kit's
+sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 Liberty files. They are the
+nearest that the kit has to the ends of the specification's range (1.62 to 1.98 V, -40 to
+85 C), and lie just outside it. The flow's repair after the clock tree is skipped
+(SKIP_CTS_REPAIR_TIMING = 1) and done in POST_CTS_TCL once the constraints have been read
+again with the tree built, with a hold margin of 0.5 ns (see the failures below). The SDC sets a 5% derate on cells
+and nets (early 0.95, late 1.05), for the flow and for sign-off alike.
+
+After the flow, OpenSTA reads the routed netlist, the SDC and the SPEF that OpenRCX extracted
+at the end of the flow, with one Liberty corner a session. The platform has one set of
+extraction rules, so both corners use the same nominal parasitics. check_setup must come
+out clean (no unconstrained endpoint, unclocked register, loop or multiple clock) at each
+corner, or the script fails.
+
+## Workload
+
+The power figure comes from a gate-level simulation of the routed netlist (6_final.v) in
+Icarus with the kit's functional cell models and unit delays. flow/activity_tb.v runs CLK at
+8 MHz for 200 frames (800 us) after a 300 ns reset, with calibration on and mu_shift at the
+wrapper's default of 7. The comparator is a 32-bit LFSR with a fixed seed, which gives a new
+decision 3 ns after each rising edge at which cmp_en is high and holds it otherwise, as the SR
+latch does. The script fails if the routed netlist drives an unknown output after reset or
+gives fewer than 197 frames. OpenSTA reads the VCD (read_vcd) with the typical Liberty
+(sky130_fd_sc_hd__tt_025C_1v80) and the routed parasitics, and logic_power_uw is its
+report_power total. The random decisions keep the datapath busier than a converged engine
+on a real input would, although most of the power is the clock (see below).
+
+## Results
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 1.622 |
+| hold_slack_ns (fast) | 0.480 |
+| setup and hold slack at slow | 1.622, 0.761 |
+| setup and hold slack at fast | 3.547, 0.480 |
+| route_violations | 0 |
+| logic_power_uw | 569.8 |
+| flow_seconds on 2 cores | 691 |
+
+These come from `signoff sim signoff/phacal.toml flow` at commit 120d2ac, with NUM_CORES
+unset (2 cores). The whole bench took 11.5 minutes. Signoff read logic_setup_slack,
+logic_hold_slack and logic_route_violations as met and printed logic_power. The core is
+460 um by 457 um (210,000 um2). After synthesis it held 8,340 cells, and the flow adds about
+530 hold buffers for the 0.5 ns margin, besides the diodes, fill and taps. The final antenna
+check of the flow is empty.
+
+Most of the power is the clock. Every one of the 540 flops is clocked on every cycle, and in
+an earlier run (commit 8201aa5, 565.6 uW) the clock tree and the flops' own clock pins took
+74% of the total (clock 41%, sequential 33%), although the weights change at most once a
+frame. Gating the clock of the weight registers and of the update step would be the first
+saving.
+
+The run takes 11 to 12 minutes on 2 cores, past the 10 minutes that the verification plan
+gives the flow, so the bench is given 25. The detailed router takes most of it: about
+4 minutes for the first route and 3 more for the one round of antenna repair after it, which
+routes again.
+
+## Failures met on the way
+
+The flow stopped right after synthesis, where it first reads the SDC, on its first run after
+the engine's register port was added to the SDC. The controller on main did not have those
+ports yet, and OpenSTA's get_ports on a missing bus stopped the read. The host group is now every
+port that the SDC does not name, so the SDC reads on both.
+
+The detailed router was far too slow on the engine's first cut (twelve learnt weights). We
+stopped three runs in its early iterations, each of which took 2.5 to 3 minutes. All three
+had no cell padding and the platform's routing adjustment of 20% on every layer.
+
+| Floorplan | Violations after each iteration |
+|---|---|
+| 40% utilization, density 0.55 | 2,193 at 40% of the first |
+| 50% utilization, density 0.62 | 6,952, then 5,645 at 80% of the second |
+| 35% utilization, density 0.45 | 5,747, 3,549, 3,095 |
+
+Of the 5,747 violations of the last one, 3,285 were met1 shorts and 892 met1 spacing, with
+met1 and met2 carrying 191 mm and 206 mm of wire against 39 mm and 45 mm on met3 and met4.
+Two changes fixed it: placement padding of 2 sites in global and 1 in detailed placement,
+which leaves room to reach the pins on met1, and flow/fastroute.tcl, which keeps the global
+router off half of met1 and a third of met2 so that long nets go up to met3 and met4. With
+those and the engine's nine learnt weights, the router went from 2,737 violations to 857, 563,
+6 and 0 in five iterations.
+
+Antenna repair after detailed routing cost two rounds (25 violations, then 2), each of which
+ran the detailed router again, so the run took 15 minutes (899 s at commit 8201aa5, 836 s
+under signoff at commit c04cf12, all other figures equal). The global-route step repairs
+antennas on its own estimate of the wires. flow/global_route.tcl gives that repair a ratio
+margin, so that fewer nets break the rule once they are routed. A margin of 30% left one
+round of 10 violations (733 s, by hand with that file added to commit 47c4743), and 60% one
+round of 3 (661 s under signoff at commit 9e8cfe3).
+
+That run at commit 9e8cfe3 missed hold at the slow corner by 0.400 ns, on weight_data[23]
+into a weight flop. The flow had repaired hold to its 0.1 ns margin, so its own view of that
+path was about 0.5 ns more optimistic than the routed and extracted one. The earlier runs,
+with the same margin, had 0.077 and 0.111 ns. We have not found the cause of the difference.
+The hold margin is now 0.5 ns, which costs about 530 delay buffers, and gave 0.480 ns at
+commit 120d2ac.
