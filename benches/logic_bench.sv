@@ -12,6 +12,7 @@ module logic_bench;
   localparam int   Decisions = 12;
   localparam int   LearnedWeights = 9;
   localparam int   DefaultMuShift = 7;
+  localparam int   SmallestMuShift = 5;
   localparam int   ShownMisses = 5;
   localparam real  SineCycles = 0.0123457;
 
@@ -19,6 +20,7 @@ module logic_bench;
   localparam int   ReferenceDcFrames = 100;
   localparam int   DcLevels = 20;
   localparam int   ReferenceSineFrames = 6000;
+  localparam int   FreezeEvery = 3;
   localparam int   ConvergenceMuShift = 5;
   localparam int   SettlingFrames = 40000;
   localparam int   AveragedFrames = 20000;
@@ -196,7 +198,8 @@ module logic_bench;
   // whose factor is not 1 through the register port during the warm-up frame.
   task automatic start_run(string name, int shift, bit learning, real factor[1:Decisions]);
     run_name = name;
-    reference_mu = shift;
+    // steps larger than 2^-5 are taken as 2^-5
+    reference_mu = (shift < SmallestMuShift) ? SmallestMuShift : shift;
     a_hat = longint'(NominalAHat);
     frame_index = 0;
     apply_input(0);
@@ -226,7 +229,12 @@ module logic_bench;
   // Runs frames and checks each against the reference and DOUT. With check_clipping, a
   // frame counts as clipped when either conversion's input lies beyond what the model's
   // DAC can cancel, or when it was a forced pattern, and then no weight may move.
-  task automatic run_frames(int frames, int mean_from, bit check_clipping, bit check_moves = 0);
+  // With freeze_every, cal_en falls in the update cycle (30) of every freeze_every-th frame,
+  // after the guard has registered it high, and rises again in cycle 30 of the next frame,
+  // so neither frame may update. The first frame of a run is left alone, because the frame
+  // phase is only known once VALID has been seen.
+  task automatic run_frames(int frames, int mean_from, bit check_clipping, bit check_moves = 0,
+                            int freeze_every = 0);
     int updates = 0;
     int moves = 0;
     int clipped_frames = 0;
@@ -235,8 +243,15 @@ module logic_bench;
     for (int n = 0; n < frames; n++) begin
       logic [11:0] a, b;
       int seen_dout, wanted_dout;
-      bit moved, differs, clipped;
+      bit moved, differs, clipped, learning, verdict_learning;
       real volts;
+
+      verdict_learning = cal_en;
+      if (freeze_every > 0 && n > 0) begin
+        @(posedge clk iff phase == 29);
+        verdict_learning = cal_en;
+        #1 cal_en = (n % freeze_every != 1);
+      end
 
       @(posedge clk iff valid);
       a = code_a;
@@ -253,7 +268,9 @@ module logic_bench;
              run_name, frame_index, seen_dout, a, b, wanted_dout));
       end
 
-      if (reference_frame(a, b, cal_en)) updates++;
+      // cal_en as the guard registered it at the end of cycle 29 and as the update edge saw it
+      learning = verdict_learning && cal_en;
+      if (reference_frame(a, b, learning)) updates++;
       read_weights();
 
       moved = 0;
@@ -378,20 +395,29 @@ module logic_bench;
     use_sine(-1.0);
     start_run("sine at -1 dBFS", DefaultMuShift, 1, unity);
     run_frames(ReferenceSineFrames, ReferenceSineFrames, 0, 1);
+
+    // cal_en falling in the update cycle must stop that frame's update
+    start_run("sine, cal_en falling in the update cycle", DefaultMuShift, 1, unity);
+    run_frames(ReferenceSineFrames, ReferenceSineFrames, 0, 1, FreezeEvery);
   endtask
 
   // finding S1: single weights preloaded several percent wrong must reach the true weights
   task automatic convergence_group();
     // Every run settles for several time constants of the slow mode, which carries any
     // error of the scale (a_hat/a away from 1) as well as an error of w1 to w3.
-    int  preloaded [7] = '{1, 2, 3, 4, 6, 8, 9};
-    real factors [7] = '{1.03, 0.96, 1.05, 0.95, 1.06, 0.92, 1.10};
-    for (int run = 0; run < 7; run++) begin
+    // The last run asks for mu = 2^-2, which the engine must take as 2^-5: at 2^-2 or 2^-3
+    // the loop gain near zero exceeds 2 and the weights diverge.
+    int  preloaded [8] = '{1, 2, 3, 4, 6, 8, 9, 1};
+    real factors [8] = '{1.03, 0.96, 1.05, 0.95, 1.06, 0.92, 1.10, 1.03};
+    int  shifts [8] = '{ConvergenceMuShift, ConvergenceMuShift, ConvergenceMuShift, ConvergenceMuShift,
+                        ConvergenceMuShift, ConvergenceMuShift, ConvergenceMuShift, 2};
+    for (int run = 0; run < 8; run++) begin
       real factor [1:Decisions];
       factor = unity;
       factor[preloaded[run]] = factors[run];
       use_sine(-1.0);
-      start_run($sformatf("w%0d at %.2f of nominal", preloaded[run], factors[run]), ConvergenceMuShift, 1, factor);
+      start_run($sformatf("w%0d at %.2f of nominal, mu_shift %0d", preloaded[run], factors[run], shifts[run]),
+                shifts[run], 1, factor);
       run_frames(SettlingFrames + AveragedFrames, SettlingFrames, 0);
       for (int k = 1; k <= Decisions; k++) begin
         real mean = weight_mean[k] / mean_frames;

@@ -91,7 +91,7 @@ def plot_linearity(ramp_path, title, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
     upper.plot(axis, dnl, linewidth=0.5)
     upper.set_ylabel("DNL (LSB)")
-    upper.set_title(f"{title}, codes {first} to {last}: DNL {dnl.min():+.2f}/{dnl.max():+.2f}, "
+    upper.set_title(f"{title}\ncodes {first} to {last}: DNL {dnl.min():+.2f}/{dnl.max():+.2f}, "
                     f"INL {inl.min():+.2f}/{inl.max():+.2f} LSB", fontsize=8)
     lower.plot(axis, inl, linewidth=0.7)
     lower.set_ylabel("INL (LSB)")

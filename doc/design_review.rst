@@ -10,7 +10,12 @@ test or run that covers it. The last column says whether that test exists in the
 Cases F1 to F5 come from a later review of the first landed converter, which ran the blocks'
 own benches at six crossings of the specification's ranges outside the locked corners and read
 the schematics device by device. Case C1 comes from the first calibration runs of the LMS
-engine on the real-number model, and changed the architecture's engine.
+engine on the real-number model, and changed the architecture's engine. That change, with the
+register port, CAL_EN and MU_SHIFT that the engine gained, was then reviewed in the same way,
+from the specification, the architecture and a written amendment alone, by hand calculation
+and a behavioural model of the DAC and the amended LMS; that review gave cases C2 to C5. It
+also worked the three held weights through the slow corner with the kit's MIM mismatch and
+found that they cost under 0.01 dB, against a worse worst seed with all twelve learnt.
 
 .. list-table::
    :header-rows: 1
@@ -204,4 +209,51 @@ engine on the real-number model, and changed the architecture's engine.
        through its register port.
      - The calibration bench (20 seeds at ss_1v62_m40C), logic_bench and ``make step-size``
        (the controller notes, sections Update and rounding and Step size)
+     - Yes
+   * - C2
+     - At mu_shift 2 or 3 the loop gain near zero (about 4 x 9 mu, 4.5 at 2^-3) exceeds 2,
+       the weights diverge within 10000 frames (w1 to 344.7 LSB), and the range guard, which
+       uses the learnt weights, then rejects 94 to 99.7% of frames, so they stay wrong after
+       mu_shift returns to 7. One wrong register write (w1 := -219.34) blocks every frame.
+     - Medium, locks the calibration until reset
+     - Steps larger than 2^-5 are taken as 2^-5. The range guard stays as R7 has it. The
+       register port is for loading a stored calibration and for test with CAL_EN low, and
+       a reset restores the nominal weights, as the datasheet says.
+     - logic_bench runs a preloaded w1 at mu_shift = 2 and fails unless it converges (8
+       convergence failures on the RTL without the smallest step, commit eb78a30)
+     - Yes
+   * - C3
+     - Three equal leading decisions only mean that the input is beyond w1 + w2 = 341.5 LSB
+       (0.80 V), so the rule drops 48.5% of the frames of a -1 dBFS sine, doubles the
+       slowest time constant (about 17000 to 33000 frames), and an input that stays beyond
+       about 0.78 V never calibrates.
+     - Low
+     - None. The rule is the guard's part that does not depend on the weights (R7, S1), and
+       the calibration bench converges within its 200000 frames at the slow corner. The
+       datasheet says that the calibration learns from inputs that spend time inside
+       about +/-0.8 V.
+     - Calibration bench (20 seeds at ss_1v62_m40C)
+     - Yes
+   * - C4
+     - CAL_EN was registered with the guard at the end of cycle 29, so a CAL_EN that fell in
+       cycle 30 still let that frame's update through. A register write during a conversion
+       mixes the old and new weight in that frame's e and DOUT (5 LSB of DOUT for +10 LSB on
+       w1, and every differing learnt weight moved by 0.156 LSB).
+     - Low
+     - The update edge also requires CAL_EN. Writes are documented for CAL_EN low, and the
+       frame in which a write lands decodes partly with the old weight.
+     - logic_bench runs a sine with CAL_EN falling in cycle 30 of every third frame against
+       its reference LMS (reference failures on the RTL of commit eb78a30)
+     - Yes
+   * - C5
+     - At mu = 2^-7 the frozen weights jitter by about 0.02 LSB, more than the mismatch of
+       w4 to w9 that they correct. In the review's model the weight residue was 0.117 mV
+       median and 0.159 mV worst against the 0.15 mV budget item, and the worst of 20 seeds
+       was 59.44 dB calibrated against 59.56 dB with nominal weights.
+     - Low, margin to the 59 dB stretch row
+     - None in the engine. MU_SHIFT is an input, and the datasheet suggests raising it (to
+       10, say) for the last frames before the weights are frozen. The calibration bench at
+       the default step gives the worst seed within 0.09 dB of the same converter with exact
+       weights.
+     - Calibration bench, ``make step-size``
      - Yes

@@ -10,6 +10,10 @@
 // error, which is correlated with those decisions, and their own mismatch is below 0.01 LSB,
 // so they stay at their nominal values.
 //
+// Steps larger than 2^-5 are taken as 2^-5, because near zero about nine learnt decisions
+// differ and the loop gain exceeds 2 at 2^-3. A weight moves only while cal_en is high both
+// when the guard is registered and at the edge that moves it.
+//
 // Weights, sums and e are in LSB with 16 fraction bits. The step is rounded to the nearest
 // fraction bit with halves up, and a weight saturates at the ends of its 26-bit range. DOUT
 // is (dA + dB)/2 rounded to the nearest LSB with halves up, then saturated to -512..511.
@@ -59,12 +63,14 @@ module phacal_lms (
   // error, step and DOUT of the finished frame
   logic signed [SumWidth+1:0]  error;
   logic signed [StepWidth-1:0] doubled, half, step_value;
+  logic [3:0] shift;
   logic signed [SumWidth:0]    sum_ab, rounded_out;
 
   assign error      = (SumWidth+2)'(sum_b) - (SumWidth+2)'(sum_a) - (SumWidth+2)'(TwoAHat);
   assign doubled    = StepWidth'(error) <<< 1;
-  assign half       = (mu_shift == 4'd0) ? '0 : StepWidth'(1) <<< (mu_shift - 4'd1);
-  assign step_value = (doubled + half) >>> mu_shift;
+  assign shift      = (mu_shift < 4'd5) ? 4'd5 : mu_shift;
+  assign half       = StepWidth'(1) <<< (shift - 4'd1);
+  assign step_value = (doubled + half) >>> shift;
 
   assign sum_ab      = (SumWidth+1)'(sum_a) + (SumWidth+1)'(sum_b);
   assign rounded_out = (sum_ab + (SumWidth+1)'(1 <<< 16)) >>> 17;
@@ -134,7 +140,7 @@ module phacal_lms (
 
         if (weight_write && weight_select == 4'(k)) begin
           weight[k] <= weight_data;
-        end else if (update_pending && bit_a != bit_b && k < Learned) begin
+        end else if (update_pending && cal_en && bit_a != bit_b && k < Learned) begin
           if (moved > StepWidth'(WeightMax))      weight[k] <= WeightMax;
           else if (moved < StepWidth'(WeightMin)) weight[k] <= WeightMin;
           else                                    weight[k] <= moved[25:0];

@@ -15,8 +15,8 @@ weights and accumulators.
 | clk | in | 1 | 8 MHz clock, frame state moves on its rising edge |
 | rst_n | in | 1 | Asserted asynchronously, released through two flops on a rising edge |
 | cmp_p, cmp_n | in | 1 | SR latch outputs of the comparator. A high decision is cmp_p high and cmp_n low |
-| cal_en | in | 1 | High lets the engine learn. Low freezes the weights, and DOUT is still decoded |
-| mu_shift | in | 4 | Step size, mu = 2^-mu_shift. The design's default is 7 |
+| cal_en | in | 1 | High lets the engine learn. Low freezes the weights, and DOUT is still decoded. A frame updates only if cal_en is high both at the end of cycle 29 and at the end of cycle 30 |
+| mu_shift | in | 4 | Step size, mu = 2^-mu_shift. The design's default is 7, and values below 5 are taken as 5 |
 | weight_select | in | 4 | Register port: 0 to 11 select w1 to w12, 12 to 15 read as 0 |
 | weight_write | in | 1 | Loads weight_data into the selected weight on a rising edge of clk |
 | weight_data | in | 26 | Signed, 16 fraction bits, in LSB |
@@ -88,6 +88,14 @@ Since bBk - bAk is +2 or -2, the engine forms one step s = 2 mu e = 2e/2^mu_shif
 the nearest fraction bit with halves up, and subtracts s where bBk is high and bAk low, or adds
 it where bAk is high and bBk low. A weight saturates at the ends of its 26-bit range. Writes
 through the register port take priority over an update of the same weight in the same cycle.
+The port is meant for loading a stored calibration and for test, with cal_en low: a write that
+lands during a conversion leaves that frame decoded partly with the old weight.
+
+Steps larger than 2^-5 are taken as 2^-5. Near zero about nine learnt decisions differ between
+the two conversions, so the loop gain of a frame is about 4 x 9 mu, which passes 2 at 2^-3 and
+the weights diverge. Once they are far off, the range guard, which uses the learnt weights,
+rejects nearly every frame and they stay wrong after the step is restored. logic_bench runs a
+preloaded w1 with mu_shift = 2 and fails unless it converges as at 2^-5.
 
 a_hat is never learnt. Scaling every weight and a_hat together leaves e unchanged, so an
 adapted a_hat would let the whole scale drift toward zero (finding R8). Held at its nominal
@@ -102,7 +110,8 @@ below 0.01 LSB (DAC notes, section Capacitor array).
 
 A frame makes no update when any of these holds:
 
-- cal_en is low, or the frame is the warm-up frame after reset;
+- cal_en is low at the end of cycle 29 or of cycle 30, or the frame is the warm-up frame
+  after reset;
 - either conversion ends within 2 a_hat + w12 of either end of the range, that is
   |dA| or |dB| is at least sum(wk) - 2 a_hat - w12;
 - the first three decisions of either conversion are all equal.
@@ -156,7 +165,9 @@ that the weight errors alone cause over the last quarter of the run, (sum of (bA
 
 At 2^-7 the residue is 0.04 mV above its budget item, which takes the budgeted SNDR from
 59.55 to 59.46 dB. Only 2^-9 meets the item, at four times the convergence time, and the
-calibrated SNDR row is what the residue has to hold, so we keep 2^-7. The residue falls more
+calibrated SNDR row is what the residue has to hold, so we keep 2^-7. A host that wants the
+residue lower can acquire at 2^-7 and then raise mu_shift (to 10, say) for the last tens of
+thousands of frames before it freezes the weights. The residue falls more
 slowly than sqrt(mu), so part of it does not depend on the step. It also depends on how far
 the analog a sits from w6, since a_hat equals w6 in the nominal weights. The same sweep with
 the injection gain of the first parameter file (1.000696 in place of 0.995339, everything else
@@ -191,8 +202,8 @@ count for each group, the total as failures, and every failing case as a miss.
 
 | Group | What counts as a failure |
 |---|---|
-| reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, and a -1 dBFS sine at the default step. A run in which no weight moved counts too |
-| convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, the mean of any weight over the last 20000 of 60000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1) |
+| reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, a -1 dBFS sine at the default step, and the same sine with cal_en falling in the update cycle (30) of every third frame, after the guard has registered it high, where neither that frame nor the next may update. A run in which no weight moved counts too |
+| convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, and once more from w1 +3% with mu_shift = 2, which the engine must take as 2^-5, the mean of any weight over the last 20000 of 60000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1) |
 | clipping | A weight moves in a clipped frame (finding R7): forced patterns with all or the first three decisions equal, in one or both conversions; patterns that end near the range end, with w1 to w3 preloaded near 5 LSB so that the leading rule does not apply; DC inputs at +/-1.25 V; a 0 dBFS sine, where a frame counts as clipped when |x| + a exceeds the model's range. A run with no clipped frame counts too |
 | drift | At mu = 2^-5 with a -1 dBFS sine, the weight sum is more than 0.5% off the true sum times a_hat/a at any of eight checkpoints 50000 frames apart (finding R8). The sum and a_hat are printed at each checkpoint |
 | dout | DOUT differs from saturate(round((dA + dB)/2)) computed by the bench from the codes |
@@ -231,8 +242,11 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 | Logic fault | logic_bench on a patched copy, above | adc9966 | reference_failures = 171661, convergence_failures = 14 |
 | Step size | `make step-size` | 69bc894 | table in section Step size. At 2845669, before the top-plate slope entered the model, the figures were within 0.002 LSB of these |
 
-The controller has not been through the OpenROAD flow in this work, so its timing and area are
-not known here.
+The two cases added after the review of the amended engine (cal_en falling in the update cycle,
+and mu_shift = 2) were run on the RTL of commit eb78a30, which had neither the live cal_en at the
+update edge nor the smallest step of 2^-5: logic_bench gave reference_failures = 1144 and
+convergence_failures = 8 there, and 0 on the RTL that has them. The controller's timing, area
+and power through the OpenROAD flow are in doc/flow.md.
 
 ## Design failures
 
