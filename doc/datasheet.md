@@ -28,18 +28,25 @@ usable input is +/-(S - a), about +/-1.13 V differential at typical (a -1 dBFS s
 Calibration runs while CAL_EN is high. The weights start from their nominal values after reset
 and move only in frames that tell something about them: no update is made in a frame whose
 conversions end near either end of the range or whose first three decisions are all equal, so
-a clipped or full-scale input cannot drag them. With the default step (MU_SHIFT = 7) and a busy
-input such as a -1 dBFS sine, the weights come within 0.05 LSB of their final values in about
-150000 frames (0.6 s) from nominal. The converter's output is usable from the first frame,
-because the nominal weights already give about 0.2 to 0.5 LSB of error on the transistors.
-A larger step (smaller MU_SHIFT) converges faster and leaves more weight noise (see the
-controller notes, section Step size). CAL_EN low freezes the weights, and DOUT is still
-decoded with them. Only w1 to w9 learn. w10 to w12 stay at their nominal values, since their
-own mismatch is below 0.01 LSB and their LMS estimate is biased by the quantization error.
+a clipped or full-scale input cannot drag them. The second rule also skips every frame whose
+input lies beyond about +/-0.8 V, so the calibration learns from inputs that spend some of
+their time inside that, as any sine or noise-like baseband signal does. With the default step
+(MU_SHIFT = 7) and a -1 dBFS sine, the weights come within 0.05 LSB of their final values in
+about 150000 frames (0.6 s) from nominal. The output is usable from the first frame, because
+the nominal weights already give 0.2 to 0.5 LSB of error on the transistors.
+
+A smaller MU_SHIFT converges faster and leaves more weight noise, and values below 5 are taken
+as 5, where the loop is still stable. A host that wants the least weight noise can raise
+MU_SHIFT (to 10, say) for the last few tens of thousands of frames before it freezes the
+weights. CAL_EN low freezes them, and DOUT is still decoded with them. A frame updates only
+if CAL_EN is high at the end of cycles 29 and 30, so CAL_EN may change at any time. Only w1
+to w9 learn. w10 to w12 stay at their nominal values, since their own mismatch is below
+0.01 LSB and their LMS estimate is biased by the quantization error.
 
 The weights can be read, and written, one at a time through the register port, for instance to
-store a calibration and load it after the next power-up. A write wins over an update of the
-same weight in the same cycle.
+store a calibration and load it after the next power-up. Write them with CAL_EN low: the frame
+in which a write lands is decoded partly with the old weight. A write wins over an update of
+the same weight in the same cycle, and a reset restores the nominal weights.
 
 ## Pins
 
@@ -85,7 +92,7 @@ preamplifier tail runs only in the low half of each cycle that ends in a decisio
 
 The calibrated spectrum of the worst of the 20 mismatch seeds at the slow corner's parameters
 (`make plots`, which runs the calibration bench at ss_1v62_m40C and draws the worst seed with
-benches/model_plots.py; model, run of commit @@PLOTCOMMIT@@):
+benches/model_plots.py; model, run of commit 5223b18):
 
 ![Calibrated spectrum](model_spectrum.png)
 

@@ -280,7 +280,8 @@ the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calib
 the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
 the whole range (256 frames a code) with that seed's calibrated weights and its noise.
 
-`make plots` on commit 8be3a5c found the worst seed in lichen (60.20 dB). Its spectrum shows
+`make plots` on commit 8be3a5c found the worst seed in lichen (60.20 dB), and again on commit
+5223b18, which drew the same plots with the linearity title on two lines. Its spectrum shows
 no spur above the noise floor. Its weights start 1.25 LSB (w1) to 0.1 LSB (w5) below their
 targets, and within about 150000 frames at mu = 2^-7 they come within 0.05 LSB, w1 last,
 which is why the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL
