@@ -5,13 +5,14 @@ level for the I/Q baseband of a low-power sub-GHz receiver. The input is sampled
 plates of two sub-radix-2 capacitor DACs by bootstrapped switches and converted twice, once
 with a small charge +a injected and once with -a. The two results let a background LMS loop
 learn the bit weights. A PMOS-input preamplifier, a StrongARM latch and an SR latch make
-each decision, and a SystemVerilog controller sequences the 32-cycle frame.
+each decision, and a SystemVerilog controller sequences the 32-cycle frame, learns the weights
+and gives DOUT. doc/datasheet.md describes its use, pins and results.
 
 ```
  VINP ─[boot sw]─┬─ top_p ─────────┐
                  │ 11 caps, Ca, Cd  ├─[preamp]─[StrongARM]─[SR latch]──▶ controller (SystemVerilog)
  VINN ─[boot sw]─┼─ top_n ─────────┘  PMOS in   PMOS in     NOR          sequencer, 32 cycles a frame
-                 │ 11 caps, Ca, Cd               ▲ CLK AND cmp_en        raw codes A and B, VALID
+                 │ 11 caps, Ca, Cd               ▲ CLK AND cmp_en        LMS engine, DOUT, VALID
   bottom-plate inverters on VREF ◀── dac_p, dac_n, inj_p, inj_n ◀──────  (kit buffers on VDDD)
   sample, preamp tail enable     ◀──────────────────────────────────────
 ```
@@ -63,7 +64,7 @@ stretch row.
 ## Use
 
 The converter at the typical corner, with the controller in ngspice's d_cosim, printing the
-decoded value of each input (both conversions, nominal weights):
+raw codes, DOUT and the decoded value of each input (both conversions, nominal weights):
 
     make converter
 
@@ -74,23 +75,26 @@ The unit tests, which CI runs through `.ci/run` along with the whole sign-off ru
 `make signoff` builds everything and runs `signoff run signoff/phacal.toml`. Other corners
 take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`. `make gds` draws the comparator into
 build/gds/comparator.gds, `signoff run signoff/comparator.toml` checks its DRC, LVS and
-decision time, and `make render` redraws its picture in doc/. `make redundancy-check` and
-`make plots` run the real-number model (model notes) outside CI. `make crossings` runs the
-blocks' benches once at six crossings of the specification's ranges outside the locked corners
-(about 9 minutes on 8 cores with `make -j6 crossing-runs`) and writes build/crossings/table.md.
+decision time, and `make render` redraws its picture in doc/. `make flow` takes the controller
+through the OpenROAD flow in build/flow (doc/flow.md). The real-number model has its own
+targets outside CI: `make redundancy-check` (finding R4), `make clipping-check` (finding R7),
+`make step-size` (the LMS step against weight noise) and `make plots`, which redraws the
+datasheet's model plots. `make crossings` runs the blocks' benches once at six crossings of
+the specification's ranges outside the locked corners (about 9 minutes on 8 cores with
+`make -j6 crossing-runs`) and writes build/crossings/table.md.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every bench and row against the
 specification's limits in signoff/phacal.limits.toml and signoff/comparator.limits.toml
-(locked copies). Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending, which CI prints.
+(locked copies). Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen, and on its own
-for the real-number model's testbench), xschem, Magic, netgen, KLayout with its Python module
-($PYTHON_EXE, for the layout picture), Tcl 8.6, Python 3 with numpy and pytest, matplotlib for
-`make plots` only, and the sky130A PDK under PDK_ROOT.
+It also needs ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen, and on its own for
+the model's testbench and logic_bench), Icarus Verilog (reset_test and the flow's workload),
+xschem, Magic, netgen, KLayout with its Python module ($PYTHON_EXE, for the layout picture),
+OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, Tcl 8.6, Python 3
+with numpy and pytest, matplotlib for `make plots` only, and the sky130A PDK under PDK_ROOT.
 
 ## Layout of the repository
 
@@ -99,9 +103,10 @@ for the real-number model's testbench), xschem, Magic, netgen, KLayout with its 
 | xschem/ | Leaf cells: bootstrap_switch, dac, preamp, strongarm, sr_latch |
 | spice/ | comparator and sar_adc, the levels above the leaf cells |
 | layout/ | comparator.tcl for Magic, and the generator of the layout picture in doc/ |
-| rtl/ | Controller (sequencer, top) and the d_cosim wrapper |
+| rtl/ | Controller (sequencer, LMS engine, clock gate, top) and the d_cosim wrapper |
 | model/ | Real-number model of the samplers, DACs and comparator, and its testbench |
+| flow/ | The OpenROAD flow script of the controller, its constraints and its workload |
 | benches/ | ngspice decks, their post scripts and the spectrum module |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | tests/ | Unit tests, own cases and planted faults |
-| doc/ | Design notes and the design review table |
+| doc/ | Datasheet, design notes, the design review table and the plots |
