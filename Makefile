@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootstrap_switch dac preamp strongarm sr_latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
+RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 

@@ -210,12 +210,15 @@ module logic_bench;
       reference[k] = longint'($signed(NominalWeights[26 * (k - 1) +: 26]));
       if (factor[k] != 1.0) begin
         reference[k] = longint'($rtoi(real'(reference[k]) * factor[k]));
+        // The port changes 1 ns after the edge, as from a host flop. The weight flops sit
+        // behind a clock gate, and Verilator runs the bench's writes ahead of them.
         @(posedge clk);
+        #1;
         weight_select <= 4'(k - 1);
         weight_data <= 26'(reference[k]);
         weight_write <= 1'b1;
         @(posedge clk);
-        weight_write <= 1'b0;
+        #1 weight_write <= 1'b0;
       end
       previous_weight[k] = reference[k];
     end

@@ -9,6 +9,7 @@ namespace eval logic_bench {
         rtl/phacal_controller.sv
         rtl/phacal_sequencer.sv
         rtl/phacal_lms.sv
+        rtl/phacal_clock_gate.sv
     }
     variable parameters tests/cases/model_params_typical.txt
 

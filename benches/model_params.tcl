@@ -739,6 +739,7 @@ proc model_params::build_model {dir} {
     foreach file {
         model/phacal_model_tb.sv model/phacal_analog.sv
         rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
+        rtl/phacal_clock_gate.sv
     } {
         lappend sources [file join $root $file]
     }

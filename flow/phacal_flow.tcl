@@ -4,7 +4,7 @@
 namespace eval phacal_flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable design phacal_controller
-    variable rtl {rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv}
+    variable rtl {rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv}
     variable include_dirs {build/rtl}
     variable generated {build/rtl/phacal_weights.svh}
     variable corners {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
@@ -130,6 +130,8 @@ proc phacal_flow::write_config {run cores} {
     append text "export VERILOG_FILES = [join $sources]\n"
     if {[llength $includes]} { append text "export VERILOG_INCLUDE_DIRS = [join $includes]\n" }
     append text "export SYNTH_HDL_FRONTEND = slang\n"
+    # the kit's integrated clock gate in place of the behavioural latch and AND
+    append text "export VERILOG_DEFINES = -D PHACAL_KIT_CLOCK_GATE\n"
     append text "export SYNTH_ARGS =\n"
     append text "export SYNTH_OPERATIONS_ARGS = -noabc\n"
     set sdc [require [file join $root flow phacal.sdc] constraints]

@@ -98,28 +98,38 @@ module phacal_lms (
     end
   end
 
-  // step, verdict and DOUT at the end of cycle 29
+  // Clock gates. The step and DOUT load once a frame and the weights at most once a frame or
+  // on a register-port write, so their flops only see the edges where they can load. Both
+  // gates stay open in reset: a reset held low from time 0 has no falling edge, and
+  // simulators then apply it only on a clock edge.
+  logic frame_clk, weight_clk;
   logic update_pending;
   logic signed [StepWidth-1:0] update_step;
 
+  phacal_clock_gate frame_gate (.clk, .enable(frame_done || !rst_n), .gated_clk(frame_clk));
+  phacal_clock_gate weight_gate (.clk, .enable(update_pending || weight_write || !rst_n),
+                                 .gated_clk(weight_clk));
+
+  // step, verdict and DOUT at the end of cycle 29
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) update_pending <= 1'b0;
+    else        update_pending <= frame_done && accept;
+  end
+
+  always_ff @(posedge frame_clk or negedge rst_n) begin
     if (!rst_n) begin
-      update_pending <= 1'b0;
-      update_step    <= '0;
-      dout           <= '0;
-    end else begin
-      update_pending <= frame_done && accept;
-      if (frame_done) begin
-        update_step <= step_value;
-        if (rounded_out > 511)       dout <= 10'sd511;
-        else if (rounded_out < -512) dout <= -10'sd512;
-        else                         dout <= rounded_out[9:0];
-      end
+      update_step <= '0;
+      dout        <= '0;
+    end else if (frame_done) begin
+      update_step <= step_value;
+      if (rounded_out > 511)       dout <= 10'sd511;
+      else if (rounded_out < -512) dout <= -10'sd512;
+      else                         dout <= rounded_out[9:0];
     end
   end
 
   // weights: the update in cycle 30, and the register port, which wins over the update
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge weight_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < Decisions; k++) weight[k] <= $signed(NominalWeights[26*k +: 26]);
     end else begin

@@ -9,7 +9,8 @@ testConstraint weights [file readable [file join $root build rtl phacal_weights.
 proc reset_copy {folder {patch ""}} {
     global root
     foreach path {benches/reset_test.sv benches/reset_test.tcl rtl/phacal_controller.sv
-                  rtl/phacal_sequencer.sv rtl/phacal_lms.sv build/rtl/phacal_weights.svh} {
+                  rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv
+                  build/rtl/phacal_weights.svh} {
         file mkdir [file join $folder [file dirname $path]]
         file copy -force [file join $root $path] [file join $folder $path]
     }
