@@ -29,6 +29,15 @@ if {$::env(PHACAL_VCD) eq ""} {
     report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
     report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+    # The engine's two clock gates. OpenSTA times each enable against the rising edge at the
+    # gate's CLK pin with the cell's setup and hold arcs, as a clock-gating check.
+    set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
+    if {[llength $gates] != 2} { error "timing.tcl: [llength $gates] clock gates in the netlist, 2 expected" }
+    set enables {}
+    foreach gate $gates { lappend enables [get_pins [get_full_name $gate]/GATE] }
+    report_checks -to $enables -path_delay max -format full_clock_expanded -digits 3
+    report_checks -to $enables -path_delay min -format full_clock_expanded -digits 3
     set setup [worst_slack -max]
     set hold [worst_slack -min]
     if {abs($setup) > 1e6 || abs($hold) > 1e6} { error "timing.tcl: no constrained path at $::env(PHACAL_CORNER)" }
