@@ -10,6 +10,7 @@ namespace eval phacal_flow {
     variable corners {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
     variable typical sky130_fd_sc_hd__tt_025C_1v80.lib
     variable frames 200
+    variable clock_gates 2
 }
 
 # figures file
@@ -162,6 +163,7 @@ proc phacal_flow::main {} {
     variable corners
     variable typical
     variable frames
+    variable clock_gates
     set start [clock seconds]
 
     foreach name {PDK_ROOT FLOW_HOME} {
@@ -233,6 +235,7 @@ proc phacal_flow::main {} {
         set ::env(PHACAL_SPEF) $spef
         set ::env(PHACAL_SDC) [file join $root flow phacal.sdc]
         set ::env(PHACAL_VCD) [expr {$corner eq "typical" ? $vcd : ""}]
+        set ::env(PHACAL_CLOCK_GATES) $clock_gates
         set ::env(PHACAL_FIGURES) $figures
         run_logged [file join $run timing_$corner.log] sta -no_init -no_splash -exit \
             [file join $root flow timing.tcl]

@@ -1,9 +1,9 @@
 # Sign-off timing and power of the routed controller at one Liberty corner, run by OpenSTA
 #
 # flow/phacal_flow.tcl sets PHACAL_CORNER, PHACAL_LIBERTY, PHACAL_NETLIST, PHACAL_SPEF,
-# PHACAL_SDC, PHACAL_VCD (empty for timing alone) and PHACAL_FIGURES, the file of
-# "name value" lines that it reads back.
-foreach name {PHACAL_CORNER PHACAL_LIBERTY PHACAL_NETLIST PHACAL_SPEF PHACAL_SDC PHACAL_VCD PHACAL_FIGURES} {
+# PHACAL_SDC, PHACAL_VCD (empty for timing alone), PHACAL_CLOCK_GATES (how many kit clock gates
+# the netlist must hold) and PHACAL_FIGURES, the file of "name value" lines that it reads back.
+foreach name {PHACAL_CORNER PHACAL_LIBERTY PHACAL_NETLIST PHACAL_SPEF PHACAL_SDC PHACAL_VCD PHACAL_CLOCK_GATES PHACAL_FIGURES} {
     if {![info exists ::env($name)]} { error "timing.tcl: $name is not set" }
 }
 
@@ -30,14 +30,18 @@ if {$::env(PHACAL_VCD) eq ""} {
     report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
     report_check_types -max_slew -max_capacitance -max_fanout -violators
 
-    # The engine's two clock gates. OpenSTA times each enable against the rising edge at the
-    # gate's CLK pin with the cell's setup and hold arcs, as a clock-gating check.
+    # Clock gates. OpenSTA times each enable against the rising edge at the gate's CLK pin
+    # with the cell's setup and hold arcs, as a clock-gating check.
     set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
-    if {[llength $gates] != 2} { error "timing.tcl: [llength $gates] clock gates in the netlist, 2 expected" }
-    set enables {}
-    foreach gate $gates { lappend enables [get_pins [get_full_name $gate]/GATE] }
-    report_checks -to $enables -path_delay max -format full_clock_expanded -digits 3
-    report_checks -to $enables -path_delay min -format full_clock_expanded -digits 3
+    if {[llength $gates] != $::env(PHACAL_CLOCK_GATES)} {
+        error "timing.tcl: [llength $gates] clock gates in the netlist, $::env(PHACAL_CLOCK_GATES) expected"
+    }
+    if {[llength $gates]} {
+        set enables {}
+        foreach gate $gates { lappend enables [get_pins [get_full_name $gate]/GATE] }
+        report_checks -to $enables -path_delay max -format full_clock_expanded -digits 3
+        report_checks -to $enables -path_delay min -format full_clock_expanded -digits 3
+    }
     set setup [worst_slack -max]
     set hold [worst_slack -min]
     if {abs($setup) > 1e6 || abs($hold) > 1e6} { error "timing.tcl: no constrained path at $::env(PHACAL_CORNER)" }

@@ -108,8 +108,9 @@ proc write_sdc {path period} {
     close $handle
 }
 
-proc run_timing {folder vcd {sdc ""}} {
+proc run_timing {folder vcd {sdc ""} {gates 0}} {
     global cases root
+    set ::env(PHACAL_CLOCK_GATES) $gates
     set ::env(PHACAL_CORNER) test
     set ::env(PHACAL_LIBERTY) $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
     set ::env(PHACAL_NETLIST) [file join $cases pair.v]
@@ -129,6 +130,12 @@ test timing_pair {setup slack near the period and hold slack near one clock-to-Q
     set hold [dict get $figures hold_slack_ns]
     list [expr {$setup > 98.0 && $setup < 100.0}] [expr {$hold > 0.0 && $hold < 1.5}]
 } -cleanup {removeDirectory timing_pair} -result {1 1}
+
+test timing_gates_missing {a netlist without the clock gates that the flow expects fails} -setup {
+    set folder [makeDirectory timing_gates]
+} -body {
+    list [catch {run_timing $folder "" "" 2} message] [string match "*0 clock gates in the netlist, 2 expected*" $message]
+} -cleanup {removeDirectory timing_gates} -result {1 1}
 
 test power_total {the power figure is report_power's total in uW} -setup {
     set folder [makeDirectory power_total]
