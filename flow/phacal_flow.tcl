@@ -10,7 +10,7 @@ namespace eval phacal_flow {
     variable corners {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
     variable typical sky130_fd_sc_hd__tt_025C_1v80.lib
     variable frames 200
-    variable clock_gates 2
+    variable clock_gates 3
 }
 
 # figures file

@@ -39,23 +39,34 @@ module phacal_sequencer (
 
   logic [4:0]  cycle;
   logic [11:0] bits_a, bits_b;
+  logic        codes_due, code_clk;
 
-  // frame counter, sampling and raw codes on the rising edge
+  assign codes_due = (cycle == 5'(Update - 1));
+
+  // frame counter and sampling on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle      <= '0;
       sample     <= 1'b1;
       frame_done <= 1'b0;
-      code_a     <= '0;
-      code_b     <= '0;
     end else begin
       cycle      <= cycle + 5'd1;
       sample     <= (cycle == 5'd31) || (cycle < 5'(LastTrack));
-      frame_done <= (cycle == 5'(Update - 1));
-      if (cycle == 5'(Update - 1)) begin
-        code_a <= bits_a;
-        code_b <= bits_b;
-      end
+      frame_done <= codes_due;
+    end
+  end
+
+  // The raw codes load once a frame, so they get their own clock gate, open in reset as the
+  // engine's are.
+  phacal_clock_gate code_gate (.clk, .enable(codes_due || !rst_n), .gated_clk(code_clk));
+
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_a <= '0;
+      code_b <= '0;
+    end else if (codes_due) begin
+      code_a <= bits_a;
+      code_b <= bits_b;
     end
   end
 
