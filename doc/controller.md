@@ -124,14 +124,16 @@ decoding, which the converter bench checks.
 
 ## Clock gating
 
-The weights, the update step and DOUT load at most once a frame, so their flops are clocked
-through gates and see only the edges at which they can load. Every other flop (the sequencer,
-dA, dB, the weight sum, update_pending) loads in most cycles and stays on CLK.
+The weights, the update step, DOUT and the raw codes load at most once a frame, so their
+flops are clocked through gates and see only the edges at which they can load. Every other
+flop (the rest of the sequencer, dA, dB, the weight sum, update_pending) loads in most cycles
+and stays on CLK.
 
-| Gate | Flops | Enable |
-|---|---|---|
-| weight_gate | w1 to w12 (312) | update_pending, weight_write, or reset |
-| frame_gate | Update step and DOUT (44) | frame_done, or reset |
+| Gate | Module | Flops | Enable |
+|---|---|---|---|
+| weight_gate | `phacal_lms` | w1 to w12 (312) | update_pending, weight_write, or reset |
+| frame_gate | `phacal_lms` | Update step and DOUT (44) | frame_done, or reset |
+| code_gate | `phacal_sequencer` | code_a and code_b (24) | Cycle 28, or reset |
 
 Each gate (`phacal_clock_gate`) is a latch that is open while CLK is low, followed by an AND
 with CLK. The latch holds the enable through the high phase, so a gated flop gets the rising
@@ -143,10 +145,10 @@ Both gates stay open during reset. A reset that is low from time 0 has no fallin
 the simulators then apply a flop's asynchronous reset only at a clock edge. With the gates
 closed in reset the weights came out of it at 0 in Verilator (section Design failures).
 
-The flow maps the gate to the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), which
+The flow maps each gate to the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), which
 holds the same latch and AND. flow/phacal_flow.tcl defines PHACAL_KIT_CLOCK_GATE for
-synthesis, which selects that cell in rtl/phacal_clock_gate.sv, and every simulation uses the
-behavioural form. tests/clock_gate.test runs both forms with an enable from a flop every
+synthesis, which selects that cell in rtl/phacal_clock_gate.sv, and every RTL simulation uses
+the behavioural form. tests/clock_gate.test runs both forms with an enable from a flop every
 fourth cycle and an enable pulse in the high phase. It expects ten gated edges, each loading
 the count from before its edge, and it checks that a latch open in the high phase is caught.
 
@@ -154,8 +156,8 @@ Note that a gated flop samples its inputs one simulation step after the flops on
 testbench that changes an engine input with a blocking assignment at the rising edge changes
 it before the gated flops have sampled it, and Verilator runs the nonblocking assignments of
 an initial block as blocking ones. logic_bench therefore drives the register port 1 ns after
-the edge, as a host flop would. The engine's other inputs come from flops on CLK, or, in the
-converter bench, from the analog side through the d_cosim wrapper.
+the edge, as a host flop would. Every other input of the gated flops comes from a flop, except
+mu_shift, which logic_bench sets only in reset and the d_cosim wrapper ties off.
 
 ## Step size
 
@@ -264,9 +266,9 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 | Reset test | `signoff sim signoff/phacal.toml reset_test` | 386a6b3, e601fad and 69bc894 | unknown_outputs = 0, row logic_reset_unknowns met |
 | Converter | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 386a6b3 and e601fad, same figures | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 494 and -494 over range |
 | Logic fault | logic_bench on a patched copy, above | adc9966 | reference_failures = 171661, convergence_failures = 14 |
-| Logic bench with clock gates | `signoff sim signoff/phacal.toml logic_bench` | 0fb5e4f | failures = 0, every group 0, row logic_bench_failures met |
-| Reset test with clock gates | `signoff sim signoff/phacal.toml reset_test` | 8f38084 (same RTL as 0fb5e4f) | unknown_outputs = 0, row logic_reset_unknowns met |
-| Logic fault with clock gates | logic_bench on a copy of commit 3f70478 with the patch applied, build/rtl copied and not remade | 3f70478 | reference_failures = 171585, convergence_failures = 14, row logic_bench_failures missed with 171599 |
+| Logic bench with clock gates | `signoff sim signoff/phacal.toml logic_bench` | 0fb5e4f (engine gates) and cfd9de7 (with the code gate), same figures | failures = 0, every group 0, row logic_bench_failures met |
+| Reset test with clock gates | `signoff sim signoff/phacal.toml reset_test` | 8f38084 (same RTL as 0fb5e4f) and cfd9de7 | unknown_outputs = 0, row logic_reset_unknowns met |
+| Logic fault with clock gates | logic_bench on a copy with the patch applied, build/rtl copied and not remade | 3f70478 and cfd9de7, same figures | reference_failures = 171585, convergence_failures = 14, row logic_bench_failures missed with 171599 |
 | Step size | `make step-size` | 69bc894 | table in section Step size. At 2845669, before the top-plate slope entered the model, the figures were within 0.002 LSB of these |
 
 The converter bench, the model benches and `make step-size` have not been run since the clock

@@ -1,8 +1,8 @@
 # Controller layout flow
 
-The controller (`phacal_controller` with `phacal_sequencer`, `phacal_lms` and its two
-`phacal_clock_gate` instances, without the d_cosim wrapper) is taken from its RTL to a routed sky130hd layout by the stock OpenROAD-flow-scripts
-flow, which is driven by one Tcl script. The same script then times the routed netlist with
+The controller (`phacal_controller` with `phacal_sequencer`, `phacal_lms` and three
+`phacal_clock_gate` instances, without the d_cosim wrapper) is taken from its RTL to a routed
+sky130hd layout by the stock OpenROAD-flow-scripts flow, which is driven by one Tcl script. The same script then times the routed netlist with
 OpenSTA at the slow and the fast Liberty corner, one at a time, and reports the power of a
 simulated workload at typical.
 
@@ -45,13 +45,12 @@ Synthesis runs with `-noabc` in its coarse script (SYNTH_OPERATIONS_ARGS), which
 out the stock Kogge-Stone carry map. The clock is 125 ns, so a slower carry in the 34-bit
 update adders costs nothing. On the engine's first cut (twelve learnt weights) this gave
 9,828 cells in place of 11,955 with SYNTH_ARGS = -noabc and the stock map. The engine with
-nine learnt weights synthesised to 8,340 cells, 540 of them flops. With its clock gates it
-synthesises to 8,372 cells, the same 540 flops and two sky130_fd_sc_hd__dlclkp_1.
+nine learnt weights synthesised to 8,340 cells, 540 of them flops. With the clock gates it
+synthesises to 8,311 cells, the same 540 flops and three sky130_fd_sc_hd__dlclkp_1.
 
 The script defines PHACAL_KIT_CLOCK_GATE for synthesis (VERILOG_DEFINES), which makes
 rtl/phacal_clock_gate.sv instantiate the kit's integrated clock gate in place of its
-behavioural latch and AND. Without the define the gate would synthesise to a latch and a plain
-AND gate that the clock tree builder and OpenSTA know nothing special about.
+behavioural latch and AND.
 
 The LMS engine dominates the area. Each of the nine learnt weights has its own update and
 saturation logic, because the update moves every changed weight at once, and two 12-way
@@ -83,24 +82,25 @@ the register interface gains is constrained without an edit.
 
 ## Clock gates
 
-The engine gates the clock of its weights (312 flops) and of its update step and DOUT
-(44 flops), as described in the controller notes (section Clock gating). TritonCTS treats the
-two gates as sinks of the CLK tree (it lists them as macro sinks), builds a tree of its own
-behind each of them, and balances the latency of the gated flops against the 184 flops on CLK
-with delay buffers near the root. Three of those buffers sit ahead of the sequencer's flops,
-which now get the clock 2.34 ns after the port at the slow corner. The 5 ns bound on the
-analog controls has 0.9 ns less slack than in the run without gates, and we take the extra
-latency to be the cause.
+The controller gates the clock of the LMS weights (312 flops), of the update step and DOUT
+(44 flops) and of the raw codes (24 flops), as described in the controller notes (section
+Clock gating). TritonCTS treats the three gates as sinks of the CLK tree (it lists them as
+macro sinks), builds a tree of its own behind each of them, and balances the latency of the
+gated flops against the 160 flops left on CLK with delay buffers near the root. Three of those
+buffers sit ahead of the sequencer's flops, which now get the clock 2.34 ns after the port at
+the slow corner. The 5 ns bound on the analog controls has 0.7 ns less slack than in the run
+without gates, and we take the extra latency to be the cause.
 
-OpenSTA propagates the clock through the gate's CLK-to-GCLK arc, so the gated flops are timed
+OpenSTA propagates the clock through each gate's CLK-to-GCLK arc, so the gated flops are timed
 with the latency of the gate and the tree behind it. It times each enable against the rising
 edge at the gate's CLK pin with the cell's setup_rising and hold_rising arcs, and reports it as
 a clock-gating check end point. These checks are part of setup_slack_ns and hold_slack_ns,
-and flow/timing.tcl reports the worst of them on their own at each corner. It fails unless the
-routed netlist holds exactly the two kit gates, so a flow that lost the define cannot pass. No
-enable is held constant, so no gated flop goes untimed.
+and flow/timing.tcl also reports the worst of them on their own at each corner. It fails
+unless the routed netlist holds exactly three kit gates (the count is set in
+flow/phacal_flow.tcl), so a flow that lost the define cannot pass. No enable is held constant,
+so no gated flop goes untimed.
 
-
+## Corners and derate
 
 The flow repairs both corners at once (CORNERS = slow fast) with the kit's
 sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 Liberty files. They are the
@@ -127,56 +127,55 @@ latch does. The script fails if the routed netlist drives an unknown output afte
 gives fewer than 197 frames. OpenSTA reads the VCD (read_vcd) with the typical Liberty
 (sky130_fd_sc_hd__tt_025C_1v80) and the routed parasitics, and logic_power_uw is its
 report_power total. The random decisions keep the datapath busier than a converged engine
-on a real input would, although most of the power is the clock (see below).
+on a real input would.
 
 ## Results
 
-| Figure | Value |
-|---|---|
-| Figure | With clock gates | Without |
-|---|---|---|
-| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.746 | 1.622 |
-| hold_slack_ns (fast) | 0.360 | 0.480 |
-| setup and hold slack at slow | 0.746, 0.591 | 1.622, 0.761 |
-| setup and hold slack at fast | 3.225, 0.360 | 3.547, 0.480 |
-| route_violations | 0 | 0 |
-| logic_power_uw | 306.2 | 569.8 |
-| flow_seconds on 2 cores | 803 | 691 |
+| Figure | Three gates | Two gates | No gates |
+|---|---|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.906 | 0.746 | 1.622 |
+| hold_slack_ns (fast) | 0.490 | 0.360 | 0.480 |
+| setup and hold slack at slow | 0.906, 0.684 | 0.746, 0.591 | 1.622, 0.761 |
+| setup and hold slack at fast | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
+| route_violations | 0 | 0 | 0 |
+| logic_power_uw | 299.2 | 306.2 | 569.8 |
+| flow_seconds on 2 cores | 598 | 803 | 691 |
+| Cells after synthesis | 8,311 | 8,372 | 8,340 |
 
-Both columns come from `signoff sim signoff/phacal.toml flow` with NUM_CORES = 2, the gated
-one at commit 0fb5e4f and the other at commit 120d2ac. Signoff read logic_setup_slack,
-logic_hold_slack and logic_route_violations as met and printed logic_power. Later commits
-changed only the tests, the documents and what flow/timing.tcl reports. The core is 460 um by
-457 um (210,000 um2). The gated design synthesised to 8,372 cells, and the routed netlist (6_final.v,
-which lists no fill, tap or diode cells) holds 9,343, with 575 dlygate4sd3 among them for the
-0.5 ns hold margin. The final antenna check of the flow is empty.
+Every column comes from `signoff sim signoff/phacal.toml flow` with NUM_CORES = 2: the
+present design (weights, update step, DOUT and raw codes gated) at commit cfd9de7, the engine's
+two gates alone at commit 0fb5e4f, and the design before gating at commit 120d2ac. Signoff read
+logic_setup_slack, logic_hold_slack and logic_route_violations as met and printed logic_power
+each time. The core is 460 um by 457 um (210,000 um2). At commit cfd9de7 the routed netlist
+(6_final.v, which lists no fill, tap or diode cells) holds 9,314 cells, with 601 dlygate4sd3
+among them for the 0.5 ns hold margin, and the flow's last antenna check (drt_antennas.log) is
+empty. The worst hold slack is weight_data[23] into a weight flop at fast, the path of the
+earlier hold miss below. In the run with two gates it was instead the loop of an update-step
+flop through its own enable multiplexer, 0.360 ns at fast, met but short of the flow's 0.5 ns
+margin.
 
-The worst hold slack of the gated run is the loop of an update-step flop through its own
-enable multiplexer, 0.360 ns at fast. It is met but short of the flow's 0.5 ns margin, and we
-have not checked the flow's own figure for that path.
-
-The clock-gate checks of the same routed netlist, from flow/timing.tcl of commit a7cfb81 run
-by hand on the results of that run, are below. The setup check is the register port into the
-weight gate, and the hold check the reset synchroniser into the frame gate.
+The clock-gate checks that flow/timing.tcl reports in the same run at commit cfd9de7 are
+below. The worst of them, setup and hold alike, is the register port's weight_write into the
+weight gate.
 
 | Corner | Worst enable setup slack (ns) | Worst enable hold slack (ns) |
 |---|---|---|
-| slow | 97.270 | 1.821 |
-| fast | 99.017 | 0.540 |
+| slow | 97.456 | 2.088 |
+| fast | 99.094 | 1.047 |
 
 Before the gates, most of the power was the clock. Every one of the 540 flops was clocked on
 every cycle, and in an earlier run (commit 8201aa5, 565.6 uW) the clock tree and the flops' own
 clock pins took 74% of the total (clock 41%, sequential 33%), although the weights change at
-most once a frame. With the weights, the update step and DOUT behind gates, 184 flops and the
-two gates see every edge. The power falls by 46% to 306.2 uW, of which the clock takes 27.5%
-(84.1 uW), the flops 23.5% (71.9 uW) and the logic 49.1% (150.2 uW). We have not broken the logic
-share down further. dA, dB and the weight sum stay on CLK because they load in 24 of the 32
-cycles.
+most once a frame. Now 160 flops and the three gates see every edge. The power falls by 47%
+to 299.2 uW, of which the clock takes 26.9% (80.4 uW), the flops 21.4% (64.0 uW) and the logic
+51.7% (154.8 uW). We have not broken the logic share down further. dA, dB and the weight sum
+stay on CLK because they load in 24 of the 32 cycles, and the sequencer's decision registers
+move on most falling edges.
 
-The run takes 11 to 12 minutes on 2 cores, past the 10 minutes that the verification plan
-gives the flow, so the bench is given 25. The detailed router takes most of it: about
-4 minutes for the first route and 3 more for the one round of antenna repair after it, which
-routes again.
+The run takes 10 to 14 minutes on 2 cores (598 s, 691 s and 803 s above), around the
+10 minutes that the verification plan gives the flow, so the bench is given 25. The detailed
+router takes most of it, with the first route and one round of antenna repair after it, which
+routes again (6.8 minutes together at commit cfd9de7).
 
 ## Failures met on the way
 
