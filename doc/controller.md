@@ -141,7 +141,7 @@ edge that ends every cycle in which its enable was high, and no pulse or runt ed
 enable that moves while CLK is high. The flops keep their own load conditions behind the
 gate, so the gate only removes edges at which they would have held.
 
-Both gates stay open during reset. A reset that is low from time 0 has no falling edge, and
+Every gate stays open during reset. A reset that is low from time 0 has no falling edge, and
 the simulators then apply a flop's asynchronous reset only at a clock edge. With the gates
 closed in reset the weights came out of it at 0 in Verilator (section Design failures).
 
