@@ -89,7 +89,10 @@ macro sinks), builds a tree of its own behind each of them, and balances the lat
 gated flops against the 160 flops left on CLK with delay buffers near the root. Three of those
 buffers sit ahead of the sequencer's flops, which now get the clock 2.34 ns after the port at
 the slow corner. The 5 ns bound on the analog controls has 0.7 ns less slack than in the run
-without gates, and we take the extra latency to be the cause.
+without gates, and we take the extra latency to be the cause. With
+`-delay_buffer_derate 0` added to the tree builder's arguments (CTS_ARGS, on a copy of commit
+3f70478) it still inserted six delay buffers, so that run was stopped in detailed routing and
+the flow keeps the stock arguments.
 
 OpenSTA propagates the clock through each gate's CLK-to-GCLK arc, so the gated flops are timed
 with the latency of the gate and the tree behind it. It times each enable against the rising
