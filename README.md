@@ -20,46 +20,56 @@ and gives DOUT. doc/datasheet.md describes its use, pins and results.
 ## Results
 
 All figures come from one CI run (`.ci/run`, CI=true, empty HOME) on a clean clone of commit
-dca499c (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
-signoff/phacal.toml. The comparator (preamplifier, StrongARM latch, SR latch and clock gate) is
-drawn in layout/comparator.tcl, and every comparator figure below, in both configurations,
-comes from its extracted layout (capacitance only). The switches and DACs are still schematics
-with junction areas and estimated wire loads, so the sampler, DAC and converter figures come
-from those schematics with the extracted comparator in place. signoff/comparator.toml read
-SIGNOFF PASS (DRC and LVS clean, 5408 um2, its row met, the layout fault caught), and
-signoff/phacal.toml read SIGNOFF OPEN: every row below that has a figure was met, and the rest
-are on signoff/pending. signoff's own table for signoff/phacal.toml labels every row "met on
-the schematic", even for the comparator rows that it simulates on the extraction; that is a
-tool row of signoff/pending, and .ci/run checks that the extraction was simulated.
+294d9a5 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
+signoff/phacal.toml. Both read SIGNOFF PASS: every binding row below was met, the four planted
+faults were caught, and the comparator is DRC and LVS clean (5408 um2). The comparator
+(preamplifier, StrongARM latch, SR latch and clock gate) is drawn in layout/comparator.tcl, and
+every comparator figure comes from its extracted layout (capacitance only). The switches and
+DACs are still schematics with junction areas and estimated wire loads, so the sampler, DAC
+and converter figures come from those schematics with the extracted comparator in place. The
+calibrated SNDR comes from the real-number model with parameters from those circuits' block
+runs at the same corner. signoff's own table labels the comparator's and the model's rows
+"met on the schematic"; both labels are tool rows of signoff/pending, and .ci/run checks that
+the extraction and the model were what ran.
 
 | Row | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|---|
-| Converter error, six DC inputs, both conversions, nominal weights | at most 2 LSB | schematic, extracted comparator | 0.183 | 0.291 | 0.456 |
+| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56 (stretch 59) | model | | 60.20 | |
+| Model against transistors, six DC inputs (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.90 |
+| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.183 | 0.291 | 0.456 |
 | Over-range frames without the end codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
-| Analog supply plus reference power, 250 kS/s, double conversion | at most 15 uW | schematic, extracted comparator | 11.89 | | |
-| Comparator offset sigma, 30 mismatch samples | at most 5 mV | extracted | 3.72 | 3.76 | 4.16 |
-| Comparator input noise (.noise estimate) | at most 0.4 mV rms | extracted | 0.233 | 0.197 | 0.263 |
-| Same, worse of -40 and 85 C (own row) | at most 0.4 mV rms | extracted | 0.253 | 0.241 | 0.263 |
-| Comparator decision time, 1 mV | at most 15 ns | extracted | 2.48 | 6.10 | 2.35 |
-| Same, in signoff/comparator.toml | at most 15 ns | extracted | 2.49 | 6.13 | 2.29 |
-| Sampled-value SFDR, 0 dBFS near Nyquist | at least 66 dBc | schematic | 98.9 | 105.4 | 98.0 |
-| S - a with the comparator on the top plates (own row) | at least 1.10 V | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
-| DAC settling to 0.25 LSB after step 1 and the restore (own row) | at most 31.25 ns | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
-| Largest gate-source, gate-drain, drain-source voltage in the switches, worse of -40 and 85 C (own rows) | at most 1.98 V | schematic | 1.8841 | 1.9184 | 1.9363 |
-| Comparator energy a decision (stretch) | at most 300 fJ | extracted | 1432 (missed) | | |
-| Calibrated SNDR, model, worst of 20 seeds | at least 56 dB | model | | not built | |
-| Model against transistors | within 1 LSB | | not built | | |
-| Controller bench, reset test, flow slack and routing | | | not built | | |
+| Analog supply plus reference power, 250 kS/s, double conversion (uW) | at most 15 | schematic, extracted comparator | 11.89 | | |
+| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 3.72 | 3.76 | 4.16 |
+| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.233 | 0.197 | 0.263 |
+| Same, worse of -40 and 85 C (own row) | at most 0.4 | extracted | 0.253 | 0.241 | 0.263 |
+| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.48 | 6.10 | 2.35 |
+| Same, in signoff/comparator.toml (ns) | at most 15 | extracted | 2.49 | 6.13 | 2.29 |
+| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 98.9 | 105.4 | 98.0 |
+| S - a with the comparator on the top plates (own row, V) | at least 1.10 | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
+| DAC settling to 0.25 LSB after step 1 and the restore (own row, ns) | at most 31.25 | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
+| Largest gate-source, gate-drain, drain-source voltage in the switches, worse of -40 and 85 C (own rows, V) | at most 1.98 | schematic | 1.8841 | 1.9184 | 1.9363 |
+| Comparator energy a decision (stretch, fJ) | at most 300 | extracted | 1432 (missed) | | |
 
-The largest switch voltage at every corner came at -40 C (gate-drain at ff_1v98_85C). These
-peaks are kicks a few tens of ps wide: at the crossing with the least margin
-(ss_1v98_m40C_low) a run of the sampler at a 0.01 ns step read 1.9496 V where the bench's own
-step reads 1.9429 V, and the peak had not settled with the step (doc/sampler.md). CI took 4 min 46 s of wall
-time on 8 cores, 20 s of it for the build and the unit tests.
+| Controller row | Limit | Source | Figure |
+|---|---|---|---|
+| logic_bench failures (RTL around the model, Verilator) | 0 | RTL and model | 0 |
+| reset_test unknown outputs (Icarus) | 0 | RTL | 0 |
+| Setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.668 |
+| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.489 |
+| Route violations | 0 | routed sky130hd netlist | 0 |
+| Logic power on a simulated workload (uW, reported) | none | routed netlist, OpenSTA | 308.6 |
 
-The same design was also run once, outside CI, at six crossings of the specification's ranges
-(`make crossings`, doc/design_notes.md, section Crossings): every row held except the energy
-stretch row.
+The calibration bench printed one seed (ember) as a miss of its own convergence check (w1
+0.112 LSB from its target against 0.1 LSB), with 60.27 dB. With exact weights and no noise the
+model gave 60.29 dB against 60.25 dB from the spectrum module's prediction. The converter
+bench's DOUT matched the raw codes decoded in its post script in every frame at every corner.
+CI took 17 min 14 s of wall time on 8 cores, 39 s of it for the build and the unit tests; the
+OpenROAD flow (625 s) was the longest bench. doc/datasheet.md has the plots and the notes on
+these figures.
+
+The same analog design was also run once, outside CI, at six crossings of the specification's
+ranges (`make crossings`, doc/design_notes.md, section Crossings): every row held except the
+energy stretch row.
 
 ## Use
 

@@ -17,8 +17,8 @@ Apply the supplies, the 1.2 V reference and the 1 uA bias sink, run CLK at 8 MHz
 RST_N low for at least one CLK cycle. Reset is asserted asynchronously and released on a
 rising edge of CLK through two flops. A frame takes 32 CLK cycles, so one result comes every
 4 us. The first frame after reset is a warm-up frame, and VALID first rises in the second
-frame. VALID is then high for one CLK cycle a frame, and DOUT, CODE_A and CODE_B hold the
-results of that frame until the next VALID.
+frame. VALID is then high for one CLK cycle a frame (cycle 30). DOUT, CODE_A and CODE_B
+change one cycle before VALID rises and then hold that frame's results for a whole frame.
 
 DOUT is two's complement in LSB of 2.4 V/1024 = 2.344 mV and saturates at -512 and 511. The
 usable input is +/-(S - a), about +/-1.13 V differential at typical (a -1 dBFS sine is
@@ -86,7 +86,53 @@ preamplifier tail runs only in the low half of each cycle that ends in a decisio
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from one CI run (`.ci/run` with CI=true and an empty HOME) on a clean
+clone of commit 294d9a5 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and
+signoff/phacal.toml. Both read SIGNOFF PASS. The Source column says where each figure comes
+from: the extracted layout of the comparator (capacitance only), the schematics of the
+switches and DACs with the extracted comparator in place, the real-number model with its
+parameters from those circuits' block runs at the same corner, or the controller's RTL and its
+routed netlist. signoff labels the comparator's and the model's rows "on the schematic" in its
+own table, which is wrong for both and is listed in signoff/pending as a tool row.
+
+| Figure | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|---|---|
+| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56, stretch 59 | model | | 60.20 | |
+| Model against transistors, six DC inputs, both conversions, same weights (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.90 |
+| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.18 | 0.29 | 0.46 |
+| Over-range frames at +/-1.25 V without the end codes | 0 | schematic, extracted comparator | 0 | 0 | 0 |
+| DOUT against the raw codes decoded in the bench, frames that differ | | schematic, extracted comparator | 0 | 0 | 0 |
+| Analog supply plus reference power, 250 kS/s (uW) | at most 15 | schematic, extracted comparator | 11.89 | | |
+| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 3.72 | 3.76 | 4.16 |
+| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.233 | 0.197 | 0.263 |
+| Same, worse of -40 and 85 C (mV rms) | at most 0.4 | extracted | 0.253 | 0.241 | 0.263 |
+| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.48 | 6.10 | 2.35 |
+| Comparator energy a decision (fJ) | stretch, at most 300 | extracted | 1432 (missed) | | |
+| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 98.9 | 105.4 | 98.0 |
+| S - a with the comparator on the top plates (V) | at least 1.10 | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
+| DAC settling to 0.25 LSB after step 1 and the restore (ns) | at most 31.25 | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
+| Largest gate-source, gate-drain or drain-source voltage in the switches, worse of -40 and 85 C (V) | at most 1.98 | schematic | 1.884 | 1.918 | 1.936 |
+
+The rows held at the typical corner alone (power, energy) and at the slow corner alone
+(calibrated SNDR) are bound there by the specification. The comparator alone, in
+signoff/comparator.toml, read 2.49, 6.13 and 2.29 ns of decision time on its extraction, DRC
+and LVS clean, 5408 um2.
+
+| Controller figure | Limit | Source | Value |
+|---|---|---|---|
+| Self-checking bench around the model, failures | 0 | RTL and model (Verilator) | 0 |
+| Unknown outputs after reset | 0 | RTL (Icarus) | 0 |
+| Setup slack, worse of the slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.668 (slow) |
+| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.489 (fast) |
+| Route violations | 0 | routed sky130hd netlist | 0 |
+| Logic power on a 200-frame workload, typical Liberty (uW) | reported, not bound | routed netlist, OpenSTA | 308.6 |
+
+The calibration bench printed every seed between 60.20 and 60.45 dB. With exact weights and no
+noise the same model gave 60.29 dB, and the spectrum module predicted 60.25 dB for that weight
+set, both conversions and the rounding of DOUT, so the converter after calibration is held by
+its own quantization. The bench's own convergence check (every learnt weight within 0.1 LSB
+of the seed's true weight scaled by a_hat/a) missed one seed, ember, whose w1 ended 0.112 LSB
+away while its SNDR was 60.27 dB. That miss is printed and gates nothing.
 
 ## Plots
 
@@ -114,4 +160,29 @@ that `make gds` builds), 45.4 um by 119.2 um with the common-centroid input quad
 
 ## Notes on the figures
 
-@@NOTES@@
+The converter's blocks other than the comparator (the bootstrapped switches and the DACs) are
+not drawn yet, so their figures come from schematics with junction areas and estimated wire
+loads. The model holds the capacitors' mismatch but not the comparator's, and neither DAC
+settling nor metastability. Its agreement with the transistors at ff_1v98_85C (0.90 LSB against
+1 LSB) has little margin, since every difference there is a flip of decisions 11 and 12.
+
+The comparator energy stretch row is missed, with a best of 1432 fJ against 300 fJ. The 1 uA
+that the bench sinks through IBIAS costs 225 fJ a decision by itself, the latch, clock gate and
+SR latch about 296 fJ on the schematic, and the drawn wiring about 510 fJ. Three attempts are
+recorded in signoff/pending. The calibrated SNDR stretch row (59 dB) is met.
+
+The controller's logic power (308.6 uW on its workload) is far above the analog power. Most of
+it is the clock tree, the flops and the LMS engine's nine parallel update paths, at 8 MHz in
+sky130hd. The weight bank, the update step and DOUT, and the raw codes each sit behind a kit
+clock gate that opens only when they load, which brought the figure down from 569.8 uW
+(flow notes, section Clock gates). The flow's Liberty corners are the kit's ss at 1.60 V and 100 C and ff at 1.95 V and
+-40 C, the nearest that it has to the specification's ends, and both use the platform's one
+nominal extraction.
+
+The largest switch voltages are kicks a few tens of ps wide. At the crossing with the least
+margin (ss at 1.98 V and -40 C with low resistors and capacitors, outside CI) a sampler run at a
+0.01 ns step read 1.9496 V where the bench's own step reads 1.9429 V, and the peak had not
+settled with the step (doc/sampler.md, section Voltage rating).
+
+CI took 17 min 14 s of wall time on 8 cores, the OpenROAD flow being the longest bench at
+625 s.

@@ -137,25 +137,30 @@ target had (2026-12-21, schematic comparator, tail on through each conversion).
 
 ## CI time (finding R9)
 
-One whole CI run (`.ci/run` on a clean clone of commit dca499c, CI=true and an empty HOME,
-8 cores, 2026-12-22) took 4 min 46 s of wall time and about 1550 s of CPU. Building the
-netlists, the controller library, the weights and the comparator's GDS and running the unit
-tests took 20 s. signoff/comparator.toml took about 20 s (DRC, LVS, extraction, its row at
-three corners and the layout fault), and signoff/phacal.toml 240 s for its rows and 11 s for
-the planted fault. Each run's time in that CI run, from its run folder:
+One whole CI run (`.ci/run` on a clean clone of commit 294d9a5, CI=true and an empty HOME,
+8 cores, 2026-12-22) took 17 min 14 s of wall time. Building the netlists, the controller
+library, the weights and the comparator's GDS and running the unit tests took 39 s.
+signoff/comparator.toml took about 20 s, and signoff/phacal.toml 820 s for its rows and 166 s
+for its three planted faults. Each run's time in that CI run, from its run folder:
 
-| Bench | Runs a corner | Time a run |
+| Bench | Runs | Time a run |
 |---|---|---|
-| converter | 1 | 229 to 239 s |
-| sampler | 3 (the corner, -40 and 85 C) | 24 to 28 s |
-| comparator_offset | 30 samples | 4 to 8 s |
-| comparator_delay | 1 | 7 to 9 s |
-| dac_range | 1 | 4 to 5 s |
-| comparator_noise | 3 (the corner, -40 and 85 C) | about 1 s |
+| flow | 1 | 625 s |
+| agreement | 1 a corner | 285 to 295 s |
+| converter | 1 a corner | 251 to 255 s |
+| calibration | 1 (ss_1v62_m40C) | 152 s |
+| logic_bench | 1 | 50 s |
+| sampler | 3 a corner (the corner, -40 and 85 C) | 26 to 29 s |
+| comparator_delay | 1 a corner | 9 to 10 s |
+| comparator_offset | 30 samples a corner | 5 to 8 s |
+| dac_range | 1 a corner | 4 s |
+| comparator_noise | 3 a corner | about 1 s |
+| reset_test | 1 | under 1 s |
 
-The three converter runs dominate, so on a 2-core host the whole run should take about
-14 minutes, within the 30 minutes that CI aims at. This is an estimate from the CPU time, not
-a run on such a host.
+The flow and the six converter runs (three in the converter bench and three inside the
+agreement bench) set the time. The flow runs on 2 cores by default (NUM_CORES). The runs add
+up to about 70 minutes of CPU with the faults, so a 2-core host would need about 35 minutes,
+past the 30 that CI aims at. That is an estimate from the CPU time, not a run on such a host.
 
 ## Crossings
 

@@ -134,20 +134,24 @@ on a real input would.
 
 ## Results
 
-| Figure | Three gates | Two gates | No gates |
-|---|---|---|---|
-| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.906 | 0.746 | 1.622 |
-| hold_slack_ns (fast) | 0.490 | 0.360 | 0.480 |
-| setup and hold slack at slow | 0.906, 0.684 | 0.746, 0.591 | 1.622, 0.761 |
-| setup and hold slack at fast | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
-| route_violations | 0 | 0 | 0 |
-| logic_power_uw | 299.2 | 306.2 | 569.8 |
-| flow_seconds on 2 cores | 598 | 803 | 691 |
-| Cells after synthesis | 8,311 | 8,372 | 8,340 |
+| Figure | CI, 294d9a5 | Three gates | Two gates | No gates |
+|---|---|---|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.668 | 0.906 | 0.746 | 1.622 |
+| hold_slack_ns (fast) | 0.489 | 0.490 | 0.360 | 0.480 |
+| setup and hold slack at slow | 0.668, 0.761 | 0.906, 0.684 | 0.746, 0.591 | 1.622, 0.761 |
+| setup and hold slack at fast | 3.202, 0.489 | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
+| route_violations | 0 | 0 | 0 | 0 |
+| logic_power_uw | 308.6 | 299.2 | 306.2 | 569.8 |
+| flow_seconds on 2 cores | 625 | 598 | 803 | 691 |
+| Cells after synthesis | | 8,311 | 8,372 | 8,340 |
 
-Every column comes from `signoff sim signoff/phacal.toml flow` with NUM_CORES = 2: the
-present design (weights, update step, DOUT and raw codes gated) at commit cfd9de7, the engine's
-two gates alone at commit 0fb5e4f, and the design before gating at commit 120d2ac. Signoff read
+The first column is the flow bench of the whole CI run on a clean clone of commit 294d9a5
+(`signoff run signoff/phacal.toml`, other benches running beside it), with the engine's
+smallest step of 2^-5 and CAL_EN at the update edge, which came after the review of the amended
+engine (doc/design_review.rst, cases C2 and C4). The other columns come from
+`signoff sim signoff/phacal.toml flow` with NUM_CORES = 2: the three clock gates at commit
+cfd9de7, the engine's two gates alone at commit 0fb5e4f, and the design before gating at
+commit 120d2ac. The CI run's cell count was not read. Signoff read
 logic_setup_slack, logic_hold_slack and logic_route_violations as met and printed logic_power
 each time. The core is 460 um by 457 um (210,000 um2). At commit cfd9de7 the routed netlist
 (6_final.v, which lists no fill, tap or diode cells) holds 9,314 cells, with 601 dlygate4sd3

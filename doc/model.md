@@ -173,8 +173,10 @@ comparator, through `signoff sim`, at the commits named.
 ### Calibrated SNDR
 
 `signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on commit 8be3a5c gave a
-worst seed of 60.20 dB (lichen) against the specification's 56 dB. The weights started 1.10
-to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly because the measured
+worst seed of 60.20 dB (lichen) against the specification's 56 dB. The CI run on a clean clone
+of commit 294d9a5 gave the same worst seed, the same miss and the same block parameters, and
+the table below is that CI run's (the run of 8be3a5c was within 0.02 dB for every seed).
+The weights started 1.10 to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly because the measured
 injection is 0.56% below VREF Ca/Ctot at that corner (injection_gain 0.9944). Nineteen seeds
 ended within 0.1 LSB. Seed ember is printed as a miss: its w1 ended 0.112 LSB from the target,
 since w1 settles slowest and its residue after 200000 frames runs up to about 0.1 LSB, while
@@ -189,9 +191,9 @@ its SNDR was 60.27 dB.
 | ember | 60.27 | 0.112 | 1.29 |
 | fjord | 60.34 | 0.071 | 1.23 |
 | garnet | 60.44 | 0.036 | 1.36 |
-| heath | 60.34 | 0.031 | 1.44 |
+| heath | 60.33 | 0.031 | 1.44 |
 | indigo | 60.30 | 0.046 | 1.35 |
-| juniper | 60.23 | 0.042 | 1.13 |
+| juniper | 60.24 | 0.042 | 1.13 |
 | kestrel | 60.27 | 0.022 | 1.21 |
 | lichen | 60.20 | 0.055 | 1.26 |
 | marble | 60.28 | 0.050 | 1.10 |
@@ -201,7 +203,7 @@ its SNDR was 60.27 dB.
 | quartz | 60.27 | 0.041 | 1.16 |
 | rowan | 60.45 | 0.046 | 1.35 |
 | slate | 60.30 | 0.031 | 1.21 |
-| tamarack | 60.32 | 0.034 | 1.39 |
+| tamarack | 60.30 | 0.034 | 1.39 |
 
 With exact weights and no noise (seed amber's capacitors) the model gave 60.29 dB, and the
 spectrum module predicted 60.25 dB for the same weights, the two conversions and the rounding
@@ -215,7 +217,8 @@ block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, a sam
 ### Agreement with the transistors
 
 `signoff sim signoff/phacal.toml agreement --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C -j 2`
-on commit f066479 gave:
+on commit f066479 gave the figures below, and the CI run on a clean clone of commit 294d9a5
+gave the same max_error_lsb at every corner:
 
 | Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) | Gain and offset from the conversion runs |
 |---|---|---|---|---|---|
