@@ -108,13 +108,53 @@ proc write_sdc {path period} {
     close $handle
 }
 
+# the pair's wiring, 1 fF at each pin, written by hand as the SPEF that timing.tcl reads
+proc write_spef {path} {
+    set handle [open $path w]
+    puts -nonewline $handle {*SPEF "IEEE 1481-1998"
+*DESIGN "phacal_controller"
+*DATE "none"
+*VENDOR "phacal"
+*PROGRAM "tests/flow.test"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET launched 0.002
+*CONN
+*I first:Q O
+*I invert:A I
+*CAP
+1 first:Q 0.001
+2 invert:A 0.001
+*END
+
+*D_NET inverted 0.002
+*CONN
+*I invert:Y O
+*I second:D I
+*CAP
+1 invert:Y 0.001
+2 second:D 0.001
+*END
+}
+    close $handle
+}
+
 proc run_timing {folder vcd {sdc ""} {gates 0}} {
     global cases root
     set ::env(PHACAL_CLOCK_GATES) $gates
     set ::env(PHACAL_CORNER) test
     set ::env(PHACAL_LIBERTY) $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
     set ::env(PHACAL_NETLIST) [file join $cases pair.v]
-    set ::env(PHACAL_SPEF) [file join $cases pair.spef]
+    set ::env(PHACAL_SPEF) [file join $folder pair.spef]
+    write_spef $::env(PHACAL_SPEF)
     set ::env(PHACAL_SDC) [expr {$sdc eq "" ? [file join $cases pair.sdc] : $sdc}]
     set ::env(PHACAL_VCD) $vcd
     set ::env(PHACAL_FIGURES) [file join $folder figures.txt]
