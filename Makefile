@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootstrap_switch dac preamp strongarm sr_latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-RTL := rtl/phacal_cosim.v rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv
+RTL := rtl/phacal_cosim.v $(shell cat rtl/phacal_controller.f)
 CONFIG := signoff/phacal.toml
 CORNER ?= tt_1v80_27C
 
@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch
 # Verilator inside build/rtl, where the generated weights include sits
 rtl: build/rtl/phacal_cosim.so
 
-build/rtl/phacal_cosim.so: $(RTL) build/rtl/phacal_weights.svh
+build/rtl/phacal_cosim.so: $(RTL) rtl/phacal_controller.f build/rtl/phacal_weights.svh
 	verilator --lint-only -Wall -Ibuild/rtl --top-module phacal_cosim $(RTL)
 	cd build/rtl && ngspice vlnggen -I. $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }

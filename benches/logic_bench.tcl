@@ -1,15 +1,13 @@
 #!/usr/bin/env tclsh
 # Controller and model in Verilator: builds benches/logic_bench.sv and runs its parts
 
+source [file join [file dirname [info script]] controller_sources.tcl]
+
 namespace eval logic_bench {
     variable groups {reference convergence clipping drift dout}
     variable sources {
         benches/logic_bench.sv
         model/phacal_analog.sv
-        rtl/phacal_controller.sv
-        rtl/phacal_sequencer.sv
-        rtl/phacal_lms.sv
-        rtl/phacal_clock_gate.sv
     }
     variable parameters tests/cases/model_params_typical.txt
 
@@ -72,18 +70,8 @@ proc logic_bench::total {part_counts} {
 
 proc logic_bench::build {root folder} {
     variable sources
-    set include [file join $root build rtl]
-    if {![file readable [file join $include phacal_weights.svh]]} {
-        fail "no [file join $include phacal_weights.svh]; run make all first"
-    }
-    set files {}
-    foreach source $sources {
-        set path [file join $root $source]
-        if {![file readable $path]} {
-            fail "missing source $path"
-        }
-        lappend files $path
-    }
+    set include [controller_sources::include $root]
+    set files [concat [controller_sources::checked $root $sources] [controller_sources::files $root]]
     set log [file join $folder build.log]
     if {[catch {exec verilator --binary --timing -j 2 -Wno-fatal --Mdir [file join $folder obj_dir] \
                      -I$include --top-module logic_bench {*}$files -o logic_bench >& $log}]} {

@@ -2,6 +2,7 @@
 # Block runs at one corner that give the real-number model its parameter file
 
 source [file join [file dirname [info script]] dac_check.tcl]
+source [file join [file dirname [info script]] controller_sources.tcl]
 
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -731,23 +732,14 @@ proc model_params::make {{origin ""}} {
 # Model testbench with the controller's RTL, built by Verilator in the given folder
 proc model_params::build_model {dir} {
     variable root
-    set weights_include [file join $root build rtl phacal_weights.svh]
-    if {![file readable $weights_include]} {
-        fail "$weights_include is missing; make all writes it"
-    }
-    set sources {}
-    foreach file {
-        model/phacal_model_tb.sv model/phacal_analog.sv
-        rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv
-        rtl/phacal_clock_gate.sv
-    } {
-        lappend sources [file join $root $file]
-    }
+    set include [controller_sources::include $root]
+    set sources [concat [controller_sources::checked $root {model/phacal_model_tb.sv model/phacal_analog.sv}] \
+        [controller_sources::files $root]]
     set folder [file join $dir model_build]
     file delete -force $folder
     set log [file join $dir model_build.log]
     if {[catch {exec verilator --binary --timing --build-jobs 1 --timescale 1ns/1ps \
-            -I[file dirname $weights_include] --top-module phacal_model_tb \
+            -I$include --top-module phacal_model_tb \
             -Mdir $folder -o phacal_model_tb {*}$sources > $log 2>@1}]} {
         fail "the model did not build, see $log"
     }

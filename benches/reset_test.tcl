@@ -1,14 +1,10 @@
 #!/usr/bin/env tclsh
 # Reset test of the controller in Icarus, printing unknown_outputs
 
+source [file join [file dirname [info script]] controller_sources.tcl]
+
 namespace eval reset_test {
-    variable sources {
-        benches/reset_test.sv
-        rtl/phacal_controller.sv
-        rtl/phacal_sequencer.sv
-        rtl/phacal_lms.sv
-        rtl/phacal_clock_gate.sv
-    }
+    variable sources {benches/reset_test.sv}
 }
 
 proc reset_test::fail {message} {
@@ -39,18 +35,8 @@ proc reset_test::main {} {
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
     file mkdir $folder
-    set include [file join $root build rtl]
-    if {![file readable [file join $include phacal_weights.svh]]} {
-        fail "no [file join $include phacal_weights.svh]; run make all first"
-    }
-    set files {}
-    foreach source $sources {
-        set path [file join $root $source]
-        if {![file readable $path]} {
-            fail "missing source $path"
-        }
-        lappend files $path
-    }
+    set include [controller_sources::include $root]
+    set files [concat [controller_sources::checked $root $sources] [controller_sources::files $root]]
     set compiled [file join $folder reset_test.vvp]
     if {[catch {exec iverilog -g2012 -I $include -o $compiled {*}$files 2>@1} output]} {
         fail "Icarus could not compile the test:\n$output"

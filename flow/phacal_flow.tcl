@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # Phacal controller through the stock OpenROAD flow on sky130hd, then sign-off timing and power
 
+source [file join [file dirname [info script]] .. benches controller_sources.tcl]
+
 namespace eval phacal_flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable design phacal_controller
-    variable rtl {rtl/phacal_controller.sv rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv}
     variable include_dirs {build/rtl}
     variable generated {build/rtl/phacal_weights.svh}
     variable corners {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
@@ -112,14 +113,13 @@ proc phacal_flow::write_file {path text} {
 proc phacal_flow::write_config {run cores} {
     variable root
     variable design
-    variable rtl
     variable include_dirs
     variable generated
     variable corners
     foreach file $generated { require [file join $root $file] "generated include (make all)" }
     set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
     set sources {}
-    foreach file $rtl { lappend sources [require [file join $root $file] "RTL source"] }
+    set sources [controller_sources::files $root]
     set includes {}
     foreach dir $include_dirs { lappend includes [require [file join $root $dir] "include folder"] }
     set text ""

@@ -8,9 +8,11 @@ testConstraint weights [file readable [file join $root build rtl phacal_weights.
 # copies what the reset test reads into a scratch folder, optionally with a patch applied
 proc reset_copy {folder {patch ""}} {
     global root
-    foreach path {benches/reset_test.sv benches/reset_test.tcl rtl/phacal_controller.sv
-                  rtl/phacal_sequencer.sv rtl/phacal_lms.sv rtl/phacal_clock_gate.sv
-                  build/rtl/phacal_weights.svh} {
+    set handle [open [file join $root rtl phacal_controller.f]]
+    set controller [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    foreach path [concat {benches/reset_test.sv benches/reset_test.tcl benches/controller_sources.tcl
+                          rtl/phacal_controller.f build/rtl/phacal_weights.svh} $controller] {
         file mkdir [file join $folder [file dirname $path]]
         file copy -force [file join $root $path] [file join $folder $path]
     }

@@ -6,7 +6,9 @@ comparator enables. The LMS engine (`phacal_lms`) decodes both conversions of ev
 learns the decision weights in the background and forms DOUT. The top (`phacal_controller`)
 synchronises the reset, marks the warm-up frame and ties the two together. The engine has its
 own module because a second channel (Q) will later share the sequencer and get its own
-weights and accumulators.
+weights and accumulators. rtl/phacal_controller.f lists the controller's sources, and the
+Makefile, the logic and model benches and the flow script all read that one list
+(benches/controller_sources.tcl reads it for the Tcl scripts).
 
 ## Ports
 
