@@ -64,8 +64,10 @@ The calibration bench printed one seed (ember) as a miss of its own convergence 
 model gave 60.29 dB against 60.25 dB from the spectrum module's prediction. The converter
 bench's DOUT matched the raw codes decoded in its post script in every frame at every corner.
 CI took 17 min 14 s of wall time on 8 cores, 39 s of it for the build and the unit tests; the
-OpenROAD flow (625 s) was the longest bench. doc/datasheet.md has the plots and the notes on
-these figures.
+OpenROAD flow (625 s) was the longest bench. A second clean-clone CI run, of commit 4b96c79
+(one source list for the controller, and a flow test that writes its SPEF at run time), read
+SIGNOFF PASS again with every figure above unchanged, in 18 min 45 s. doc/datasheet.md has the
+plots and the notes on these figures.
 
 The same analog design was also run once, outside CI, at six crossings of the specification's
 ranges (`make crossings`, doc/design_notes.md, section Crossings): every row held except the

@@ -92,7 +92,9 @@ signoff/phacal.toml. Both read SIGNOFF PASS. The Source column says where each f
 from: the extracted layout of the comparator (capacitance only), the schematics of the
 switches and DACs with the extracted comparator in place, the real-number model with its
 parameters from those circuits' block runs at the same corner, or the controller's RTL and its
-routed netlist. signoff labels the comparator's and the model's rows "on the schematic" in its
+routed netlist. A second clean-clone CI run, of commit 4b96c79, which changed only how the
+controller's sources are listed and one flow test, gave every figure below again. signoff
+labels the comparator's and the model's rows "on the schematic" in its
 own table, which is wrong for both and is listed in signoff/pending as a tool row.
 
 | Figure | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |

@@ -157,6 +157,9 @@ for its three planted faults. Each run's time in that CI run, from its run folde
 | comparator_noise | 3 a corner | about 1 s |
 | reset_test | 1 | under 1 s |
 
+A second CI run on a clean clone of commit 4b96c79 took 18 min 45 s, with the flow at 690 s
+and the agreement runs at 329 to 331 s, and gave the same figures.
+
 The flow and the six converter runs (three in the converter bench and three inside the
 agreement bench) set the time. The flow runs on 2 cores by default (NUM_CORES). The runs add
 up to about 70 minutes of CPU with the faults, so a 2-core host would need about 35 minutes,
