@@ -129,17 +129,17 @@ N 1580 400 2320 400 {lab=vssa}
 N 2320 400 2680 400 {lab=vssa}
 N 2680 400 3600 400 {lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 -750 0 0 {name=Rtop
-L=240
+L=480
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 -500 0 0 {name=Rmid
-L=5520
+L=11040
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 -300 0 0 {name=Rbot
-L=240
+L=480
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -148,7 +148,7 @@ C {lab_pin.sym} -420 -500 0 0 {name=l2 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -420 -300 0 0 {name=l3 sig_type=std_logic lab=vssa}
 T {Rtop, Rmid, Rbot: one res_high_po divider,} -300 -600 0 0 0.2 0.2 {}
 T {so both insets are 4% of vdda over process,} -300 -582 0 0 0.2 0.2 {}
-T {resistor corner and temperature; 0.3 uA at 1.8 V} -300 -564 0 0 0.2 0.2 {}
+T {resistor corner and temperature; 0.14 uA at 1.8 V} -300 -564 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -600 0 0 {name=Cdi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {Cdi, 20 um: supplies} -760 -620 0 0 0.2 0.2 {}
 T {the clock edges and} -760 -602 0 0 0.2 0.2 {}
