@@ -13,9 +13,9 @@ Each side samples its input on the DAC's top plate through one `bootstrap_switch
 
 The boost capacitor Cb (cp on top, cn below) is charged to the inset rail vddi during hold. While tracking, cn is lifted to vin and cp is connected to the switch gate g, so g sits near vin plus the stored voltage.
 
-The clock logic and the charger of Cb run from two inset rails of the cell's own. One divider of high-resistance poly, Rtop, Rmid and Rbot (240, 5520 and 240 um long, 0.35 um wide), runs from vdda to vssa and sets vddi at 96% of vdda and vssi at 4% of it. All three resistors are the same device, so the ratio holds over process, resistor corner and temperature, and the insets grow with the supply, which is where they are needed. Every clock inverter pulls up to vddi, the first two pull down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb.
+The clock logic and the charger of Cb run from two inset rails of the cell's own. One divider of high-resistance poly, Rtop, Rmid and Rbot (480, 11040 and 480 um long, 0.35 um wide), runs from vdda to vssa and sets vddi at 96% of vdda and vssi at 4% of it. All three resistors are the same device, so the ratio holds over process, resistor corner and temperature, and the insets grow with the supply, which is where they are needed. Every clock inverter pulls up to vddi, the first two pull down to vssi, Mchg charges Cb to vddi and Mcas has its gate on vddi. A clock edge can then overshoot its rail by a few tens of mV without any device seeing the whole supply plus the overshoot (see Voltage rating below). Cdi and Csi hold the rails through the clock edges and the charging of Chold and Cb.
 
-The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gives insets of 72 mV there. Its Thevenin resistance at vddi is about 265 kOhm, so the average clock current widens both insets. In the sampler bench at tt_1v80_27C, vddi sits 96 mV below vdda on average and never less than 72 mV, and vssi sits 98 mV above vssa on average and never less than 68 mV, because the falling edge of smp kicks it down briefly.
+The divider draws 0.14 uA per switch at tt_1v80_27C (13.2 MOhm), and the ratio gives insets of 72 mV there. Its Thevenin resistance at vddi is about 530 kOhm, so the average clock current widens both insets. In the sampler bench at tt_1v80_27C, vddi sits 111 mV below vdda on average and never less than 73 mV, and vssi sits 76 mV above vssa on average and never less than 69 mV, because the falling edge of smp kicks it down briefly (`signoff sim signoff/phacal.toml sampler --corner tt_1v80_27C`, with the divider of commit 6083b1f).
 
 | Device | Size (um) | Role |
 |---|---|---|
@@ -32,7 +32,7 @@ The divider draws 0.27 uA per switch at tt_1v80_27C (6.6 MOhm), and the ratio gi
 | Cb | MIM 15 um square, 459 fF | Boost capacitor, over 15 times the g node's load |
 | Chold | MIM 7 um square | Slows both edges of hold to a few ns |
 | Cinv, Cdly, Cz | MIM 2 um square each | Damp the Miller kick of the clock edges on smp_n, smp_d and z |
-| Rtop, Rmid, Rbot | high-resistance poly 0.35 wide, 240, 5520 and 240 long | Divider that sets vddi and vssi at 4% of vdda from either rail |
+| Rtop, Rmid, Rbot | high-resistance poly 0.35 wide, 480, 11040 and 480 long | Divider that sets vddi and vssi at 4% of vdda from either rail |
 | Cdi | MIM 20 um square, about 0.83 pF | Holds vddi |
 | Csi | MIM 8 um square | Holds vssi while Mn_inv discharges smp_n |
 
@@ -78,6 +78,8 @@ The insets must scale with vdda, because the overshoot that they absorb comes on
 The peaks are kicks a few tens of ps wide, and their height depends on the simulator's step. The clock nodes repeat exactly from frame to frame, yet at the bench's own step (0.5 ns, at most 20 ns) the largest smp_n of each frame spread from 1.937 to 1.959 V at ss_1v98_m40C_low while Mn_dly still pulled down to vssa. Copies of the deck with a smaller largest step, run outside the repository over the first two to four frames and judged by the post's own functions, gave one smp_n peak in every frame, which rose as the step shrank: 1.9370 V at 0.1 ns, 1.9447 V at 0.05 ns, 1.9517 V at 0.02 ns and 1.9618 V at 0.01 ns, the last on Mn_dly. With Mn_dly on vssi the 0.01 ns run gives 1.9496 V (Mn_inv, smp against vssi). The figures at the bench's step are therefore not upper bounds. At this corner the bench reads about 7 mV below the 0.01 ns run, and the 0.01 ns figure had not settled yet.
 
 The fix costs the divider (0.27 uA per switch, about 1 uW for both at tt_1v80_27C, which is part of the converter's analog supply power), about 1 pF of MIM, about 6000 um of 0.35 um poly in each switch, and a boost lower by the inset. Against the bleed that it replaces, the divider lowers Msw's gate drive by a further 20 to 30 mV. The divider draws a little less than the bleed did: `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` on commit 85bdfa3 (schematic) gives 10.47 uW for VDDA and VREF together, against 10.49 uW with the bleed, and the same 0.203 LSB largest error.
+
+The divider was later made twice as long (480, 11040 and 480 um), because the two switches' dividers drew about 0.66 uA between them all the time, a tenth of the converter's supply power once the comparator's bias was cut. The ratio, and so the 4% insets, stay as they were, and only the clock load widens the insets a little more on average. The voltage maxima hardly move. On commit 6083b1f, `signoff sim signoff/phacal.toml sampler` gives 1.9375 V gate-drain at ff_1v98_85C and -40 C (1.9363 V before) and 1.9219 V drain-source at ss_1v62_m40C (1.9181 V), and `signoff sim benches/crossings.toml sampler --corner ss_1v98_m40C_low,fs_1v98_85C` gives 1.9456 V gate-drain at ss_1v98_m40C_low and 1.9462 V drain-source at fs_1v98_85C (1.9439 and 1.9447 V). The lower average boost costs some SFDR at the slow corner (101.4 dBc at ss_1v62_m40C against 104.8 dBc), still 35 dB above the specification's 66 dBc. One divider shared by both switches would save the same current without the longer resistors, and is the choice to weigh once the switch is drawn, since the resistors then set its area.
 
 ## Failures met on the way
 
