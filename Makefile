@@ -31,7 +31,7 @@ build/rtl/phacal_cosim.so: $(RTL) rtl/phacal_controller.f build/rtl/phacal_weigh
 	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,dout_vec,9,0)' 'VL_DATA(,control_vec,27,0)' 'VL_DATA(,code_vec,23,0)' \
 	  | cmp -s - build/rtl/phacal_cosim_obj_dir/outputs.h \
 	  || { echo "vlnggen changed the wrapper's output order, which benches/converter.sp relies on"; rm -f $@; exit 1; }
-	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in_vec,4,0)' \
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,in_vec,5,0)' \
 	  | cmp -s - build/rtl/phacal_cosim_obj_dir/inputs.h \
 	  || { echo "vlnggen changed the wrapper's input vector, which benches/converter.sp relies on"; rm -f $@; exit 1; }
 

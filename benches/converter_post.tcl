@@ -39,8 +39,8 @@ proc converter::read_weights {path} {
     return $weights
 }
 
-# Inputs file as the deck writes it: a line "dc V1 V2 ..." and a line "overrange V1 V2 ...",
-# differential volts in the order of the frames after the warm-up.
+# Inputs file as the deck writes it: a line "dc V1 V2 ...", a line "overrange V1 V2 ...", in
+# differential volts in the order of the frames after the warm-up, and a line "single 0|1".
 proc converter::read_inputs {path} {
     if {![file readable $path]} {
         error "inputs file $path is missing"
@@ -53,7 +53,7 @@ proc converter::read_inputs {path} {
         set line [string trim $line]
         if {$line eq ""} continue
         set kind [lindex $line 0]
-        if {$kind ni {dc overrange}} {
+        if {$kind ni {dc overrange single}} {
             error "inputs file $path: cannot read line '$line'"
         }
         foreach value [lrange $line 1 end] {
@@ -68,6 +68,13 @@ proc converter::read_inputs {path} {
     }
     if {![dict exists $inputs overrange]} {
         dict set inputs overrange {}
+    }
+    if {![dict exists $inputs single]} {
+        dict set inputs single 0
+    }
+    set single [dict get $inputs single]
+    if {[llength $single] != 1 || $single ni {0 1}} {
+        error "inputs file $path: single must be 0 or 1, not '$single'"
     }
     return $inputs
 }
@@ -155,25 +162,36 @@ proc converter::decode {bits weights} {
     return $sum
 }
 
-# DOUT as the LMS engine forms it: weights rounded to 16 fraction bits, (dA + dB)/2 rounded
-# to the nearest LSB with halves up, saturated to -512..511
-proc converter::expected_dout {bits_a bits_b weights} {
-    variable decisions
+proc converter::fixed {value} {
+    return [expr {entier(round($value * 65536.0))}]
+}
+
+proc converter::fixed_decode {bits weights} {
     set sum 0
-    foreach bits [list $bits_a $bits_b] {
-        set k 1
-        foreach bit $bits {
-            set fixed [expr {entier(round([dict get $weights w$k] * 65536.0))}]
-            set sum [expr {$bit ? $sum + $fixed : $sum - $fixed}]
-            incr k
-        }
+    set k 1
+    foreach bit $bits {
+        set weight [fixed [dict get $weights w$k]]
+        set sum [expr {$bit ? $sum + $weight : $sum - $weight}]
+        incr k
+    }
+    return $sum
+}
+
+# DOUT as the LMS engine forms it: weights and a_hat rounded to 16 fraction bits, (dA + dB)/2,
+# or dA + a_hat in single mode, rounded to the nearest LSB with halves up, saturated to -512..511
+proc converter::expected_dout {bits_a bits_b weights {single 0}} {
+    set sum_a [fixed_decode $bits_a $weights]
+    if {$single} {
+        set sum [expr {2 * ($sum_a + [fixed [dict get $weights a]])}]
+    } else {
+        set sum [expr {$sum_a + [fixed_decode $bits_b $weights]}]
     }
     set dout [expr {($sum + (1 << 16)) >> 17}]
     return [expr {max(-512, min(511, $dout))}]
 }
 
 # Frames whose DOUT differs from expected_dout; each entry is the frame's index and both values.
-proc converter::dout_mismatches {frames weights} {
+proc converter::dout_mismatches {frames weights {single 0}} {
     set mismatches {}
     set index 0
     foreach frame $frames {
@@ -181,7 +199,7 @@ proc converter::dout_mismatches {frames weights} {
         if {$dout eq ""} {
             error "frame $index has no DOUT"
         }
-        set expected [expected_dout $bits_a $bits_b $weights]
+        set expected [expected_dout $bits_a $bits_b $weights $single]
         if {$dout != $expected} {
             lappend mismatches [list $index $dout $expected]
         }
@@ -211,9 +229,11 @@ proc converter::fit_line {xs ys} {
 }
 
 # Figures of a run: a dict of max_error_lsb, gain, offset_lsb, overrange_failures and the
-# decoded pairs of every frame.
+# decoded pairs of every frame. In single mode only conversion A counts, and the decoded B
+# is left empty.
 proc converter::evaluate {frames weights inputs} {
     variable lsb
+    set single [expr {[dict exists $inputs single] && [dict get $inputs single]}]
     set dc_inputs [dict get $inputs dc]
     set overrange_inputs [dict get $inputs overrange]
     set dc_frames [llength $dc_inputs]
@@ -228,9 +248,14 @@ proc converter::evaluate {frames weights inputs} {
     foreach frame [lrange $frames 0 [expr {$dc_frames - 1}]] input $dc_inputs {
         lassign $frame bits_a bits_b
         set estimate_a [expr {[decode $bits_a $weights] + $a}]
-        set estimate_b [expr {[decode $bits_b $weights] - $a}]
+        set estimates [list $estimate_a]
+        set estimate_b ""
+        if {!$single} {
+            set estimate_b [expr {[decode $bits_b $weights] - $a}]
+            lappend estimates $estimate_b
+        }
         lappend decoded [list $input $estimate_a $estimate_b]
-        foreach estimate [list $estimate_a $estimate_b] {
+        foreach estimate $estimates {
             lappend xs [expr {$input / $lsb}]
             lappend ys $estimate
         }
@@ -247,7 +272,7 @@ proc converter::evaluate {frames weights inputs} {
     set failures 0
     foreach frame [lrange $frames $dc_frames end] input $overrange_inputs {
         set end_bit [expr {$input > 0 ? 1 : 0}]
-        foreach bits [lrange $frame 0 1] {
+        foreach bits [lrange $frame 0 [expr {$single ? 0 : 1}]] {
             foreach bit $bits {
                 if {$bit != $end_bit} {
                     incr failures
@@ -258,7 +283,7 @@ proc converter::evaluate {frames weights inputs} {
     }
     return [dict create max_error_lsb $max_error gain $gain offset_lsb $offset \
                 overrange_failures $failures decoded $decoded \
-                dout_mismatches [dout_mismatches $frames $weights]]
+                dout_mismatches [dout_mismatches $frames $weights $single]]
 }
 
 proc converter::main {run_dir weights_path} {
@@ -273,8 +298,13 @@ proc converter::main {run_dir weights_path} {
     set decoded [dict get $result decoded]
     foreach entry $decoded frame [lrange $frames 0 [expr {[llength $decoded] - 1}]] {
         lassign $entry input estimate_a estimate_b
-        puts [format "input %+.3f V decodes to %+.2f LSB (A) and %+.2f LSB (B), DOUT %d" \
-            $input $estimate_a $estimate_b [lindex $frame 2]]
+        if {$estimate_b eq ""} {
+            puts [format "input %+.3f V decodes to %+.2f LSB (A only), DOUT %d" \
+                $input $estimate_a [lindex $frame 2]]
+        } else {
+            puts [format "input %+.3f V decodes to %+.2f LSB (A) and %+.2f LSB (B), DOUT %d" \
+                $input $estimate_a $estimate_b [lindex $frame 2]]
+        }
     }
     set index [llength $decoded]
     foreach frame [lrange $frames $index end] {

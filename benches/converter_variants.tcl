@@ -15,7 +15,7 @@ proc variants::fail {message} {
 
 proc variants::replace {text old new} {
     if {[string first $old $text] < 0} {
-        fail "benches/converter.sp no longer has the line '$old' that this script replaces"
+        fail "the converter deck no longer has the line '$old' that this script replaces"
     }
     return [string map [list $old $new] $text]
 }
@@ -25,6 +25,10 @@ proc variants::deck {inputs held_tail} {
     set handle [open benches/converter.sp]
     set deck [read $handle]
     close $handle
+    set handle [open benches/converter_frames.sp]
+    set body [read $handle]
+    close $handle
+    set deck [replace $deck ".include \$ROOT/benches/converter_frames.sp\n" $body]
     set line ".param vd1 = -1.05  vd2 = -0.62  vd3 = -0.19  vd4 = 0.23  vd5 = 0.66  vd6 = 1.04"
     set params ".param"
     foreach value $inputs index {1 2 3 4 5 6} {append params "  vd$index = $value"}

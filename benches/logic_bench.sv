@@ -21,6 +21,8 @@ module logic_bench;
   localparam int   DcLevels = 20;
   localparam int   ReferenceSineFrames = 6000;
   localparam int   FreezeEvery = 3;
+  localparam int   ModeSteadyFrames = 100;
+  localparam int   ModeTransitions = 6;
   localparam int   ConvergenceMuShift = 5;
   localparam int   SettlingFrames = 40000;
   localparam int   AveragedFrames = 20000;
@@ -39,6 +41,7 @@ module logic_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cal_en = 1'b0;
+  logic single = 1'b0;
   logic [3:0] mu_shift = 4'(DefaultMuShift);
   logic [3:0] weight_select = '0;
   logic weight_write = 1'b0;
@@ -59,7 +62,7 @@ module logic_bench;
   assign cmp_n = forcing ? !forced_high : model_n;
 
   phacal_controller dut (
-    .clk, .rst_n, .cmp_p, .cmp_n, .cal_en, .mu_shift,
+    .clk, .rst_n, .cmp_p, .cmp_n, .cal_en, .single, .mu_shift,
     .weight_select, .weight_write, .weight_data, .weight_read,
     .sample, .preamp_en, .cmp_en, .dac_p, .dac_n, .inj_p, .inj_n,
     .code_a, .code_b, .dout, .valid
@@ -75,6 +78,39 @@ module logic_bench;
   // frame phase, known from VALID, which is high in cycle 30
   int phase = 0;
   always @(posedge clk) phase <= valid ? 31 : (phase + 1) % 32;
+
+  // Frame mode as the controller must register it at the end of cycle 31. Until the first
+  // VALID of a run the phase is not known, and start_run sets the mode from the held inputs.
+  bit phase_known = 0;
+  bit mode_cal = 0;
+  bit mode_single = 0;
+  always @(posedge clk) begin
+    if (valid) phase_known <= 1;
+    if (phase_known && phase == 31) begin
+      mode_cal <= cal_en;
+      mode_single <= single && !cal_en;
+    end
+  end
+
+  // conversion B as the frame ran it, sampled 2 ns after every edge
+  bit watched = 0;
+  bit enables_seen, plates_switched, injection_single, injection_double;
+  always @(clk) begin
+    #2;
+    if (phase == 0) begin
+      watched = phase_known;
+      enables_seen = 0;
+      plates_switched = 0;
+      injection_single = 1;
+      injection_double = 1;
+    end
+    if (phase >= 16 && phase <= 28 && (cmp_en || preamp_en)) enables_seen = 1;
+    if (phase >= 17 && phase <= 27) begin
+      if (dac_p != '0 || dac_n != '0) plates_switched = 1;
+      if (!(inj_p && !inj_n)) injection_single = 0;
+      if (!(!inj_p && inj_n)) injection_double = 0;
+    end
+  end
 
   logic [11:0] pattern_a = '0, pattern_b = '0;
   always @(posedge clk) begin
@@ -106,8 +142,10 @@ module logic_bench;
     return code[11] == code[10] && code[10] == code[9];
   endfunction
 
-  function automatic int expected_dout(logic [11:0] a, logic [11:0] b);
-    longint rounded = floor_divide(decode(a) + decode(b) + (longint'(1) << 16), 17);
+  // DOUT is (dA + dB)/2, or dA + a_hat in a single-mode frame, rounded with halves up
+  function automatic int expected_dout(logic [11:0] a, logic [11:0] b, bit single_frame);
+    longint doubled = single_frame ? 2 * (decode(a) + a_hat) : decode(a) + decode(b);
+    longint rounded = floor_divide(doubled + (longint'(1) << 16), 17);
     if (rounded > 511) return 511;
     if (rounded < -512) return -512;
     return int'(rounded);
@@ -143,6 +181,7 @@ module logic_bench;
   int clipping_failures = 0;
   int drift_failures = 0;
   int dout_failures = 0;
+  int mode_failures = 0;
   int shown [string];
 
   task automatic miss(string group, string text);
@@ -207,6 +246,9 @@ module logic_bench;
     mu_shift <= 4'(shift);
     cal_en <= learning;
     repeat (2) @(posedge clk);
+    phase_known = 0;
+    mode_cal = learning;
+    mode_single = single && !learning;
     #10 rst_n <= 1'b1;
     repeat (3) @(posedge clk);
     for (int k = 1; k <= Decisions; k++) begin
@@ -232,10 +274,11 @@ module logic_bench;
   // Runs frames and checks each against the reference and DOUT. With check_clipping, a
   // frame counts as clipped when either conversion's input lies beyond what the model's
   // DAC can cancel, or when it was a forced pattern, and then no weight may move.
-  // With freeze_every, cal_en falls in the update cycle (30) of every freeze_every-th frame,
-  // after the guard has registered it high, and rises again in cycle 30 of the next frame,
-  // so neither frame may update. The first frame of a run is left alone, because the frame
-  // phase is only known once VALID has been seen.
+  // With freeze_every, cal_en falls in the update cycle (30) of every freeze_every-th frame
+  // and rises again in cycle 30 of the next. The frame in which it falls still updates,
+  // because its mode was registered at the end of cycle 31 before it, and only the next
+  // frame may not. The first frame of a run is left alone, because the frame phase is only
+  // known once VALID has been seen.
   task automatic run_frames(int frames, int mean_from, bit check_clipping, bit check_moves = 0,
                             int freeze_every = 0);
     int updates = 0;
@@ -246,13 +289,11 @@ module logic_bench;
     for (int n = 0; n < frames; n++) begin
       logic [11:0] a, b;
       int seen_dout, wanted_dout;
-      bit moved, differs, clipped, learning, verdict_learning;
+      bit moved, differs, clipped, learning, single_frame;
       real volts;
 
-      verdict_learning = cal_en;
       if (freeze_every > 0 && n > 0) begin
         @(posedge clk iff phase == 29);
-        verdict_learning = cal_en;
         #1 cal_en = (n % freeze_every != 1);
       end
 
@@ -260,19 +301,20 @@ module logic_bench;
       a = code_a;
       b = code_b;
       seen_dout = int'(dout);
+      learning = mode_cal;
+      single_frame = mode_single;
+      if (watched) check_mode(single_frame, b);
       volts = volts_at(frame_index);
       frame_index++;
       apply_input(frame_index);
 
-      wanted_dout = expected_dout(a, b);
+      wanted_dout = expected_dout(a, b, single_frame);
       if (seen_dout != wanted_dout) begin
         dout_failures++;
-        miss("dout", $sformatf("%s frame %0d: DOUT %0d, codes %03h %03h decode to %0d",
-             run_name, frame_index, seen_dout, a, b, wanted_dout));
+        miss("dout", $sformatf("%s frame %0d: DOUT %0d, codes %03h %03h decode to %0d in %s mode",
+             run_name, frame_index, seen_dout, a, b, wanted_dout, single_frame ? "single" : "double"));
       end
 
-      // cal_en as the guard registered it at the end of cycle 29 and as the update edge saw it
-      learning = verdict_learning && cal_en;
       if (reference_frame(a, b, learning)) updates++;
       read_weights();
 
@@ -324,6 +366,28 @@ module logic_bench;
     if (check_clipping && clipped_frames == 0) begin
       clipping_failures++;
       miss("clipping", $sformatf("%s: no clipped frame", run_name));
+    end
+  endtask
+
+  // Conversion B of a single-mode frame is off: no comparator clock or tail in cycles 16 to 28,
+  // the bottom plates stay at VREF after the restore, Ca_p stays down and Ca_n up, and code B
+  // reads 0. A double frame converts B with the injection capacitors swapped.
+  task automatic check_mode(bit single_frame, logic [11:0] b);
+    string fault = "";
+    if (single_frame) begin
+      if (enables_seen) fault = "comparator clock or tail enabled in conversion B";
+      else if (plates_switched) fault = "a bottom plate switched after the restore";
+      else if (!injection_single) fault = "an injection capacitor moved at the restore";
+      else if (b != '0) fault = $sformatf("code B %03h is not 0", b);
+    end else begin
+      if (!enables_seen) fault = "no comparator clock or tail in conversion B";
+      else if (!plates_switched) fault = "no bottom plate switched in conversion B";
+      else if (!injection_double) fault = "injection capacitors not swapped at the restore";
+    end
+    if (fault != "") begin
+      mode_failures++;
+      miss("mode", $sformatf("%s frame %0d, %s mode: %s", run_name, frame_index + 1,
+           single_frame ? "single" : "double", fault));
     end
   endtask
 
@@ -402,6 +466,52 @@ module logic_bench;
     // cal_en falling in the update cycle must stop that frame's update
     start_run("sine, cal_en falling in the update cycle", DefaultMuShift, 1, unity);
     run_frames(ReferenceSineFrames, ReferenceSineFrames, 0, 1, FreezeEvery);
+  endtask
+
+  // finding H1: SINGLE and CAL_EN each change in every cycle of a frame and in both
+  // directions, one change a frame, and every frame must run whole in the mode registered at
+  // the end of cycle 31 before it. The weights start off so that learning frames move them.
+  task automatic mode_changes();
+    for (int cycle = 0; cycle < 32; cycle++) begin
+      for (int change = 0; change < ModeTransitions; change++) begin
+        @(posedge clk iff phase == (cycle + 31) % 32);
+        #1;
+        case (change)
+          0: single = 1'b1;
+          1: cal_en = 1'b1;
+          2: cal_en = 1'b0;
+          3: single = 1'b0;
+          4: cal_en = 1'b1;
+          default: cal_en = 1'b0;
+        endcase
+      end
+    end
+  endtask
+
+  task automatic mode_group();
+    real factor [1:Decisions];
+    factor = unity;
+    factor[1] = 1.01;
+    factor[4] = 0.98;
+    factor[6] = 1.02;
+    use_sine(-1.0);
+
+    // SINGLE high with CAL_EN high converts twice and learns
+    single = 1'b1;
+    start_run("single and cal_en high", 5, 1, factor);
+    run_frames(ModeSteadyFrames, ModeSteadyFrames, 0, 1);
+
+    start_run("single held high", 5, 0, unity);
+    run_frames(2, 2, 0);
+    run_frames(ModeSteadyFrames, ModeSteadyFrames, 0);
+
+    single = 1'b0;
+    start_run("single and cal_en changing in every cycle", 5, 0, factor);
+    run_frames(2, 2, 0);
+    fork
+      mode_changes();
+    join_none
+    run_frames(32 * ModeTransitions + 4, 32 * ModeTransitions + 4, 0, 1);
   endtask
 
   // finding S1: single weights preloaded several percent wrong must reach the true weights
@@ -571,6 +681,7 @@ module logic_bench;
       "convergence": convergence_group();
       "clipping":    clipping_group();
       "drift":       drift_group();
+      "mode":        mode_group();
       "step_size":   step_size_sweep();
       default: $fatal(1, "logic_bench: unknown part %s", part);
     endcase
@@ -579,6 +690,7 @@ module logic_bench;
     $display("clipping_failures = %0d", clipping_failures);
     $display("drift_failures = %0d", drift_failures);
     $display("dout_failures = %0d", dout_failures);
+    $display("mode_failures = %0d", mode_failures);
     $finish;
   end
 

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] controller_sources.tcl]
 
 namespace eval logic_bench {
-    variable groups {reference convergence clipping drift dout}
+    variable groups {reference convergence clipping drift dout mode}
     variable sources {
         benches/logic_bench.sv
         model/phacal_analog.sv
@@ -17,9 +17,10 @@ namespace eval logic_bench {
         convergence {mismatch_seed_convergence 1207 noise_seed_convergence 4409}
         clipping    {mismatch_seed_clipping 2718 noise_seed_clipping 5521}
         drift       {mismatch_seed_drift 1207 noise_seed_drift 6637}
+        mode        {mismatch_seed_mode 1207 noise_seed_mode 8819}
         step_size   {mismatch_seed_step_size 1207 noise_seed_step_size 7717}
     }
-    variable checked_parts {reference convergence clipping drift}
+    variable checked_parts {reference convergence clipping drift mode}
 }
 
 proc logic_bench::fail {message} {

@@ -12,6 +12,7 @@ module reset_test;
   logic cmp_p = 1'b0;
   logic cmp_n = 1'b1;
   logic cal_en = 1'b1;
+  logic single = 1'b0;
   logic [3:0] mu_shift = 4'd7;
   logic [3:0] weight_select = 4'd0;
   logic weight_write = 1'b0;
@@ -23,7 +24,7 @@ module reset_test;
   logic signed [9:0] dout;
 
   phacal_controller dut (
-    .clk, .rst_n, .cmp_p, .cmp_n, .cal_en, .mu_shift,
+    .clk, .rst_n, .cmp_p, .cmp_n, .cal_en, .single, .mu_shift,
     .weight_select, .weight_write, .weight_data, .weight_read,
     .sample, .preamp_en, .cmp_en, .dac_p, .dac_n, .inj_p, .inj_n,
     .code_a, .code_b, .dout, .valid
@@ -31,12 +32,15 @@ module reset_test;
 
   always #62.5 clk = !clk;
 
-  // comparator stand-in: a 16-bit LFSR gives each decision
+  // comparator stand-in: a 16-bit LFSR gives each decision, and the mode inputs move with
+  // it, cal_en high three cycles in four
   logic [15:0] lfsr = 16'hACE1;
   always @(posedge clk) begin
     lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
     cmp_p <= lfsr[0];
     cmp_n <= !lfsr[0];
+    cal_en <= lfsr[3] | lfsr[7];
+    single <= lfsr[11];
   end
 
   // the register port walks through every weight

@@ -21,7 +21,7 @@ module activity_tb;
     .sample(sample), .preamp_en(preamp_en), .cmp_en(cmp_en),
     .dac_p(dac_p), .dac_n(dac_n), .inj_p(inj_p), .inj_n(inj_n),
     .code_a(code_a), .code_b(code_b), .dout(dout), .valid(valid),
-    .cal_en(1'b1), .mu_shift(4'd7), .weight_select(4'd0), .weight_write(1'b0),
+    .cal_en(1'b1), .single(1'b0), .mu_shift(4'd7), .weight_select(4'd0), .weight_write(1'b0),
     .weight_data(26'd0), .weight_read(weight_read)
   );
 

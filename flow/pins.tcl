@@ -17,5 +17,5 @@ set_io_pin_constraint -region top:* -pin_names [phacal_pins {
     clk cmp_p cmp_n sample preamp_en cmp_en dac_p* dac_n* inj_p inj_n
 }]
 set_io_pin_constraint -region bottom:* -pin_names [phacal_pins {
-    rst_n cal_en mu_shift* weight_* code_a* code_b* dout* valid
+    rst_n cal_en single mu_shift* weight_* code_a* code_b* dout* valid
 }]

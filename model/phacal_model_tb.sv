@@ -2,7 +2,8 @@
 //
 // The input is a coherent sine, a slow ramp over the recorded frames or a list of DC levels. Calibration runs with cal_en high
 // for the first +cal_frames valid frames, then the weights are frozen and +frames frames
-// are recorded. Weights can be preloaded through the register port before the first frame.
+// are recorded, converted once each with +single=1. Weights can be preloaded through the
+// register port before the first frame.
 
 /* verilator lint_off UNUSEDSIGNAL */
 module phacal_model_tb;
@@ -15,6 +16,7 @@ module phacal_model_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cal_en = 1'b0;
+  logic single = 1'b0;
   logic [3:0] mu_shift;
   logic [3:0] weight_select = '0;
   logic weight_write = 1'b0;
@@ -33,7 +35,7 @@ module phacal_model_tb;
   always #62.5 clk = ~clk;
 
   // run settings
-  int    cal_frames, frames, weights_every, mu_plusarg, frames_per_level;
+  int    cal_frames, frames, weights_every, mu_plusarg, frames_per_level, single_plusarg;
   real   amplitude, cal_amplitude, cycles, vcm, ramp_from, ramp_to;
   string input_kind, record_path, weights_path, truth_path, preload, dc_path;
   real   levels[$];
@@ -167,6 +169,7 @@ module phacal_model_tb;
     if (!$value$plusargs("weights_record=%s", weights_path)) weights_path = "";
     if (!$value$plusargs("truth=%s", truth_path)) truth_path = "";
     if (!$value$plusargs("preload=%s", preload)) preload = "";
+    if (!$value$plusargs("single=%d", single_plusarg)) single_plusarg = 0;
     mu_shift = 4'(mu_plusarg);
 
     if (frames < 1 || frames_per_level < 1) $fatal(1, "phacal_model_tb: +frames and +frames_per_level must be positive");
@@ -188,6 +191,11 @@ module phacal_model_tb;
       weights_handle = $fopen(weights_path, "w");
       if (weights_handle == 0) $fatal(1, "phacal_model_tb: cannot write %s", weights_path);
     end
+
+    // SINGLE is obeyed only once cal_en has fallen, and each frame's mode is registered at the
+    // end of cycle 31 before it, so the first recorded frame is already a single conversion.
+    if (single_plusarg != 0 && single_plusarg != 1) $fatal(1, "phacal_model_tb: +single must be 0 or 1");
+    single = single_plusarg[0];
 
     vin_p = vcm;
     vin_n = vcm;

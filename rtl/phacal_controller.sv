@@ -4,13 +4,15 @@
 // flops. The sequencer drives the sampler, the DAC and the comparator enables and hands each
 // decision to the LMS engine, which decodes both conversions, learns the weights and gives
 // DOUT. VALID marks each frame's DOUT and raw codes from the second frame after reset on,
-// since the first frame may sample before the analog blocks have settled.
+// since the first frame may sample before the analog blocks have settled. SINGLE and CAL_EN
+// reach the engine through the sequencer's frame mode, registered once a frame.
 module phacal_controller (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               cmp_p,
   input  logic               cmp_n,
   input  logic               cal_en,
+  input  logic               single,
   input  logic        [3:0]  mu_shift,
   input  logic        [3:0]  weight_select,
   input  logic               weight_write,
@@ -32,6 +34,7 @@ module phacal_controller (
   logic [1:0] reset_sync;
   logic       rst_n_sync;
   logic       frame_done;
+  logic       frame_cal, frame_single;
   logic       warmed_up;
   logic       decision_strobe, decision_in_b, decision_high;
   logic [3:0] decision_step;
@@ -44,7 +47,7 @@ module phacal_controller (
   assign rst_n_sync = reset_sync[1];
 
   phacal_sequencer sequencer (
-    .clk, .rst_n(rst_n_sync), .cmp_p, .cmp_n,
+    .clk, .rst_n(rst_n_sync), .cmp_p, .cmp_n, .cal_en, .single, .frame_cal, .frame_single,
     .sample, .preamp_en, .cmp_en, .dac_p, .dac_n, .inj_p, .inj_n,
     .code_a, .code_b, .frame_done,
     .decision_strobe, .decision_in_b, .decision_step, .decision_high
@@ -54,7 +57,7 @@ module phacal_controller (
     .clk, .rst_n(rst_n_sync),
     .decision_strobe, .decision_in_b, .decision_step, .decision_high,
     .frame_done, .warmed_up, .code_a, .code_b,
-    .cal_en, .mu_shift, .weight_select, .weight_write,
+    .frame_cal, .frame_single, .mu_shift, .weight_select, .weight_write,
     .weight_data, .weight_read, .dout
   );
 

@@ -4,7 +4,7 @@
 // d_cosim's Verilator shim tests output bits with a 32-bit shift, so no vector may be
 // wider than 32 bits. The Makefile checks that vlnggen kept the port order below.
 module phacal_cosim (
-  input  wire [4:0]  in_vec,
+  input  wire [5:0]  in_vec,
   output wire [27:0] control_vec,
   output wire [23:0] code_vec,
   output wire [9:0]  dout_vec
@@ -20,7 +20,7 @@ module phacal_cosim (
 
   phacal_controller controller (
     .clk(in_vec[0]), .rst_n(in_vec[1]), .cmp_p(in_vec[2]), .cmp_n(in_vec[3]),
-    .cal_en(in_vec[4]), .mu_shift(DefaultMuShift),
+    .cal_en(in_vec[4]), .single(in_vec[5]), .mu_shift(DefaultMuShift),
     .weight_select(4'd0), .weight_write(1'b0), .weight_data(26'd0), .weight_read(weight_read),
     .sample(sample), .preamp_en(preamp_en), .cmp_en(cmp_en),
     .dac_p(dac_p), .dac_n(dac_n), .inj_p(inj_p), .inj_n(inj_n),

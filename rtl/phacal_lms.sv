@@ -11,8 +11,11 @@
 // so they stay at their nominal values.
 //
 // Steps larger than 2^-5 are taken as 2^-5, because near zero about nine learnt decisions
-// differ and the loop gain exceeds 2 at 2^-3. A weight moves only while cal_en is high both
-// when the guard is registered and at the edge that moves it.
+// differ and the loop gain exceeds 2 at 2^-3. Whether a frame may learn, and whether it
+// converts once, comes from the sequencer's frame mode, which is fixed from cycle 0 to 31.
+//
+// In a single-mode frame dB is loaded with dA + 2 a_hat as conversion A runs, so the DOUT
+// path below gives round(dA + a_hat) with no adder of its own, and e comes out 0.
 //
 // Weights, sums and e are in LSB with 16 fraction bits. The step is rounded to the nearest
 // fraction bit with halves up, and a weight saturates at the ends of its 26-bit range. DOUT
@@ -28,7 +31,8 @@ module phacal_lms (
   input  logic               warmed_up,
   input  logic [11:0]        code_a,
   input  logic [11:0]        code_b,
-  input  logic               cal_en,
+  input  logic               frame_cal,
+  input  logic               frame_single,
   input  logic [3:0]         mu_shift,
   input  logic [3:0]         weight_select,
   input  logic               weight_write,
@@ -86,7 +90,7 @@ module phacal_lms (
   assign near_end      = (magnitude_a >= limit) || (magnitude_b >= limit);
   assign leading_equal = (code_a[11:9] == 3'b000) || (code_a[11:9] == 3'b111) ||
                          (code_b[11:9] == 3'b000) || (code_b[11:9] == 3'b111);
-  assign accept        = cal_en && warmed_up && !near_end && !leading_equal;
+  assign accept        = frame_cal && warmed_up && !near_end && !leading_equal;
 
   // decoding as the decisions arrive
   always_ff @(posedge clk or negedge rst_n) begin
@@ -95,9 +99,10 @@ module phacal_lms (
       sum_b      <= '0;
       weight_sum <= '0;
     end else if (decision_strobe) begin
-      if (decision_in_b) begin
-        sum_b <= (first ? '0 : sum_b) + term;
-      end else begin
+      if (decision_in_b || frame_single) begin
+        sum_b <= (first ? (frame_single ? TwoAHat : '0) : sum_b) + term;
+      end
+      if (!decision_in_b) begin
         sum_a      <= (first ? '0 : sum_a) + term;
         weight_sum <= (first ? '0 : weight_sum) + SumWidth'(selected);
       end
@@ -150,7 +155,7 @@ module phacal_lms (
 
         if (weight_write && weight_select == 4'(k)) begin
           weight[k] <= weight_data;
-        end else if (update_pending && cal_en && bit_a != bit_b && k < Learned) begin
+        end else if (update_pending && bit_a != bit_b && k < Learned) begin
           if (moved > StepWidth'(WeightMax))      weight[k] <= WeightMax;
           else if (moved < StepWidth'(WeightMin)) weight[k] <= WeightMin;
           else                                    weight[k] <= moved[25:0];

@@ -7,12 +7,18 @@
 // settles while CLK is low and the comparator clock (CLK gated by cmp_en) only ever sees
 // an enable that changed while CLK was low. The preamplifier tail runs only in the low
 // half of each cycle that ends in a decision. Each decision is also handed to the LMS engine
-// with its conversion and step, held from its falling edge to the next one.
+// with its conversion and step, held from its falling edge to the next one. CAL_EN and SINGLE
+// are registered at the end of cycle 31, and that mode holds for the whole next frame; in a
+// single-mode frame conversion B is skipped and the injection capacitors stay as in A.
 module phacal_sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cmp_p,
   input  logic        cmp_n,
+  input  logic        cal_en,
+  input  logic        single,
+  output logic        frame_cal,
+  output logic        frame_single,
   output logic        sample,
   output logic        preamp_en,
   output logic        cmp_en,
@@ -43,6 +49,17 @@ module phacal_sequencer (
 
   assign codes_due = (cycle == 5'(Update - 1));
 
+  // mode of the next frame, taken once so that no frame or update mixes the two modes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      frame_cal    <= 1'b0;
+      frame_single <= 1'b0;
+    end else if (cycle == 5'd31) begin
+      frame_cal    <= cal_en;
+      frame_single <= single && !cal_en;
+    end
+  end
+
   // frame counter and sampling on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,7 +83,7 @@ module phacal_sequencer (
       code_b <= '0;
     end else if (codes_due) begin
       code_a <= bits_a;
-      code_b <= bits_b;
+      code_b <= frame_single ? '0 : bits_b;
     end
   end
 
@@ -75,7 +92,7 @@ module phacal_sequencer (
   logic [3:0] step;
 
   assign deciding_a = (cycle >= 5'(FirstA)) && (cycle <= 5'(LastA));
-  assign deciding_b = (cycle >= 5'(FirstB)) && (cycle <= 5'(LastB));
+  assign deciding_b = (cycle >= 5'(FirstB)) && (cycle <= 5'(LastB)) && !frame_single;
   assign step       = deciding_a ? 4'(cycle - 5'(FirstA)) : 4'(cycle - 5'(FirstB));
 
   // A latch left undecided (both outputs equal) counts as a low decision.
@@ -83,7 +100,7 @@ module phacal_sequencer (
 
   // the rising edge that ends this cycle takes a decision
   assign decides_next = ((cycle >= 5'(Hold)) && (cycle < 5'(LastA))) ||
-                        ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)));
+                        ((cycle >= 5'(FirstB - 1)) && (cycle < 5'(LastB)) && !frame_single);
 
   // preamp_en rises on the falling edge before each decision and falls on the rising edge
   // that takes it. It is the XOR of one flop on each edge, so only one of its inputs moves
@@ -145,12 +162,15 @@ module phacal_sequencer (
       if (cycle == 5'(LastA)) begin
         dac_p <= '0;
         dac_n <= '0;
-        inj_p <= 1'b0;
-        inj_n <= 1'b1;
+        if (!frame_single) begin
+          inj_p <= 1'b0;
+          inj_n <= 1'b1;
+        end
       end
       if (cycle == 5'(LastB)) begin
         dac_p <= '0;
         dac_n <= '0;
+        inj_p <= 1'b0;
         inj_n <= 1'b0;
       end
     end

@@ -153,7 +153,7 @@ test inputs_file {the deck's inputs file reads back, quotes and all} -setup {
     puts $handle {"overrange 1.25 -1.25"}
     close $handle
 } -body {
-    expr {[converter::read_inputs [file join $dir converter_inputs.txt]] eq $bench_inputs}
+    expr {[converter::read_inputs [file join $dir converter_inputs.txt]] eq [dict merge $bench_inputs {single 0}]}
 } -cleanup {removeDirectory post_inputs} -result 1
 
 test garbled_inputs {a garbled inputs file fails} -setup {
@@ -204,5 +204,65 @@ test post_exits_nonzero {the post script exits non-zero with a message on a miss
     set code [catch {exec env SIGNOFF_DIR=/nonexistent tclsh $script 2>@1} output]
     list $code [string match {converter_post:*missing*} $output]
 } -result {1 1}
+
+# single mode: conversion A only, B left at zero by the controller, DOUT = round(dA + a),
+# with an optional error added to the third input
+proc single_frames {weights {a_error 0.0}} {
+    set frames {}
+    set a [dict get $weights a]
+    set index 0
+    foreach input [concat [dict get $::bench_inputs dc] [dict get $::bench_inputs overrange]] {
+        set value [expr {$input / $::converter::lsb}]
+        set error [expr {[incr index] == 3 ? $a_error : 0.0}]
+        set bits_a [convert [expr {$value - $a + $error}] $weights]
+        set dout [expr {max(-512, min(511, round([converter::decode $bits_a $weights] + $a)))}]
+        lappend frames [list $bits_a [ones 0] $dout]
+    }
+    return $frames
+}
+
+set single_inputs [dict merge $bench_inputs {single 1}]
+
+test single_ideal {single-mode frames decode from conversion A alone} -body {
+    set result [converter::evaluate [single_frames $nominal] $nominal $single_inputs]
+    list [expr {[dict get $result max_error_lsb] < 0.35}] [dict get $result overrange_failures] \
+         [llength [dict get $result dout_mismatches]] [lindex [dict get $result decoded] 0 2]
+} -result {1 0 0 {}}
+
+test single_frames_as_double {the same frames read as double conversions fail} -body {
+    set result [converter::evaluate [single_frames $nominal] $nominal $bench_inputs]
+    list [expr {[dict get $result max_error_lsb] > 100}] [expr {[llength [dict get $result dout_mismatches]] > 0}]
+} -result {1 1}
+
+test single_error_seen {an error of 3 LSB at one input is seen in single mode} -body {
+    set result [converter::evaluate [single_frames $nominal 3.0] $nominal $single_inputs]
+    expr {[dict get $result max_error_lsb] > 2.0 && [dict get $result max_error_lsb] < 3.2}
+} -result 1
+
+test single_dout {single-mode DOUT is dA + a rounded, halves up, and saturated} -body {
+    set doubled $nominal
+    dict for {name value} $nominal {dict set doubled $name [expr {2 * $value}]}
+    set half [dict create a 0.5]
+    for {set k 1} {$k <= 12} {incr k} {dict set half w$k 0.0}
+    list [converter::expected_dout [ones 1] {} $nominal 1] [converter::expected_dout [ones 0] {} $nominal 1] \
+         [converter::expected_dout [ones 0] {} $half 1] [converter::expected_dout [ones 1] [ones 0] $half 1] \
+         [converter::expected_dout [ones 1] {} $doubled 1] [converter::expected_dout [ones 0] {} $doubled 1]
+} -result {493 -469 1 1 511 -512}
+
+test single_inputs_file {the single line reads back, and a garbled one fails} -setup {
+    set dir [makeDirectory post_single]
+    set handle [open [file join $dir good.txt] w]
+    puts $handle {"dc -1.05 -0.62 -0.19 0.23 0.66 1.04"}
+    puts $handle {"overrange 1.25 -1.25"}
+    puts $handle {"single 1"}
+    close $handle
+    set handle [open [file join $dir bad.txt] w]
+    puts $handle {"dc -1.05 -0.62 -0.19 0.23 0.66 1.04"}
+    puts $handle {"single 2"}
+    close $handle
+} -body {
+    list [dict get [converter::read_inputs [file join $dir good.txt]] single] \
+         [catch {converter::read_inputs [file join $dir bad.txt]} message] $message
+} -cleanup {removeDirectory post_single} -match glob -result {1 1 {*single must be 0 or 1*}}
 
 cleanupTests

@@ -5,22 +5,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches logic_bench.tcl]
 source [file join $root benches reset_test.tcl]
 
-proc part_output {reference convergence clipping drift dout} {
+proc part_output {reference convergence clipping drift dout {mode 0}} {
     string cat "run dc inside a: 2000 frames\n" \
         "reference_failures = $reference\n" "convergence_failures = $convergence\n" \
         "clipping_failures = $clipping\n" "drift_failures = $drift\n" "dout_failures = $dout\n" \
+        "mode_failures = $mode\n" \
         "- logic_bench.sv:433: Verilog \$finish\n"
 }
 
 test counts-read {each group's count is read under its own name} -body {
-    logic_bench::read_counts [part_output 1 2 3 4 5]
-} -result {reference 1 convergence 2 clipping 3 drift 4 dout 5}
+    logic_bench::read_counts [part_output 1 2 3 4 5 6]
+} -result {reference 1 convergence 2 clipping 3 drift 4 dout 5 mode 6}
 
 test counts-summed {the parts add up per group and in total, in either order} -body {
-    set first [logic_bench::read_counts [part_output 0 7 0 0 1]]
-    set second [logic_bench::read_counts [part_output 2 0 0 3 0]]
+    set first [logic_bench::read_counts [part_output 0 7 0 0 1 4]]
+    set second [logic_bench::read_counts [part_output 2 0 0 3 0 0]]
     list [logic_bench::total [list $first $second]] [logic_bench::total [list $second $first]]
-} -result {{failures 13 reference 2 convergence 7 clipping 0 drift 3 dout 1} {failures 13 reference 2 convergence 7 clipping 0 drift 3 dout 1}}
+} -result {{failures 17 reference 2 convergence 7 clipping 0 drift 3 dout 1 mode 4} {failures 17 reference 2 convergence 7 clipping 0 drift 3 dout 1 mode 4}}
 
 test counts-missing {a part that does not print a group fails} -body {
     logic_bench::read_counts [string map {"drift_failures = 0\n" ""} [part_output 0 0 0 0 0]]
