@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Calibrated SNDR of the model at one corner over 20 capacitor-mismatch seeds
+# Calibrated SNDR of the model at one corner over 20 capacitor-mismatch seeds, beside the
+# nominal weights, a wrong start and the single-conversion mode
 
 source [file join [file dirname [info script]] model_params.tcl]
 
@@ -21,6 +22,10 @@ namespace eval calibration {
     # true weights scaled to a_hat
     variable tolerance_lsb 0.1
     variable checked_weights 9
+    # Start of the wrong-start case, w1 to w9 off their nominal values in LSB. These errors
+    # are not a common scale, so SNDR sees them (about 43 dB before calibration).
+    variable wrong_offsets {2.0 -1.5 1.0 -1.0 0.8 -0.6 0.5 -0.4 0.3}
+    variable wrong_start_seeds {lichen amber}
 }
 
 proc calibration::fail {message} {
@@ -57,6 +62,45 @@ proc calibration::with_final {truth weights} {
         dict set truth final_w$k [dict get $weights w$k]
     }
     return $truth
+}
+
+# weights with offsets added to w1 and up
+proc calibration::offset_weights {weights offsets} {
+    set k 1
+    foreach offset $offsets {
+        if {![dict exists $weights w$k]} { fail "weights have no w$k" }
+        if {![string is double -strict $offset]} { fail "offset of w$k is not a number: $offset" }
+        dict set weights w$k [expr {[dict get $weights w$k] + $offset}]
+        incr k
+    }
+    return $weights
+}
+
+# learnt weights of a truth file, w1 to w12
+proc calibration::final_weights {truth} {
+    set weights [dict create]
+    for {set k 1} {$k <= 12} {incr k} {
+        if {![dict exists $truth final_w$k]} { fail "truth has no final_w$k" }
+        dict set weights w$k [dict get $truth final_w$k]
+    }
+    return $weights
+}
+
+# weights file for the testbench's preload, "wK value" lines
+proc calibration::write_weights {path weights} {
+    set lines {}
+    for {set k 1} {$k <= 12} {incr k} {
+        if {![dict exists $weights w$k]} { fail "weights have no w$k" }
+        lappend lines [format "w%d %.9f" $k [dict get $weights w$k]]
+    }
+    model_params::write_text $path "[join $lines \n]\n"
+}
+
+# mismatch seed of a named seed
+proc calibration::seed_of {name} {
+    variable seeds
+    if {![dict exists $seeds $name]} { fail "no seed named $name" }
+    return [dict get $seeds $name]
 }
 
 # name and value of the lowest figure
@@ -111,8 +155,11 @@ proc calibration::main {} {
     # true weights tells whether that seed can show a calibration that never moved.
     set nominal [model_params::read_pairs [file join $model_params::root build dac_weights.txt]]
 
-    # calibrated runs, one a seed
+    # Each seed runs three times: calibrated from the nominal weights, with the nominal
+    # weights frozen, and in single-conversion mode with the weights that it learnt.
     set figures [dict create]
+    set nominal_figures [dict create]
+    set single_figures [dict create]
     set misses {}
     foreach {name seed} $seeds {
         set record [file join $dir $name.record]
@@ -126,7 +173,23 @@ proc calibration::main {} {
         set pairs [model_params::read_pairs $truth]
         lassign [weight_error $pairs] error k
         lassign [weight_error [with_final $pairs $nominal]] start
+
+        set record [file join $dir $name.nominal.record]
+        model_params::run_model $binary $name.nominal [concat $common \
+            [list mismatch_seed=$seed noise_seed=$seed cal_frames=0 record=$record]]
+        dict set nominal_figures $name [sndr $record $cycles]
+
+        set learnt [file join $dir $name.learnt]
+        write_weights $learnt [final_weights $pairs]
+        set record [file join $dir $name.single.record]
+        model_params::run_model $binary $name.single [concat $common \
+            [list mismatch_seed=$seed noise_seed=$seed cal_frames=0 preload=$learnt single=1 \
+                 record=$record]]
+        dict set single_figures $name [sndr $record $cycles]
+
         puts [format "sndr_%s_db = %.3f" $name $value]
+        puts [format "sndr_nominal_%s_db = %.3f" $name [dict get $nominal_figures $name]]
+        puts [format "sndr_single_%s_db = %.3f" $name [dict get $single_figures $name]]
         puts [format "weight_error_%s_lsb = %.4f" $name $error]
         puts [format "start_error_%s_lsb = %.4f" $name $start]
         if {$error > $tolerance_lsb} {
@@ -139,6 +202,39 @@ proc calibration::main {} {
     puts "worst seed: $worst_name"
     puts [format "sndr_db = %.3f" $worst_value]
     puts "unconverged_seeds = [llength $misses]"
+    lassign [worst $nominal_figures] worst_name worst_value
+    puts "worst seed with the nominal weights: $worst_name"
+    puts [format "sndr_nominal_db = %.3f" $worst_value]
+    lassign [worst $single_figures] worst_name worst_value
+    puts "worst seed in single-conversion mode: $worst_name"
+    puts [format "sndr_single_db = %.3f" $worst_value]
+
+    # from deliberately wrong weights, before and after calibration
+    variable wrong_offsets
+    variable wrong_start_seeds
+    set wrong [file join $dir wrong_start.weights]
+    write_weights $wrong [offset_weights $nominal $wrong_offsets]
+    set before_figures [dict create]
+    set after_figures [dict create]
+    foreach name $wrong_start_seeds {
+        set seed [seed_of $name]
+        set record [file join $dir $name.wrong_before.record]
+        model_params::run_model $binary $name.wrong_before [concat $common \
+            [list mismatch_seed=$seed noise_seed=$seed cal_frames=0 preload=$wrong record=$record]]
+        dict set before_figures $name [sndr $record $cycles]
+        set record [file join $dir $name.wrong_after.record]
+        set truth [file join $dir $name.wrong_after.truth]
+        model_params::run_model $binary $name.wrong_after [concat $common \
+            [list mismatch_seed=$seed noise_seed=$seed cal_frames=$cal_frames preload=$wrong \
+                 record=$record truth=$truth]]
+        dict set after_figures $name [sndr $record $cycles]
+        lassign [weight_error [model_params::read_pairs $truth]] error
+        puts [format "sndr_wrong_start_before_%s_db = %.3f" $name [dict get $before_figures $name]]
+        puts [format "sndr_wrong_start_%s_db = %.3f" $name [dict get $after_figures $name]]
+        puts [format "weight_error_wrong_start_%s_lsb = %.4f" $name $error]
+    }
+    puts [format "sndr_wrong_start_before_db = %.3f" [lindex [worst $before_figures] 1]]
+    puts [format "sndr_wrong_start_db = %.3f" [lindex [worst $after_figures] 1]]
 
     # exact weights and no noise, against the spectrum module's prediction (finding R5)
     lassign [lrange $seeds 0 1] name seed

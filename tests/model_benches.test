@@ -126,6 +126,52 @@ test weight_error_missing {a truth without a_hat fails} -body {
     calibration::weight_error [dict remove [truth 1.0 {}] a_hat]
 } -returnCodes error -match glob -result {*no a_hat*}
 
+test offset_weights_known {offsets go onto w1 and up, and the rest stay} -body {
+    set weights [dict create w1 100.0 w2 50.0 w3 25.0 a 12.0]
+    calibration::offset_weights $weights {2.0 -1.5}
+} -result {w1 102.0 w2 48.5 w3 25.0 a 12.0}
+
+test offset_weights_garbled {an offset that is not a number fails} -body {
+    calibration::offset_weights [dict create w1 100.0 w2 50.0] {2.0 x}
+} -returnCodes error -result {offset of w2 is not a number: x}
+
+test offset_weights_short {more offsets than weights fail} -body {
+    calibration::offset_weights [dict create w1 100.0] {2.0 -1.5}
+} -returnCodes error -result {weights have no w2}
+
+test final_weights_known {the learnt weights of a truth come back as w1 to w12} -body {
+    set weights [calibration::final_weights [truth 1.0 {3 0.25}]]
+    list [dict size $weights] [dict get $weights w1] [expr {abs([dict get $weights w3] - 100.0 / 3 - 0.25) < 1e-12}]
+} -result {12 100.0 1}
+
+test final_weights_missing {a truth without a learnt weight fails} -body {
+    calibration::final_weights [dict remove [truth 1.0 {}] final_w7]
+} -returnCodes error -result {truth has no final_w7}
+
+test weights_file_round_trip {a written weights file reads back to nine decimals} -setup {
+    set dir [makeDirectory weights_file]
+} -body {
+    set weights [calibration::final_weights [truth 1.0 {}]]
+    set path [file join $dir start.weights]
+    calibration::write_weights $path $weights
+    set back [model_params::read_pairs $path]
+    list [dict size $back] [expr {abs([dict get $back w3] - 100.0 / 3) < 1e-9}]
+} -cleanup {removeDirectory weights_file} -result {12 1}
+
+test weights_file_short {weights without w12 are not written} -setup {
+    set dir [makeDirectory weights_short]
+} -body {
+    calibration::write_weights [file join $dir start.weights] [dict remove [calibration::final_weights [truth 1.0 {}]] w12]
+} -cleanup {removeDirectory weights_short} -returnCodes error -result {weights have no w12}
+
+test seed_of_known {a named seed gives its number, and an unknown name fails} -body {
+    list [calibration::seed_of lichen] [catch {calibration::seed_of granite} message] $message
+} -result {1212 1 {no seed named granite}}
+
+test wrong_start_seeds_named {every wrong-start seed is one of the named seeds} -body {
+    lmap name $calibration::wrong_start_seeds {string is integer -strict [calibration::seed_of $name]}
+} -result {1 1}
+
 test worst_first {the lowest SNDR is found when it comes first} -body {
     calibration::worst {amber 55.0 basalt 59.0}
 } -result {amber 55.0}
