@@ -17,6 +17,10 @@ and a behavioural model of the DAC and the amended LMS; that review gave cases C
 also worked the three held weights through the slow corner with the kit's MIM mismatch and
 found that they cost under 0.01 dB, against a worse worst seed with all twelve learnt.
 
+Case G1 comes from a review of the second landing, which ran the real-number model outside CI,
+and case H1 from a review of the plan for the second stage, by hand and with behavioural
+models.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 10 26 20 8
@@ -240,10 +244,14 @@ found that they cost under 0.01 dB, against a worse worst seed with all twelve l
        mixes the old and new weight in that frame's e and DOUT (5 LSB of DOUT for +10 LSB on
        w1, and every differing learnt weight moved by 0.156 LSB).
      - Low
-     - The update edge also requires CAL_EN. Writes are documented for CAL_EN low, and the
-       frame in which a write lands decodes partly with the old weight.
+     - The update edge also required CAL_EN, until H1 registered CAL_EN with SINGLE at the
+       end of cycle 31. A frame's learning is now fixed before it starts, so a CAL_EN that
+       falls in cycle 30 lets that frame update and stops the next one. Writes are
+       documented for frames whose registered CAL_EN is low, and the frame in which a write
+       lands decodes partly with the old weight.
      - logic_bench runs a sine with CAL_EN falling in cycle 30 of every third frame against
-       its reference LMS (reference failures on the RTL of commit eb78a30)
+       its reference LMS (reference failures on the RTL of commit eb78a30), and its mode part
+       changes CAL_EN in every cycle of a frame (H1)
      - Yes
    * - C5
      - At mu = 2^-7 the frozen weights jitter by about 0.02 LSB, more than the mismatch of
@@ -256,4 +264,27 @@ found that they cost under 0.01 dB, against a worse worst seed with all twelve l
        the default step gives the worst seed within 0.09 dB of the same converter with exact
        weights.
      - Calibration bench, ``make step-size``
+     - Yes
+   * - G1
+     - With the kit's MIM matching the nominal weights are already within about 0.03 LSB of
+       the true steps, so at ss_1v62_m40C the 20 seeds gave 60.17 dB worst with the nominal
+       weights frozen against 60.20 dB calibrated. The calibrated SNDR row could not tell a
+       working engine from a dead one.
+     - Medium, a gap in the bench
+     - The calibration bench prints every seed's SNDR with the nominal weights beside the
+       calibrated one, and calibrates from w1 to w9 set off by +2, -1.5, +1, -1, +0.8,
+       -0.6, +0.5, -0.4 and +0.3 LSB on seeds lichen and amber.
+     - Calibration bench at ss_1v62_m40C, project row sndr_wrong_start (at least 56 dB
+       after calibration from the wrong start)
+     - Yes
+   * - H1
+     - With SINGLE read live, a change in cycle 20 ran decisions 4 to 12 of conversion B on
+       top plates that nothing had switched, which gave DOUT = -100 for a +128 LSB input,
+       and a CAL_EN that rose there could learn from such a frame.
+     - High, breaks a function at every mode change
+     - CAL_EN and SINGLE are registered at the end of cycle 31, and that mode drives the
+       sequencer, the restore, DOUT and the verdict of cycle 29 for the whole next frame.
+     - logic_bench's mode part changes SINGLE and CAL_EN in every cycle of a frame in both
+       directions, and fails on a copy that reads them live (controller notes, section Results),
+       the converter_single bench at tt_1v80_27C, and the project row sndr_single
      - Yes

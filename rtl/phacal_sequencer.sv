@@ -8,8 +8,8 @@
 // an enable that changed while CLK was low. The preamplifier tail runs only in the low
 // half of each cycle that ends in a decision. Each decision is also handed to the LMS engine
 // with its conversion and step, held from its falling edge to the next one. CAL_EN and SINGLE
-// are registered at the end of cycle 31, and that mode holds for the whole next frame; in a
-// single-mode frame conversion B is skipped and the injection capacitors stay as in A.
+// are registered at the end of cycle 31, and that mode holds for the whole next frame. In a
+// single-mode frame conversion B is skipped, and the injection capacitors stay as in A.
 module phacal_sequencer (
   input  logic        clk,
   input  logic        rst_n,

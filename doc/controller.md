@@ -3,7 +3,8 @@
 The controller is one synthesisable SystemVerilog design in rtl/. The sequencer
 (`phacal_sequencer`) runs the 32-cycle frame and drives the sampler, the DACs and the
 comparator enables. The LMS engine (`phacal_lms`) decodes both conversions of every frame,
-learns the decision weights in the background and forms DOUT. The top (`phacal_controller`)
+learns the decision weights in the background and forms DOUT. Once the weights are learnt and
+frozen, the host can turn the second conversion off with SINGLE (section Frame mode). The top (`phacal_controller`)
 synchronises the reset, marks the warm-up frame and ties the two together. The engine has its
 own module because a second channel (Q) will later share the sequencer and get its own
 weights and accumulators. rtl/phacal_controller.f lists the controller's sources, and the
@@ -17,7 +18,8 @@ Makefile, the logic and model benches and the flow script all read that one list
 | clk | in | 1 | 8 MHz clock, frame state moves on its rising edge |
 | rst_n | in | 1 | Asserted asynchronously, released through two flops on a rising edge |
 | cmp_p, cmp_n | in | 1 | SR latch outputs of the comparator. A high decision is cmp_p high and cmp_n low |
-| cal_en | in | 1 | High lets the engine learn. Low freezes the weights, and DOUT is still decoded. A frame updates only if cal_en is high both at the end of cycle 29 and at the end of cycle 30 |
+| cal_en | in | 1 | High lets the engine learn, and every frame then converts twice. Low freezes the weights, and DOUT is still decoded. Registered at the end of cycle 31 for the next frame (section Frame mode) |
+| single | in | 1 | High with cal_en low: conversion B is off and DOUT comes from conversion A alone. Registered with cal_en |
 | mu_shift | in | 4 | Step size, mu = 2^-mu_shift. The design's default is 7, and values below 5 are taken as 5 |
 | weight_select | in | 4 | Register port: 0 to 11 select w1 to w12, 12 to 15 read as 0 |
 | weight_write | in | 1 | Loads weight_data into the selected weight on a rising edge of clk |
@@ -26,12 +28,51 @@ Makefile, the logic and model benches and the flow script all read that one list
 | sample, preamp_en, cmp_en | out | 1 | Sampler switches, preamplifier tail, comparator clock enable |
 | dac_p, dac_n | out | 11 | High puts that capacitor's bottom plate at ground |
 | inj_p, inj_n | out | 1 | Injection capacitors, high at ground |
-| code_a, code_b | out | 12 | Raw decisions of both conversions (debug), decision 1 in bit 11 |
-| dout | out | 10 | Two's complement, saturate(round((dA + dB)/2)) |
+| code_a, code_b | out | 12 | Raw decisions of both conversions (debug), decision 1 in bit 11. code_b is 0 in a single-mode frame |
+| dout | out | 10 | Two's complement, saturate(round((dA + dB)/2)), or saturate(round(dA + a_hat)) in a single-mode frame |
 | valid | out | 1 | High for one cycle a frame (cycle 30), from the second frame after reset on |
 
 The analog side of the frame (which capacitor switches when) is described in the design
-notes, section Frame. The engine added flops to the sequencer but no logic on the path to any
+notes, section Frame.
+
+## Frame mode
+
+At the rising edge that ends cycle 31 the sequencer registers cal_en, and single unless cal_en
+is high, in two flops (frame_cal and frame_single). That pair is the mode of the frame that
+starts at that edge, and it drives everything that differs between the modes: the comparator
+and tail enables of conversion B, the restore, the load of dB, DOUT and the guard's verdict in
+cycle 29. A frame's update comes at the end of its cycle 30, before the next mode is taken, so
+no frame converts half in one mode and half in the other, and no update is split (finding H1
+of the design review). The flops reset to double conversion with learning off, so the warm-up
+frame after reset always converts twice.
+
+A change of cal_en or single therefore takes effect with the first frame that starts after the
+next end of cycle 31. Put differently, a change anywhere in frame N (cycles 0 to 31) acts from
+frame N + 1 on, and frame N runs whole in its old mode. For example, if cal_en falls in cycle
+30 of frame N, frame N still updates its weights at the end of that cycle, and frame N + 1 is
+the first frozen one. A host that lowers cal_en in order to write weights waits for the end of
+the first VALID pulse that starts after the change, since the last update comes at that edge.
+
+| Registered mode | Conversion B | Weights | DOUT |
+|---|---|---|---|
+| cal_en high (single ignored) | converted | learn | saturate(round((dA + dB)/2)) |
+| cal_en low, single low | converted | frozen | saturate(round((dA + dB)/2)) |
+| cal_en low, single high | off | frozen | saturate(round(dA + a_hat)) |
+
+In a single-mode frame the sequencer keeps cmp_en and preamp_en low from cycle 16 to 28, so no
+decision of B is taken and the tail draws nothing. The restore at the falling edge of cycle 15
+still returns every bottom plate to VREF, and they then stay there, while both injection
+capacitors stay as in conversion A (inj_p high, inj_n low) until the falling edge of cycle 28,
+where both return for tracking. code_b reads 0. Conversion A alone carries input - a, so DOUT
+adds a_hat back. With the nominal weights the output then ends at -482 and 505 rather than
++/-494, and a -1 dBFS sine (456 LSB peak) stays inside that.
+
+The engine forms the single-mode DOUT without an adder of its own. While conversion A runs in
+a single-mode frame, dB is loaded with 2 a_hat at decision 1 and takes the same terms as dA,
+so it ends at dA + 2 a_hat, and the usual (dA + dB)/2 with its rounding gives
+round(dA + a_hat). e is then 0, although the guard already refuses the frame because
+frame_cal is low. The whole mode costs the two flops, a few gates on the enables and the
+restore, and a mux on the constant that starts dB. The engine added flops to the sequencer but no logic on the path to any
 of its pins, and the converter bench gives the same figures as before it.
 
 ## Decoding as the decisions arrive
@@ -55,11 +96,11 @@ multiply-accumulate over the whole frame, the update cycles only have to finish 
 
 | Cycle | Engine |
 |---|---|
-| 4 to 15 | dA and the weight sum accumulate, one decision a cycle |
-| 17 to 28 | dB accumulates |
+| 4 to 15 | dA and the weight sum accumulate, one decision a cycle. In a single-mode frame dB follows dA from 2 a_hat |
+| 17 to 28 | dB accumulates, unless the frame is in single mode |
 | 29 | frame_done is high. At the rising edge that ends the cycle, the error step, the guard's verdict and DOUT are registered |
 | 30 | VALID is high with DOUT and the raw codes of the frame. Every learnt weight whose two decisions differed moves at the rising edge that ends the cycle |
-| 31 | The new weights hold until the next update |
+| 31 | The new weights hold until the next update. cal_en and single are registered at the rising edge that ends the cycle |
 
 ## Fixed-point formats
 
@@ -90,8 +131,9 @@ Since bBk - bAk is +2 or -2, the engine forms one step s = 2 mu e = 2e/2^mu_shif
 the nearest fraction bit with halves up, and subtracts s where bBk is high and bAk low, or adds
 it where bAk is high and bBk low. A weight saturates at the ends of its 26-bit range. Writes
 through the register port take priority over an update of the same weight in the same cycle.
-The port is meant for loading a stored calibration and for test, with cal_en low: a write that
-lands during a conversion leaves that frame decoded partly with the old weight.
+The port is meant for loading a stored calibration and for test, in frames whose registered
+cal_en is low: a write that lands during a conversion leaves that frame decoded partly with
+the old weight.
 
 Steps larger than 2^-5 are taken as 2^-5. Near zero about nine learnt decisions differ between
 the two conversions, so the loop gain of a frame is about 4 x 9 mu, which passes 2 at 2^-3 and
@@ -112,8 +154,8 @@ below 0.01 LSB (DAC notes, section Capacitor array).
 
 A frame makes no update when any of these holds:
 
-- cal_en is low at the end of cycle 29 or of cycle 30, or the frame is the warm-up frame
-  after reset;
+- the frame's registered cal_en is low (cal_en at the end of cycle 31 before the frame), or
+  the frame is the warm-up frame after reset;
 - either conversion ends within 2 a_hat + w12 of either end of the range, that is
   |dA| or |dB| is at least sum(wk) - 2 a_hat - w12;
 - the first three decisions of either conversion are all equal.
@@ -128,7 +170,7 @@ nominal (logic_bench preloads such weights to exercise it).
 ## DOUT
 
 DOUT = saturate(round((dA + dB)/2)), rounded to the nearest LSB with halves up and saturated to
--512..511. It is decoded with the weights in force during the frame, before the frame's own
+-512..511. In a single-mode frame it is saturate(round(dA + a_hat)), with the same rounding. It is decoded with the weights in force during the frame, before the frame's own
 update, and is registered at the end of cycle 29, so it appears with VALID in cycle 30 together
 with the raw codes of the same frame. With the weights frozen (cal_en low) it is the nominal
 decoding, which the converter bench checks.
@@ -150,7 +192,9 @@ Each gate (`phacal_clock_gate`) is a latch that is open while CLK is low, follow
 with CLK. The latch holds the enable through the high phase, so a gated flop gets the rising
 edge that ends every cycle in which its enable was high, and no pulse or runt edge from an
 enable that moves while CLK is high. The flops keep their own load conditions behind the
-gate, so the gate only removes edges at which they would have held.
+gate, so the gate only removes edges at which they would have held. The two mode flops load
+once a frame too, but a gate costs more than it saves on two flops, so they stay on CLK with an
+enable.
 
 Every gate stays open during reset. A reset that is low from time 0 has no falling edge, and
 the simulators then apply a flop's asynchronous reset only at a clock edge. With the gates
@@ -222,30 +266,36 @@ dout_vec first, and the Makefile checks inputs.h and outputs.h against that orde
 
 | Vector | Bits, most significant first |
 |---|---|
-| in_vec[4:0] | cal_en, cmp_n, cmp_p, rst_n, clk |
+| in_vec[5:0] | single, cal_en, cmp_n, cmp_p, rst_n, clk |
 | dout_vec[9:0] | DOUT |
 | control_vec[27:0] | valid, inj_n, inj_p, dac_n[10:0], dac_p[10:0], cmp_en, preamp_en, sample |
 | code_vec[23:0] | code_b, code_a |
 
-The converter bench holds cal_en low. The weights then stay at their nominal values, so its
-post script can decode the raw codes with build/dac_weights.txt and check DOUT against its
-own fixed-point decoding (dout_mismatches).
+The converter bench holds cal_en and single low. The weights then stay at their nominal values,
+so its post script can decode the raw codes with build/dac_weights.txt and check DOUT against
+its own fixed-point decoding (dout_mismatches). The converter_single bench runs the same frames
+with single high through 1 kOhm, like cal_en. Both decks include one body
+(benches/converter_frames.sp) and differ only in the parameter single. Its post script
+decodes conversion A alone and checks DOUT against saturate(round(dA + a_hat)).
 
 ## Benches
 
 logic_bench (benches/logic_bench.sv, run by benches/logic_bench.tcl) builds the controller and
-the real-number model in Verilator inside $SIGNOFF_DIR and runs four parts, each with its own
+the real-number model in Verilator inside $SIGNOFF_DIR and runs five parts, each with its own
 named mismatch and noise seeds, from the parameters in tests/cases/model_params_typical.txt.
 After every frame it reads all twelve weights back through the register port. It prints a
-count for each group, the total as failures, and every failing case as a miss.
+count for each group, the total as failures, and every failing case as a miss. The bench keeps
+its own copy of the frame mode, taken from cal_en and single at the end of each cycle 31, and
+every check of a frame uses that mode.
 
 | Group | What counts as a failure |
 |---|---|
-| reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, a -1 dBFS sine at the default step, and the same sine with cal_en falling in the update cycle (30) of every third frame, after the guard has registered it high, where neither that frame nor the next may update. A run in which no weight moved counts too |
+| reference | The RTL weights differ, after any frame, from a reference LMS written in the bench with its own 64-bit fixed point and the same rounding, run from the raw codes (finding R6). Runs: a DC input stepped through twenty levels inside +/-a from three preloaded errors, a -1 dBFS sine at the default step, and the same sine with cal_en falling in the update cycle (30) of every third frame and rising in cycle 30 of the next, where that frame still updates and only the next one may not. A run in which no weight moved counts too |
 | convergence | After a run from a single weight preloaded wrong (w1 +3%, w2 -4%, w3 +5%, w4 -5%, w6 +6%, w8 -8%, w9 +10%), at mu = 2^-5 with a -1 dBFS sine, and once more from w1 +3% with mu_shift = 2, which the engine must take as 2^-5, the mean of any weight over the last 20000 of 60000 frames is more than 0.1 LSB from the model's true weight times a_hat/a (finding S1) |
 | clipping | A weight moves in a clipped frame (finding R7): forced patterns with all or the first three decisions equal, in one or both conversions; patterns that end near the range end, with w1 to w3 preloaded near 5 LSB so that the leading rule does not apply; DC inputs at +/-1.25 V; a 0 dBFS sine, where a frame counts as clipped when |x| + a exceeds the model's range. A run with no clipped frame counts too |
 | drift | At mu = 2^-5 with a -1 dBFS sine, the weight sum is more than 0.5% off the true sum times a_hat/a at any of eight checkpoints 50000 frames apart (finding R8). The sum and a_hat are printed at each checkpoint |
-| dout | DOUT differs from saturate(round((dA + dB)/2)) computed by the bench from the codes |
+| dout | DOUT differs from saturate(round((dA + dB)/2)), or saturate(round(dA + a_hat)) in a single-mode frame, computed by the bench from the codes |
+| mode | A frame does not run as its mode says (finding H1), from samples 2 ns after every clock edge. A single-mode frame fails if cmp_en or preamp_en is high in cycles 16 to 28, a bottom plate is switched or an injection capacitor differs from inj_p high and inj_n low in cycles 17 to 27, or code_b is not 0. A double frame fails if conversion B shows no enable, no switched plate, or injection capacitors that were not swapped. Checked in every run once the frame phase is known |
 
 The tolerance of 0.1 LSB follows from the weight noise. At mu = 2^-5 each weight jitters by
 sqrt(mu/2) 0.28 LSB = 0.035 LSB rms from frame to frame, so 0.1 LSB is about three of those.
@@ -257,10 +307,19 @@ other weight (commit 69bc894). Every run settles for 40000 frames, five time con
 slow mode, before the mean is taken. That mode also carries the scale: with the typical
 parameters the analog a is 0.5% below a_hat, so every weight starts 0.5% below its target.
 
+The mode part runs a -1 dBFS sine at mu = 2^-5 from three preloaded weight errors. It first runs
+100 frames with single and cal_en both high, which must convert twice and learn, then 100 frames
+with single held high and cal_en low. The last run changes one input in every frame, in the
+order single rises, cal_en rises, cal_en falls, single falls, cal_en rises, cal_en falls, each
+change 1 ns after the rising edge that starts cycle p, and steps p through all 32 cycles, so
+each input changes in every cycle of a frame in both directions, and cal_en does so with single
+both high and low (192 changes). The reference, dout and mode groups check every frame.
+
 reset_test (benches/reset_test.sv, run by benches/reset_test.tcl) simulates the controller in
 Icarus with an LFSR in place of the comparator. Reset is asserted before the first clock edge,
 in cycle 10 of conversion A, in cycle 22 of conversion B and in update cycles 29 and 30, each
-time off the clock edges. Every output bit is checked for X or Z one nanosecond after every
+time off the clock edges. cal_en (high three cycles in four) and single follow LFSR bits, so
+the frames mix all three modes. Every output bit is checked for X or Z one nanosecond after every
 clock edge from the first assertion on, and for four frames after each release.
 unknown_outputs counts the edges with any unknown output. tests/reset_test.test runs it on a
 copy whose DOUT has no reset, which must count.
@@ -283,12 +342,22 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 | Reset test with clock gates | `signoff sim signoff/phacal.toml reset_test` | 8f38084 (same RTL as 0fb5e4f) and cfd9de7 | unknown_outputs = 0, row logic_reset_unknowns met |
 | Logic fault with clock gates | logic_bench on a copy with the patch applied, build/rtl copied and not remade | 3f70478 and cfd9de7, same figures | reference_failures = 171585, convergence_failures = 14, row logic_bench_failures missed with 171599 |
 | Step size | `make step-size` | 69bc894 | table in section Step size. At 2845669, before the top-plate slope entered the model, the figures were within 0.002 LSB of these |
+| Logic bench with the frame mode | `signoff sim signoff/phacal.toml logic_bench` | 7169085 | failures = 0, every group 0 including mode, row logic_bench_failures met. 81 s of wall time |
+| Frame mode read live | logic_bench (`tclsh benches/logic_bench.tcl`) on a copy of 7169085 whose sequencer assigns frame_cal = cal_en and frame_single = single && !cal_en in place of the two flops | 7169085 | failures = 209, all in the mode part: reference_failures = 27, dout_failures = 88, mode_failures = 94. Every other part 0 |
+| Reset test with the mode inputs moving | `signoff sim signoff/phacal.toml reset_test` | 7169085 | unknown_outputs = 0, row logic_reset_unknowns met |
+| Logic fault with the frame mode | logic_bench on a copy of 400fc97 with the regenerated patch applied, build/rtl copied | 400fc97 | reference_failures = 184421, convergence_failures = 16, failures = 184437 |
+| Single-conversion converter | `signoff sim signoff/phacal.toml converter_single --corner tt_1v80_27C` | 7169085 | max_error_lsb = 0.1884, power_uw = 7.541, overrange_failures = 0, dout_mismatches = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 505 and -482 over range. Rows converts_single, converter_single_overrange and converter_single_dout met |
 
 The two cases added after the review of the amended engine (cal_en falling in the update cycle,
 and mu_shift = 2) were run on the RTL of commit eb78a30, which had neither the live cal_en at the
 update edge nor the smallest step of 2^-5: logic_bench gave reference_failures = 1144 and
 convergence_failures = 8 there, and 0 on the RTL that has them. The whole CI run on the merged
 controller (clock gates, smallest step and the live cal_en) is in the datasheet and the README.
+With the frame mode registered, the case of cal_en falling in cycle 30 no longer tells a live
+read from a registered one, since both let that frame update and stop the next. The mode part
+does: on the copy that reads the mode live, a change in conversion B converted half a frame in
+each mode (for example DOUT 108 where the frame's codes 9D2 and 000 decode to -200), and a
+cal_en that rose mid-frame let frames update that the registered mode keeps frozen.
 Timing, area and power of the controller through the OpenROAD flow are given in the flow notes
 (section Results).
 

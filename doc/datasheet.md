@@ -6,7 +6,8 @@ capacitor DACs by bootstrapped switches and converted twice, once with a small c
 injected on the positive side and once on the negative side. With the right bit weights the
 two results differ by exactly 2a, and an LMS engine in the controller learns the weights in the
 background from that difference while the converter runs. The analog part draws about 12 uW
-from VDDA and VREF at 250 kS/s.
+from VDDA and VREF at 250 kS/s, and about 7.5 uW in its single-conversion mode, which a host
+can select once the weights are learnt.
 
 The IP is delivered as transistor-level circuits (xschem leaf cells, the SPICE levels above
 them and the comparator's Magic layout script) and one synthesisable SystemVerilog controller.
@@ -38,15 +39,44 @@ the nominal weights already give 0.2 to 0.5 LSB of error on the transistors.
 A smaller MU_SHIFT converges faster and leaves more weight noise, and values below 5 are taken
 as 5, where the loop is still stable. A host that wants the least weight noise can raise
 MU_SHIFT (to 10, say) for the last few tens of thousands of frames before it freezes the
-weights. CAL_EN low freezes them, and DOUT is still decoded with them. A frame updates only
-if CAL_EN is high at the end of cycles 29 and 30, so CAL_EN may change at any time. Only w1
+weights. CAL_EN low freezes them, and DOUT is still decoded with them. Only w1
 to w9 learn. w10 to w12 stay at their nominal values, since their own mismatch is below
 0.01 LSB and their LMS estimate is biased by the quantization error.
 
 The weights can be read, and written, one at a time through the register port, for instance to
-store a calibration and load it after the next power-up. Write them with CAL_EN low: the frame
-in which a write lands is decoded partly with the old weight. A write wins over an update of
+store a calibration and load it after the next power-up. Write them with CAL_EN low, after the
+end of the first VALID pulse that starts once CAL_EN has fallen: the frame in which a write
+lands is decoded partly with the old weight. A write wins over an update of
 the same weight in the same cycle, and a reset restores the nominal weights.
+
+## When CAL_EN and SINGLE take effect
+
+CAL_EN and SINGLE may change at any time. The controller registers both at the rising edge of
+CLK that ends cycle 31, and that mode holds for the whole frame that starts there. A change
+anywhere in frame N therefore acts from frame N + 1 on, and frame N converts, decodes and
+updates whole in its old mode. For example, CAL_EN falling in cycle 30 of frame N still lets
+frame N update its weights at the end of that cycle, and frame N + 1 is the first frozen frame.
+Setup and hold to that edge are those of the controller's flops, and a change that lands on
+the edge itself acts in frame N + 1 or N + 2 but never splits a frame. The warm-up frame after
+reset converts twice with learning off.
+
+## Single-conversion mode
+
+The second conversion exists for the calibration. Once the weights are learnt and frozen it
+only averages noise, so SINGLE high with CAL_EN low turns it off. In a single-mode frame the
+comparator clock and the preamplifier tail stay off from cycle 16 to 28, the bottom plates
+return to VREF at the restore and stay there, and the injection capacitors stay as in
+conversion A. DOUT is then saturate(round(dA + a)), conversion A with the injected charge added
+back, and CODE_B reads 0. The frame keeps its 32 cycles and VALID its place, so a host sees a
+lower power and a little more noise. With the nominal weights the output range ends at -482
+and 505 in this mode, since conversion A alone carries input - a, and a -1 dBFS sine stays
+inside it. SINGLE is ignored while CAL_EN is high, where every frame converts twice.
+
+| Mode | CAL_EN | SINGLE | Conversions | Weights | DOUT |
+|---|---|---|---|---|---|
+| Calibrating | high | either | A and B | learn | saturate(round((dA + dB)/2)) |
+| Frozen | low | low | A and B | held | saturate(round((dA + dB)/2)) |
+| Single | low | high | A | held | saturate(round(dA + a)) |
 
 ## Pins
 
@@ -59,15 +89,16 @@ the same weight in the same cycle, and a reset restores the nominal weights.
 | VDDD, VSSD | supply | same as VDDA | Controller and its output buffers |
 | CLK | in | 8 MHz, 50% | Frame clock. The comparator clock is CLK gated by the controller in a kit AND gate |
 | RST_N | in | VDDD logic | Asynchronous assert, synchronous release |
-| CAL_EN | in | VDDD logic | High: the weights learn. Low: the weights are frozen |
+| CAL_EN | in | VDDD logic | High: the weights learn and every frame converts twice. Low: the weights are frozen. Registered at the end of cycle 31 |
+| SINGLE | in | VDDD logic | High with CAL_EN low: one conversion a frame. Registered with CAL_EN |
 | MU_SHIFT[3:0] | in | VDDD logic | LMS step mu = 2^-MU_SHIFT, 7 by default |
 | WEIGHT_SELECT[3:0] | in | VDDD logic | Register port: 0 to 11 select w1 to w12 |
 | WEIGHT_WRITE | in | VDDD logic | Loads WEIGHT_DATA into the selected weight on a rising edge of CLK |
 | WEIGHT_DATA[25:0] | in | VDDD logic | Signed, in LSB with 16 fraction bits |
 | WEIGHT_READ[25:0] | out | VDDD logic | The selected weight, same format |
-| DOUT[9:0] | out | VDDD logic | Result, two's complement, saturate(round((dA + dB)/2)) |
+| DOUT[9:0] | out | VDDD logic | Result, two's complement, saturate(round((dA + dB)/2)), or saturate(round(dA + a)) in single mode |
 | VALID | out | VDDD logic | One CLK cycle a frame, with DOUT |
-| CODE_A[11:0], CODE_B[11:0] | out | VDDD logic | Raw decisions of both conversions, decision 1 in bit 11, for test |
+| CODE_A[11:0], CODE_B[11:0] | out | VDDD logic | Raw decisions of both conversions, decision 1 in bit 11, for test. CODE_B is 0 in single mode |
 
 ## Frame
 
@@ -76,8 +107,8 @@ the same weight in the same cycle, and a reset restores the nominal weights.
 | 0 to 2 | track | Bootstrapped switches on, every bottom plate and both injection capacitors at VREF, preamplifier tail off |
 | 3 | hold | Switches off, the positive injection capacitor falls to ground (input - a) |
 | 4 to 15 | conversion A | 12 decisions, one a cycle. After decision k the k-th capacitor of the higher side falls to ground, for k up to 11 |
-| 16 | restore | Every bottom plate back at VREF, the negative injection capacitor falls (input + a) |
-| 17 to 28 | conversion B | 12 decisions |
+| 16 | restore | Every bottom plate back at VREF, the negative injection capacitor falls (input + a). In single mode the injection capacitors stay put |
+| 17 to 28 | conversion B | 12 decisions, none in single mode |
 | 29 to 31 | update | Error, guard and DOUT in cycle 29, VALID in cycle 30, learnt weights moved at the end of cycle 30 |
 
 The comparator decides while CLK is high, the controller registers each decision on the falling
@@ -135,6 +166,36 @@ set, both conversions and the rounding of DOUT, so the converter after calibrati
 its own quantization. The bench's own convergence check (every learnt weight within 0.1 LSB
 of the seed's true weight scaled by a_hat/a) missed one seed, ember, whose w1 ended 0.112 LSB
 away while its SNDR was 60.27 dB. That miss is printed and gates nothing.
+
+### Single-conversion mode and the calibration's worth
+
+These figures come from runs after that CI run, at the commits named, and not from CI. The
+single-mode converter ran `signoff sim signoff/phacal.toml converter_single --corner
+tt_1v80_27C` on commit 7169085, with the same six DC inputs and two over-range inputs as the
+converter bench and SINGLE high from the first frame after the warm-up. The model figures come
+from `signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C -j 2` on commit
+400fc97, at the slow corner's block parameters.
+
+| Figure | Limit | Source | Value |
+|---|---|---|---|
+| Analog supply plus reference power in single mode, 250 kS/s, tt_1v80_27C (uW) | reported, not bound | schematic, extracted comparator | 7.54 (11.89 with double conversion) |
+| Converter error in single mode, six DC inputs, conversion A, nominal weights, tt_1v80_27C (LSB) | at most 2 | schematic, extracted comparator | 0.19 |
+| Over-range frames without the end codes in single mode, and DOUT against the codes | 0 | schematic, extracted comparator | 0 and 0 |
+| SNDR in single mode, weights learnt in double conversion, worst of 20 seeds (dB) | at least 56 | model | 59.48 |
+| SNDR with the nominal weights frozen, worst of 20 seeds (dB) | | model | 60.17 |
+| SNDR from w1 to w9 off by up to 2 LSB, before and after calibration, worse of lichen and amber (dB) | at least 56 after | model | 42.90 and 60.20 |
+
+Single mode saves 4.35 uW at typical, about what the comparator's 12 decisions of conversion
+B cost at 1432 fJ each (4.3 uW). Its worst SNDR is 0.72 dB below the worst with double
+conversion. The nominal weights alone give nearly the calibrated
+SNDR on the schematic DAC, because the MIM units match to about 0.2%, so the wrong start is
+what shows the calibration at work.
+
+The controller with SINGLE and its two mode flops went through the flow
+(`signoff sim signoff/phacal.toml flow`, NUM_CORES = 2, commit 7169085) with a setup slack of
+0.419 ns (slow), a hold slack of 0.439 ns (fast), no route violation and 300.5 uW of logic power
+on the flow's workload, which converts twice. logic_bench gave 0 failures and the reset test
+0 unknown outputs on the same commit.
 
 ## Plots
 

@@ -70,7 +70,7 @@ that same pin.
 | Ports | Delay | Load or driver | Reason |
 |---|---|---|---|
 | cmp_p, cmp_n | 20 ns max, 1 ns min after the rising edge | nor2_1 | The SR latch settles within the 15 ns decision time plus the clock gate, and is registered on the falling edge |
-| cal_en, mu_shift, weight_select, weight_write, weight_data | 25 ns max, 0.5 ns min after the rising edge | buf_2 | A host flop on the rising edge, a fifth of the period |
+| cal_en, single, mu_shift, weight_select, weight_write, weight_data | 25 ns max, 0.5 ns min after the rising edge | buf_2 | A host flop on the rising edge, a fifth of the period |
 | rst_n | 10 ns max delay, no hold check | buf_2 | Asserted at any time and only reaches the synchroniser's two flops |
 | sample, preamp_en, cmp_en, dac_p, dac_n, inj_p, inj_n | out within 5 ns of the edge that launches them | 10 fF | Each drives one kit buffer on VDDD, and the DAC settles in the half cycle after its edge |
 | code_a, code_b, dout, valid, weight_read | 25 ns max before the next rising edge | 20 fF | A host flop on the next rising edge |
@@ -134,18 +134,25 @@ on a real input would.
 
 ## Results
 
-| Figure | CI, 294d9a5 | Three gates | Two gates | No gates |
-|---|---|---|---|---|
-| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.668 | 0.906 | 0.746 | 1.622 |
-| hold_slack_ns (fast) | 0.489 | 0.490 | 0.360 | 0.480 |
-| setup and hold slack at slow | 0.668, 0.761 | 0.906, 0.684 | 0.746, 0.591 | 1.622, 0.761 |
-| setup and hold slack at fast | 3.202, 0.489 | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
-| route_violations | 0 | 0 | 0 | 0 |
-| logic_power_uw | 308.6 | 299.2 | 306.2 | 569.8 |
-| flow_seconds on 2 cores | 625 | 598 | 803 | 691 |
-| Cells after synthesis | | 8,311 | 8,372 | 8,340 |
+| Figure | Frame mode, 7169085 | CI, 294d9a5 | Three gates | Two gates | No gates |
+|---|---|---|---|---|---|
+| setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.419 | 0.668 | 0.906 | 0.746 | 1.622 |
+| hold_slack_ns (fast) | 0.439 | 0.489 | 0.490 | 0.360 | 0.480 |
+| setup and hold slack at slow | 0.419, 0.627 | 0.668, 0.761 | 0.906, 0.684 | 0.746, 0.591 | 1.622, 0.761 |
+| setup and hold slack at fast | 3.092, 0.439 | 3.202, 0.489 | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
+| route_violations | 0 | 0 | 0 | 0 | 0 |
+| logic_power_uw | 300.5 | 308.6 | 299.2 | 306.2 | 569.8 |
+| flow_seconds on 2 cores | 637 | 625 | 598 | 803 | 691 |
+| Cells after synthesis | 8,334 | | 8,311 | 8,372 | 8,340 |
 
-The first column is the flow bench of the whole CI run on a clean clone of commit 294d9a5
+The frame-mode column is `signoff sim signoff/phacal.toml flow` with NUM_CORES = 2 on commit
+7169085, which added the SINGLE input and the two flops that register it with CAL_EN at the
+end of cycle 31 (controller notes, section Frame mode). It cost 23 cells after synthesis. The
+worst setup path is still tail_on_edge through the XOR to preamp_en against the 5 ns bound,
+0.249 ns shorter of slack than in the CI run, although that path did not change, and the
+worst hold path at fast ends on a weight flop from the register port, as before.
+
+The CI column is the flow bench of the whole CI run on a clean clone of commit 294d9a5
 (`signoff run signoff/phacal.toml`, other benches running beside it), with the engine's
 smallest step of 2^-5 and CAL_EN at the update edge, which came after the review of the amended
 engine (doc/design_review.rst, cases C2 and C4). The other columns come from

@@ -122,6 +122,7 @@ build/rtl. It takes these plusargs, besides the model's own:
 | +ramp_from, +ramp_to | -1.2, 1.2 V | Ramp over the recorded frames |
 | +dc_list, +frames_per_level | | File of DC levels (V), each for that many frames |
 | +cal_frames | 0 | Frames with cal_en high before the record; cal_en then falls |
+| +single | 0 | 1 holds SINGLE high from the start, so every frame after the calibration, and every recorded frame, converts once |
 | +frames | 4096 | Frames recorded after the calibration |
 | +mu_shift | 7 | The design's default step, mu = 2^-7 |
 | +preload=true or FILE | | Weights written through the register port before the first update: the model's true weights, or w1 to w12 from a file |
@@ -136,8 +137,24 @@ a -1 dBFS sine of 587 cycles (a prime) in 4096 frames, near fs/7, for 20 mismatc
 readable names (amber to tamarack), each also its noise seed. Every run starts from the
 nominal weights, calibrates for 200000 frames with cal_en high at the design's default mu of
 2^-7, and then records 4096 frames with the weights frozen. sndr_db is the worst seed's SNDR
-from benches/spectrum.py, and every seed's SNDR is printed too. The whole bench takes about
-2 minutes of CPU at one corner.
+from benches/spectrum.py, and every seed's SNDR is printed too.
+
+Each seed then runs twice more on the same sine, with its own capacitors and noise seed and
+no calibration. The first keeps the nominal weights of reset, which gives sndr_nominal_SEED_db
+and the worst of them, sndr_nominal_db. The difference from the calibrated figure is what the
+calibration is worth on that seed (finding G1). The second preloads the weights that the seed
+learnt in its calibrated run through the register port and converts once a frame with SINGLE
+high, which gives sndr_single_SEED_db and the worst, sndr_single_db, held to 56 dB by the
+project row sndr_single. Both runs record 4096 frames only, so they add about 4% to the bench.
+
+The wrong-start case shows that the engine, and not the closeness of the nominal weights,
+meets the calibrated row. Seeds lichen and amber start from the nominal weights with w1 to w9
+set off by +2, -1.5, +1, -1, +0.8, -0.6, +0.5, -0.4 and +0.3 LSB, loaded through the register
+port. These errors alternate in sign, so they are not a common scale that SNDR cannot see.
+Each seed is converted once with that start frozen (sndr_wrong_start_before_SEED_db) and once
+after the usual 200000 frames of calibration (sndr_wrong_start_SEED_db, with its weight error).
+sndr_wrong_start_db, the worse of the two after calibration, is held to 56 dB by the project
+row sndr_wrong_start.
 
 A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
 within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
@@ -213,6 +230,59 @@ held by the quantization of DOUT and both conversions, not by the weights or the
 block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, a sampler gain of
 0.99919 after the conversion runs' correction of -7.5e-4, and a comparator noise estimate of
 0.195 to 0.399 mV rms over the common modes (0.399 mV at decision 1).
+
+### What the calibration is worth (finding G1)
+
+`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C -j 2` on commit 400fc97
+gave the figures below, from the same block parameters as above (cp_ff = 65.9 fF, injection
+gain 0.9944). The calibrated figures repeat the table above to 0.02 dB. The whole bench took
+2 min 56 s of wall time on one core.
+
+| Figure | Worst (dB) | Seed |
+|---|---|---|
+| Nominal weights frozen, sndr_nominal_db | 60.17 | lichen |
+| Calibrated from nominal, sndr_db | 60.20 | lichen |
+| Single-conversion mode with the learnt weights, sndr_single_db | 59.48 | indigo |
+| Wrong start before calibration, sndr_wrong_start_before_db | 42.90 | amber |
+| Wrong start after calibration, sndr_wrong_start_db | 60.20 | lichen |
+
+| Seed | Nominal weights (dB) | Calibrated (dB) | Gain (dB) | Single mode (dB) |
+|---|---|---|---|---|
+| amber | 60.24 | 60.30 | 0.07 | 59.72 |
+| basalt | 60.19 | 60.41 | 0.22 | 59.84 |
+| cedar | 60.27 | 60.29 | 0.02 | 59.64 |
+| dune | 60.22 | 60.26 | 0.04 | 59.60 |
+| ember | 60.20 | 60.27 | 0.07 | 59.49 |
+| fjord | 60.23 | 60.34 | 0.11 | 59.70 |
+| garnet | 60.24 | 60.44 | 0.19 | 59.73 |
+| heath | 60.26 | 60.34 | 0.08 | 59.58 |
+| indigo | 60.28 | 60.30 | 0.02 | 59.48 |
+| juniper | 60.27 | 60.23 | -0.04 | 59.66 |
+| kestrel | 60.21 | 60.27 | 0.06 | 59.75 |
+| lichen | 60.17 | 60.20 | 0.03 | 59.59 |
+| marble | 60.25 | 60.28 | 0.03 | 59.76 |
+| nettle | 60.23 | 60.27 | 0.04 | 59.68 |
+| onyx | 60.31 | 60.39 | 0.07 | 59.60 |
+| pumice | 60.30 | 60.36 | 0.06 | 59.76 |
+| quartz | 60.22 | 60.27 | 0.05 | 59.56 |
+| rowan | 60.31 | 60.45 | 0.14 | 59.78 |
+| slate | 60.21 | 60.30 | 0.09 | 59.74 |
+| tamarack | 60.28 | 60.32 | 0.04 | 59.56 |
+
+On the schematic DAC the calibration gains at most 0.22 dB (basalt), and juniper even comes
+out 0.04 dB lower with its learnt weights, which is the weight residue at mu = 2^-7. The
+nominal weights already sit within a few hundredths of an LSB of the true steps, apart from
+the common scale a_hat/a that SNDR does not see, so this bench alone cannot show the engine at
+work. The wrong start can. From w1 to w9 off by up to 2 LSB, lichen went from 42.94 to
+60.20 dB and amber from 42.90 to 60.31 dB, and their learnt weights ended 0.053 and 0.026 LSB
+from the true weights scaled by a_hat/a, as close as the seeds that started from nominal.
+
+The single-conversion mode loses 0.51 to 0.82 dB against the same seed calibrated, and the
+worst falls by 0.72 dB, from 60.20 to 59.48 dB. Without conversion B, each conversion's own quantization
+and comparator noise reach DOUT at twice the power, but the rounding of DOUT itself
+(0.29 LSB rms), the largest term, stays as it was, so the loss is well under the 3 dB that
+halving every term would cost. The plan's estimate of 58.8 dB used the noise budget's figures
+rather than the model's.
 
 ### Agreement with the transistors
 
