@@ -33,7 +33,8 @@ Makefile, the logic and model benches and the flow script all read that one list
 | valid | out | 1 | High for one cycle a frame (cycle 30), from the second frame after reset on |
 
 The analog side of the frame (which capacitor switches when) is described in the design
-notes, section Frame.
+notes, section Frame. The engine added flops to the sequencer but no logic on the path to any
+of its pins, and the converter bench gives the same figures as before it.
 
 ## Frame mode
 
@@ -72,8 +73,7 @@ a single-mode frame, dB is loaded with 2 a_hat at decision 1 and takes the same 
 so it ends at dA + 2 a_hat, and the usual (dA + dB)/2 with its rounding gives
 round(dA + a_hat). e is then 0, although the guard already refuses the frame because
 frame_cal is low. The whole mode costs the two flops, a few gates on the enables and the
-restore, and a mux on the constant that starts dB. The engine added flops to the sequencer but no logic on the path to any
-of its pins, and the converter bench gives the same figures as before it.
+restore, and a mux on the constant that starts dB.
 
 ## Decoding as the decisions arrive
 

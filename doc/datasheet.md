@@ -49,17 +49,6 @@ end of the first VALID pulse that starts once CAL_EN has fallen: the frame in wh
 lands is decoded partly with the old weight. A write wins over an update of
 the same weight in the same cycle, and a reset restores the nominal weights.
 
-## When CAL_EN and SINGLE take effect
-
-CAL_EN and SINGLE may change at any time. The controller registers both at the rising edge of
-CLK that ends cycle 31, and that mode holds for the whole frame that starts there. A change
-anywhere in frame N therefore acts from frame N + 1 on, and frame N converts, decodes and
-updates whole in its old mode. For example, CAL_EN falling in cycle 30 of frame N still lets
-frame N update its weights at the end of that cycle, and frame N + 1 is the first frozen frame.
-Setup and hold to that edge are those of the controller's flops, and a change that lands on
-the edge itself acts in frame N + 1 or N + 2 but never splits a frame. The warm-up frame after
-reset converts twice with learning off.
-
 ## Single-conversion mode
 
 The second conversion exists for the calibration. Once the weights are learnt and frozen it
@@ -77,6 +66,17 @@ inside it. SINGLE is ignored while CAL_EN is high, where every frame converts tw
 | Calibrating | high | either | A and B | learn | saturate(round((dA + dB)/2)) |
 | Frozen | low | low | A and B | held | saturate(round((dA + dB)/2)) |
 | Single | low | high | A | held | saturate(round(dA + a)) |
+
+## When CAL_EN and SINGLE take effect
+
+CAL_EN and SINGLE may change at any time. The controller registers both at the rising edge of
+CLK that ends cycle 31, and that mode holds for the whole frame that starts there. A change
+anywhere in frame N therefore acts from frame N + 1 on, and frame N converts, decodes and
+updates whole in its old mode. For example, CAL_EN falling in cycle 30 of frame N still lets
+frame N update its weights at the end of that cycle, and frame N + 1 is the first frozen frame.
+Setup and hold to that edge are those of the controller's flops, and a change that lands on
+the edge itself acts in frame N + 1 or N + 2 but never splits a frame. The warm-up frame after
+reset converts twice with learning off.
 
 ## Pins
 
