@@ -346,6 +346,7 @@ w1 3% high, w1 settled at 222.88 and w2 at 125.22 LSB against true weights of 22
 | Frame mode read live | logic_bench (`tclsh benches/logic_bench.tcl`) on a copy of 7169085 whose sequencer assigns frame_cal = cal_en and frame_single = single && !cal_en in place of the two flops | 7169085 | failures = 209, all in the mode part: reference_failures = 27, dout_failures = 88, mode_failures = 94. Every other part 0 |
 | Reset test with the mode inputs moving | `signoff sim signoff/phacal.toml reset_test` | 7169085 | unknown_outputs = 0, row logic_reset_unknowns met |
 | Logic fault with the frame mode | logic_bench on a copy of 400fc97 with the regenerated patch applied, build/rtl copied | 400fc97 | reference_failures = 184421, convergence_failures = 16, failures = 184437 |
+| Converter on the shared deck body | `signoff sim signoff/phacal.toml converter --corner tt_1v80_27C` | 6da17e5 | dout_mismatches = 0, max_error_lsb = 0.1833, power_uw = 11.891, overrange_failures = 0, the figures of 386a6b3. `signoff sim signoff/phacal.toml agreement --corner tt_1v80_27C` on the same deck gave max_error_lsb = 0.6015, and logic_bench failures = 0 on the same commit |
 | Single-conversion converter | `signoff sim signoff/phacal.toml converter_single --corner tt_1v80_27C` | 7169085 | max_error_lsb = 0.1884, power_uw = 7.541, overrange_failures = 0, dout_mismatches = 0. DOUT -448, -265, -81, 98, 282 and 444 for the six inputs, 505 and -482 over range. Rows converts_single, converter_single_overrange and converter_single_dout met |
 
 The two cases added after the review of the amended engine (cal_en falling in the update cycle,

@@ -139,6 +139,16 @@ nominal weights, calibrates for 200000 frames with cal_en high at the design's d
 2^-7, and then records 4096 frames with the weights frozen. sndr_db is the worst seed's SNDR
 from benches/spectrum.py, and every seed's SNDR is printed too.
 
+A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
+within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
+nominal value, so the weights settle at the true weights times a_hat/a. w10 to w12 stay at
+their nominal values in the engine and are not judged. A seed that misses is printed as a miss
+and counted in unconverged_seeds, which no row gates. The bench also prints each seed's
+start_error, the same distance for the nominal weights: a seed whose start error is already
+inside 0.1 LSB cannot show a calibration that never moved, because the capacitor mismatch of
+2 um units is that small (finding S1). logic_bench, which preloads single weights several
+percent wrong, is the check that the engine learns.
+
 Each seed then runs twice more on the same sine, with its own capacitors and noise seed and
 no calibration. The first keeps the nominal weights of reset, which gives sndr_nominal_SEED_db
 and the worst of them, sndr_nominal_db. The difference from the calibrated figure is what the
@@ -155,16 +165,6 @@ Each seed is converted once with that start frozen (sndr_wrong_start_before_SEED
 after the usual 200000 frames of calibration (sndr_wrong_start_SEED_db, with its weight error).
 sndr_wrong_start_db, the worse of the two after calibration, is held to 56 dB by the project
 row sndr_wrong_start.
-
-A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
-within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
-nominal value, so the weights settle at the true weights times a_hat/a. w10 to w12 stay at
-their nominal values in the engine and are not judged. A seed that misses is printed as a miss
-and counted in unconverged_seeds, which no row gates. The bench also prints each seed's
-start_error, the same distance for the nominal weights: a seed whose start error is already
-inside 0.1 LSB cannot show a calibration that never moved, because the capacitor mismatch of
-2 um units is that small (finding S1). logic_bench, which preloads single weights several
-percent wrong, is the check that the engine learns.
 
 For finding R5 the bench converts the same sine once more with the first seed's capacitors, no
 noise and the model's true weights preloaded, and prints that SNDR beside the spectrum
