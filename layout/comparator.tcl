@@ -1,6 +1,6 @@
 # Phacal comparator layout (magic -dnull -noconsole -rcfile sky130A.magicrc layout/comparator.tcl)
 
-# preamplifier sizes, W and L in um
+# preamplifier, W and L in um
 set pair_w 8
 set pair_l 1
 set load_w 0.6
@@ -15,43 +15,44 @@ set enable_pw 1
 set enable_nw 0.5
 set enable_l 0.15
 
+# StrongARM latch
+set latch_input_w 12
+set latch_input_l 0.5
+set latch_tail_w 4
+set latch_tail_l 0.15
+set cross_pw 2
+set cross_pl 0.5
+set cross_nw 1
+set cross_nl 0.5
+set reset_w 0.5
+set reset_l 0.15
+set clock_pw 2
+set clock_nw 1
+set clock_l 0.15
+
+# SR latch
+set hold_pw 1
+set hold_nw 0.5
+set hold_l 0.15
+
+# A wider device is split into equal parallel fingers, those of the bias row into
+# taller ones so that the row stays narrow.
+set finger_max 4
+set bias_finger_max 7
+
 set output build/gds/comparator.gds
+file delete -force $output
 
-# Every net runs on a vertical metal3 trunk at a fixed x. Device pads reach their
-# trunks by horizontal metal2 stubs, so metal2 stubs of one row must never overlap.
-# Left-half nets sit at negative x and their mirror partners at the same positive x.
-# A net that both halves use has a trunk on either side ({left right}), joined by
-# the centre devices or by a bridge, so that every route has its mirror image and the
-# latch clocks and the tail enable, which all switch at every decision, couple equally
-# into both halves.
-set pitch 0.7
-foreach {net place} {
-    tail 0      sa_tail 0
-    pre_n -1    pre_p 1
-    inp -2      inn 2
-    clk_b {-3 3}
-    latch_clk {-4 4}
-    side_p -5   side_n 5
-    arm_p {-6 8}    arm_n {-8 6}
-    outn {-9 11}    outp {-11 9}
-    qb_mid -12  q_mid 12
-    tail_en {-13 13}
-    enable_b {-14 14}
-    tail_top {-15 15}
-    ibias {-16 16}
-} {
-    set trunk($net) [lmap k $place {expr {$k * $pitch}}]
-}
-
-# side columns start here; the loads are the widest side devices
-set inner [expr {17 * $pitch + 0.8}]
-set edge [expr {$inner + $load_l + 0.58 + 1.0 + 0.8}]
+# diffusion gaps between neighbours, across the centre line and beside an lvt device
 set gap 0.6
+set centre_gap 1.0
+set lvt_gap 0.8
 
 proc um {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -60,110 +61,521 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
-# via1 on a source or drain contact, whose metal1 runs vertically
-proc via1_contact {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
 proc via2 {x y} {
     box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     sky130::via2_draw
 }
 
-proc trunk_x {net x} {
-    global trunk edge
-    switch $net {
-        vdda {return [expr {$x < 0 ? -$edge : $edge}]}
-        vssa {return [expr {$x < 0 ? -($edge - 0.8) : $edge - 0.8}]}
-    }
-    if {[llength $trunk($net)] == 2} {return [lindex $trunk($net) [expr {$x < 0 ? 0 : 1}]]}
-    return $trunk($net)
+proc mcon {x y} {
+    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw
 }
 
-# Pad on metal1 to its trunk: via1, metal2 stub, via2. A short stub is drawn as tall
-# as the via pads, since a thin one would leave a notch between them.
-proc route {net x y {contact 0} {both 0}} {
-    global spans
-    if {$contact} {via1_contact $x $y} else {via1 $x $y}
-    set ends [list [trunk_x $net $x]]
-    if {$both} {set ends [list [trunk_x $net -1] [trunk_x $net 1]]}
-    foreach to $ends {
-        set half [expr {abs($to - $x) < 0.8 ? 0.18 : 0.1}]
-        rect m2 [expr {min($x, $to)}] [expr {$y - $half}] [expr {max($x, $to)}] [expr {$y + $half}]
-        via2 $to $y
-        lappend spans($net,$to) $y
-    }
+# via1 on a source or drain contact, whose metal1 runs vertically
+proc contact_via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc label_at {net layer x y} {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $net center $layer
 }
 
 # device cells
-proc device_cell {type w l} {
-    set name [string map {. p} "${type}_w${w}_l${l}"]
-    if {[lsearch [cellname list allcells] $name] < 0} {
+
+# Splits a width into n equal fingers of at most finger_max, each on the 5 nm grid.
+proc fingers {w {max {}}} {
+    if {$max eq ""} {set max $::finger_max}
+    set n [expr {max(1, int(ceil(double($w) / $max - 1e-9)))}]
+    while {abs(round(double($w) / $n * 200) - double($w) / $n * 200) > 1e-6} {incr n}
+    return [list $n [expr {round(double($w) / $n * 200) / 200.0}]]
+}
+
+# Draws a device cell once, with its gate contact on one side only, and measures
+# where the generator put its diffusion and gate contact.
+proc device_cell {type w l gate} {
+    set name [string map {. p} "${type}_w${w}_l${l}_$gate"]
+    if {![info exists ::shape($name)]} {
         load $name -silent
         set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-            [list w $w l $l nf 1 m 1 guard 0]]
+            [list w $w l $l nf 1 m 1 guard 0 topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]]]
         sky130::sky130_fd_pr__${type}_draw $parameters
+        set diffusion [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
+        set found {}
+        foreach layer [list $diffusion pc] {
+            select clear
+            box values -100um -100um 100um 100um
+            select area $layer
+            lappend found {*}[lmap v [select bbox] {expr {$v * $::unit}}]
+        }
+        select clear
+        set ::shape($name) $found
         load comparator -silent
     }
     return $name
 }
 
-proc gate_offset {type} {
-    return [expr {[string match pfet* $type] ? 0.32 : 0.275}]
-}
-
-proc extent {type w} {
-    return [expr {$w / 2.0 + [gate_offset $type] + 0.2}]
-}
-
-proc place {type w l x y} {
-    set cell [device_cell $type $w $l]
-    box values [um $x] [um $y] [um $x] [um $y]
+# Places a device with its diffusion centred at (x, y) and records its terminals:
+# the x of its left and right contacts, the y of its diffusion edges and its gate contact.
+proc device {name type w l x y gate} {
+    set cell [device_cell $type $w $l $gate]
+    lassign $::shape($cell) dx1 dy1 dx2 dy2 gx1 gy1 gx2 gy2
+    set ox [expr {$x - ($dx1 + $dx2) / 2.0}]
+    set oy [expr {$y - ($dy1 + $dy2) / 2.0}]
+    box values [um $ox] [um $oy] [um $ox] [um $oy]
     getcell $cell child 0 0
+    set half [expr {($dx2 - $dx1) / 2.0}]
+    set ::dev($name) [dict create x $x y $y w $w l $l \
+        left [expr {$x - $half + 0.145}] right [expr {$x + $half - 0.145}] \
+        top [expr {$y + $w / 2.0}] bottom [expr {$y - $w / 2.0}] \
+        gx [expr {$ox + ($gx1 + $gx2) / 2.0}] gy [expr {$oy + ($gy1 + $gy2) / 2.0}] \
+        gwidth [expr {$gx2 - $gx1}]]
+    set ::extent [expr {max($::extent, abs($x) + $half + 0.2)}]
 }
 
-# Places one device and routes its pads. Each pad is {net y} for a contact, or
-# {net top|bottom} for the gate. A device on the centre line reaches both trunks of a
-# two-sided net, and a supply pad marked {net y both} reaches both edges, so that the
-# centre rows cross the trunks of either half alike.
-proc transistor {type w l x y left gate right} {
-    global trunk
-    place $type $w $l $x $y
-    set contact [expr {$l / 2.0 + 0.145}]
-    set centre [expr {$x == 0}]
-    foreach pad [list $left $right] sign {-1 1} {
-        if {![llength $pad]} continue
-        lassign $pad net offset choice
-        set both [expr {$choice eq "both" || ($centre && [info exists trunk($net)] && [llength $trunk($net)] == 2)}]
-        route $net [expr {$x + $sign * $contact}] [expr {$y + $offset}] 1 $both
+proc get {name key} {return [dict get $::dev($name) $key]}
+
+# diffusion width of a device with a contact on each side
+proc span {l} {return [expr {$l + 0.58}]}
+
+# the contact on a side: left, right, inner (towards x = 0) or outer
+proc side_x {name side} {
+    switch $side {
+        inner {set side [expr {[get $name x] < 0 ? "right" : "left"}]}
+        outer {set side [expr {[get $name x] < 0 ? "left" : "right"}]}
     }
-    set side [expr {[lindex $gate 1] eq "top" ? 1 : -1}]
-    set offset [expr {$w / 2.0 + [gate_offset $type]}]
-    set net [lindex $gate 0]
-    set both [expr {$centre && [info exists trunk($net)] && [llength $trunk($net)] == 2}]
-    route $net $x [expr {$y + $side * $offset}] 0 $both
-    gate_pad $x [expr {$y - $side * $offset}]
+    return [get $name $side]
 }
 
-# Metal1 on the unused gate contact of a short device is below the minimum area.
-proc gate_pad {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+# via1 on a contact, returns the pad
+proc pad {name side y} {
+    set x [side_x $name $side]
+    contact_via $x $y
+    return [list $x $y]
 }
 
-# A mirrored pair: the left device's outer contact is its left one.
-proc pair {type w l y left right} {
-    global inner
-    set x [expr {$inner + $l / 2.0 + 0.29}]
-    lassign $left outer gate in
-    transistor $type $w $l -$x $y $outer $gate $in
-    lassign $right outer gate in
-    transistor $type $w $l $x $y $in $gate $outer
+# via1 on the gate contact, returns the pad
+proc gate_pad {name} {
+    set x [get $name gx]
+    set y [get $name gy]
+    via1 $x $y
+    return [list $x $y]
 }
 
-proc tap_row {kind y} {
-    global edge
+# Gate contact on metal1 down or up to a routing track, with via1 there.
+proc gate_track {name y} {
+    set x [get $name gx]
+    rect m1 [expr {$x - 0.13}] [get $name gy] [expr {$x + 0.13}] $y
+    via1 $x $y
+    return [list $x $y]
+}
+
+# contact metal1 continued from the diffusion edge to a supply rail
+proc drop {name side y} {
+    set x [side_x $name $side]
+    set from [expr {$y > [get $name y] ? [get $name top] - 0.1 : [get $name bottom] + 0.1}]
+    rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+}
+
+# metal1 across the diffusion gap between two contacts
+proc contact_bar {first first_side second second_side y} {
+    rect m1 [side_x $first $first_side] [expr {$y - 0.115}] [side_x $second $second_side] [expr {$y + 0.115}]
+}
+
+# metal1 joining the gate contacts of a row of fingers
+proc gate_bar {names} {
+    set xs [lmap name $names {get $name gx}]
+    set y [get [lindex $names 0] gy]
+    set half [expr {[get [lindex $names 0] gwidth] / 2.0}]
+    set half [expr {max($half, 0.145)}]
+    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$y - 0.115}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$y + 0.115}]
+}
+
+# Joins pads on metal2 at their own height and, when they sit at several heights,
+# through a metal3 riser at x. A short stub is drawn as tall as the via pads, since a
+# thin one would leave a notch between them.
+proc join {net x pads} {
+    foreach item $pads {
+        lassign $item px py
+        lappend at([format %.3f $py]) $px
+    }
+    set heights [lsort -real [array names at]]
+    set several [expr {[llength $heights] > 1}]
+    foreach y $heights {
+        set xs $at($y)
+        if {$several} {lappend xs $x}
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        if {$hi - $lo > 0.001} {
+            set half [expr {$hi - $lo < 0.8 ? 0.18 : 0.1}]
+            rect m2 $lo [expr {$y - $half}] $hi [expr {$y + $half}]
+        }
+        if {$several} {via2 $x $y}
+    }
+    if {$several} {
+        set lo [expr {[lindex $heights 0] - 0.2}]
+        set hi [expr {[lindex $heights end] + 0.2}]
+        if {$hi - $lo < 0.7} {set hi [expr {$lo + 0.7}]}
+        rect m3 [expr {$x - 0.19}] $lo [expr {$x + 0.19}] $hi
+    }
+}
+
+# tap rows and wells, drawn across the block once its width is known
+proc tap_row {kind y} {lappend ::taps $kind $y}
+proc well {top bottom} {lappend ::wells $top $bottom}
+
+load comparator -silent
+box values 0 0 1um 1um
+set unit [expr {1.0 / [lindex [box values] 2]}]
+box values 0 0 0 0
+set extent 0
+
+# Rows are placed from the top down. Each row's gate contacts face the routing that
+# they need, and its supply contacts reach the tap row on the other side on metal1.
+
+# enable inverter NMOS below the top substrate tap
+set rail_a 0
+tap_row p $rail_a
+set top [expr {$rail_a - 0.7}]
+set enable_x [expr {-([span $switch_l] / 2.0 + $gap + [span $enable_l] / 2.0)}]
+device enable_n nfet_01v8 $enable_nw $enable_l $enable_x [expr {$top - $enable_nw / 2.0}] bottom
+drop enable_n outer $rail_a
+
+# Preamplifier bias row: tail switch on the centre line, enable PMOS on its left,
+# tail mirror and bias diode on its right, gates at the top.
+set row_top [expr {[get enable_n gy] - 0.7 - 0.32}]
+set well_top [expr {[get enable_n gy] - 0.2}]
+device enable_p pfet_01v8 $enable_pw $enable_l $enable_x [expr {$row_top - $enable_pw / 2.0}] top
+device switch pfet_01v8 $switch_w $switch_l 0 [expr {$row_top - $switch_w / 2.0}] top
+lassign [fingers $mirror_w $bias_finger_max] mirror_n mirror_f
+lassign [fingers $bias_w $bias_finger_max] bias_n bias_f
+set x [expr {[span $switch_l] / 2.0 + $gap + [span $mirror_l] / 2.0}]
+set bias_row {}
+for {set k 0} {$k < $mirror_n} {incr k} {
+    device mirror$k pfet_01v8 $mirror_f $mirror_l $x [expr {$row_top - $mirror_f / 2.0}] top
+    lappend bias_row mirror$k
+    set x [expr {$x + [span $mirror_l] + $gap}]
+}
+set x [expr {$x - [span $mirror_l] / 2.0 + [span $bias_l] / 2.0}]
+for {set k 0} {$k < $bias_n} {incr k} {
+    device bias$k pfet_01v8 $bias_f $bias_l $x [expr {$row_top - $bias_f / 2.0}] top
+    lappend bias_row bias$k
+    set x [expr {$x + [span $bias_l] + $gap}]
+}
+set row_bottom [expr {$row_top - max($enable_pw, $switch_w, $mirror_f, $bias_f)}]
+set rail_b [expr {$row_bottom - 0.7}]
+tap_row n $rail_b
+drop enable_p outer $rail_b
+foreach name $bias_row {drop $name right $rail_b}
+
+# tail_en on metal1 between the two inverter gates
+set x [get enable_n gx]
+rect m1 [expr {$x - 0.13}] [get enable_n gy] [expr {$x + 0.13}] [get enable_p gy]
+label_at tail_en m1 $x [expr {([get enable_n gy] + [get enable_p gy]) / 2.0}]
+
+set x [side_x enable_p inner]
+join enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - 0.25}]] \
+    [pad enable_n inner [get enable_n y]]]
+
+# ibias: gates of mirror and diode, and the diode drains, on metal1
+gate_bar $bias_row
+for {set k 0} {$k < $bias_n} {incr k} {
+    rect m1 [expr {[get bias$k left] - 0.115}] [expr {[get bias$k top] - 0.1}] \
+        [expr {[get bias$k left] + 0.115}] [get bias$k gy]
+}
+label_at ibias m1 [get bias0 gx] [get bias0 gy]
+
+set y [expr {$row_top - min(1.9, $mirror_f - 0.25, $switch_w - 0.25)}]
+join tail_top 0 [concat [list [pad switch right $y]] \
+    [lmap name [lrange $bias_row 0 [expr {$mirror_n - 1}]] {pad $name left $y}]]
+set tail_pads [list [pad switch left [expr {$row_top - min(1.2, $switch_w / 2.0)}]]]
+
+# Input quad: inp fingers (A) and inn fingers (B) crossed over two rows, A-B above
+# and B-A below, with a dummy at each end of both rows. The gates of both rows face
+# the channel between them, where inp and inn cross on metal2 and metal1.
+set pitch [expr {[span $pair_l] + 0.82}]
+set inner_x [expr {$pitch / 2.0}]
+set dummy_x [expr {1.5 * $pitch}]
+set quad_top [expr {$rail_b - 1.1}]
+set y [expr {$quad_top - $pair_w / 2.0}]
+device quad_a1 pfet_01v8 $pair_w $pair_l -$inner_x $y bottom
+device quad_b1 pfet_01v8 $pair_w $pair_l $inner_x $y bottom
+device dummy_l1 pfet_01v8 $pair_w $pair_l -$dummy_x $y top
+device dummy_r1 pfet_01v8 $pair_w $pair_l $dummy_x $y top
+set gate_upper [get quad_a1 gy]
+set cross_y [expr {$gate_upper - 0.5}]
+set gate_lower [expr {$cross_y - 0.5}]
+set y [expr {$gate_lower - 0.32 - $pair_w / 2.0}]
+device quad_b2 pfet_01v8 $pair_w $pair_l -$inner_x $y top
+device quad_a2 pfet_01v8 $pair_w $pair_l $inner_x $y top
+device dummy_l2 pfet_01v8 $pair_w $pair_l -$dummy_x $y bottom
+device dummy_r2 pfet_01v8 $pair_w $pair_l $dummy_x $y bottom
+set quad_bottom [get quad_a2 bottom]
+set rail_q [expr {$quad_bottom - 0.32 - 0.75}]
+tap_row n $rail_q
+well $well_top [expr {$rail_q - 0.5}]
+
+# dummies: gate, source and drain tied to vdda by one metal1 block
+foreach {name rail} [list dummy_l1 $rail_b dummy_r1 $rail_b dummy_l2 $rail_q dummy_r2 $rail_q] {
+    set from [expr {$rail > [get $name y] ? [get $name top] - 0.3 : [get $name bottom] + 0.3}]
+    rect m1 [expr {[get $name left] - 0.115}] $from [expr {[get $name right] + 0.115}] $rail
+}
+
+# inp on metal2, inn on metal1
+via1 [get quad_a1 gx] $gate_upper
+via1 [get quad_a2 gx] $gate_lower
+rect m2 [expr {[get quad_a1 gx] - 0.13}] $gate_upper [expr {[get quad_a1 gx] + 0.13}] [expr {$gate_lower - 0.13}]
+rect m2 [expr {[get quad_a1 gx] - 0.13}] [expr {$gate_lower - 0.13}] [expr {[get quad_a2 gx] + 0.13}] [expr {$gate_lower + 0.13}]
+set x1 [get quad_b1 gx]
+set x2 [get quad_b2 gx]
+rect m1 [expr {$x1 - 0.13}] [expr {$cross_y - 0.13}] [expr {$x1 + 0.13}] $gate_upper
+rect m1 [expr {$x2 - 0.13}] [expr {$cross_y - 0.13}] [expr {$x1 + 0.13}] [expr {$cross_y + 0.13}]
+rect m1 [expr {$x2 - 0.13}] $gate_lower [expr {$x2 + 0.13}] [expr {$cross_y + 0.13}]
+label_at inp m2 0 $gate_lower
+label_at inn m1 0 $cross_y
+
+set y1 [expr {[get quad_a1 bottom] + 0.4}]
+set y2 [expr {$quad_bottom + 0.4}]
+lappend tail_pads [pad quad_a1 inner $y1] [pad quad_b1 inner $y1] [pad quad_b2 inner $y2] [pad quad_a2 inner $y2]
+join tail 0 $tail_pads
+set pre_pads(pre_n,left) [list [pad quad_a1 outer $y1]]
+set pre_pads(pre_p,right) [list [pad quad_b1 outer $y1]]
+set pre_pads(pre_p,left) [list [pad quad_b2 outer $y2]]
+set pre_pads(pre_n,right) [list [pad quad_a2 outer $y2]]
+
+# Preamplifier loads, one a side, gates at the top and sources to the tap row below
+set gate_y [expr {$rail_q - 0.5 - 0.5}]
+set y [expr {$gate_y - 0.275 - $load_w / 2.0}]
+set x [expr {$gap / 2.0 + [span $load_l] / 2.0}]
+device load_l nfet_01v8_lvt $load_w $load_l -$x $y top
+device load_r nfet_01v8_lvt $load_w $load_l $x $y top
+set rail_c [expr {[get load_l bottom] - 0.7}]
+tap_row p $rail_c
+drop load_l outer $rail_c
+drop load_r outer $rail_c
+
+# StrongARM input pair (gates at the top) and tail (gate at the bottom)
+set bridge_upper [expr {$rail_c - 0.6}]
+set bridge_lower [expr {$bridge_upper - 0.5}]
+set rail_d1 [expr {$bridge_lower - 0.6}]
+tap_row n $rail_d1
+set row_top [expr {$rail_d1 - 0.75 - 0.32}]
+lassign [fingers $latch_input_w] input_n input_f
+set tail_f [expr {$latch_tail_w / 2.0}]
+set height [expr {max($input_f, $tail_f)}]
+set row_bottom [expr {$row_top - $height}]
+set centre_x [expr {$centre_gap / 2.0 + [span $latch_tail_l] / 2.0}]
+device tail_l pfet_01v8 $tail_f $latch_tail_l -$centre_x [expr {$row_bottom + $tail_f / 2.0}] bottom
+device tail_r pfet_01v8 $tail_f $latch_tail_l $centre_x [expr {$row_bottom + $tail_f / 2.0}] bottom
+set first_x [expr {$centre_x + [span $latch_tail_l] / 2.0 + $lvt_gap + [span $latch_input_l] / 2.0}]
+foreach side {l r} sign {-1 1} {
+    set input($side) {}
+    for {set k 0} {$k < $input_n} {incr k} {
+        set x [expr {$sign * ($first_x + $k * ([span $latch_input_l] + $gap))}]
+        device input_$side$k pfet_01v8_lvt $input_f $latch_input_l $x [expr {$row_top - $input_f / 2.0}] top
+        lappend input($side) input_$side$k
+    }
+    gate_bar $input($side)
+}
+set rail_d2 [expr {$row_bottom - 0.32 - 0.75}]
+tap_row n $rail_d2
+drop tail_l outer $rail_d1
+drop tail_r outer $rail_d1
+
+# sa_tail and the side nodes, on metal2 across the fingers
+set overlap_top [expr {min($row_top, $row_bottom + $tail_f)}]
+set overlap_bottom [expr {max($row_bottom, $row_top - $input_f)}]
+set tail_y [expr {$overlap_bottom + 0.3}]
+set side_y [expr {min($tail_y + 0.5, $row_top - 0.3)}]
+set pads [list [pad tail_l inner $tail_y] [pad tail_r inner $tail_y]]
+foreach name [concat $input(l) $input(r)] {lappend pads [pad $name inner $tail_y]}
+join sa_tail 0 $pads
+foreach side {l r} net {side_p side_n} {
+    set side_pads($net) [lmap name $input($side) {pad $name outer $side_y}]
+}
+
+# clock gate bar of the tail pair
+gate_bar {tail_l tail_r}
+
+# Latch row, PMOS: clock inverter, cross-coupled pair and SR latch pull-ups, gates at
+# the bottom. Latch row, NMOS: clock inverter, resets, cross-coupled pair and SR latch
+# pull-downs, gates at the top. Between them is a channel of five metal2 tracks.
+set n_order {clock_n reset_arm cross_n reset_side hold_b hold_a}
+set n_size [dict create clock_n [list [expr {$clock_nw / 2.0}] $clock_l] reset_arm [list $reset_w $reset_l] \
+    cross_n [list $cross_nw $cross_nl] reset_side [list $reset_w $reset_l] \
+    hold_b [list $hold_nw $hold_l] hold_a [list $hold_nw $hold_l]]
+set x [expr {$centre_gap / 2.0}]
+set previous {}
+foreach name $n_order {
+    lassign [dict get $n_size $name] w l
+    if {$previous ne ""} {set x [expr {$x + $gap}]}
+    set n_x($name) [expr {$x + [span $l] / 2.0}]
+    set x [expr {$x + [span $l]}]
+    set previous $name
+}
+# The PMOS gates sit between the NMOS gates, so that gate links never share an x.
+set p_x(clock_p) $n_x(clock_n)
+set p_x(cross_p) $n_x(cross_n)
+set p_x(hold_pa) [expr {max(($n_x(reset_side) + $n_x(hold_b)) / 2.0, \
+    $n_x(cross_n) + [span $cross_pl] / 2.0 + $lvt_gap + [span $hold_l] / 2.0)}]
+set p_x(hold_pb) [expr {max(($n_x(hold_b) + $n_x(hold_a)) / 2.0, \
+    $p_x(hold_pa) + [span $hold_l] + $gap)}]
+
+set p_size [dict create clock_p [list [expr {$clock_pw / 2.0}] $clock_l pfet_01v8] \
+    cross_p [list $cross_pw $cross_pl pfet_01v8_lvt] hold_pa [list $hold_pw $hold_l pfet_01v8] \
+    hold_pb [list $hold_pw $hold_l pfet_01v8]]
+set height 0
+set low 100
+foreach name [dict keys $p_size] {
+    set height [expr {max($height, [lindex [dict get $p_size $name] 0])}]
+    set low [expr {min($low, [lindex [dict get $p_size $name] 0])}]
+}
+set p_top [expr {$rail_d2 - 0.7}]
+set p_bottom [expr {$p_top - $height}]
+foreach name [dict keys $p_size] {
+    lassign [dict get $p_size $name] w l type
+    foreach side {l r} sign {-1 1} {
+        device ${name}_$side $type $w $l [expr {$sign * $p_x($name)}] [expr {$p_bottom + $w / 2.0}] bottom
+    }
+}
+set p_pad_y [expr {$p_bottom + $low / 2.0}]
+well [expr {$rail_d1 + 0.5}] [expr {$p_bottom - 0.6}]
+
+set track_1 [expr {$p_bottom - 0.32 - 0.6}]
+for {set k 2} {$k <= 5} {incr k} {set track_$k [expr {$track_1 - ($k - 1) * 0.48}]}
+set n_gate [expr {$track_5 - 0.6}]
+set n_top [expr {$n_gate - 0.275}]
+set height 0
+set low 100
+foreach name $n_order {
+    set height [expr {max($height, [lindex [dict get $n_size $name] 0])}]
+    set low [expr {min($low, [lindex [dict get $n_size $name] 0])}]
+}
+foreach name $n_order {
+    lassign [dict get $n_size $name] w l
+    foreach side {l r} sign {-1 1} {
+        device ${name}_$side nfet_01v8 $w $l [expr {$sign * $n_x($name)}] [expr {$n_top - $w / 2.0}] top
+    }
+}
+set n_pad_y [expr {$n_top - $low / 2.0}]
+set rail_e [expr {$n_top - $height - 0.7}]
+tap_row p $rail_e
+
+# supplies
+foreach side {l r} {
+    drop clock_p_$side outer $rail_d2
+    drop hold_pa_$side inner $rail_d2
+    foreach {name contact} {clock_n outer reset_arm inner cross_n outer reset_side inner hold_b inner hold_a outer} {
+        drop ${name}_$side $contact $rail_e
+    }
+}
+
+# SR latch series node and the joins of same-net neighbours
+foreach side {l r} {
+    contact_bar hold_pa_$side outer hold_pb_$side inner $p_pad_y
+    contact_bar reset_arm_$side outer cross_n_$side inner $n_pad_y
+    contact_bar hold_b_$side outer hold_a_$side inner $n_pad_y
+}
+
+# Clock: latch_clk joins the inverter gates on metal1 across the channel, clk_b runs
+# on the centre line from the inverter drains to the tail gates, with the resets on
+# the middle track.
+foreach side {l r} {
+    set x [get clock_n_$side gx]
+    rect m1 [expr {$x - 0.13}] [get clock_n_$side gy] [expr {$x + 0.13}] [get clock_p_$side gy]
+}
+label_at latch_clk m1 [get clock_n_l gx] $track_3
+via1 0 [get tail_l gy]
+set pads [list [list 0 [get tail_l gy]]]
+foreach side {l r} {
+    lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] \
+        [gate_track reset_arm_$side $track_3] [gate_track reset_side_$side $track_3]
+}
+join clk_b 0 $pads
+
+# Latch nodes. Each side's column joins its PMOS and NMOS contacts through a metal3
+# riser, and reaches the gates of the other side along its track. The track order
+# outn, arm_p, clk_b, arm_n, outp makes every neighbour of one side the mirror
+# image of the other's.
+foreach side {l r} other {r l} arm {arm_p arm_n} out {outn outp} sign {-1 1} \
+    arm_track [list $track_2 $track_4] out_track [list $track_1 $track_5] {
+    set x [side_x cross_n_$side inner]
+    set pads [list [pad cross_n_$side inner $n_pad_y] [pad cross_p_$side inner $p_pad_y] \
+        [gate_track hold_pa_$side $arm_track] [gate_track hold_a_$side $arm_track]]
+    set cx [get cross_p_$other gx]
+    rect m1 [expr {$cx - 0.13}] [get cross_n_$other gy] [expr {$cx + 0.13}] [get cross_p_$other gy]
+    lappend pads [gate_track cross_n_$other $arm_track]
+    join $arm $x $pads
+    label_at $arm m3 $x [expr {($n_pad_y + $p_pad_y) / 2.0}]
+
+    set x [side_x hold_b_$side outer]
+    set pads [list [pad hold_b_$side outer $n_pad_y] [pad hold_pb_$side outer $p_pad_y] \
+        [gate_track hold_pb_$other $out_track] [gate_track hold_b_$other $out_track]]
+    join $out $x $pads
+    label_at $out m3 $x [expr {($n_pad_y + $p_pad_y) / 2.0}]
+}
+
+# side nodes: input pair drains, cross-coupled PMOS sources and resets
+foreach side {l r} net {side_p side_n} {
+    set x [expr {([side_x cross_n_$side outer] + [side_x reset_side_$side inner]) / 2.0}]
+    lappend side_pads($net) [pad cross_p_$side outer $p_pad_y] [pad reset_side_$side outer $n_pad_y]
+    join $net $x $side_pads($net)
+}
+
+# Preamplifier outputs. Each has a riser on either side of the centre line: the outer
+# one joins the upper quad row, the load and the StrongARM gates of its own side, the
+# inner one the lower quad row of the other side. Two bridges join them.
+set outer_x [get input_r0 gx]
+set inner_x [expr {$outer_x - 0.7}]
+foreach net {pre_n pre_p} side {l r} sign {-1 1} bridge [list $bridge_upper $bridge_lower] {
+    set x [expr {$sign * $outer_x}]
+    set load load_$side
+    set gx [expr {max([get $load gx] - [get $load gwidth] / 2.0 + 0.2, min($x, [get $load gx] + [get $load gwidth] / 2.0 - 0.2))}]
+    via1 $gx [get $load gy]
+    set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [list $gx [get $load gy]] \
+        [pad $load inner [get $load y]] [gate_pad input_${side}0] [list [expr {-$sign * $inner_x}] $bridge]]]
+    join $net $x $pads
+    set x [expr {-$sign * $inner_x}]
+    set other [expr {$side eq "l" ? "right" : "left"}]
+    join $net $x [concat $pre_pads($net,$other) [list [list $x $bridge]]]
+    label_at $net m3 [expr {$sign * $outer_x}] $bridge
+}
+
+# Clock gate: the kit's and2_1 with a tap cell for its well, output X on the centre
+# line and latch_clk up to the inverter gates on a riser either side.
+set gate_y [expr {$rail_e - 3.8}]
+set x0 -2.07
+box values [um $x0] [um $gate_y] [um $x0] [um $gate_y]
+getcell sky130_fd_sc_hd__and2_1 child 0 0
+box values [um [expr {$x0 + 2.30}]] [um $gate_y] [um [expr {$x0 + 2.30}]] [um $gate_y]
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0
+set extent [expr {max($extent, 1.0)}]
+set pin_y [expr {$gate_y + 1.19}]
+foreach x [list [expr {$x0 + 0.23}] [expr {$x0 + 1.15}] 0] {
+    mcon $x $pin_y
+    rect m1 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
+}
+label_at clk m1 [expr {$x0 + 0.23}] $pin_y
+label_at en m1 [expr {$x0 + 1.15}] $pin_y
+via1 0 $pin_y
+foreach side {l r} {
+    set x [get clock_n_$side gx]
+    via1 $x [get clock_n_$side gy]
+    join latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
+}
+
+# Supply rails and wells across the block, and the straps at both edges that join
+# the rails of each supply.
+set edge [expr {$extent + 0.8}]
+lappend rails(vdda) [expr {$gate_y + 2.72}]
+lappend rails(vssa) $gate_y
+foreach y [list $gate_y [expr {$gate_y + 2.72}]] {
+    rect m1 [expr {-$edge - 0.3}] [expr {$y - 0.24}] [expr {$edge + 0.3}] [expr {$y + 0.24}]
+}
+foreach {kind y} $taps {
     set x1 [expr {-$edge - 0.3}]
     set x2 [expr {$edge + 0.3}]
     rect ${kind}sd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
@@ -171,233 +583,23 @@ proc tap_row {kind y} {
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     box values [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
     sky130::mcon_draw
-    set net [expr {$kind eq "n" ? "vdda" : "vssa"}]
-    foreach side {-1 1} {
-        set x [trunk_x $net $side]
-        via1 $x $y
-        via2 $x $y
-        lappend ::spans($net,$x) $y
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+    lappend rails([expr {$kind eq "n" ? "vdda" : "vssa"}]) $y
+}
+foreach {top bottom} $wells {
+    rect nwell [expr {-$edge - 0.6}] $bottom [expr {$edge + 0.6}] $top
+}
+foreach net {vdda vssa} x [list $edge [expr {$edge - 0.8}]] {
+    set ys [lsort -real $rails($net)]
+    foreach sign {-1 1} {
+        foreach y $ys {
+            via1 [expr {$sign * $x}] $y
+            via2 [expr {$sign * $x}] $y
+        }
+        rect m3 [expr {$sign * $x - 0.19}] [expr {[lindex $ys 0] - 0.2}] \
+            [expr {$sign * $x + 0.19}] [expr {[lindex $ys end] + 0.2}]
     }
-}
-
-# joins the two trunks of a two-sided net
-proc bridge {net y} {
-    set left [trunk_x $net -1]
-    set right [trunk_x $net 1]
-    rect m2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
-    foreach x [list $left $right] {
-        via2 $x $y
-        lappend ::spans($net,$x) $y
-    }
-}
-
-# left contact of a short centre NMOS at y to the tap row just drawn below it
-proc source_to_tap {y_device} {
-    global y
-    rect m1 -0.9 [expr {$y_device - 0.15}] -0.105 [expr {$y_device + 0.15}]
-    rect m1 -0.9 [expr {$y + 0.2}] -0.6 [expr {$y_device + 0.15}]
-}
-
-# Rows are stacked downwards from y = 0.
-set y 0
-proc next_row {half} {
-    global y gap
-    set y [expr {$y - $gap - $half}]
-    return $y
-}
-proc end_row {half} {
-    global y
-    set y [expr {$y - $half}]
-}
-
-load comparator -silent
-box values 0 0 0 0
-
-# An n-well from the current row down to where end_well is called
-proc start_well {} {
-    global well_top y
-    set well_top [expr {$y - 0.3}]
-}
-proc end_well {} {
-    global well_top y edge
-    rect nwell [expr {-$edge - 0.6}] [expr {$y - 0.5}] [expr {$edge + 0.6}] $well_top
-    set y [expr {$y - 1.3}]
-}
-
-# preamplifier bias, tail and its switch
-start_well
-tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 $enable_pw]
-transistor pfet_01v8 $enable_pw $enable_l 0 [next_row $h] {vdda 0.3 both} {tail_en top} {enable_b -0.3}
-end_row $h
-set h [extent pfet_01v8 $switch_w]
-transistor pfet_01v8 $switch_w $switch_l 0 [next_row $h] [list tail [expr {$switch_w / 4.0}]] {enable_b top} [list tail_top [expr {-$switch_w / 4.0}]]
-end_row $h
-set h [extent pfet_01v8 $bias_w]
-transistor pfet_01v8 $bias_w $bias_l 0 [next_row $h] [list vdda [expr {$bias_w / 4.0}] both] {ibias top} [list ibias [expr {-$bias_w / 4.0}]]
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 $mirror_w]
-transistor pfet_01v8 $mirror_w $mirror_l 0 [next_row $h] [list vdda [expr {$mirror_w / 7.0}] both] {ibias top} [list tail_top [expr {-$mirror_w / 7.0}]]
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-end_well
-
-# preamplifier loads and the switch driver's NMOS. The loads are too narrow for two
-# vias, so each drain reaches its gate on metal1.
-tap_row p [next_row 0.2]; end_row 0.2
-set h [extent nfet_01v8_lvt $load_w]
-set yl [next_row $h]
-pair nfet_01v8_lvt $load_w $load_l $yl {{vssa 0} {pre_n top} {}} {{vssa 0} {pre_p top} {}}
-set drain [expr {$inner + 0.145}]
-set top [expr {$yl + $load_w / 2.0 + 0.275 + 0.115}]
-rect m1 [expr {-$drain - 0.3}] $yl [expr {-$drain + 0.115}] $top
-rect m1 [expr {$drain - 0.115}] $yl [expr {$drain + 0.3}] $top
-end_row $h
-set h [extent nfet_01v8 $enable_nw]
-set yc [next_row $h]
-transistor nfet_01v8 $enable_nw $enable_l 0 $yc {} {tail_en top} {enable_b 0}
-end_row $h
-tap_row p [next_row 0.2]; end_row 0.2
-source_to_tap $yc
-set y [expr {$y - 0.8}]
-
-# Input pair: a common-centroid quad, A (inp) and B (inn) crossed over two rows,
-# with a dummy at each end of a row. The dummies are tied to vdda on metal1.
-start_well
-tap_row n [next_row 0.2]; end_row 0.2
-set spacing [expr {2 * ($pair_l / 2.0 + 0.29) + 0.82}]
-set contact [expr {$pair_l / 2.0 + 0.145}]
-set h [extent pfet_01v8 $pair_w]
-set quad_top [expr {$y - $gap}]
-foreach row {1 2} {
-    set yq [next_row $h]
-    foreach k {-3 3} {
-        set x [expr {$k * $spacing / 2.0}]
-        place pfet_01v8 $pair_w $pair_l $x $yq
-        rect m1 [expr {$x - $contact - 0.115}] [expr {$yq + $pair_w / 2.0 - 0.2}] \
-            [expr {$x + $contact + 0.115}] [expr {$yq + $pair_w / 2.0 + 0.32 + 0.115}]
-        set outer [expr {$x + ($k < 0 ? -$contact : $contact)}]
-        set to [trunk_x vdda $x]
-        rect m1 [expr {min($outer, $to)}] [expr {$yq - 0.15}] [expr {max($outer, $to)}] [expr {$yq + 0.15}]
-        via1 $to $yq
-        via2 $to $yq
-        lappend spans(vdda,$to) $yq
-    }
-    set x [expr {$spacing / 2.0}]
-    if {$row == 1} {
-        transistor pfet_01v8 $pair_w $pair_l -$x $yq [list pre_n [expr {$pair_w / 5.0}]] {inp bottom} [list tail [expr {-$pair_w / 5.0}]]
-        transistor pfet_01v8 $pair_w $pair_l $x $yq [list tail [expr {-$pair_w / 5.0}]] {inn bottom} [list pre_p [expr {$pair_w / 5.0}]]
-    } else {
-        transistor pfet_01v8 $pair_w $pair_l -$x $yq [list pre_p [expr {0.3 * $pair_w}]] {inn bottom} [list tail [expr {-0.2 * $pair_w}]]
-        transistor pfet_01v8 $pair_w $pair_l $x $yq [list tail [expr {-0.2 * $pair_w}]] {inp top} [list pre_n [expr {0.1 * $pair_w}]]
-    }
-    end_row $h
-}
-# both input trunks span the whole quad, so that each sees the same pre_p and pre_n
-foreach net {inp inn} {lappend spans($net,$trunk($net)) $quad_top [expr {$y + 0.2}]}
-tap_row n [next_row 0.2]; end_row 0.2
-
-# StrongARM latch and SR latch, PMOS. The cross-coupled pairs of both latches sit
-# on either side of the well's edge, which keeps the latch nodes short.
-set h [extent pfet_01v8 2]
-transistor pfet_01v8 2 0.15 0 [next_row $h] {vdda 0.6 both} {latch_clk top} {clk_b -0.6}
-end_row $h
-set h [extent pfet_01v8 4]
-transistor pfet_01v8 4 0.15 0 [next_row $h] {vdda 1 both} {clk_b top} {sa_tail -1}
-end_row $h
-set h [extent pfet_01v8_lvt 12]
-pair pfet_01v8_lvt 12 0.5 [next_row $h] {{side_p 2} {pre_n top} {sa_tail -2}} {{side_n 2} {pre_p top} {sa_tail -2}}
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-set h [extent pfet_01v8 1]
-pair pfet_01v8 1 0.15 [next_row $h] {{qb_mid 0.3} {outp top} {outn -0.3}} {{q_mid 0.3} {outn top} {outp -0.3}}
-end_row $h
-pair pfet_01v8 1 0.15 [next_row $h] {{vdda 0} {arm_p top} {qb_mid 0}} {{vdda 0} {arm_n top} {q_mid 0}}
-end_row $h
-set h [extent pfet_01v8 2]
-pair pfet_01v8_lvt 2 0.5 [next_row $h] {{arm_p 0.5} {arm_n bottom} {side_p -0.5}} {{arm_n 0.5} {arm_p bottom} {side_n -0.5}}
-end_row $h
-tap_row n [next_row 0.2]; end_row 0.2
-set bridge_y [expr {$y - 0.9}]
-end_well
-
-# Bridges of the latch outputs, which cross the centre line. Each has a neighbour of
-# its own half on one side and its mirror partner's on the other, and the outer two
-# are as far from the tap rows.
-foreach net {outn arm_p arm_n outp} {
-    bridge $net $bridge_y
-    set y [expr {$bridge_y - 0.3}]
-    set bridge_y [expr {$bridge_y - 0.75}]
-}
-
-# StrongARM latch and SR latch, NMOS
-tap_row p [next_row 0.2]; end_row 0.2
-set h [extent nfet_01v8 1]
-pair nfet_01v8 1 0.5 [next_row $h] {{vssa 0} {arm_n top} {arm_p 0}} {{vssa 0} {arm_p top} {arm_n 0}}
-end_row $h
-set h [extent nfet_01v8 0.5]
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {side_p 0}} {{vssa 0} {clk_b top} {side_n 0}}
-end_row $h
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {clk_b top} {arm_p 0}} {{vssa 0} {clk_b top} {arm_n 0}}
-end_row $h
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {arm_p top} {outn 0}} {{vssa 0} {arm_n top} {outp 0}}
-end_row $h
-pair nfet_01v8 0.5 0.15 [next_row $h] {{vssa 0} {outp top} {outn 0}} {{vssa 0} {outn top} {outp 0}}
-end_row $h
-# Too narrow for two vias in a row, so the source reaches the tap row below on metal1
-# and the drain alone goes both ways, as in the tail switch driver.
-set h [extent nfet_01v8 1]
-set yc [next_row $h]
-transistor nfet_01v8 1 0.15 0 $yc {} {latch_clk top} {clk_b 0}
-end_row $h
-tap_row p [next_row 0.2]; end_row 0.2
-source_to_tap $yc
-
-# Clock gate: the kit's and2_1 with a tap cell for its well, output pin X on the latch_clk trunk
-set y [expr {$y - $gap - 3.0}]
-set x0 [expr {[trunk_x latch_clk -1] - 2.07}]
-box values [um $x0] [um $y] [um $x0] [um $y]
-getcell sky130_fd_sc_hd__and2_1 child 0 0
-box values [um [expr {$x0 + 2.30}]] [um $y] [um [expr {$x0 + 2.30}]] [um $y]
-getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0
-set pin_y [expr {$y + 1.19}]
-set trunk(clk) [expr {$x0 + 0.23}]
-set trunk(en) [expr {$x0 + 1.15}]
-foreach {net x} [list clk $trunk(clk) en $trunk(en) latch_clk [trunk_x latch_clk -1]] {
-    box values [um [expr {$x - 0.085}]] [um [expr {$pin_y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$pin_y + 0.085}]]
-    sky130::mcon_draw
-    via1 $x $pin_y
-    via2 $x $pin_y
-    lappend spans($net,$x) $pin_y
-}
-# the right latch_clk trunk runs as far down as the left one, which reaches the gate
-lappend spans(latch_clk,[trunk_x latch_clk 1]) $pin_y
-lappend spans(clk,$trunk(clk)) [expr {$y - 1.0}]
-lappend spans(en,$trunk(en)) [expr {$y - 1.0}]
-route vdda [expr {$x0 + 0.6}] [expr {$y + 2.72}]
-route vssa [expr {$x0 + 1.4}] $y
-
-# trunks
-foreach key [array names spans] {
-    lassign [split $key ,] net x
-    set ys [lsort -real $spans($key)]
-    rect m3 [expr {$x - 0.19}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.19}] [expr {[lindex $ys end] + 0.2}]
-    set ends($net) [list $x [lindex $ys 0]]
-}
-
-# port labels on the trunks
-foreach net {inp inn clk en tail_en ibias outp outn vdda vssa} {
-    lassign $ends($net) x y0
-    box values [um [expr {$x - 0.1}]] [um $y0] [um [expr {$x + 0.1}]] [um [expr {$y0 + 0.2}]]
-    label $net center m3
-}
-
-# net names for the inner nodes that the benches probe
-foreach net {pre_p pre_n arm_p arm_n latch_clk} {
-    lassign $ends($net) x y0
-    box values [um [expr {$x - 0.1}]] [um $y0] [um [expr {$x + 0.1}]] [um [expr {$y0 + 0.2}]]
-    label $net center m3
+    label_at $net m1 0 [lindex $rails($net) 0]
 }
 
 file mkdir [file dirname $output]
