@@ -130,6 +130,14 @@ render: doc/comparator_layout.png
 doc/comparator_layout.png: build/gds/comparator.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
+# Wiring of the nets that switch at every decision, from the netlist that
+# `signoff extract signoff/comparator.toml comparator` writes
+SWITCHING_NETS := latch_clk xlatch_clk_b tail_en xpreamp_enable_b xpreamp_tail xlatch_tail \
+  pre_p pre_n arm_p arm_n xlatch_side_p xlatch_side_n outp outn
+.PHONY: wiring
+wiring:
+	tclsh layout/wiring.tcl build/extracted/comparator.spice $(SWITCHING_NETS)
+
 # Real-number model: finding R4 (a trip-point error of half the redundancy at each decision)
 # and R7 on the typical parameters, and the plots of the model notes from runs at the slow corner
 .PHONY: redundancy-check clipping-check plots

@@ -197,7 +197,7 @@ proc gate_bar {names} {
 # Joins pads on metal2 at their own height and, when they sit at several heights,
 # through a metal3 riser at x. A short stub is drawn as tall as the via pads, since a
 # thin one would leave a notch between them.
-proc join {net x pads} {
+proc connect {net x pads} {
     foreach item $pads {
         lassign $item px py
         lappend at([format %.3f $py]) $px
@@ -277,7 +277,7 @@ rect m1 [expr {$x - 0.13}] [get enable_n gy] [expr {$x + 0.13}] [get enable_p gy
 label_at tail_en m1 $x [expr {([get enable_n gy] + [get enable_p gy]) / 2.0}]
 
 set x [side_x enable_p inner]
-join enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - 0.25}]] \
+connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - 0.25}]] \
     [pad enable_n inner [get enable_n y]]]
 
 # ibias: gates of mirror and diode, and the diode drains, on metal1
@@ -289,7 +289,7 @@ for {set k 0} {$k < $bias_n} {incr k} {
 label_at ibias m1 [get bias0 gx] [get bias0 gy]
 
 set y [expr {$row_top - min(1.9, $mirror_f - 0.25, $switch_w - 0.25)}]
-join tail_top 0 [concat [list [pad switch right $y]] \
+connect tail_top 0 [concat [list [pad switch right $y]] \
     [lmap name [lrange $bias_row 0 [expr {$mirror_n - 1}]] {pad $name left $y}]]
 set tail_pads [list [pad switch left [expr {$row_top - min(1.2, $switch_w / 2.0)}]]]
 
@@ -340,7 +340,7 @@ label_at inn m1 0 $cross_y
 set y1 [expr {[get quad_a1 bottom] + 0.4}]
 set y2 [expr {$quad_bottom + 0.4}]
 lappend tail_pads [pad quad_a1 inner $y1] [pad quad_b1 inner $y1] [pad quad_b2 inner $y2] [pad quad_a2 inner $y2]
-join tail 0 $tail_pads
+connect tail 0 $tail_pads
 set pre_pads(pre_n,left) [list [pad quad_a1 outer $y1]]
 set pre_pads(pre_p,right) [list [pad quad_b1 outer $y1]]
 set pre_pads(pre_p,left) [list [pad quad_b2 outer $y2]]
@@ -392,7 +392,7 @@ set tail_y [expr {$overlap_bottom + 0.3}]
 set side_y [expr {min($tail_y + 0.5, $row_top - 0.3)}]
 set pads [list [pad tail_l inner $tail_y] [pad tail_r inner $tail_y]]
 foreach name [concat $input(l) $input(r)] {lappend pads [pad $name inner $tail_y]}
-join sa_tail 0 $pads
+connect sa_tail 0 $pads
 foreach side {l r} net {side_p side_n} {
     set side_pads($net) [lmap name $input($side) {pad $name outer $side_y}]
 }
@@ -494,7 +494,7 @@ foreach side {l r} {
     lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] \
         [gate_track reset_arm_$side $track_3] [gate_track reset_side_$side $track_3]
 }
-join clk_b 0 $pads
+connect clk_b 0 $pads
 
 # Latch nodes. Each side's column joins its PMOS and NMOS contacts through a metal3
 # riser, and reaches the gates of the other side along its track. The track order
@@ -508,13 +508,13 @@ foreach side {l r} other {r l} arm {arm_p arm_n} out {outn outp} sign {-1 1} \
     set cx [get cross_p_$other gx]
     rect m1 [expr {$cx - 0.13}] [get cross_n_$other gy] [expr {$cx + 0.13}] [get cross_p_$other gy]
     lappend pads [gate_track cross_n_$other $arm_track]
-    join $arm $x $pads
+    connect $arm $x $pads
     label_at $arm m3 $x [expr {($n_pad_y + $p_pad_y) / 2.0}]
 
     set x [side_x hold_b_$side outer]
     set pads [list [pad hold_b_$side outer $n_pad_y] [pad hold_pb_$side outer $p_pad_y] \
         [gate_track hold_pb_$other $out_track] [gate_track hold_b_$other $out_track]]
-    join $out $x $pads
+    connect $out $x $pads
     label_at $out m3 $x [expr {($n_pad_y + $p_pad_y) / 2.0}]
 }
 
@@ -522,7 +522,7 @@ foreach side {l r} other {r l} arm {arm_p arm_n} out {outn outp} sign {-1 1} \
 foreach side {l r} net {side_p side_n} {
     set x [expr {([side_x cross_n_$side outer] + [side_x reset_side_$side inner]) / 2.0}]
     lappend side_pads($net) [pad cross_p_$side outer $p_pad_y] [pad reset_side_$side outer $n_pad_y]
-    join $net $x $side_pads($net)
+    connect $net $x $side_pads($net)
 }
 
 # Preamplifier outputs. Each has a riser on either side of the centre line: the outer
@@ -537,10 +537,10 @@ foreach net {pre_n pre_p} side {l r} sign {-1 1} bridge [list $bridge_upper $bri
     via1 $gx [get $load gy]
     set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [list $gx [get $load gy]] \
         [pad $load inner [get $load y]] [gate_pad input_${side}0] [list [expr {-$sign * $inner_x}] $bridge]]]
-    join $net $x $pads
+    connect $net $x $pads
     set x [expr {-$sign * $inner_x}]
     set other [expr {$side eq "l" ? "right" : "left"}]
-    join $net $x [concat $pre_pads($net,$other) [list [list $x $bridge]]]
+    connect $net $x [concat $pre_pads($net,$other) [list [list $x $bridge]]]
     label_at $net m3 [expr {$sign * $outer_x}] $bridge
 }
 
@@ -564,7 +564,7 @@ via1 0 $pin_y
 foreach side {l r} {
     set x [get clock_n_$side gx]
     via1 $x [get clock_n_$side gy]
-    join latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
+    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
 }
 
 # Supply rails and wells across the block, and the straps at both edges that join
