@@ -402,7 +402,7 @@ gate_bar {tail_l tail_r}
 
 # Latch row, PMOS: clock inverter, cross-coupled pair and SR latch pull-ups, gates at
 # the bottom. Latch row, NMOS: clock inverter, resets, cross-coupled pair and SR latch
-# pull-downs, gates at the top. Between them is a channel of five metal2 tracks.
+# pull-downs, gates at the top. Between them is a channel of four metal2 tracks.
 set n_order {clock_n reset_arm cross_n reset_side hold_b hold_a}
 set n_size [dict create clock_n [list [expr {$clock_nw / 2.0}] $clock_l] reset_arm [list $reset_w $reset_l] \
     cross_n [list $cross_nw $cross_nl] reset_side [list $reset_w $reset_l] \
@@ -445,8 +445,8 @@ set p_pad_y [expr {$p_bottom + $low / 2.0}]
 well [expr {$rail_d1 + 0.5}] [expr {$p_bottom - 0.6}]
 
 set track_1 [expr {$p_bottom - 0.32 - 0.6}]
-for {set k 2} {$k <= 5} {incr k} {set track_$k [expr {$track_1 - ($k - 1) * 0.48}]}
-set n_gate [expr {$track_5 - 0.6}]
+for {set k 2} {$k <= 4} {incr k} {set track_$k [expr {$track_1 - ($k - 1) * 0.48}]}
+set n_gate [expr {$track_4 - 0.6}]
 set n_top [expr {$n_gate - 0.275}]
 set height 0
 set low 100
@@ -481,27 +481,28 @@ foreach side {l r} {
 }
 
 # Clock: latch_clk joins the inverter gates on metal1 across the channel, clk_b runs
-# on the centre line from the inverter drains to the tail gates, with the resets on
-# the middle track.
+# on the centre line from the inverter drains to the tail gates. The reset gates take
+# clk_b on metal2 right at their contacts, below the channel. On a channel track,
+# their links crossed the tracks below it, and 0.16 fF more of clk_b on arm_n than on
+# arm_p gave -1.9 mV of offset.
 foreach side {l r} {
     set x [get clock_n_$side gx]
     rect m1 [expr {$x - 0.13}] [get clock_n_$side gy] [expr {$x + 0.13}] [get clock_p_$side gy]
 }
-label_at latch_clk m1 [get clock_n_l gx] $track_3
+label_at latch_clk m1 [get clock_n_l gx] $track_2
 via1 0 [get tail_l gy]
 set pads [list [list 0 [get tail_l gy]]]
 foreach side {l r} {
     lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] \
-        [gate_track reset_arm_$side $track_3] [gate_track reset_side_$side $track_3]
+        [gate_pad reset_arm_$side] [gate_pad reset_side_$side]
 }
 connect clk_b 0 $pads
 
 # Latch nodes. Each side's column joins its PMOS and NMOS contacts through a metal3
-# riser, and reaches the gates of the other side along its track. The track order
-# outn, arm_p, clk_b, arm_n, outp makes every neighbour of one side the mirror
-# image of the other's.
+# riser, and reaches the gates of the other side along its track, in the order
+# outn, arm_p, arm_n, outp.
 foreach side {l r} other {r l} arm {arm_p arm_n} out {outn outp} sign {-1 1} \
-    arm_track [list $track_2 $track_4] out_track [list $track_1 $track_5] {
+    arm_track [list $track_2 $track_3] out_track [list $track_1 $track_4] {
     set x [side_x cross_n_$side inner]
     set pads [list [pad cross_n_$side inner $n_pad_y] [pad cross_p_$side inner $p_pad_y] \
         [gate_track hold_pa_$side $arm_track] [gate_track hold_a_$side $arm_track]]
@@ -562,9 +563,9 @@ label_at clk m1 [expr {$x0 + 0.23}] $pin_y
 label_at en m1 [expr {$x0 + 1.15}] $pin_y
 via1 0 $pin_y
 foreach side {l r} {
-    set x [get clock_n_$side gx]
-    via1 $x [get clock_n_$side gy]
-    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
+    set x [get clock_p_$side gx]
+    via1 $x [get clock_p_$side gy]
+    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_p_$side gy]]]
 }
 
 # Supply rails and wells across the block, and the straps at both edges that join
