@@ -35,10 +35,12 @@ set hold_pw 1
 set hold_nw 0.5
 set hold_l 0.15
 
-# A wider device is split into equal parallel fingers, those of the bias row into
-# taller ones so that the row stays narrow.
+# A wider device is split into equal parallel fingers. The bias row takes taller
+# ones so that it stays narrow, and the quad keeps one finger a device up to 8 um,
+# because two shorter ones had more wiring on pre_p, pre_n and the tail.
 set finger_max 4
 set bias_finger_max 7
+set quad_finger_max 8
 
 set output build/gds/comparator.gds
 file delete -force $output
@@ -294,26 +296,35 @@ connect tail_top 0 [concat [list [pad switch right $y]] \
 set tail_pads [list [pad switch left [expr {$row_top - min(1.2, $switch_w / 2.0)}]]]
 
 # Input quad: inp fingers (A) and inn fingers (B) crossed over two rows, A-B above
-# and B-A below, with a dummy at each end of both rows. The gates of both rows face
-# the channel between them, where inp and inn cross on metal2 and metal1.
+# and B-A below, with a dummy at each end of both rows. Each device of the schematic
+# is one or more parallel fingers side by side. The gates of both rows face the
+# channel between them, where inp and inn cross on metal2 and metal1.
+lassign [fingers $pair_w $quad_finger_max] quad_n quad_f
 set pitch [expr {[span $pair_l] + 0.82}]
-set inner_x [expr {$pitch / 2.0}]
-set dummy_x [expr {1.5 * $pitch}]
+proc quad_row {row left right gate y} {
+    global quad_n quad_f pair_l pitch quad
+    set quad($left$row) {}
+    set quad($right$row) {}
+    for {set k 0} {$k < $quad_n} {incr k} {
+        set x [expr {$pitch / 2.0 + $k * $pitch}]
+        device quad_$left${row}_$k pfet_01v8 $quad_f $pair_l -$x $y $gate
+        device quad_$right${row}_$k pfet_01v8 $quad_f $pair_l $x $y $gate
+        lappend quad($left$row) quad_$left${row}_$k
+        lappend quad($right$row) quad_$right${row}_$k
+    }
+    set x [expr {$pitch / 2.0 + $quad_n * $pitch}]
+    set dummy_gate [expr {$gate eq "top" ? "bottom" : "top"}]
+    device dummy_l$row pfet_01v8 $quad_f $pair_l -$x $y $dummy_gate
+    device dummy_r$row pfet_01v8 $quad_f $pair_l $x $y $dummy_gate
+    foreach group [list $left$row $right$row] {gate_bar $quad($group)}
+}
 set quad_top [expr {$rail_b - 1.1}]
-set y [expr {$quad_top - $pair_w / 2.0}]
-device quad_a1 pfet_01v8 $pair_w $pair_l -$inner_x $y bottom
-device quad_b1 pfet_01v8 $pair_w $pair_l $inner_x $y bottom
-device dummy_l1 pfet_01v8 $pair_w $pair_l -$dummy_x $y top
-device dummy_r1 pfet_01v8 $pair_w $pair_l $dummy_x $y top
-set gate_upper [get quad_a1 gy]
+quad_row 1 a b bottom [expr {$quad_top - $quad_f / 2.0}]
+set gate_upper [get quad_a1_0 gy]
 set cross_y [expr {$gate_upper - 0.5}]
 set gate_lower [expr {$cross_y - 0.5}]
-set y [expr {$gate_lower - 0.32 - $pair_w / 2.0}]
-device quad_b2 pfet_01v8 $pair_w $pair_l -$inner_x $y top
-device quad_a2 pfet_01v8 $pair_w $pair_l $inner_x $y top
-device dummy_l2 pfet_01v8 $pair_w $pair_l -$dummy_x $y bottom
-device dummy_r2 pfet_01v8 $pair_w $pair_l $dummy_x $y bottom
-set quad_bottom [get quad_a2 bottom]
+quad_row 2 b a top [expr {$gate_lower - 0.32 - $quad_f / 2.0}]
+set quad_bottom [get quad_a2_0 bottom]
 set rail_q [expr {$quad_bottom - 0.32 - 0.75}]
 tap_row n $rail_q
 well $well_top [expr {$rail_q - 0.5}]
@@ -325,26 +336,34 @@ foreach {name rail} [list dummy_l1 $rail_b dummy_r1 $rail_b dummy_l2 $rail_q dum
 }
 
 # inp on metal2, inn on metal1
-via1 [get quad_a1 gx] $gate_upper
-via1 [get quad_a2 gx] $gate_lower
-rect m2 [expr {[get quad_a1 gx] - 0.13}] $gate_upper [expr {[get quad_a1 gx] + 0.13}] [expr {$gate_lower - 0.13}]
-rect m2 [expr {[get quad_a1 gx] - 0.13}] [expr {$gate_lower - 0.13}] [expr {[get quad_a2 gx] + 0.13}] [expr {$gate_lower + 0.13}]
-set x1 [get quad_b1 gx]
-set x2 [get quad_b2 gx]
+set x1 [get quad_a1_0 gx]
+set x2 [get quad_a2_0 gx]
+via1 $x1 $gate_upper
+via1 $x2 $gate_lower
+rect m2 [expr {$x1 - 0.13}] $gate_upper [expr {$x1 + 0.13}] [expr {$gate_lower - 0.13}]
+rect m2 [expr {$x1 - 0.13}] [expr {$gate_lower - 0.13}] [expr {$x2 + 0.13}] [expr {$gate_lower + 0.13}]
+set x1 [get quad_b1_0 gx]
+set x2 [get quad_b2_0 gx]
 rect m1 [expr {$x1 - 0.13}] [expr {$cross_y - 0.13}] [expr {$x1 + 0.13}] $gate_upper
 rect m1 [expr {$x2 - 0.13}] [expr {$cross_y - 0.13}] [expr {$x1 + 0.13}] [expr {$cross_y + 0.13}]
 rect m1 [expr {$x2 - 0.13}] $gate_lower [expr {$x2 + 0.13}] [expr {$cross_y + 0.13}]
 label_at inp m2 0 $gate_lower
 label_at inn m1 0 $cross_y
 
-set y1 [expr {[get quad_a1 bottom] + 0.4}]
-set y2 [expr {$quad_bottom + 0.4}]
-lappend tail_pads [pad quad_a1 inner $y1] [pad quad_b1 inner $y1] [pad quad_b2 inner $y2] [pad quad_a2 inner $y2]
+# tails on metal2 across the rows, drains near the bottom of each row
+set y1 [expr {[get quad_a1_0 bottom] + 0.3}]
+set y2 [expr {$quad_bottom + 0.3}]
+foreach group {a1 b1} {
+    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {$y1 + 0.5}]]}
+}
+foreach group {a2 b2} {
+    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {$y2 + 0.5}]]}
+}
 connect tail 0 $tail_pads
-set pre_pads(pre_n,left) [list [pad quad_a1 outer $y1]]
-set pre_pads(pre_p,right) [list [pad quad_b1 outer $y1]]
-set pre_pads(pre_p,left) [list [pad quad_b2 outer $y2]]
-set pre_pads(pre_n,right) [list [pad quad_a2 outer $y2]]
+set pre_pads(pre_n,left) [lmap name $quad(a1) {pad $name outer $y1}]
+set pre_pads(pre_p,right) [lmap name $quad(b1) {pad $name outer $y1}]
+set pre_pads(pre_p,left) [lmap name $quad(b2) {pad $name outer $y2}]
+set pre_pads(pre_n,right) [lmap name $quad(a2) {pad $name outer $y2}]
 
 # Preamplifier loads, one a side, gates at the top and sources to the tap row below
 set gate_y [expr {$rail_q - 0.5 - 0.5}]
