@@ -350,14 +350,12 @@ rect m1 [expr {$x2 - 0.13}] $gate_lower [expr {$x2 + 0.13}] [expr {$cross_y + 0.
 label_at inp m2 0 $gate_lower
 label_at inn m1 0 $cross_y
 
-# tails on metal2 across the rows, drains near the bottom of each row
+# Tails on metal2 across the top of each row, which keeps the tail's riser to the
+# switch short, and drains at the bottom towards the loads.
 set y1 [expr {[get quad_a1_0 bottom] + 0.3}]
 set y2 [expr {$quad_bottom + 0.3}]
-foreach group {a1 b1} {
-    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {$y1 + 0.5}]]}
-}
-foreach group {a2 b2} {
-    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {$y2 + 0.5}]]}
+foreach group {a1 b1 a2 b2} {
+    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {[get $name top] - 0.3}]]}
 }
 connect tail 0 $tail_pads
 set pre_pads(pre_n,left) [lmap name $quad(a1) {pad $name outer $y1}]
