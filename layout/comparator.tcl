@@ -419,7 +419,7 @@ gate_bar {tail_l tail_r}
 
 # Latch row, PMOS: clock inverter, cross-coupled pair and SR latch pull-ups, gates at
 # the bottom. Latch row, NMOS: clock inverter, resets, cross-coupled pair and SR latch
-# pull-downs, gates at the top. Between them is a channel of four metal2 tracks.
+# pull-downs, gates at the top. Between them is a channel of six metal2 tracks.
 set n_order {clock_n reset_arm cross_n reset_side hold_b hold_a}
 set n_size [dict create clock_n [list [expr {$clock_nw / 2.0}] $clock_l] reset_arm [list $reset_w $reset_l] \
     cross_n [list $cross_nw $cross_nl] reset_side [list $reset_w $reset_l] \
@@ -462,8 +462,8 @@ set p_pad_y [expr {$p_bottom + $low / 2.0}]
 well [expr {$rail_d1 + 0.5}] [expr {$p_bottom - 0.6}]
 
 set track_1 [expr {$p_bottom - 0.32 - 0.6}]
-for {set k 2} {$k <= 4} {incr k} {set track_$k [expr {$track_1 - ($k - 1) * 0.48}]}
-set n_gate [expr {$track_4 - 0.6}]
+for {set k 2} {$k <= 6} {incr k} {set track_$k [expr {$track_1 - ($k - 1) * 0.48}]}
+set n_gate [expr {$track_6 - 0.6}]
 set n_top [expr {$n_gate - 0.275}]
 set height 0
 set low 100
@@ -506,7 +506,7 @@ foreach side {l r} {
     set x [get clock_n_$side gx]
     rect m1 [expr {$x - 0.13}] [get clock_n_$side gy] [expr {$x + 0.13}] [get clock_p_$side gy]
 }
-label_at latch_clk m1 [get clock_n_l gx] $track_2
+label_at latch_clk m1 [get clock_n_l gx] $track_3
 via1 0 [get tail_l gy]
 set pads [list [list 0 [get tail_l gy]]]
 foreach side {l r} {
@@ -517,9 +517,12 @@ connect clk_b 0 $pads
 
 # Latch nodes. Each side's column joins its PMOS and NMOS contacts through a metal3
 # riser, and reaches the gates of the other side along its track, in the order
-# outn, arm_p, arm_n, outp.
+# outn, shield, arm_p, arm_n, shield, outp. The vssa shields are there because
+# adjacent arm and output tracks gave 1.2 mV of offset at ff_1v98_85C: an output
+# that flips while the arms still regenerate kicks them back, and which arm it
+# kicks depends on the previous decision.
 foreach side {l r} other {r l} arm {arm_p arm_n} out {outn outp} sign {-1 1} \
-    arm_track [list $track_2 $track_3] out_track [list $track_1 $track_4] {
+    arm_track [list $track_3 $track_4] out_track [list $track_1 $track_6] {
     set x [side_x cross_n_$side inner]
     set pads [list [pad cross_n_$side inner $n_pad_y] [pad cross_p_$side inner $p_pad_y] \
         [gate_track hold_pa_$side $arm_track] [gate_track hold_a_$side $arm_track]]
@@ -603,6 +606,10 @@ foreach {kind y} $taps {
     sky130::mcon_draw
     rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
     lappend rails([expr {$kind eq "n" ? "vdda" : "vssa"}]) $y
+}
+foreach y [list $track_2 $track_5] {
+    rect m2 [expr {-$edge + 0.8}] [expr {$y - 0.1}] [expr {$edge - 0.8}] [expr {$y + 0.1}]
+    foreach sign {-1 1} {via2 [expr {$sign * ($edge - 0.8)}] $y}
 }
 foreach {top bottom} $wells {
     rect nwell [expr {-$edge - 0.6}] $bottom [expr {$edge + 0.6}] $top
