@@ -198,7 +198,7 @@ The energy stretch row is not met, and it cannot be met with this bias and latch
 
 ## Planted fault
 
-tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy of commit e82da15 (schematic, no wire loads), comparator_delay reads 503 ns at tt_1v80_27C and 269 ns at ss_1v62_m40C (a decision that is wrong, so the SR latch output crosses two or four cycles later), while ff_1v98_85C still decides in 2.6 ns. The patch is tied to the lines of xschem/strongarm.sch and was made again for the redrawn schematic. Once the comparator ran from its extraction, a slip in the schematic alone no longer reached any bench, so the patch now types the same length in the StrongARM row of layout/comparator.tcl as well, and its fault entry rebuilds with `make all`. `signoff run signoff/phacal.toml --only faults -j 2` on commit 9b88ce7 caught it on the extraction at 507.4 ns at tt_1v80_27C, with two of the three corners outside the limit.
+tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 um in place of 0.5 um. The long pair loads the preamplifier outputs and starves the latch. On a patched copy of commit e82da15 (schematic, no wire loads), comparator_delay reads 503 ns at tt_1v80_27C and 269 ns at ss_1v62_m40C (a decision that is wrong, so the SR latch output crosses two or four cycles later), while ff_1v98_85C still decides in 2.6 ns. The patch is tied to the lines of xschem/strongarm.sch and was made again for the redrawn schematic. Once the comparator ran from its extraction, a slip in the schematic alone no longer reached any bench, so the patch types the same length in the StrongARM's length variable of layout/comparator.tcl as well, and its fault entry rebuilds with `make all`. On a copy of commit 3698a19 with the patch applied, the layout is DRC-clean and matches the patched schematic, and `signoff sim signoff/phacal.toml comparator_delay --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` on the extraction reads 505.3 ns at tt_1v80_27C and 278.6 ns at ss_1v62_m40C, with a wrong decision 3 at both, and 3.86 ns at ff_1v98_85C.
 
 ## Failures met on the way
 
@@ -208,72 +208,121 @@ tests/faults/strongarm_pair_length.patch types the latch input pair length as 5 
 
 ## Layout
 
-The comparator is drawn by one Magic script, layout/comparator.tcl, which places the kit's device generators (sky130::*_draw) and the kit's sky130_fd_sc_hd__and2_1 with a tapvpwrvgnd_1 beside it. `make gds` writes build/gds/comparator.gds, and `make render` draws doc/comparator_layout.png from it. The preamplifier sizes are variables at the top of the script, so a resized preamplifier needs no other edit as long as each finger of the pair stays at least 3 um wide and the bias, mirror and switch devices at least 2.5 um, which leaves room for their via levels.
+The comparator is drawn by one Magic script, layout/comparator.tcl, which places the kit's device generators (sky130::*_draw) and the kit's sky130_fd_sc_hd__and2_1 with a tapvpwrvgnd_1 beside it. `make gds` writes build/gds/comparator.gds, and `make render` draws doc/comparator_layout.png from it. The block is 19.66 um wide and 53.38 um tall (1049 um2), mirrored about its vertical centre line. The first layout, with every net on a metal3 trunk the full height of the block, was 45.4 by 119.2 um (5408 um2).
+
+Devices sit in rows. The gate contacts of a row face the routing that they need, and its supply contacts reach a tap row on the other side on metal1, so both supplies are horizontal rails. A signal joins its pads on short metal2 runs, and where it spans rows, on a metal3 riser that is only as long as its pads are apart. The rails of each supply are joined by metal3 straps at both edges of the block.
 
 ![Comparator layout](comparator_layout.png)
 
+### Sizes in the script
+
+Every device size is a variable at the top of the script, so new schematic sizes need no other edit. W is the total width of a schematic device. A wider device is drawn as equal parallel fingers on the 5 nm grid, at most `finger_max` (4 um) wide, in the bias row at most `bias_finger_max` (7 um) and in the quad at most `quad_finger_max` (8 um), and LVS adds the fingers back into one device. The StrongARM tail and both clock inverter devices are split into two halves mirrored about the centre line, so each half must be at least 0.42 um wide.
+
+| Variables | Device | Present size (W/L in um) |
+|---|---|---|
+| pair_w, pair_l | Input pair, each of the four devices | 8/1 |
+| load_w, load_l | Preamplifier loads | 0.6/7 |
+| bias_w, bias_l | IBIAS diode | 4/1 |
+| mirror_w, mirror_l | Tail mirror | 14/1 |
+| switch_w, switch_l | Tail switch | 4/0.15 |
+| enable_pw, enable_nw, enable_l | Enable inverter | 1 and 0.5, L 0.15 |
+| latch_input_w, latch_input_l | StrongARM input pair | 12/0.5 |
+| latch_tail_w, latch_tail_l | StrongARM tail | 4/0.15 |
+| cross_pw, cross_pl, cross_nw, cross_nl | Cross-coupled PMOS and NMOS | 2/0.5 and 1/0.5 |
+| reset_w, reset_l | StrongARM resets | 0.5/0.15 |
+| clock_pw, clock_nw, clock_l | StrongARM clock inverter | 2 and 1, L 0.15 |
+| hold_pw, hold_nw, hold_l | SR latch | 1 and 0.5, L 0.15 |
+
+The script at commit 3698a19 was checked DRC-clean and LVS-clean against schematic netlists with the same sizes for a StrongARM input pair of 2/0.5 and 8/0.5, a bias diode and tail mirror of 2/1 and 12/1 and of 0.5/1 and 3/1, and an input pair of 4, 5 and 6 um a device, and DRC-clean with the latch, clock and SR latch devices doubled in width. The two pads of the tail switch are placed for a switch at least 2 um wide.
+
 ### Floorplan
 
-The block is a column 45.4 um wide and 119.2 um tall (5408 um2), mirrored about its vertical centre line. From the top down it holds:
+From the top down the block holds:
 
 | Region | Contents |
 |---|---|
-| n-well 1 | Preamplifier tail switch driver (PMOS), tail switch, bias diode and tail mirror |
-| substrate 1 | Preamplifier diode loads, tail switch driver (NMOS) |
-| n-well 2 | Input quad, StrongARM input pair and tail, clock inverter (PMOS), SR latch PMOS, StrongARM cross-coupled PMOS |
-| bridge rows | Four metal2 bridges that carry arm_p, arm_n, outp and outn across the centre line |
-| substrate 2 | StrongARM cross-coupled NMOS and resets, SR latch NMOS, clock inverter (NMOS) |
-| bottom row | and2_1 clock gate and its tap cell |
+| Substrate | Enable inverter NMOS |
+| n-well 1, bias row | Enable inverter PMOS, tail switch on the centre line, tail mirror (two fingers of 7/1) and IBIAS diode |
+| n-well 1, quad | Input quad in two rows with a dummy at each end |
+| Substrate | Preamplifier loads, one a side |
+| Bridges | pre_n and pre_p across the centre line on metal2 |
+| n-well 2, input row | StrongARM input pair (three fingers of 4/0.5 a side) and tail (2/0.15 a side) |
+| n-well 2, latch PMOS | Clock inverter PMOS, cross-coupled PMOS, SR latch PMOS |
+| Channel | Six metal2 tracks: outn, vssa, arm_p, arm_n, vssa, outp |
+| Substrate, latch NMOS | Clock inverter NMOS, resets, cross-coupled NMOS, SR latch NMOS |
+| Bottom | and2_1 clock gate and its tap cell |
 
-Each device row holds either one device on the centre line or a mirrored pair, one device in each half. Every net runs on a vertical metal3 trunk at a fixed x, on a 0.7 um pitch, and each device pad reaches its trunk by a horizontal metal2 stub. Metal1 is used only inside the devices, for the dummy ties and for the tap rows. The nets of the left half (pre_n, side_p, arm_p, outn and so on) have their trunks at negative x and their partners at the same positive x. A net that both halves use, or that a cross-coupled gate needs on the other side, has a trunk in each half. The two are joined either by a centre device that reaches both or by a bridge. This keeps every route of one half the mirror image of the other. The clocks (latch_clk, clk_b) and the tail enable and its complement switch at every decision, so they are two-sided too and couple equally into pre_p and pre_n.
+The left half holds the devices of pre_n's load, side_p, arm_p and outn, and the right half their mirror images. The enable inverter sits beside the tail switch, so tail_en is a 1.5 um metal1 link between the two inverter gates and enable_b a short riser. The tail runs on the centre line from the switch to the quad, whose tails are joined at the top of each row. Each preamplifier output has a riser on either side of the centre line. The outer one takes the drain of its upper quad finger down past its load to the StrongARM gates of its own side, and the inner one takes the drain of its lower quad finger, on the other side, down to the bridges.
 
-Wells and substrate are tied inside the block by tap rows across its full width between groups of device rows (n-taps to vdda, p-taps to vssa), joined to the supply trunks at both edges. Every port is labelled on its metal3 trunk in the top cell, and so are pre_p, pre_n, arm_p, arm_n and latch_clk, which the benches probe.
+In the latch, clk_b rises on the centre line from the inverter drains to the StrongARM tail gates, and reaches the four resets on metal2 at their gate contacts, below the channel. latch_clk joins the two inverter gates on metal1 across the channel and comes up from the clock gate's output on a riser at each side. Each arm and output node has a riser on its own side that joins its PMOS and NMOS contacts, and crosses to the gates of the other side on its channel track.
+
+Wells and substrate are tied inside the block by tap rows across its full width (n-taps to vdda, p-taps to vssa). Every port is labelled on metal in the top cell, and so are pre_p, pre_n, arm_p, arm_n and latch_clk, which the benches probe.
+
+### Wiring
+
+layout/wiring.tcl sums the capacitors of an extracted netlist onto each net that they touch, to ground or to another net, so a coupling capacitor counts on both of its nets. `make wiring` prints the nets that switch at every decision from the netlist that `signoff extract signoff/comparator.toml comparator` writes. The extraction names the inner nodes of the StrongARM latch and preamplifier by their schematic paths (xlatch_clk_b, xlatch_tail, xlatch_side_p, xpreamp_tail, xpreamp_enable_b).
+
+| Net | First layout (fF) | Compact layout (fF) |
+|---|---|---|
+| latch_clk | 23.56 | 5.10 |
+| clk_b | 25.13 | 6.23 |
+| tail_en | 17.93 | 0.49 |
+| enable_b | 21.04 | 1.35 |
+| Preamplifier tail | 15.94 | 8.40 |
+| StrongARM tail | 10.40 | 8.69 |
+| pre_p, pre_n | 18.51, 18.50 | 12.63, 12.53 |
+| arm_p, arm_n | 15.73, 15.74 | 6.85, 6.84 |
+| side_p, side_n | 12.41, 12.41 | 5.86, 5.86 |
+| outp, outn | 14.46, 14.45 | 5.61, 5.31 |
+| These nets together | 236.2 | 91.7 |
+| Every capacitor of the extraction | 714.9 | 188.8 |
+| of which vdda to vssa | 522.1 | 107.6 |
+
+The compact figures are from commit 3698a19. The first layout's are from the same commands on a copy of commit 95ff81b.
+
+The switching nets carry 91.7 fF against the aim of about 9 fF. In the kit's extraction rules a minimum-width wire of metal1, metal2 or metal3 has about 0.08 to 0.09 fF/um to the substrate alone, mostly fringe, so 1 fF is some 12 um of any layer. The nets that miss it most are those that must cross the large devices: pre_p and pre_n pass the 8 um quad fingers and the 7 um load gates, and the two tails join four 8 um fingers and six 4 um fingers. Shorter diffusion contacts on the quad and StrongARM pair (40% coverage) and shorter gate contacts on the loads (20%) did not lower the wiring, which suggests that the extraction counts metal over a device's own diffusion or gate as shielded. Splitting the quad into 4 um fingers raised pre_p from 12.7 to 13.1 fF and the tail from 9.0 to 11.0 fF. None of the three was kept.
 
 ### Matching
 
-The input pair is a common-centroid quad of its four 8/1 fingers in two rows, inp-inn in the upper row and inn-inp in the lower one, with a dummy of the same size at each end of both rows. The dummies have gate, source and drain tied to vdda on metal1, so LVS drops them. The drains of the lower row cross over each other in metal2 at separate heights, and the inp and inn trunks span both rows, so that each input sees the same length of pre_p and pre_n. The StrongARM pair, its cross-coupled devices and resets, and both NOR gates of the SR latch are mirrored about the centre line.
+The input pair is a common-centroid quad, inp-inn in the upper row and inn-inp in the lower one, with a dummy of the same size at each end of both rows. The dummies have gate, source and drain tied to vdda on metal1, so LVS drops them. The gates of both rows face the channel between them, where inp crosses on metal2 and inn on metal1. The StrongARM latch, its clock devices and both NOR gates of the SR latch are mirrored about the centre line, and so are all their routes, except the two preamplifier bridges and the channel tracks, which lie at different heights. The track order outn, vssa, arm_p, arm_n, vssa, outp gives each arm the other arm and a shield as neighbours, and every gate link that crosses one arm's track has a mirror image that crosses the other's.
 
-Layout asymmetry shows up as a systematic offset, because the preamplifier gain is only about 4 and the latch is sensitive to a fraction of a femtofarad on its outputs. We checked it with comparator_offset at nominal process (no mismatch) on the extraction. The table gives the extracted wiring capacitance of the critical nets and the remaining offset.
+The systematic offset is the offset of the extraction at nominal process. `signoff sim signoff/phacal.toml comparator_offset --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0 -j 2` runs the bench once a corner on the extracted comparator with the mismatch switch off (MC_MM_SWITCH=0 in its deck), and gave the same figures as a configuration under build/ that includes signoff/comparator.toml and adds the comparator_offset bench with its post script.
 
-| Figure | Value |
-|---|---|
-| Wiring capacitance, pre_p and pre_n | 18.5 fF each |
-| Wiring capacitance, arm_p and arm_n | 15.7 fF each |
-| Wiring capacitance, side_p and side_n | 12.4 fF each |
-| Wiring capacitance, outp and outn | 14.5 fF each |
-| Systematic offset, extracted (tt_1v80_27C, ss_1v62_m40C, ff_1v98_85C) | 0.01, -0.10, -0.69 mV |
-| Systematic offset, schematic (ff_1v98_85C) | -0.75 mV |
+| Corner | First layout (commit 95ff81b) | Compact layout (commit 3698a19) |
+|---|---|---|
+| tt_1v80_27C | -0.19 mV | -0.16 mV |
+| ss_1v62_m40C | -0.10 mV | -0.13 mV |
+| ff_1v98_85C | -0.69 mV | 0.01 mV |
 
-The capacitances come from the pex netlist of `signoff run signoff/comparator.toml`, and the offsets are the larger of offset_d3_mv and offset_d12_mv from comparator_offset, run on the comparator alone at nominal process through a temporary configuration that was not committed, both on branch layout at commit a34bdad. The schematic figure is from the same bench with `--schematic`.
+Each figure is offset_mv, the larger of offset_d3_mv and offset_d12_mv, and the bisection resolves about 0.03 mV.
+
+The latch is sensitive to asymmetry on its clocks. 0.16 fF more of clk_b on arm_n than on arm_p gave -1.9 mV at tt_1v80_27C (see the failures below). A figure like this can be traced by deleting the wiring capacitors of one net, or of one pair of nets, from the extracted netlist in a bench's run folder and running its deck again.
 
 ### Sign-off
 
-`signoff run signoff/comparator.toml` on branch layout at commit a56aa4b reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches 38 devices and 10 ports, the planted fault is caught by LVS, and the decision time row holds at all three corners.
+`signoff run signoff/comparator.toml -j 2` on commit 3698a19 reads SIGNOFF PASS: no DRC violation in the kit's KLayout deck or in Magic's full rules, LVS matches, the planted fault (tests/faults/quad_finger_crossed.patch) is caught by LVS while DRC stays clean, and the decision time row holds at all three corners.
 
-| Figure (extracted) | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
+The figures below come from `signoff sim signoff/phacal.toml comparator_delay --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C -j 2`, which uses the extraction, on commit 3698a19 for the compact layout and on a copy of commit 95ff81b for the first one. The schematic's come from the same command with `--schematic` on commit 3698a19. signoff's own lines call these rows "met on the schematic", although the netlist that it simulated holds the extracted comparator.
+
+| Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| Decision time, 1 mV (comparator_delay) | 2.49 ns | 6.13 ns | 2.29 ns | 15 ns |
-| Energy a decision (comparator_delay) | 1432 fJ | 1077 fJ | 1935 fJ | 300 fJ stretch, typical |
-| Decisions 1 and 2 check failures | 0 | 0 | 0 | 0 |
+| Decision time, 1 mV, compact layout | 1.53 ns | 4.17 ns | 1.11 ns | 15 ns |
+| Decision time, first layout | 2.48 ns | 6.10 ns | 2.35 ns | |
+| Decision time, schematic | 0.95 ns | 2.33 ns | 0.79 ns | |
+| Energy a decision, compact layout | 1092 fJ | 808 fJ | 1450 fJ | 300 fJ stretch, typical |
+| Energy a decision, first layout | 1433 fJ | 1076 fJ | 1934 fJ | |
+| Energy a decision, schematic | 922 fJ | 679 fJ | 1237 fJ | |
+| Decisions 1 and 2 check failures, compact layout | 0 | 0 | 0 | 0 |
 
-The extracted decision time is 2.6 times the schematic's at the slow corner (2.33 ns with no wire loads, `--schematic`). The energy figures come from `signoff sim signoff/comparator.toml comparator_delay` at each corner. An experiment on an earlier, uncommitted version of the layout, with the wiring capacitors of single nets deleted from its extracted netlist, showed that the wiring of arm_p and arm_n costs the most, then that of side_p and side_n, then that of outp and outn.
+At typical the wiring now costs 170 fJ a decision over the schematic, against 510 fJ for the first layout. comparator_noise on the compact extraction (`signoff sim signoff/phacal.toml comparator_noise --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C`, commit 3698a19) reads 0.239, 0.203 and 0.271 mV rms, and at most 0.271 mV rms at -40 and 85 C. The converter benches were not run again on this layout.
 
-In signoff/phacal.toml the comparator is now the listed leaf block with its layout, so every comparator row of the converter runs on the extraction. The comparator decks no longer include spice/comparator.spice: signoff drops a deck's own copy of a listed cell, and a run of comparator_delay at tt_1v80_27C gave the same figures with and without the include. The runs below use `signoff sim signoff/phacal.toml BENCH --corner tt_1v80_27C` on branch layout at commit a34bdad, on the extracted comparator, except the converter, which was run once at commit c41171f (the same layout with grounded shields between the latch outputs). signoff's own lines call these rows "met on the schematic", although the netlist that it simulated holds the extracted comparator with its wiring capacitors.
-
-| Bench | Figures at tt_1v80_27C |
-|---|---|
-| comparator_delay | decision_ns 2.484, energy_fj 1432, d12_check_failures 0 |
-| comparator_noise (.noise estimate) | noise_mv_rms 0.233 (0.205 at -40 C, 0.253 at 85 C), against 0.294 on the schematic |
-| comparator_offset, `--samples 2` to show that it runs | offset_mv -0.04 and 0.51 |
-| dac_range | s_minus_a_v 1.127 (1.126 at ff_1v98_85C) |
-| converter (run once, at tt_1v80_27C only) | max_error_lsb 0.183, power_uw 11.97, overrange_failures 0 |
+In signoff/phacal.toml the comparator is the listed leaf block with its layout, so every comparator row of the converter runs on the extraction.
 
 ### Failures met on the way
 
-- The first instance of each device cell was missing from the top cell, because the generator left the box in the new cell. The script now makes the cell before it sets the box for placement.
-- The first DRC run had metal1 spacing errors between the source and drain vias of the 0.15 um devices, metal1 area errors on unused gate contacts, and metal2 and metal3 notches between via pads on one net. The contact vias now grow their metal1 along the contact, unused gate contacts get a metal1 pad, short stubs are as tall as their pads, and the trunks are as wide as the via2 pads.
-- The first clean extraction decided the same way at every 1 mV decision. latch_clk and clk_b had one trunk each, on opposite sides, which coupled 3.4 fF into pre_n and 3.0 fF into pre_p with opposite edges. Both clocks now have a trunk on either side.
-- At ff_1v98_85C the next version still failed at 1 mV. The cross-coupled gates crossed the centre line at different heights, and one latch_clk trunk was longer than the other. Two-sided trunks with bridges replaced the crossings.
-- arm_p and arm_n coupled 7.9 fF to each other along adjacent trunks, which slowed regeneration. The latch rows were moved to either side of the well edge, which cut it to about 2.5 fF. Grounded shields between the latch outputs were tried as well, but the slow corner was slower with them (6.32 ns at commit 4e5c519 against 6.13 ns without), so they were left out.
-- A later version had -1.5 mV of systematic offset at ff_1v98_85C. The bridges were in the order arm_p, arm_n, outn, outp, so arm_n coupled 0.55 fF more to outn than arm_p did to outp. The order outn, arm_p, arm_n, outp with equal clearance to both tap rows brought it to -0.37 mV.
-- After the preamplifier tail was gated within each decision, the extraction had -6.2 mV of systematic offset at tt_1v80_27C and missed the 1 mV decisions at all three corners. tail_en and its complement now switch at the decision edge and had one trunk each, so they kicked pre_n and pre_p in opposite directions. With two-sided trunks the offset is -0.04 mV.
+- The first script painted via1 on the contacts as a 0.15 um square. Magic's via1 type is drawn with its enclosure, 0.26 um, and writes no cut below that size, so LVS found most nets open. The contact vias are now painted 0.26 um square.
+- A script error left the previous GDS in place, because Magic reports the error and exits normally. The script now deletes the GDS before it starts, so `make gds` fails on any error.
+- The PMOS generator draws its own well 0.5 um beyond the diffusion on the gate side, past the edge of the latch PMOS well, which gave n-well spacing errors. The well now reaches 0.6 um below that row.
+- The metal1 of a contact on the clock gate's input pins was below the minimum area, so each pin gets a 0.32 um metal1 pad.
+- The first clean extraction decided the same way at every 1 mV decision, with -1.9 mV of systematic offset at tt_1v80_27C. The reset gates took clk_b on a middle channel track, and their links from the NMOS row crossed the arm_n track but never the arm_p one, so clk_b coupled 1.37 fF into arm_n and 1.21 fF into arm_p. Deleting clk_b's wiring capacitors from the extracted netlist brought the offset to 0.01 mV. The resets now take clk_b on metal2 at their gate contacts, below the channel, and the offset is -0.07 mV.
+- With that fixed, ff_1v98_85C had +1.25 mV of offset, and the decision time row failed there at 1251 ns. Making every wiring capacitor of the extraction symmetric still left 1.04 mV, while deleting the couplings between the arm and output tracks left 0.37 mV. An output that flips while the arms still regenerate kicks them back, and which arm it kicks depends on the previous decision. vssa shields between the arm and output tracks brought the offset to 0.01 mV.
