@@ -17,9 +17,10 @@ and a behavioural model of the DAC and the amended LMS; that review gave cases C
 also worked the three held weights through the slow corner with the kit's MIM mismatch and
 found that they cost under 0.01 dB, against a worse worst seed with all twelve learnt.
 
-Case G1 comes from a review of the second landing, which ran the real-number model outside CI,
-and case H1 from a review of the plan for the second stage, by hand and with behavioural
-models.
+Cases G1 to G5 come from a review of the second landing, which read the comparator's
+extraction net by net and ran the real-number model outside CI, and cases H1 and H3 from a
+review of the plan for the second stage, by hand and with behavioural models. Where the last
+column says No, the case is also a line of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +289,52 @@ models.
        directions, and fails on a copy that reads them live (controller notes, section Results),
        the converter_single bench at tt_1v80_27C, and the project row sndr_single
      - Yes
+   * - G2
+     - Every net of the first comparator layout ran on a metal3 trunk the full 119 um height
+       of the cell, so the nets that switch at every decision carried about 236 fF of
+       wiring, about 510 fJ a decision at typical (1432 fJ extracted against 922 fJ on the
+       schematic).
+     - Stretch row, and most of the converter's power
+     - The comparator is redrawn in rows with local metal1 and metal2 joins and short
+       metal3 risers, 19.66 by 53.38 um in place of 45.4 by 119.2 um. The switching nets
+       carry 91.7 fF, not the 9 fF of the budget, and the extraction reads 1092 fJ.
+     - ``make wiring`` (layout/wiring.tcl with tests/wiring.test), comparator_energy on the
+       extraction, and signoff/comparator.toml
+     - Yes
+   * - G3
+     - IBIAS (1 uA) flows all the time, 225 fJ a decision, and each bootstrapped switch's
+       inset-rail divider drew about 0.27 uA.
+     - Margin on power
+     - The divider is twice as long (0.14 uA a switch), which leaves the switch voltage
+       maxima within 2 mV of their earlier values. IBIAS stays at 1 uA, because a smaller
+       bias with the present tail mirror starved the tail (signoff/pending).
+     - The converter's power row, and the switch voltage rows at -40 and 85 C at every
+       corner and crossing
+     - Part
+   * - G4
+     - Offset sigma 4.16 mV at ff_1v98_85C and 4.55 mV at fs_1v98_85C against 5 mV, and model
+       agreement 0.90 LSB at ff_1v98_85C against 1 LSB.
+     - Margin on two binding rows
+     - Not yet. The schematic redesign that reached 2.5 to 3.0 mV is not in the product
+       (signoff/pending).
+     - comparator_offset at every corner and crossing, the agreement bench
+     - No
+   * - G5
+     - The out-of-reach analysis of the energy row took IBIAS and the drawn wiring as
+       fixed, and its three attempts changed only the tail mirror.
+     - An unmet stretch row on an analysis that did not hold
+     - Out of reach is not claimed. The row stays open with the compact layout's 1092 fJ and
+       three recorded redesign attempts of bias, tail pulse, latch and SR latch.
+     - comparator_energy on the extraction at tt_1v80_27C, signoff/pending
+     - No
+   * - H3
+     - The tail can only start at CLK's falling edge, so it runs about 65 ns. At 85 C the
+       preamplifier load must recover within the low phase, which caps it near 14 fF and
+       leaves little of the 0.4 mV noise limit for the latch below about 1 uA of tail, so
+       the 300 fJ budget closed only at its edge.
+     - Stretch row, and a risk to the binding noise row
+     - Budget of bias 45, preamplifier 125, latches 70, clock gate 30 and wires 30 fJ. The
+       redesign attempts held noise below 0.4 mV rms and were stopped by the tail's cold
+       start at ss_1v62_85C_low (a wrong decision 3 after the 50 mV decision 2), not by noise.
+     - comparator_noise at both temperature ends and comparator_energy on the extraction
+     - No
