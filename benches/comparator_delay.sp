@@ -3,7 +3,7 @@ Phacal comparator decision time and energy
 * supplies
 vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 
 * clock and enable through kit buffers
 vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)

@@ -9,7 +9,7 @@ Phacal comparator input noise, an estimate from .noise
 * supplies
 vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 
 * The operating point is the end of the low half-cycle just before a decision: clock low,
 * so the latch is in reset, enable on, and the tail on as preamp_en holds it then.

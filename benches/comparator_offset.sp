@@ -3,7 +3,7 @@ Phacal comparator input offset by bisection
 * supplies
 vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 
 * one decision at 62.5 ns with the enable on from the start
 vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)

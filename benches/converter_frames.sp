@@ -20,7 +20,7 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vref}
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 
 * clock and reset through 1 kOhm
 vclk clk_src 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n {tclk})

@@ -39,7 +39,7 @@ xsp in_p top_p smp vdda 0 bootstrap_switch
 xsn in_n top_n smp vdda 0 bootstrap_switch
 xdp top_p d1_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p dr_p inj_p vref 0 dac
 xdn top_n d1_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n dr_n inj_n vref 0 dac
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 xcmp top_p top_n 0 0 tail_en ibias cmp_p cmp_n vdda 0 comparator
 
 .control

@@ -225,7 +225,7 @@ xsp in_p top_p smp vdda 0 bootstrap_switch
 xsn in_n top_n smp vdda 0 bootstrap_switch
 xdp top_p d1_p 0 0 0 0 0 0 0 0 0 0 inj_p vref 0 dac
 xdn top_n d1_n 0 0 0 0 0 0 0 0 0 0 inj_n vref 0 dac
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 xcmp top_p top_n 0 0 tail_en ibias cmp_p cmp_n vdda 0 comparator
 
 .control
@@ -302,7 +302,7 @@ xsp in_p top_p smp vdda 0 bootstrap_switch
 xsn in_n top_n smp vdda 0 bootstrap_switch
 xdp top_p 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
 xdn top_n 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 xcmp top_p top_n 0 0 0 ibias cmp_p cmp_n vdda 0 comparator
 
 .control
@@ -418,7 +418,7 @@ xb_inj inj_src 0 0 vddd vddd inj_p sky130_fd_sc_hd__buf_2
         append body "xsn in_n top_n smp vdda 0 bootstrap_switch\n"
         append body "xdp top_p [join $inputs_p] inj_p vref 0 dac\n"
         append body "xdn top_n [join $inputs_n] 0 vref 0 dac\n"
-        append body {ibias ibias 0 1u
+        append body {ibias ibias 0 0.25u
 xcmp top_p top_n clk en tail_en ibias cmp_p cmp_n vdda 0 comparator
 
 .control
@@ -522,7 +522,7 @@ proc model_params::comparator_runs {corner} {
     set fixture {
 vdd vdda 0 {vdd}
 vdig vdig 0 {vdd}
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 ren vdig en_buf 1k
 xen en_buf 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 .param cm=0.2 vid=0

@@ -75,7 +75,7 @@ proc preamp_sweep::sweep_deck {title pdk process temp vdd netlist data} {
 .include $netlist
 .temp $temp
 vdd vdda 0 $vdd
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 ven tail_en 0 $vdd
 vcm cm 0 0
 vdp inp cm dc 0.5m
@@ -106,7 +106,7 @@ proc preamp_sweep::ac_deck {title pdk process temp vdd netlist latch} {
 .temp $temp
 .param cm=0.2
 vdd vdda 0 $vdd
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 ven tail_en 0 $vdd
 vinp inp 0 dc {cm} ac 0.5
 vinn inn 0 dc {cm} ac -0.5

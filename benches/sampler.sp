@@ -33,7 +33,7 @@ xdp top_p 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
 xdn top_n 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 dac
 
 * comparator input as the load, tail off as while tracking
-ibias ibias 0 1u
+ibias ibias 0 0.25u
 xcmp top_p top_n 0 0 0 ibias cmp_p cmp_n vdda 0 comparator
 
 .control

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -380 -400 0 1 {name=p7 lab=vdda}
 C {devices/iopin.sym} -60 440 0 1 {name=p8 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -250 0 1 {name=M1
 L=1
-W=4
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -23,9 +23,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 380 -250 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 380 -250 0 0 {name=M2[8:0]
 L=1
-W=14
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -36,7 +36,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -130 0 0 {name=M3
 L=0.15
-W=4
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,8 +171,8 @@ N 400 80 480 80 {}
 N 400 80 400 110 {}
 C {devices/lab_pin.sym} 400 110 3 0 {name=l9 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 290 0 0 {name=M10
-L=7
-W=0.6
+L=8
+W=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,8 +182,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 290 0 1 {name=M11
-L=7
-W=0.6
+L=8
+W=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -225,11 +225,11 @@ N 400 -280 400 -400 {}
 N -60 440 200 440 {}
 N 200 440 600 440 {}
 T {enable inverter, minimum} -470 -330 0 0 0.2 0.2 {}
-T {bias diode 4/1: low overdrive,} -20 -360 0 0 0.2 0.2 {}
-T {so the tail keeps its headroom} -20 -340 0 0 0.2 0.2 {}
-T {tail mirror 14/1: 3.5 x IBIAS, about 2.6 uA} 520 -270 0 0 0.2 0.2 {}
-T {tail switch 4/0.15: a few mV of drop} 520 -150 0 0 0.2 0.2 {}
+T {bias diode 1/1: the mirror's own finger,} -20 -360 0 0 0.2 0.2 {}
+T {so narrow-width effects cancel} -20 -340 0 0 0.2 0.2 {}
+T {tail mirror, nine 1/1 fingers: 9 x IBIAS, 2.25 uA} 520 -270 0 0 0.2 0.2 {}
+T {tail switch 2/0.15: a few mV of drop} 520 -150 0 0 0.2 0.2 {}
 T {input pair: four 8/1 quarters, two a side,} 470 -110 0 0 0.2 0.2 {}
 T {16 um2 a side for offset, short L for channel charge} 470 -90 0 0 0.2 0.2 {}
-T {diode loads 0.6/7: gain near 3.5,} 250 330 0 0 0.2 0.2 {}
+T {diode loads 0.5/8: gain near 3.5 at 1.1 uA a side,} 250 330 0 0 0.2 0.2 {}
 T {pair saturated at 0 V when slow and hot} 250 350 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -100 -400 0 1 {name=p5 lab=vdda}
 C {devices/iopin.sym} -100 500 0 1 {name=p6 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M1
 L=0.15
-W=1
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -23,7 +23,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M2
 L=0.15
-W=1
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -34,7 +34,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=M3
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=M4
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ N 320 -60 360 -60 {}
 C {devices/lab_pin.sym} 360 -60 0 1 {name=l6 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=M5
 L=0.15
-W=1
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=M6
 L=0.15
-W=1
+W=0.6
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,7 +105,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 440 0 0 {name=M7
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=M8
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 360 440 0 1 {name=l12 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l13 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l14 sig_type=std_logic lab=vdda}
 T {NOR of r and qb} 170 -380 0 0 0.2 0.2 {}
-T {series PMOS 1/0.15: twice the NMOS width} 170 -360 0 0 0.2 0.2 {}
-T {NMOS 0.5/0.15, minimum} 170 -20 0 0 0.2 0.2 {}
+T {series PMOS 0.6/0.15: rises within a few ns} 170 -360 0 0 0.2 0.2 {}
+T {NMOS 0.42/0.15, minimum} 170 -20 0 0 0.2 0.2 {}
 T {NOR of s and q} 170 120 0 0 0.2 0.2 {}
-T {series PMOS 1/0.15: twice the NMOS width} 170 140 0 0 0.2 0.2 {}
-T {NMOS 0.5/0.15, minimum} 170 480 0 0 0.2 0.2 {}
+T {series PMOS 0.6/0.15: rises within a few ns} 170 140 0 0 0.2 0.2 {}
+T {NMOS 0.42/0.15, minimum} 170 480 0 0 0.2 0.2 {}

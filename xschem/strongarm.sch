@@ -13,7 +13,7 @@ C {devices/iopin.sym} -420 -400 0 1 {name=p6 lab=vdda}
 C {devices/iopin.sym} -420 300 0 1 {name=p7 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M1
 L=0.15
-W=2
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -24,7 +24,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -300 -130 0 0 {name=M2
 L=0.15
-W=1
+W=0.84
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ N -280 -130 -240 -130 {}
 C {devices/lab_pin.sym} -240 -130 0 1 {name=l3 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -250 0 0 {name=M3
 L=0.15
-W=4
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -130 0 0 {name=M4
 L=0.5
-W=12
+W=5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -130 0 1 {name=M5
 L=0.5
-W=12
+W=5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ N 540 -130 500 -130 {}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l7 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 1 {name=M6
 L=0.5
-W=2
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=M7
 L=0.5
-W=2
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 280 140 0 1 {name=M8
 L=0.5
-W=1
+W=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -131,7 +131,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 140 0 0 {name=M9
 L=0.5
-W=1
+W=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,7 +168,7 @@ N 540 140 580 140 {}
 C {devices/lab_pin.sym} 580 140 0 1 {name=l11 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -40 0 0 {name=M12
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -179,7 +179,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 -40 0 1 {name=M13
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -190,7 +190,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 110 0 0 {name=M10
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -201,7 +201,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 110 0 1 {name=M11
 L=0.15
-W=0.5
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -247,14 +247,14 @@ N -280 300 0 300 {}
 N 0 300 260 300 {}
 N 260 300 540 300 {}
 N 540 300 800 300 {}
-T {clock inverter 2/0.15 and 1/0.15} -470 -330 0 0 0.2 0.2 {}
-T {tail switch 4/0.15: wide, so the slow} 450 -330 0 0 0.2 0.2 {}
-T {corner decides in a few ns} 450 -310 0 0 0.2 0.2 {}
-T {input pair lvt 12/0.5: low threshold under a 0.9 V} 600 -110 0 0 0.2 0.2 {}
-T {input, area for offset, short L for speed} 600 -90 0 0 0.2 0.2 {}
-T {cross-coupled PMOS lvt 2/0.5:} 310 -50 0 0 0.2 0.2 {}
+T {clock inverter 1/0.15 and 0.84/0.15, drawn in halves} -470 -330 0 0 0.2 0.2 {}
+T {tail switch 1/0.15: the slow corner still} 450 -330 0 0 0.2 0.2 {}
+T {decides in about 5 of its 15 ns} 450 -310 0 0 0.2 0.2 {}
+T {input pair lvt 5/0.5: low threshold under a 0.8 V} 600 -110 0 0 0.2 0.2 {}
+T {input, and small, so its reset kick settles in time} 600 -90 0 0 0.2 0.2 {}
+T {cross-coupled PMOS lvt 1/0.5:} 310 -50 0 0 0.2 0.2 {}
 T {engage early at the slow corner} 310 -30 0 0 0.2 0.2 {}
-T {cross-coupled NMOS 1/0.5:} 310 190 0 0 0.2 0.2 {}
+T {cross-coupled NMOS 0.5/0.5:} 310 190 0 0 0.2 0.2 {}
 T {L 0.5 for matching} 310 210 0 0 0.2 0.2 {}
-T {resets 0.5/0.15, minimum: sides and} -250 200 0 0 0.2 0.2 {}
+T {resets 0.42/0.15, minimum: sides and} -250 200 0 0 0.2 0.2 {}
 T {outputs low while clk is low} -250 220 0 0 0.2 0.2 {}
