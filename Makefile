@@ -138,6 +138,13 @@ SWITCHING_NETS := latch_clk xlatch_clk_b tail_en xpreamp_enable_b xpreamp_tail x
 wiring:
 	tclsh layout/wiring.tcl build/extracted/comparator.spice $(SWITCHING_NETS)
 
+# Comparator energy a decision by source (latch and clock gate, preamplifier tail, bias), on
+# the extraction at typical
+.PHONY: energy-breakdown
+energy-breakdown: all
+	signoff sim $(CONFIG) comparator_delay --corner tt_1v80_27C -j 1 --out build/energy
+	tclsh benches/energy_breakdown.tcl build/energy/spec/comparator_delay/tt_1v80_27C
+
 # Real-number model: finding R4 (a trip-point error of half the redundancy at each decision)
 # and R7 on the typical parameters, and the plots of the model notes from runs at the slow corner
 .PHONY: redundancy-check clipping-check plots

@@ -86,7 +86,7 @@ set num_threads=1
 dc vcm 0 0.65 0.05
 let tail_vsd = v(vdda) - v(xdut.tail_top)
 let pair_vsd = v(xdut.tail) - v(outp)
-let branch = (-i(vdd) - 1u)/2*1e6
+let branch = (-i(vdd) - 0.25u)/2*1e6
 let vod = v(outp) - v(outn)
 alter vdp dc = -0.5m
 alter vdn dc = 0.5m
