@@ -3,43 +3,42 @@
 # preamplifier, W and L in um
 set pair_w 8
 set pair_l 1
-set load_w 0.6
-set load_l 7
-set bias_w 4
+set load_w 0.5
+set load_l 8
+set bias_w 1
 set bias_l 1
-set mirror_w 14
+set mirror_w 1
 set mirror_l 1
-set switch_w 4
+set mirror_count 9
+set switch_w 2
 set switch_l 0.15
 set enable_pw 1
 set enable_nw 0.5
 set enable_l 0.15
 
 # StrongARM latch
-set latch_input_w 12
+set latch_input_w 5
 set latch_input_l 0.5
-set latch_tail_w 4
+set latch_tail_w 1
 set latch_tail_l 0.15
-set cross_pw 2
+set cross_pw 1
 set cross_pl 0.5
-set cross_nw 1
+set cross_nw 0.5
 set cross_nl 0.5
-set reset_w 0.5
+set reset_w 0.42
 set reset_l 0.15
-set clock_pw 2
-set clock_nw 1
+set clock_pw 1
+set clock_nw 0.84
 set clock_l 0.15
 
 # SR latch
-set hold_pw 1
-set hold_nw 0.5
+set hold_pw 0.6
+set hold_nw 0.42
 set hold_l 0.15
 
-# A wider device is split into equal parallel fingers. The bias row takes taller
-# ones so that it stays narrow, and the quad keeps one finger a device up to 8 um,
-# because two shorter ones had more wiring on pre_p, pre_n and the tail.
+# A wider device is split into equal parallel fingers. The quad keeps one finger a
+# device up to 8 um, because two shorter ones had more wiring on pre_p, pre_n and the tail.
 set finger_max 4
-set bias_finger_max 7
 set quad_finger_max 8
 
 set output build/gds/comparator.gds
@@ -247,31 +246,53 @@ device enable_n nfet_01v8 $enable_nw $enable_l $enable_x [expr {$top - $enable_n
 drop enable_n outer $rail_a
 
 # Preamplifier bias row: tail switch on the centre line, enable PMOS on its left,
-# tail mirror and bias diode on its right, gates at the top.
+# gates at the top. The diode and the mirror fingers fill the row on both sides as
+# far as the loads reach, and the rest go below the rail beside the upper quad row.
+# The fingers are separate devices of one size, because a wider mirror finger against
+# the narrow diode gives far less than the intended ratio.
 set row_top [expr {[get enable_n gy] - 0.7 - 0.32}]
 set well_top [expr {[get enable_n gy] - 0.2}]
 device enable_p pfet_01v8 $enable_pw $enable_l $enable_x [expr {$row_top - $enable_pw / 2.0}] top
 device switch pfet_01v8 $switch_w $switch_l 0 [expr {$row_top - $switch_w / 2.0}] top
-lassign [fingers $mirror_w $bias_finger_max] mirror_n mirror_f
-lassign [fingers $bias_w $bias_finger_max] bias_n bias_f
-set x [expr {[span $switch_l] / 2.0 + $gap + [span $mirror_l] / 2.0}]
-set bias_row {}
-for {set k 0} {$k < $mirror_n} {incr k} {
-    device mirror$k pfet_01v8 $mirror_f $mirror_l $x [expr {$row_top - $mirror_f / 2.0}] top
-    lappend bias_row mirror$k
-    set x [expr {$x + [span $mirror_l] + $gap}]
+
+set half_width [expr {$gap / 2.0 + [span $load_l]}]
+set finger_span [expr {max([span $bias_l], [span $mirror_l])}]
+
+# centres of fingers placed outward from an edge, up to the half width
+proc outward {edge} {
+    global gap finger_span half_width
+    set xs {}
+    set x [expr {$edge + $gap + $finger_span / 2.0}]
+    while {$x + $finger_span / 2.0 <= $half_width + 1e-6} {
+        lappend xs $x
+        set x [expr {$x + $finger_span + $gap}]
+    }
+    return $xs
 }
-set x [expr {$x - [span $mirror_l] / 2.0 + [span $bias_l] / 2.0}]
-for {set k 0} {$k < $bias_n} {incr k} {
-    device bias$k pfet_01v8 $bias_f $bias_l $x [expr {$row_top - $bias_f / 2.0}] top
-    lappend bias_row bias$k
-    set x [expr {$x + [span $bias_l] + $gap}]
+
+set left_slots [outward [expr {-$enable_x + [span $enable_l] / 2.0}]]
+set right_slots [outward [expr {[span $switch_l] / 2.0}]]
+device diode pfet_01v8 $bias_w $bias_l [lindex $right_slots 0] [expr {$row_top - $bias_w / 2.0}] top
+set slots {}
+for {set k 0} {$k < max([llength $left_slots], [llength $right_slots])} {incr k} {
+    if {$k < [llength $left_slots]} {lappend slots l [expr {-[lindex $left_slots $k]}]}
+    if {$k + 1 < [llength $right_slots]} {lappend slots r [lindex $right_slots [expr {$k + 1}]]}
 }
-set row_bottom [expr {$row_top - max($enable_pw, $switch_w, $mirror_f, $bias_f)}]
+set bias_group(l) {}
+set bias_group(r) {diode}
+set k 0
+foreach {side x} $slots {
+    if {$k == $mirror_count} break
+    device mirror$k pfet_01v8 $mirror_w $mirror_l $x [expr {$row_top - $mirror_w / 2.0}] top
+    lappend bias_group($side) mirror$k
+    incr k
+}
+set row_bottom [expr {$row_top - max($enable_pw, $switch_w, $mirror_w, $bias_w)}]
 set rail_b [expr {$row_bottom - 0.7}]
 tap_row n $rail_b
 drop enable_p outer $rail_b
-foreach name $bias_row {drop $name right $rail_b}
+drop diode inner $rail_b
+foreach name [concat $bias_group(l) [lrange $bias_group(r) 1 end]] {drop $name outer $rail_b}
 
 # tail_en on metal1 between the two inverter gates
 set x [get enable_n gx]
@@ -279,20 +300,34 @@ rect m1 [expr {$x - 0.13}] [get enable_n gy] [expr {$x + 0.13}] [get enable_p gy
 label_at tail_en m1 $x [expr {([get enable_n gy] + [get enable_p gy]) / 2.0}]
 
 set x [side_x enable_p inner]
-connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - 0.25}]] \
+connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - $enable_pw + 0.2}]] \
     [pad enable_n inner [get enable_n y]]]
 
-# ibias: gates of mirror and diode, and the diode drains, on metal1
-gate_bar $bias_row
-for {set k 0} {$k < $bias_n} {incr k} {
-    rect m1 [expr {[get bias$k left] - 0.115}] [expr {[get bias$k top] - 0.1}] \
-        [expr {[get bias$k left] + 0.115}] [get bias$k gy]
+# ibias: a gate bar on each side, joined on metal2 above the enable and switch gates
+foreach side {l r} {
+    if {[llength $bias_group($side)]} {gate_bar $bias_group($side)}
 }
-label_at ibias m1 [get bias0 gx] [get bias0 gy]
+rect m1 [expr {[side_x diode outer] - 0.115}] [expr {[get diode top] - 0.1}] \
+    [expr {[side_x diode outer] + 0.115}] [get diode gy]
+label_at ibias m1 [get diode gx] [get diode gy]
+if {[llength $bias_group(l)]} {
+    set x1 [get [lindex $bias_group(l) 0] gx]
+    set x2 [get diode gx]
+    set y1 [get diode gy]
+    set y2 [expr {$y1 + 0.5}]
+    via1 $x1 $y1
+    via1 $x2 $y1
+    rect m2 [expr {$x1 - 0.13}] $y1 [expr {$x1 + 0.13}] [expr {$y2 + 0.13}]
+    rect m2 [expr {$x2 - 0.13}] $y1 [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+    rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+}
 
-set y [expr {$row_top - min(1.9, $mirror_f - 0.25, $switch_w - 0.25)}]
-connect tail_top 0 [concat [list [pad switch right $y]] \
-    [lmap name [lrange $bias_row 0 [expr {$mirror_n - 1}]] {pad $name left $y}]]
+# tail_top on metal2 across the row, from the switch to the mirror drains
+set tail_top_y [expr {$row_top - 0.3}]
+set tail_top_pads [list [pad switch right $tail_top_y]]
+foreach name [concat $bias_group(l) [lrange $bias_group(r) 1 end]] {
+    lappend tail_top_pads [pad $name inner $tail_top_y]
+}
 set tail_pads [list [pad switch left [expr {$row_top - min(1.2, $switch_w / 2.0)}]]]
 
 # Input quad: inp fingers (A) and inn fingers (B) crossed over two rows, A-B above
@@ -328,6 +363,40 @@ set quad_bottom [get quad_a2_0 bottom]
 set rail_q [expr {$quad_bottom - 0.32 - 0.75}]
 tap_row n $rail_q
 well $well_top [expr {$rail_q - 0.5}]
+
+# Mirror fingers that did not fit in the bias row, beside the upper quad row with
+# their gates at the bottom, sources up to the rail and drains to tail_top on a riser
+set edge_x [expr {[get dummy_r1 x] + [span $pair_l] / 2.0}]
+set side_slots {}
+foreach x [outward $edge_x] {lappend side_slots l -$x r $x}
+set side_group(l) {}
+set side_group(r) {}
+foreach {side x} $side_slots {
+    if {$k == $mirror_count} break
+    device mirror$k pfet_01v8 $mirror_w $mirror_l $x [expr {$rail_b - 0.7 - $mirror_w / 2.0}] bottom
+    lappend side_group($side) mirror$k
+    drop mirror$k outer $rail_b
+    incr k
+}
+if {$k < $mirror_count} {error "no room for [expr {$mirror_count - $k}] mirror fingers"}
+foreach side {l r} {
+    set names $side_group($side)
+    if {![llength $names]} continue
+    # The riser's via2 lands beside a drain pad of the row, so the metal2 between
+    # them is drawn as tall as the pads to leave no notch.
+    set x [side_x [lindex $names 0] inner]
+    set near [lindex [lsort -real -index 0 [lmap item $tail_top_pads {
+        list [expr {abs([lindex $item 0] - $x)}] [lindex $item 0]}]] 0 1]
+    rect m2 $x [expr {$tail_top_y - 0.18}] $near [expr {$tail_top_y + 0.18}]
+    lappend tail_top_pads [list $x $tail_top_y]
+    set pads [list [list $x $tail_top_y]]
+    foreach name $names {lappend pads [pad $name inner [get $name y]]}
+    connect tail_top $x $pads
+    gate_bar $names
+    set outer [lindex $names end]
+    connect ibias [get $outer gx] [list [gate_pad [lindex $bias_group($side) end]] [gate_pad $outer]]
+}
+connect tail_top 0 $tail_top_pads
 
 # dummies: gate, source and drain tied to vdda by one metal1 block
 foreach {name rail} [list dummy_l1 $rail_b dummy_r1 $rail_b dummy_l2 $rail_q dummy_r2 $rail_q] {
@@ -477,7 +546,7 @@ foreach name $n_order {
         device ${name}_$side nfet_01v8 $w $l [expr {$sign * $n_x($name)}] [expr {$n_top - $w / 2.0}] top
     }
 }
-set n_pad_y [expr {$n_top - $low / 2.0}]
+set n_pad_y [expr {$n_top - max($low / 2.0, 0.25)}]
 set rail_e [expr {$n_top - $height - 0.7}]
 tap_row p $rail_e
 
