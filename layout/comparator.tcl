@@ -444,9 +444,7 @@ drop load_l outer $rail_c
 drop load_r outer $rail_c
 
 # StrongARM input pair (gates at the top) and tail (gate at the bottom)
-set bridge_upper [expr {$rail_c - 0.6}]
-set bridge_lower [expr {$bridge_upper - 0.5}]
-set rail_d1 [expr {$bridge_lower - 0.6}]
+set rail_d1 [expr {$rail_c - 1.0}]
 tap_row n $rail_d1
 set row_top [expr {$rail_d1 - 0.75 - 0.32}]
 lassign [fingers $latch_input_w] input_n input_f
@@ -615,23 +613,28 @@ foreach side {l r} net {side_p side_n} {
     connect $net $x $side_pads($net)
 }
 
-# Preamplifier outputs. Each has a riser on either side of the centre line: the outer
-# one joins the upper quad row, the load and the StrongARM gates of its own side, the
-# inner one the lower quad row of the other side. Two bridges join them.
+# Preamplifier outputs. Each has a riser outside the quad on its own side, from the
+# drain of its upper quad finger down past its load to the StrongARM gates. The drain
+# of its lower finger, on the other side, drops on a short stub to a track below the
+# quad that crosses to the riser, pre_n on the upper track and pre_p on the lower one.
+# Each stub reaches past both tracks, so both outputs cross the other's track once.
+# The crossing is kept away from the StrongARM: with the tracks just above its row,
+# 0.05 fF more of sa_tail on one output gave 0.3 mV of offset.
 set outer_x [get input_r0 gx]
-set inner_x [expr {$outer_x - 0.7}]
-foreach net {pre_n pre_p} side {l r} sign {-1 1} bridge [list $bridge_upper $bridge_lower] {
+set track_upper [expr {$quad_bottom - 0.3}]
+set track_lower [expr {$track_upper - 0.45}]
+foreach net {pre_n pre_p} side {l r} other {right left} sign {-1 1} track [list $track_upper $track_lower] {
     set x [expr {$sign * $outer_x}]
+    set stub_x [lindex $pre_pads($net,$other) 0 0]
     set load load_$side
     set gx [expr {max([get $load gx] - [get $load gwidth] / 2.0 + 0.2, min($x, [get $load gx] + [get $load gwidth] / 2.0 - 0.2))}]
     via1 $gx [get $load gy]
     set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [list $gx [get $load gy]] \
-        [pad $load inner [get $load y]] [gate_pad input_${side}0] [list [expr {-$sign * $inner_x}] $bridge]]]
+        [pad $load inner [get $load y]] [gate_pad input_${side}0] [list $stub_x $track]]]
     connect $net $x $pads
-    set x [expr {-$sign * $inner_x}]
-    set other [expr {$side eq "l" ? "right" : "left"}]
-    connect $net $x [concat $pre_pads($net,$other) [list [list $x $bridge]]]
-    label_at $net m3 [expr {$sign * $outer_x}] $bridge
+    connect $net $stub_x [concat $pre_pads($net,$other) [list [list $stub_x $track]]]
+    rect m3 [expr {$stub_x - 0.19}] [expr {$track_lower - 0.2}] [expr {$stub_x + 0.19}] $track
+    label_at $net m3 $x $track
 }
 
 # Clock gate: the kit's and2_1 with a tap cell for its well, output X on the centre
