@@ -419,14 +419,24 @@ rect m1 [expr {$x2 - 0.13}] $gate_lower [expr {$x2 + 0.13}] [expr {$cross_y + 0.
 label_at inp m2 0 $gate_lower
 label_at inn m1 0 $cross_y
 
-# Tails on metal2 across the top of each row, which keeps the tail's riser to the
-# switch short, and drains at the bottom towards the loads.
+# The tail reaches the top of the upper row from the switch, and the source contacts
+# of the upper row carry it down to a short riser across the channel to the lower row.
+# A riser the height of the quad beside them only added wiring. Drains are at the
+# bottom of each row, towards the loads.
 set y1 [expr {[get quad_a1_0 bottom] + 0.3}]
 set y2 [expr {$quad_bottom + 0.3}]
-foreach group {a1 b1 a2 b2} {
-    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {[get $name top] - 0.3}]]}
+set channel_pads {}
+foreach group {a1 b1} {
+    foreach name $quad($group) {
+        lappend tail_pads [pad $name inner [expr {[get $name top] - 0.3}]]
+        lappend channel_pads [pad $name inner [expr {[get $name bottom] + 0.3}]]
+    }
+}
+foreach group {a2 b2} {
+    foreach name $quad($group) {lappend channel_pads [pad $name inner [expr {[get $name top] - 0.3}]]}
 }
 connect tail 0 $tail_pads
+connect tail 0 $channel_pads
 set pre_pads(pre_n,left) [lmap name $quad(a1) {pad $name outer $y1}]
 set pre_pads(pre_p,right) [lmap name $quad(b1) {pad $name outer $y1}]
 set pre_pads(pre_p,left) [lmap name $quad(b2) {pad $name outer $y2}]
