@@ -94,8 +94,8 @@ proc fingers {w {max {}}} {
     return [list $n [expr {round(double($w) / $n * 200) / 200.0}]]
 }
 
-# Draws a device cell once, with its gate contact on one side only, and measures
-# where the generator put its diffusion and gate contact.
+# Draws a device cell once, with its gate contact on one side only or none, and
+# measures where the generator put its diffusion and gate contact (or gate).
 proc device_cell {type w l gate} {
     set name [string map {. p} "${type}_w${w}_l${l}_$gate"]
     if {![info exists ::shape($name)]} {
@@ -105,7 +105,7 @@ proc device_cell {type w l gate} {
         sky130::sky130_fd_pr__${type}_draw $parameters
         set diffusion [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
         set found {}
-        foreach layer [list $diffusion pc] {
+        foreach layer [list $diffusion [expr {$gate eq "none" ? "poly" : "pc"}]] {
             select clear
             box values -100um -100um 100um 100um
             select area $layer
@@ -137,6 +137,20 @@ proc device {name type w l x y gate} {
 }
 
 proc get {name key} {return [dict get $::dev($name) $key]}
+
+# A short gate contact at x above a device drawn without one, returns its via1 pad.
+# The generator's contact runs the whole gate length, which on the long load gates
+# was 1.4 fF of wiring on each preamplifier output.
+proc gate_head {name x} {
+    set top [get $name top]
+    set y [expr {$top + 0.275}]
+    rect poly [expr {$x - 0.165}] $top [expr {$x + 0.165}] [expr {$top + 0.44}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    mcon $x $y
+    via1 $x $y
+    return [list $x $y]
+}
 
 # diffusion width of a device with a contact on each side
 proc span {l} {return [expr {$l + 0.58}]}
@@ -446,8 +460,8 @@ set pre_pads(pre_n,right) [lmap name $quad(a2) {pad $name outer $y2}]
 set gate_y [expr {$rail_q - 0.5 - 0.5}]
 set y [expr {$gate_y - 0.275 - $load_w / 2.0}]
 set x [expr {$gap / 2.0 + [span $load_l] / 2.0}]
-device load_l nfet_01v8_lvt $load_w $load_l -$x $y top
-device load_r nfet_01v8_lvt $load_w $load_l $x $y top
+device load_l nfet_01v8_lvt $load_w $load_l -$x $y none
+device load_r nfet_01v8_lvt $load_w $load_l $x $y none
 set rail_c [expr {[get load_l bottom] - 0.7}]
 tap_row p $rail_c
 drop load_l outer $rail_c
@@ -638,8 +652,7 @@ foreach net {pre_n pre_p} side {l r} other {right left} sign {-1 1} track [list 
     set stub_x [lindex $pre_pads($net,$other) 0 0]
     set load load_$side
     set gx [expr {max([get $load gx] - [get $load gwidth] / 2.0 + 0.2, min($x, [get $load gx] + [get $load gwidth] / 2.0 - 0.2))}]
-    via1 $gx [get $load gy]
-    set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [list $gx [get $load gy]] \
+    set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [gate_head $load $gx] \
         [pad $load inner [get $load y]] [gate_pad input_${side}0] [list $stub_x $track]]]
     connect $net $x $pads
     connect $net $stub_x [concat $pre_pads($net,$other) [list [list $stub_x $track]]]
