@@ -269,6 +269,7 @@ set well_top [expr {[get enable_n gy] - 0.2}]
 device enable_p pfet_01v8 $enable_pw $enable_l $enable_x [expr {$row_top - $enable_pw / 2.0}] top
 device switch pfet_01v8 $switch_w $switch_l 0 [expr {$row_top - $switch_w / 2.0}] top
 
+# the loads set the half width of the block
 set half_width [expr {$gap / 2.0 + [span $load_l]}]
 set finger_span [expr {max([span $bias_l], [span $mirror_l])}]
 
@@ -318,23 +319,20 @@ connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top 
     [pad enable_n inner [get enable_n y]]]
 
 # ibias: a gate bar on each side, joined on metal2 above the enable and switch gates
-foreach side {l r} {
-    if {[llength $bias_group($side)]} {gate_bar $bias_group($side)}
-}
+gate_bar $bias_group(l)
+gate_bar $bias_group(r)
 rect m1 [expr {[side_x diode outer] - 0.115}] [expr {[get diode top] - 0.1}] \
     [expr {[side_x diode outer] + 0.115}] [get diode gy]
 label_at ibias m1 [get diode gx] [get diode gy]
-if {[llength $bias_group(l)]} {
-    set x1 [get [lindex $bias_group(l) 0] gx]
-    set x2 [get diode gx]
-    set y1 [get diode gy]
-    set y2 [expr {$y1 + 0.5}]
-    via1 $x1 $y1
-    via1 $x2 $y1
-    rect m2 [expr {$x1 - 0.13}] $y1 [expr {$x1 + 0.13}] [expr {$y2 + 0.13}]
-    rect m2 [expr {$x2 - 0.13}] $y1 [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
-    rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
-}
+set x1 [get [lindex $bias_group(l) 0] gx]
+set x2 [get diode gx]
+set y1 [get diode gy]
+set y2 [expr {$y1 + 0.5}]
+via1 $x1 $y1
+via1 $x2 $y1
+rect m2 [expr {$x1 - 0.13}] $y1 [expr {$x1 + 0.13}] [expr {$y2 + 0.13}]
+rect m2 [expr {$x2 - 0.13}] $y1 [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
 
 # tail_top on metal2 across the row, from the switch to the mirror drains
 set tail_top_y [expr {$row_top - 0.3}]
@@ -456,9 +454,8 @@ set pre_pads(pre_p,right) [lmap name $quad(b1) {pad $name outer $y1}]
 set pre_pads(pre_p,left) [lmap name $quad(b2) {pad $name outer $y2}]
 set pre_pads(pre_n,right) [lmap name $quad(a2) {pad $name outer $y2}]
 
-# Preamplifier loads, one a side, gates at the top and sources to the tap row below
-set gate_y [expr {$rail_q - 0.5 - 0.5}]
-set y [expr {$gate_y - 0.275 - $load_w / 2.0}]
+# Preamplifier loads, one a side, gate contacts at the top and sources to the tap row below
+set y [expr {$rail_q - 1.275 - $load_w / 2.0}]
 set x [expr {$gap / 2.0 + [span $load_l] / 2.0}]
 device load_l nfet_01v8_lvt $load_w $load_l -$x $y none
 device load_r nfet_01v8_lvt $load_w $load_l $x $y none
@@ -642,8 +639,8 @@ foreach side {l r} net {side_p side_n} {
 # of its lower finger, on the other side, drops on a short stub to a track below the
 # quad that crosses to the riser, pre_n on the upper track and pre_p on the lower one.
 # Each stub reaches past both tracks, so both outputs cross the other's track once.
-# The crossing is kept away from the StrongARM: with the tracks just above its row,
-# 0.05 fF more of sa_tail on one output gave 0.3 mV of offset.
+# The crossing is kept away from the StrongARM. Bridges just above its row put
+# 0.05 fF more of sa_tail on one output, which gave 0.3 mV of offset.
 set outer_x [get input_r0 gx]
 set track_upper [expr {$quad_bottom - 0.3}]
 set track_lower [expr {$track_upper - 0.45}]
