@@ -589,7 +589,9 @@ foreach side {l r} {
 # on the centre line from the inverter drains to the tail gates. The reset gates take
 # clk_b on metal2 right at their contacts, below the channel. On a channel track,
 # their links crossed the tracks below it, and 0.16 fF more of clk_b on arm_n than on
-# arm_p gave -1.9 mV of offset.
+# arm_p gave -1.9 mV of offset. clk_b reaches the reset gates at the height of the
+# inverter drains, which leaves the NMOS gates free for the latch_clk risers. Risers
+# up to the PMOS gates ran beside clk_b across the channel.
 foreach side {l r} {
     set x [get clock_n_$side gx]
     rect m1 [expr {$x - 0.13}] [get clock_n_$side gy] [expr {$x + 0.13}] [get clock_p_$side gy]
@@ -598,8 +600,13 @@ label_at latch_clk m1 [get clock_n_l gx] $track_3
 via1 0 [get tail_l gy]
 set pads [list [list 0 [get tail_l gy]]]
 foreach side {l r} {
-    lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] \
-        [gate_pad reset_arm_$side] [gate_pad reset_side_$side]
+    set x [get reset_arm_$side gx]
+    set y [get reset_arm_$side gy]
+    lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] [list $x $n_pad_y]
+    gate_pad reset_arm_$side
+    gate_pad reset_side_$side
+    rect m2 [expr {$x - 0.13}] $n_pad_y [expr {$x + 0.13}] $y
+    rect m2 $x [expr {$y - 0.1}] [get reset_side_$side gx] [expr {$y + 0.1}]
 }
 connect clk_b 0 $pads
 
@@ -675,9 +682,9 @@ label_at clk m1 [expr {$x0 + 0.23}] $pin_y
 label_at en m1 [expr {$x0 + 1.15}] $pin_y
 via1 0 $pin_y
 foreach side {l r} {
-    set x [get clock_p_$side gx]
-    via1 $x [get clock_p_$side gy]
-    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_p_$side gy]]]
+    set x [get clock_n_$side gx]
+    via1 $x [get clock_n_$side gy]
+    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
 }
 
 # Supply rails and wells across the block, and the straps at both edges that join
