@@ -3,43 +3,42 @@
 # preamplifier, W and L in um
 set pair_w 8
 set pair_l 1
-set load_w 0.6
-set load_l 7
-set bias_w 4
+set load_w 0.5
+set load_l 8
+set bias_w 1
 set bias_l 1
-set mirror_w 14
+set mirror_w 1
 set mirror_l 1
-set switch_w 4
+set mirror_count 9
+set switch_w 2
 set switch_l 0.15
 set enable_pw 1
 set enable_nw 0.5
 set enable_l 0.15
 
 # StrongARM latch
-set latch_input_w 12
+set latch_input_w 5
 set latch_input_l 0.5
-set latch_tail_w 4
+set latch_tail_w 1
 set latch_tail_l 0.15
-set cross_pw 2
+set cross_pw 1
 set cross_pl 0.5
-set cross_nw 1
+set cross_nw 0.5
 set cross_nl 0.5
-set reset_w 0.5
+set reset_w 0.42
 set reset_l 0.15
-set clock_pw 2
-set clock_nw 1
+set clock_pw 1
+set clock_nw 0.84
 set clock_l 0.15
 
 # SR latch
-set hold_pw 1
-set hold_nw 0.5
+set hold_pw 0.6
+set hold_nw 0.42
 set hold_l 0.15
 
-# A wider device is split into equal parallel fingers. The bias row takes taller
-# ones so that it stays narrow, and the quad keeps one finger a device up to 8 um,
-# because two shorter ones had more wiring on pre_p, pre_n and the tail.
+# A wider device is split into equal parallel fingers. The quad keeps one finger a
+# device up to 8 um, because two shorter ones had more wiring on pre_p, pre_n and the tail.
 set finger_max 4
-set bias_finger_max 7
 set quad_finger_max 8
 
 set output build/gds/comparator.gds
@@ -95,8 +94,8 @@ proc fingers {w {max {}}} {
     return [list $n [expr {round(double($w) / $n * 200) / 200.0}]]
 }
 
-# Draws a device cell once, with its gate contact on one side only, and measures
-# where the generator put its diffusion and gate contact.
+# Draws a device cell once, with its gate contact on one side only or none, and
+# measures where the generator put its diffusion and gate contact (or gate).
 proc device_cell {type w l gate} {
     set name [string map {. p} "${type}_w${w}_l${l}_$gate"]
     if {![info exists ::shape($name)]} {
@@ -106,7 +105,7 @@ proc device_cell {type w l gate} {
         sky130::sky130_fd_pr__${type}_draw $parameters
         set diffusion [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
         set found {}
-        foreach layer [list $diffusion pc] {
+        foreach layer [list $diffusion [expr {$gate eq "none" ? "poly" : "pc"}]] {
             select clear
             box values -100um -100um 100um 100um
             select area $layer
@@ -138,6 +137,20 @@ proc device {name type w l x y gate} {
 }
 
 proc get {name key} {return [dict get $::dev($name) $key]}
+
+# A short gate contact at x above a device drawn without one, returns its via1 pad.
+# The generator's contact runs the whole gate length, which on the long load gates
+# was 1.4 fF of wiring on each preamplifier output.
+proc gate_head {name x} {
+    set top [get $name top]
+    set y [expr {$top + 0.275}]
+    rect poly [expr {$x - 0.165}] $top [expr {$x + 0.165}] [expr {$top + 0.44}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    mcon $x $y
+    via1 $x $y
+    return [list $x $y]
+}
 
 # diffusion width of a device with a contact on each side
 proc span {l} {return [expr {$l + 0.58}]}
@@ -247,31 +260,54 @@ device enable_n nfet_01v8 $enable_nw $enable_l $enable_x [expr {$top - $enable_n
 drop enable_n outer $rail_a
 
 # Preamplifier bias row: tail switch on the centre line, enable PMOS on its left,
-# tail mirror and bias diode on its right, gates at the top.
+# gates at the top. The diode and the mirror fingers fill the row on both sides as
+# far as the loads reach, and the rest go below the rail beside the upper quad row.
+# The fingers are separate devices of one size, because a wider mirror finger against
+# the narrow diode gives far less than the intended ratio.
 set row_top [expr {[get enable_n gy] - 0.7 - 0.32}]
 set well_top [expr {[get enable_n gy] - 0.2}]
 device enable_p pfet_01v8 $enable_pw $enable_l $enable_x [expr {$row_top - $enable_pw / 2.0}] top
 device switch pfet_01v8 $switch_w $switch_l 0 [expr {$row_top - $switch_w / 2.0}] top
-lassign [fingers $mirror_w $bias_finger_max] mirror_n mirror_f
-lassign [fingers $bias_w $bias_finger_max] bias_n bias_f
-set x [expr {[span $switch_l] / 2.0 + $gap + [span $mirror_l] / 2.0}]
-set bias_row {}
-for {set k 0} {$k < $mirror_n} {incr k} {
-    device mirror$k pfet_01v8 $mirror_f $mirror_l $x [expr {$row_top - $mirror_f / 2.0}] top
-    lappend bias_row mirror$k
-    set x [expr {$x + [span $mirror_l] + $gap}]
+
+# the loads set the half width of the block
+set half_width [expr {$gap / 2.0 + [span $load_l]}]
+set finger_span [expr {max([span $bias_l], [span $mirror_l])}]
+
+# centres of fingers placed outward from an edge, up to the half width
+proc outward {edge} {
+    global gap finger_span half_width
+    set xs {}
+    set x [expr {$edge + $gap + $finger_span / 2.0}]
+    while {$x + $finger_span / 2.0 <= $half_width + 1e-6} {
+        lappend xs $x
+        set x [expr {$x + $finger_span + $gap}]
+    }
+    return $xs
 }
-set x [expr {$x - [span $mirror_l] / 2.0 + [span $bias_l] / 2.0}]
-for {set k 0} {$k < $bias_n} {incr k} {
-    device bias$k pfet_01v8 $bias_f $bias_l $x [expr {$row_top - $bias_f / 2.0}] top
-    lappend bias_row bias$k
-    set x [expr {$x + [span $bias_l] + $gap}]
+
+set left_slots [outward [expr {-$enable_x + [span $enable_l] / 2.0}]]
+set right_slots [outward [expr {[span $switch_l] / 2.0}]]
+device diode pfet_01v8 $bias_w $bias_l [lindex $right_slots 0] [expr {$row_top - $bias_w / 2.0}] top
+set slots {}
+for {set k 0} {$k < max([llength $left_slots], [llength $right_slots])} {incr k} {
+    if {$k < [llength $left_slots]} {lappend slots l [expr {-[lindex $left_slots $k]}]}
+    if {$k + 1 < [llength $right_slots]} {lappend slots r [lindex $right_slots [expr {$k + 1}]]}
 }
-set row_bottom [expr {$row_top - max($enable_pw, $switch_w, $mirror_f, $bias_f)}]
+set bias_group(l) {}
+set bias_group(r) {diode}
+set k 0
+foreach {side x} $slots {
+    if {$k == $mirror_count} break
+    device mirror$k pfet_01v8 $mirror_w $mirror_l $x [expr {$row_top - $mirror_w / 2.0}] top
+    lappend bias_group($side) mirror$k
+    incr k
+}
+set row_bottom [expr {$row_top - max($enable_pw, $switch_w, $mirror_w, $bias_w)}]
 set rail_b [expr {$row_bottom - 0.7}]
 tap_row n $rail_b
 drop enable_p outer $rail_b
-foreach name $bias_row {drop $name right $rail_b}
+drop diode inner $rail_b
+foreach name [concat $bias_group(l) [lrange $bias_group(r) 1 end]] {drop $name outer $rail_b}
 
 # tail_en on metal1 between the two inverter gates
 set x [get enable_n gx]
@@ -279,20 +315,31 @@ rect m1 [expr {$x - 0.13}] [get enable_n gy] [expr {$x + 0.13}] [get enable_p gy
 label_at tail_en m1 $x [expr {([get enable_n gy] + [get enable_p gy]) / 2.0}]
 
 set x [side_x enable_p inner]
-connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - 0.25}]] \
+connect enable_b $x [list [gate_pad switch] [pad enable_p inner [expr {$row_top - $enable_pw + 0.2}]] \
     [pad enable_n inner [get enable_n y]]]
 
-# ibias: gates of mirror and diode, and the diode drains, on metal1
-gate_bar $bias_row
-for {set k 0} {$k < $bias_n} {incr k} {
-    rect m1 [expr {[get bias$k left] - 0.115}] [expr {[get bias$k top] - 0.1}] \
-        [expr {[get bias$k left] + 0.115}] [get bias$k gy]
-}
-label_at ibias m1 [get bias0 gx] [get bias0 gy]
+# ibias: a gate bar on each side, joined on metal2 above the enable and switch gates
+gate_bar $bias_group(l)
+gate_bar $bias_group(r)
+rect m1 [expr {[side_x diode outer] - 0.115}] [expr {[get diode top] - 0.1}] \
+    [expr {[side_x diode outer] + 0.115}] [get diode gy]
+label_at ibias m1 [get diode gx] [get diode gy]
+set x1 [get [lindex $bias_group(l) 0] gx]
+set x2 [get diode gx]
+set y1 [get diode gy]
+set y2 [expr {$y1 + 0.5}]
+via1 $x1 $y1
+via1 $x2 $y1
+rect m2 [expr {$x1 - 0.13}] $y1 [expr {$x1 + 0.13}] [expr {$y2 + 0.13}]
+rect m2 [expr {$x2 - 0.13}] $y1 [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
 
-set y [expr {$row_top - min(1.9, $mirror_f - 0.25, $switch_w - 0.25)}]
-connect tail_top 0 [concat [list [pad switch right $y]] \
-    [lmap name [lrange $bias_row 0 [expr {$mirror_n - 1}]] {pad $name left $y}]]
+# tail_top on metal2 across the row, from the switch to the mirror drains
+set tail_top_y [expr {$row_top - 0.3}]
+set tail_top_pads [list [pad switch right $tail_top_y]]
+foreach name [concat $bias_group(l) [lrange $bias_group(r) 1 end]] {
+    lappend tail_top_pads [pad $name inner $tail_top_y]
+}
 set tail_pads [list [pad switch left [expr {$row_top - min(1.2, $switch_w / 2.0)}]]]
 
 # Input quad: inp fingers (A) and inn fingers (B) crossed over two rows, A-B above
@@ -329,6 +376,40 @@ set rail_q [expr {$quad_bottom - 0.32 - 0.75}]
 tap_row n $rail_q
 well $well_top [expr {$rail_q - 0.5}]
 
+# Mirror fingers that did not fit in the bias row, beside the upper quad row with
+# their gates at the bottom, sources up to the rail and drains to tail_top on a riser
+set edge_x [expr {[get dummy_r1 x] + [span $pair_l] / 2.0}]
+set side_slots {}
+foreach x [outward $edge_x] {lappend side_slots l -$x r $x}
+set side_group(l) {}
+set side_group(r) {}
+foreach {side x} $side_slots {
+    if {$k == $mirror_count} break
+    device mirror$k pfet_01v8 $mirror_w $mirror_l $x [expr {$rail_b - 0.7 - $mirror_w / 2.0}] bottom
+    lappend side_group($side) mirror$k
+    drop mirror$k outer $rail_b
+    incr k
+}
+if {$k < $mirror_count} {error "no room for [expr {$mirror_count - $k}] mirror fingers"}
+foreach side {l r} {
+    set names $side_group($side)
+    if {![llength $names]} continue
+    # The riser's via2 lands beside a drain pad of the row, so the metal2 between
+    # them is drawn as tall as the pads to leave no notch.
+    set x [side_x [lindex $names 0] inner]
+    set near [lindex [lsort -real -index 0 [lmap item $tail_top_pads {
+        list [expr {abs([lindex $item 0] - $x)}] [lindex $item 0]}]] 0 1]
+    rect m2 $x [expr {$tail_top_y - 0.18}] $near [expr {$tail_top_y + 0.18}]
+    lappend tail_top_pads [list $x $tail_top_y]
+    set pads [list [list $x $tail_top_y]]
+    foreach name $names {lappend pads [pad $name inner [get $name y]]}
+    connect tail_top $x $pads
+    gate_bar $names
+    set outer [lindex $names end]
+    connect ibias [get $outer gx] [list [gate_pad [lindex $bias_group($side) end]] [gate_pad $outer]]
+}
+connect tail_top 0 $tail_top_pads
+
 # dummies: gate, source and drain tied to vdda by one metal1 block
 foreach {name rail} [list dummy_l1 $rail_b dummy_r1 $rail_b dummy_l2 $rail_q dummy_r2 $rail_q] {
     set from [expr {$rail > [get $name y] ? [get $name top] - 0.3 : [get $name bottom] + 0.3}]
@@ -350,34 +431,41 @@ rect m1 [expr {$x2 - 0.13}] $gate_lower [expr {$x2 + 0.13}] [expr {$cross_y + 0.
 label_at inp m2 0 $gate_lower
 label_at inn m1 0 $cross_y
 
-# Tails on metal2 across the top of each row, which keeps the tail's riser to the
-# switch short, and drains at the bottom towards the loads.
+# The tail reaches the top of the upper row from the switch, and the source contacts
+# of the upper row carry it down to a short riser across the channel to the lower row.
+# A riser the height of the quad beside them only added wiring. Drains are at the
+# bottom of each row, towards the loads.
 set y1 [expr {[get quad_a1_0 bottom] + 0.3}]
 set y2 [expr {$quad_bottom + 0.3}]
-foreach group {a1 b1 a2 b2} {
-    foreach name $quad($group) {lappend tail_pads [pad $name inner [expr {[get $name top] - 0.3}]]}
+set channel_pads {}
+foreach group {a1 b1} {
+    foreach name $quad($group) {
+        lappend tail_pads [pad $name inner [expr {[get $name top] - 0.3}]]
+        lappend channel_pads [pad $name inner [expr {[get $name bottom] + 0.3}]]
+    }
+}
+foreach group {a2 b2} {
+    foreach name $quad($group) {lappend channel_pads [pad $name inner [expr {[get $name top] - 0.3}]]}
 }
 connect tail 0 $tail_pads
+connect tail 0 $channel_pads
 set pre_pads(pre_n,left) [lmap name $quad(a1) {pad $name outer $y1}]
 set pre_pads(pre_p,right) [lmap name $quad(b1) {pad $name outer $y1}]
 set pre_pads(pre_p,left) [lmap name $quad(b2) {pad $name outer $y2}]
 set pre_pads(pre_n,right) [lmap name $quad(a2) {pad $name outer $y2}]
 
-# Preamplifier loads, one a side, gates at the top and sources to the tap row below
-set gate_y [expr {$rail_q - 0.5 - 0.5}]
-set y [expr {$gate_y - 0.275 - $load_w / 2.0}]
+# Preamplifier loads, one a side, gate contacts at the top and sources to the tap row below
+set y [expr {$rail_q - 1.275 - $load_w / 2.0}]
 set x [expr {$gap / 2.0 + [span $load_l] / 2.0}]
-device load_l nfet_01v8_lvt $load_w $load_l -$x $y top
-device load_r nfet_01v8_lvt $load_w $load_l $x $y top
+device load_l nfet_01v8_lvt $load_w $load_l -$x $y none
+device load_r nfet_01v8_lvt $load_w $load_l $x $y none
 set rail_c [expr {[get load_l bottom] - 0.7}]
 tap_row p $rail_c
 drop load_l outer $rail_c
 drop load_r outer $rail_c
 
 # StrongARM input pair (gates at the top) and tail (gate at the bottom)
-set bridge_upper [expr {$rail_c - 0.6}]
-set bridge_lower [expr {$bridge_upper - 0.5}]
-set rail_d1 [expr {$bridge_lower - 0.6}]
+set rail_d1 [expr {$rail_c - 1.0}]
 tap_row n $rail_d1
 set row_top [expr {$rail_d1 - 0.75 - 0.32}]
 lassign [fingers $latch_input_w] input_n input_f
@@ -477,7 +565,7 @@ foreach name $n_order {
         device ${name}_$side nfet_01v8 $w $l [expr {$sign * $n_x($name)}] [expr {$n_top - $w / 2.0}] top
     }
 }
-set n_pad_y [expr {$n_top - $low / 2.0}]
+set n_pad_y [expr {$n_top - max($low / 2.0, 0.25)}]
 set rail_e [expr {$n_top - $height - 0.7}]
 tap_row p $rail_e
 
@@ -501,7 +589,9 @@ foreach side {l r} {
 # on the centre line from the inverter drains to the tail gates. The reset gates take
 # clk_b on metal2 right at their contacts, below the channel. On a channel track,
 # their links crossed the tracks below it, and 0.16 fF more of clk_b on arm_n than on
-# arm_p gave -1.9 mV of offset.
+# arm_p gave -1.9 mV of offset. clk_b reaches the reset gates at the height of the
+# inverter drains, which leaves the NMOS gates free for the latch_clk risers. Risers
+# up to the PMOS gates ran beside clk_b across the channel.
 foreach side {l r} {
     set x [get clock_n_$side gx]
     rect m1 [expr {$x - 0.13}] [get clock_n_$side gy] [expr {$x + 0.13}] [get clock_p_$side gy]
@@ -510,8 +600,13 @@ label_at latch_clk m1 [get clock_n_l gx] $track_3
 via1 0 [get tail_l gy]
 set pads [list [list 0 [get tail_l gy]]]
 foreach side {l r} {
-    lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] \
-        [gate_pad reset_arm_$side] [gate_pad reset_side_$side]
+    set x [get reset_arm_$side gx]
+    set y [get reset_arm_$side gy]
+    lappend pads [pad clock_p_$side inner $p_pad_y] [pad clock_n_$side inner $n_pad_y] [list $x $n_pad_y]
+    gate_pad reset_arm_$side
+    gate_pad reset_side_$side
+    rect m2 [expr {$x - 0.13}] $n_pad_y [expr {$x + 0.13}] $y
+    rect m2 $x [expr {$y - 0.1}] [get reset_side_$side gx] [expr {$y + 0.1}]
 }
 connect clk_b 0 $pads
 
@@ -546,23 +641,27 @@ foreach side {l r} net {side_p side_n} {
     connect $net $x $side_pads($net)
 }
 
-# Preamplifier outputs. Each has a riser on either side of the centre line: the outer
-# one joins the upper quad row, the load and the StrongARM gates of its own side, the
-# inner one the lower quad row of the other side. Two bridges join them.
+# Preamplifier outputs. Each has a riser outside the quad on its own side, from the
+# drain of its upper quad finger down past its load to the StrongARM gates. The drain
+# of its lower finger, on the other side, drops on a short stub to a track below the
+# quad that crosses to the riser, pre_n on the upper track and pre_p on the lower one.
+# Each stub reaches past both tracks, so both outputs cross the other's track once.
+# The crossing is kept away from the StrongARM. Bridges just above its row put
+# 0.05 fF more of sa_tail on one output, which gave 0.3 mV of offset.
 set outer_x [get input_r0 gx]
-set inner_x [expr {$outer_x - 0.7}]
-foreach net {pre_n pre_p} side {l r} sign {-1 1} bridge [list $bridge_upper $bridge_lower] {
+set track_upper [expr {$quad_bottom - 0.3}]
+set track_lower [expr {$track_upper - 0.45}]
+foreach net {pre_n pre_p} side {l r} other {right left} sign {-1 1} track [list $track_upper $track_lower] {
     set x [expr {$sign * $outer_x}]
+    set stub_x [lindex $pre_pads($net,$other) 0 0]
     set load load_$side
     set gx [expr {max([get $load gx] - [get $load gwidth] / 2.0 + 0.2, min($x, [get $load gx] + [get $load gwidth] / 2.0 - 0.2))}]
-    via1 $gx [get $load gy]
-    set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [list $gx [get $load gy]] \
-        [pad $load inner [get $load y]] [gate_pad input_${side}0] [list [expr {-$sign * $inner_x}] $bridge]]]
+    set pads [concat $pre_pads($net,[expr {$side eq "l" ? "left" : "right"}]) [list [gate_head $load $gx] \
+        [pad $load inner [get $load y]] [gate_pad input_${side}0] [list $stub_x $track]]]
     connect $net $x $pads
-    set x [expr {-$sign * $inner_x}]
-    set other [expr {$side eq "l" ? "right" : "left"}]
-    connect $net $x [concat $pre_pads($net,$other) [list [list $x $bridge]]]
-    label_at $net m3 [expr {$sign * $outer_x}] $bridge
+    connect $net $stub_x [concat $pre_pads($net,$other) [list [list $stub_x $track]]]
+    rect m3 [expr {$stub_x - 0.19}] [expr {$track_lower - 0.2}] [expr {$stub_x + 0.19}] $track
+    label_at $net m3 $x $track
 }
 
 # Clock gate: the kit's and2_1 with a tap cell for its well, output X on the centre
@@ -583,9 +682,9 @@ label_at clk m1 [expr {$x0 + 0.23}] $pin_y
 label_at en m1 [expr {$x0 + 1.15}] $pin_y
 via1 0 $pin_y
 foreach side {l r} {
-    set x [get clock_p_$side gx]
-    via1 $x [get clock_p_$side gy]
-    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_p_$side gy]]]
+    set x [get clock_n_$side gx]
+    via1 $x [get clock_n_$side gy]
+    connect latch_clk $x [list [list 0 $pin_y] [list $x [get clock_n_$side gy]]]
 }
 
 # Supply rails and wells across the block, and the straps at both edges that join
