@@ -295,46 +295,54 @@ column says No, the case is also a line of signoff/pending.
        wiring, about 510 fJ a decision at typical (1432 fJ extracted against 922 fJ on the
        schematic).
      - Stretch row, and most of the converter's power
-     - The comparator is redrawn in rows with local metal1 and metal2 joins and short
-       metal3 risers, 19.66 by 53.38 um in place of 45.4 by 119.2 um. The switching nets
-       carry 91.7 fF, not the 9 fF of the budget, and the extraction reads 1092 fJ.
-     - ``make wiring`` (layout/wiring.tcl with tests/wiring.test), comparator_energy on the
-       extraction, and signoff/comparator.toml
+     - The comparator is drawn in rows with local metal1 and metal2 joins and short metal3
+       risers, 20.96 by 44.58 um with the resized devices. The switching nets carry 71.7 fF,
+       not the 9 fF of the budget, because the nets that join the quad fingers, the 8 um
+       loads and the latch pair cannot be shorter than those devices.
+     - ``make wiring`` (layout/wiring.tcl with tests/wiring.test), ``make energy-breakdown``,
+       comparator_energy on the extraction, and signoff/comparator.toml
      - Yes
    * - G3
-     - IBIAS (1 uA) flows all the time, 225 fJ a decision, and each bootstrapped switch's
+     - IBIAS (1 uA) flowed all the time, 225 fJ a decision, and each bootstrapped switch's
        inset-rail divider drew about 0.27 uA.
      - Margin on power
      - The divider is twice as long (0.14 uA a switch), which leaves the switch voltage
-       maxima within 2 mV of their earlier values. IBIAS stays at 1 uA, because a smaller
-       bias with the present tail mirror starved the tail (signoff/pending).
-     - The converter's power row, and the switch voltage rows at -40 and 85 C at every
-       corner and crossing
-     - Part
+       maxima within 2 mV of their earlier values. IBIAS is 0.25 uA into a 1/1 diode, and the
+       tail mirror is nine fingers of the same 1/1 device, because a wide mirror finger
+       against a narrow diode gave about a third of its intended current. The bias branch
+       now costs 56 fJ a decision.
+     - The converter's power row, the switch voltage rows at -40 and 85 C at every corner
+       and crossing, ``make energy-breakdown``
+     - Yes
    * - G4
      - Offset sigma 4.16 mV at ff_1v98_85C and 4.55 mV at fs_1v98_85C against 5 mV, and model
        agreement 0.90 LSB at ff_1v98_85C against 1 LSB.
      - Margin on two binding rows
-     - Not yet. The schematic redesign that reached 2.5 to 3.0 mV is not in the product
-       (signoff/pending).
-     - comparator_offset at every corner and crossing, the agreement bench
-     - No
+     - The compact layout removed the systematic offset that the trunks caused, and the
+       redesign keeps offset sigma at or below 3.8 mV at every locked corner and crossing,
+       with a 5/0.5 latch pair behind a preamplifier gain of 3.2 to 4. Agreement still
+       differs by flips of decisions 11 and 12 at ff_1v98_85C (model notes).
+     - comparator_offset with 30 samples at every corner and crossing, the agreement bench
+     - Yes
    * - G5
      - The out-of-reach analysis of the energy row took IBIAS and the drawn wiring as
        fixed, and its three attempts changed only the tail mirror.
      - An unmet stretch row on an analysis that did not hold
-     - Out of reach is not claimed. The row stays open with the compact layout's 1092 fJ and
-       three recorded redesign attempts of bias, tail pulse, latch and SR latch.
+     - Out of reach is not claimed. A redesign of bias, tail, latch, SR latch and layout
+       landed at 693 fJ on the extraction (1092 fJ before), and the row stays open with it
+       and the four recorded redesigns (comparator notes, section Energy).
      - comparator_energy on the extraction at tt_1v80_27C, signoff/pending
-     - No
+     - Part
    * - H3
      - The tail can only start at CLK's falling edge, so it runs about 65 ns. At 85 C the
        preamplifier load must recover within the low phase, which caps it near 14 fF and
        leaves little of the 0.4 mV noise limit for the latch below about 1 uA of tail, so
        the 300 fJ budget closed only at its edge.
      - Stretch row, and a risk to the binding noise row
-     - Budget of bias 45, preamplifier 125, latches 70, clock gate 30 and wires 30 fJ. The
-       redesign attempts held noise below 0.4 mV rms and were stopped by the tail's cold
-       start at ss_1v62_85C_low (a wrong decision 3 after the 50 mV decision 2), not by noise.
-     - comparator_noise at both temperature ends and comparator_energy on the extraction
-     - No
+     - The binding rows were held first. The StrongARM pair's reset kick pulls the
+       preamplifier outputs to about 0 V at every falling edge, so each pulse starts cold,
+       and decision 3 after a 50 mV decision 2 sets the tail at 2.25 uA (316 fJ on the
+       schematic) for the output capacitance that the noise row needs.
+     - comparator_noise at both temperature ends, the decision checks row and
+       comparator_energy on the extraction
+     - Yes
