@@ -20,9 +20,9 @@ and gives DOUT. doc/datasheet.md describes its use, pins and results.
 ## Results
 
 All figures come from one CI run (`.ci/run`, CI=true, empty HOME) on a clean clone of commit
-294d9a5 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
+c4e1708 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
 signoff/phacal.toml. Both read SIGNOFF PASS: every binding row below was met, the four planted
-faults were caught, and the comparator is DRC and LVS clean (5408 um2). The comparator
+faults were caught, and the comparator is DRC and LVS clean (934 um2). The comparator
 (preamplifier, StrongARM latch, SR latch and clock gate) is drawn in layout/comparator.tcl, and
 every comparator figure comes from its extracted layout (capacitance only). The switches and
 DACs are still schematics with junction areas and estimated wire loads, so the sampler, DAC
@@ -34,44 +34,49 @@ the extraction and the model were what ran.
 
 | Row | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|---|
-| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56 (stretch 59) | model | | 60.20 | |
-| Model against transistors, six DC inputs (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.90 |
-| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.183 | 0.291 | 0.456 |
+| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56 (stretch 59) | model | | 60.06 | |
+| Same, single-conversion mode with the learnt weights (own row, dB) | at least 56 | model | | 59.49 | |
+| Same, from w1 to w9 set up to 2 LSB wrong (own row, dB) | at least 56 | model | | 60.17 | |
+| Model against transistors, six DC inputs (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.60 |
+| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.235 | 0.267 | 0.243 |
 | Over-range frames without the end codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
-| Analog supply plus reference power, 250 kS/s, double conversion (uW) | at most 15 | schematic, extracted comparator | 11.89 | | |
-| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 3.72 | 3.76 | 4.16 |
-| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.233 | 0.197 | 0.263 |
-| Same, worse of -40 and 85 C (own row) | at most 0.4 | extracted | 0.253 | 0.241 | 0.263 |
-| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.48 | 6.10 | 2.35 |
-| Same, in signoff/comparator.toml (ns) | at most 15 | extracted | 2.49 | 6.13 | 2.29 |
-| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 98.9 | 105.4 | 98.0 |
-| S - a with the comparator on the top plates (own row, V) | at least 1.10 | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
-| DAC settling to 0.25 LSB after step 1 and the restore (own row, ns) | at most 31.25 | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
-| Largest gate-source, gate-drain, drain-source voltage in the switches, worse of -40 and 85 C (own rows, V) | at most 1.98 | schematic | 1.8841 | 1.9184 | 1.9363 |
-| Comparator energy a decision (stretch, fJ) | at most 300 | extracted | 1432 (missed) | | |
+| Analog supply plus reference power, 250 kS/s, double conversion (uW) | at most 15 | schematic, extracted comparator | 6.80 | | |
+| Same, single-conversion mode (reported) | none | schematic, extracted comparator | 4.05 | | |
+| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
+| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
+| Same, worse of -40 and 85 C (own row) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
+| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
+| Same, in signoff/comparator.toml (ns) | at most 15 | extracted | 2.07 | 6.61 | 1.41 |
+| Comparator decision checks, 50 mV and recovery (own row) | 0 | extracted | 0 | 0 | 0 |
+| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 106.0 | 101.5 | 99.4 |
+| S - a with the comparator on the top plates (own row, V) | at least 1.10 | schematic, extracted comparator | 1.128 | 1.130 | 1.127 |
+| DAC settling to 0.25 LSB after step 1 and the restore (own row, ns) | at most 31.25 | schematic, extracted comparator | 8.71 | 12.05 | 12.98 |
+| Largest gate-source, gate-drain, drain-source voltage in the switches, worse of -40 and 85 C (own rows, V) | at most 1.98 | schematic | 1.8822 | 1.9384 | 1.9375 |
+| Comparator energy a decision (stretch, fJ) | at most 300 | extracted | 693 (missed) | | |
 
 | Controller row | Limit | Source | Figure |
 |---|---|---|---|
 | logic_bench failures (RTL around the model, Verilator) | 0 | RTL and model | 0 |
 | reset_test unknown outputs (Icarus) | 0 | RTL | 0 |
-| Setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.668 |
-| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.489 |
+| Setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.419 |
+| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.439 |
 | Route violations | 0 | routed sky130hd netlist | 0 |
-| Logic power on a simulated workload (uW, reported) | none | routed netlist, OpenSTA | 308.6 |
+| Logic power on a simulated workload (uW, reported) | none | routed netlist, OpenSTA | 300.5 |
 
-The calibration bench printed one seed (ember) as a miss of its own convergence check (w1
-0.112 LSB from its target against 0.1 LSB), with 60.27 dB. With exact weights and no noise the
-model gave 60.29 dB against 60.25 dB from the spectrum module's prediction. The converter
-bench's DOUT matched the raw codes decoded in its post script in every frame at every corner.
-CI took 17 min 14 s of wall time on 8 cores, 39 s of it for the build and the unit tests; the
-OpenROAD flow (625 s) was the longest bench. A second clean-clone CI run, of commit 4b96c79
-(one source list for the controller, and a flow test that writes its SPEF at run time), read
-SIGNOFF PASS again with every figure above unchanged, in 18 min 45 s. doc/datasheet.md has the
-plots and the notes on these figures.
+The comparator was redesigned for energy in this landing: IBIAS is 0.25 uA in place of 1 uA,
+the tail mirror is nine fingers of the bias diode's own size, and the latch devices are near
+their minimum, so a decision costs 693 fJ in place of 1092 fJ and the converter draws 6.80 uW in
+place of 9.48 uW (CI run of commit 8abb68f; doc/comparator.md, section Energy). The calibration bench printed every seed
+between 60.06 and 60.25 dB, and 60.02 to 60.16 dB with the nominal weights frozen; 14 seeds print
+as misses of its own convergence check (w1 more than 0.1 LSB from its true weight scaled by
+a_hat/a), and none of them is below 60.06 dB. With exact weights and no noise the model gave
+60.24 dB against 60.22 dB from the spectrum module's prediction. The converter bench's DOUT
+matched the raw codes decoded in its post script in every frame at every corner. CI took
+17 min 8 s of wall time on 8 cores, 37 s of it for the build and the unit tests.
 
-The same analog design was also run once, outside CI, at six crossings of the specification's
-ranges (`make crossings`, doc/design_notes.md, section Crossings): every row held except the
-energy stretch row.
+The comparator benches, the DAC range, the sampler and the converter were also run once,
+outside CI, at six crossings of the specification's ranges (`make crossings` on commit d82c95f,
+doc/design_notes.md, section Crossings): every row held except the energy stretch row.
 
 ## Use
 
@@ -87,7 +92,9 @@ The unit tests, which CI runs through `.ci/run` along with the whole sign-off ru
 `make signoff` builds everything and runs `signoff run signoff/phacal.toml`. Other corners
 take `CORNER=ss_1v62_m40C` or `CORNER=ff_1v98_85C`. `make gds` draws the comparator into
 build/gds/comparator.gds, `signoff run signoff/comparator.toml` checks its DRC, LVS and
-decision time, and `make render` redraws its picture in doc/. `make flow` takes the controller
+decision time, and `make render` redraws its picture in doc/. `make wiring` prints the wiring
+capacitance of the comparator's switching nets, and `make energy-breakdown` splits its energy a
+decision into the latch side, the preamplifier tail and the bias branch. `make flow` takes the controller
 through the OpenROAD flow in build/flow (doc/flow.md). The real-number model has its own
 targets outside CI: `make redundancy-check` (finding R4), `make clipping-check` (finding R7),
 `make step-size` (the LMS step against weight noise) and `make plots`, which redraws the

@@ -5,8 +5,8 @@ a low-power sub-GHz receiver. Each sample is taken on the top plates of two sub-
 capacitor DACs by bootstrapped switches and converted twice, once with a small charge a
 injected on the positive side and once on the negative side. With the right bit weights the
 two results differ by exactly 2a, and an LMS engine in the controller learns the weights in the
-background from that difference while the converter runs. The analog part draws about 12 uW
-from VDDA and VREF at 250 kS/s, and about 7.5 uW in its single-conversion mode, which a host
+background from that difference while the converter runs. The analog part draws about 6.8 uW
+from VDDA and VREF at 250 kS/s, and about 4.1 uW in its single-conversion mode, which a host
 can select once the weights are learnt.
 
 The IP is delivered as transistor-level circuits (xschem leaf cells, the SPICE levels above
@@ -14,7 +14,7 @@ them and the comparator's Magic layout script) and one synthesisable SystemVeril
 
 ## Using it
 
-Apply the supplies, the 1.2 V reference and the 1 uA bias sink, run CLK at 8 MHz and hold
+Apply the supplies, the 1.2 V reference and the 0.25 uA bias sink, run CLK at 8 MHz and hold
 RST_N low for at least one CLK cycle. Reset is asserted asynchronously and released on a
 rising edge of CLK through two flops. A frame takes 32 CLK cycles, so one result comes every
 4 us. The first frame after reset is a warm-up frame, and VALID first rises in the second
@@ -84,7 +84,7 @@ reset converts twice with learning off.
 |---|---|---|---|
 | VINP, VINN | in | 0 to 1.2 V, common mode 0.6 V | Differential input, full scale +/-1.2 V. Every bench drives it through 1 kOhm a side |
 | VREF | in | 1.2 V | Reference, supplies the bottom-plate and injection drivers |
-| IBIAS | in | 1 uA sunk | Bias of the preamplifier tail, into a diode-connected PMOS on VDDA |
+| IBIAS | in | 0.25 uA sunk | Bias of the preamplifier tail, into a diode-connected PMOS on VDDA. The tail runs at nine times this current |
 | VDDA, VSSA | supply | 1.62 to 1.98 V | Sampler, comparator and clock gate |
 | VDDD, VSSD | supply | same as VDDA | Controller and its output buffers |
 | CLK | in | 8 MHz, 50% | Frame clock. The comparator clock is CLK gated by the controller in a kit AND gate |
@@ -118,84 +118,78 @@ preamplifier tail runs only in the low half of each cycle that ends in a decisio
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` with CI=true and an empty HOME) on a clean
-clone of commit 294d9a5 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and
+clone of commit c4e1708 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and
 signoff/phacal.toml. Both read SIGNOFF PASS. The Source column says where each figure comes
 from: the extracted layout of the comparator (capacitance only), the schematics of the
 switches and DACs with the extracted comparator in place, the real-number model with its
 parameters from those circuits' block runs at the same corner, or the controller's RTL and its
-routed netlist. A second clean-clone CI run, of commit 4b96c79, which changed only how the
-controller's sources are listed and one flow test, gave every figure below again. signoff
-labels the comparator's and the model's rows "on the schematic" in its
+routed netlist. signoff labels the comparator's and the model's rows "on the schematic" in its
 own table, which is wrong for both and is listed in signoff/pending as a tool row.
 
 | Figure | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|---|
-| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56, stretch 59 | model | | 60.20 | |
-| Model against transistors, six DC inputs, both conversions, same weights (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.90 |
-| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.18 | 0.29 | 0.46 |
+| Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56, stretch 59 | model | | 60.06 | |
+| Model against transistors, six DC inputs, both conversions, same weights (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.60 |
+| Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.23 | 0.27 | 0.24 |
+| Converter gain, fitted over the six inputs | | schematic, extracted comparator | 0.9987 | 0.9975 | 1.0014 |
+| Converter offset, same fit (LSB) | | schematic, extracted comparator | -0.01 | 0.09 | 0.01 |
 | Over-range frames at +/-1.25 V without the end codes | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | DOUT against the raw codes decoded in the bench, frames that differ | | schematic, extracted comparator | 0 | 0 | 0 |
-| Analog supply plus reference power, 250 kS/s (uW) | at most 15 | schematic, extracted comparator | 11.89 | | |
-| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 3.72 | 3.76 | 4.16 |
-| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.233 | 0.197 | 0.263 |
-| Same, worse of -40 and 85 C (mV rms) | at most 0.4 | extracted | 0.253 | 0.241 | 0.263 |
-| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.48 | 6.10 | 2.35 |
-| Comparator energy a decision (fJ) | stretch, at most 300 | extracted | 1432 (missed) | | |
-| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 98.9 | 105.4 | 98.0 |
-| S - a with the comparator on the top plates (V) | at least 1.10 | schematic, extracted comparator | 1.127 | 1.129 | 1.126 |
-| DAC settling to 0.25 LSB after step 1 and the restore (ns) | at most 31.25 | schematic, extracted comparator | 9.15 | 12.25 | 17.22 |
-| Largest gate-source, gate-drain or drain-source voltage in the switches, worse of -40 and 85 C (V) | at most 1.98 | schematic | 1.884 | 1.918 | 1.936 |
+| Analog supply plus reference power, 250 kS/s (uW) | at most 15 | schematic, extracted comparator | 6.80 | 6.11 | 8.08 |
+| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
+| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
+| Same, worse of -40 and 85 C (mV rms) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
+| Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
+| Comparator energy a decision (fJ) | stretch, at most 300 at typical | extracted | 693 (missed) | 536 | 908 |
+| Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 106.0 | 101.5 | 99.4 |
+| S - a with the comparator on the top plates (V) | at least 1.10 | schematic, extracted comparator | 1.128 | 1.130 | 1.127 |
+| DAC settling to 0.25 LSB after step 1 and the restore (ns) | at most 31.25 | schematic, extracted comparator | 8.71 | 12.05 | 12.98 |
+| Largest gate-source, gate-drain or drain-source voltage in the switches, worse of -40 and 85 C (V) | at most 1.98 | schematic | 1.882 | 1.938 | 1.938 |
 
 The rows held at the typical corner alone (power, energy) and at the slow corner alone
-(calibrated SNDR) are bound there by the specification. The comparator alone, in
-signoff/comparator.toml, read 2.49, 6.13 and 2.29 ns of decision time on its extraction, DRC
-and LVS clean, 5408 um2.
+(calibrated SNDR) are bound there by the specification, and the other corners' figures of
+those benches are printed for reference. The comparator alone, in signoff/comparator.toml,
+read 2.07, 6.61 and 1.41 ns of decision time on its extraction, DRC and LVS clean, 934 um2.
 
 | Controller figure | Limit | Source | Value |
 |---|---|---|---|
 | Self-checking bench around the model, failures | 0 | RTL and model (Verilator) | 0 |
 | Unknown outputs after reset | 0 | RTL (Icarus) | 0 |
-| Setup slack, worse of the slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.668 (slow) |
-| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.489 (fast) |
+| Setup slack, worse of the slow and fast Liberty, 5% derate (ns) | at least 0 | routed sky130hd netlist | 0.419 (slow) |
+| Hold slack, same (ns) | at least 0 | routed sky130hd netlist | 0.439 (fast) |
 | Route violations | 0 | routed sky130hd netlist | 0 |
-| Logic power on a 200-frame workload, typical Liberty (uW) | reported, not bound | routed netlist, OpenSTA | 308.6 |
+| Logic power on a 200-frame workload, typical Liberty (uW) | reported, not bound | routed netlist, OpenSTA | 300.5 |
 
-The calibration bench printed every seed between 60.20 and 60.45 dB. With exact weights and no
-noise the same model gave 60.29 dB, and the spectrum module predicted 60.25 dB for that weight
+The calibration bench printed every seed between 60.06 and 60.25 dB. With exact weights and no
+noise the same model gave 60.24 dB, and the spectrum module predicted 60.22 dB for that weight
 set, both conversions and the rounding of DOUT, so the converter after calibration is held by
 its own quantization. The bench's own convergence check (every learnt weight within 0.1 LSB
-of the seed's true weight scaled by a_hat/a) missed one seed, ember, whose w1 ended 0.112 LSB
-away while its SNDR was 60.27 dB. That miss is printed and gates nothing.
+of the seed's true weight scaled by a_hat/a) printed 14 of the 20 seeds as misses, each with
+w1 0.10 to 0.15 LSB away, while their SNDR is at least 60.06 dB. Those misses are printed and
+gate nothing.
 
 ### Single-conversion mode and the calibration's worth
 
-These figures come from runs after that CI run, at the commits named, and not from CI. The
-single-mode converter ran `signoff sim signoff/phacal.toml converter_single --corner
-tt_1v80_27C` on commit 7169085, with the same six DC inputs and two over-range inputs as the
-converter bench and SINGLE high from the first frame after the warm-up. The model figures come
-from `signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C -j 2` on commit
-400fc97, at the slow corner's block parameters.
+These figures come from the same CI run. The single-mode converter bench (converter_single)
+runs at tt_1v80_27C with the same six DC inputs and two over-range inputs as the converter
+bench and SINGLE high from the first frame after the warm-up. The model figures come from the
+calibration bench at the slow corner's block parameters.
 
 | Figure | Limit | Source | Value |
 |---|---|---|---|
-| Analog supply plus reference power in single mode, 250 kS/s, tt_1v80_27C (uW) | reported, not bound | schematic, extracted comparator | 7.54 (11.89 with double conversion) |
-| Converter error in single mode, six DC inputs, conversion A, nominal weights, tt_1v80_27C (LSB) | at most 2 | schematic, extracted comparator | 0.19 |
+| Analog supply plus reference power in single mode, 250 kS/s, tt_1v80_27C (uW) | reported, not bound | schematic, extracted comparator | 4.05 (6.80 with double conversion) |
+| Converter error in single mode, six DC inputs, conversion A, nominal weights, tt_1v80_27C (LSB) | at most 2 | schematic, extracted comparator | 0.26 |
 | Over-range frames without the end codes in single mode, and DOUT against the codes | 0 | schematic, extracted comparator | 0 and 0 |
-| SNDR in single mode, weights learnt in double conversion, worst of 20 seeds (dB) | at least 56 | model | 59.48 |
-| SNDR with the nominal weights frozen, worst of 20 seeds (dB) | | model | 60.17 |
-| SNDR from w1 to w9 off by up to 2 LSB, before and after calibration, worse of lichen and amber (dB) | at least 56 after | model | 42.90 and 60.20 |
+| SNDR in single mode, weights learnt in double conversion, worst of 20 seeds (dB) | at least 56 | model | 59.49 |
+| SNDR with the nominal weights frozen, worst of 20 seeds (dB) | | model | 60.02 |
+| SNDR from w1 to w9 off by up to 2 LSB, before and after calibration, worse of lichen and amber (dB) | at least 56 after | model | 42.86 and 60.17 |
 
-Single mode saves 4.35 uW at typical, about what the comparator's 12 decisions of conversion
-B cost at 1432 fJ each (4.3 uW). Its worst SNDR is 0.72 dB below the worst with double
-conversion. The nominal weights alone give nearly the calibrated
-SNDR on the schematic DAC, because the MIM units match to about 0.2%, so the wrong start is
-what shows the calibration at work.
-
-The controller with SINGLE and its two mode flops went through the flow
-(`signoff sim signoff/phacal.toml flow`, NUM_CORES = 2, commit 7169085) with a setup slack of
-0.419 ns (slow), a hold slack of 0.439 ns (fast), no route violation and 300.5 uW of logic power
-on the flow's workload, which converts twice. logic_bench gave 0 failures and the reset test
-0 unknown outputs on the same commit.
+Single mode saves 2.75 uW at typical, about what the comparator's 12 decisions of conversion
+B cost at 693 fJ each (2.1 uW), plus the DAC switching of conversion B, which VREF no longer
+supplies. Its worst
+SNDR is 0.58 dB below the worst with double conversion. The nominal weights alone give nearly
+the calibrated SNDR on the schematic DAC, because the MIM units match to about 0.2%, so the
+wrong start is what shows the calibration at work.
 
 ## Plots
 
@@ -217,7 +211,7 @@ conversions clips, are left out:
 ![DNL and INL](model_linearity.png)
 
 The comparator's layout (layout/comparator.tcl in Magic, drawn by layout/render.py from the GDS
-that `make gds` builds), 45.4 um by 119.2 um with the common-centroid input quad near the top:
+that `make gds` builds), 20.96 um by 44.58 um with the common-centroid input quad near the top:
 
 ![Comparator layout](comparator_layout.png)
 
@@ -226,15 +220,18 @@ that `make gds` builds), 45.4 um by 119.2 um with the common-centroid input quad
 The converter's blocks other than the comparator (the bootstrapped switches and the DACs) are
 not drawn yet, so their figures come from schematics with junction areas and estimated wire
 loads. The model holds the capacitors' mismatch but not the comparator's, and neither DAC
-settling nor metastability. Its agreement with the transistors at ff_1v98_85C (0.90 LSB against
-1 LSB) has little margin, since every difference there is a flip of decisions 11 and 12.
+settling nor metastability. Its agreement with the transistors (0.60 LSB at every corner in
+this run) is made of flips of decisions 11 and 12, so one more flip would read 0.90 LSB, as it
+did at ff_1v98_85C with the previous comparator.
 
-The comparator energy stretch row is missed, with a best of 1432 fJ against 300 fJ. The 1 uA
-that the bench sinks through IBIAS costs 225 fJ a decision by itself, the latch, clock gate and
-SR latch about 296 fJ on the schematic, and the drawn wiring about 510 fJ. Three attempts are
-recorded in signoff/pending. The calibrated SNDR stretch row (59 dB) is met.
+The comparator energy stretch row is missed, with 693 fJ against 300 fJ. On the extraction at
+typical (`make energy-breakdown`, commit d82c95f) the latch, SR latch and clock gate take
+287 fJ, the preamplifier tail 348 fJ and the bias branch 56 fJ. The tail is held near 2.25 uA
+by the noise row and by decision 3 after a 50 mV decision 2 at ff_1v98_85C, and the latch side
+is at minimum devices. The redesigns are recorded in doc/comparator.md, section Energy. The
+calibrated SNDR stretch row (59 dB) is met.
 
-The controller's logic power (308.6 uW on its workload) is far above the analog power. Most of
+The controller's logic power (300.5 uW on its workload) is far above the analog power. Most of
 it is the clock tree, the flops and the LMS engine's nine parallel update paths, at 8 MHz in
 sky130hd. The weight bank, the update step and DOUT, and the raw codes each sit behind a kit
 clock gate that opens only when they load, which brought the figure down from 569.8 uW
@@ -242,10 +239,10 @@ clock gate that opens only when they load, which brought the figure down from 56
 -40 C, the nearest that it has to the specification's ends, and both use the platform's one
 nominal extraction.
 
-The largest switch voltages are kicks a few tens of ps wide. At the crossing with the least
-margin (ss at 1.98 V and -40 C with low resistors and capacitors, outside CI) a sampler run at a
-0.01 ns step read 1.9496 V where the bench's own step reads 1.9429 V, and the peak had not
+The largest switch voltages are kicks a few tens of ps wide. At the crossings with the least
+margin (ss at 1.98 V and -40 C with low resistors and capacitors, and fs at 1.98 V and 85 C,
+outside CI) the bench read 1.9461 and 1.9462 V (`make crossings`, commit d82c95f). An earlier
+sampler run at a 0.01 ns step read 7 mV more than the bench's own step, and the peak had not
 settled with the step (doc/sampler.md, section Voltage rating).
 
-CI took 17 min 14 s of wall time on 8 cores, the OpenROAD flow being the longest bench at
-625 s.
+CI took 17 min 8 s of wall time on 8 cores.

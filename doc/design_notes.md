@@ -55,34 +55,34 @@ Makefile checks) are in doc/controller.md.
 spice/sar_adc.spice places two bootstrapped switches, two DACs, the comparator and a kit
 buffer on VDDD for every controller output, plus the CLK buffer and two buffers that stand for
 the controller's input flops. benches/converter.sp drives it with CLK through 1 kOhm, both
-inputs through 1 kOhm, IBIAS as a 1 uA sink, and the controller in d_cosim. After the warm-up
+inputs through 1 kOhm, IBIAS as a 0.25 uA sink, and the controller in d_cosim. After the warm-up
 frame come the six DC inputs of the specification and two over-range inputs (+/-1.25 V), each
 applied mid-way through the frame before its own, while the switches are open.
 benches/converter_post.tcl decodes both conversions of every frame and fits a line through the
 12 values. max_error_lsb is the largest distance from that line, or the gain error at full
 scale if the gain is off by more than 5%. The over-range frames must give the end codes.
 
-The CI run of commit dca499c on a clean clone (`signoff run signoff/phacal.toml`, schematic
+The CI run of commit c4e1708 on a clean clone (`signoff run signoff/phacal.toml`, schematic
 switches and DACs with the extracted comparator, 2026-12-22) decoded at tt_1v80_27C:
 
-| Input (V) | A (LSB) | B (LSB) |
-|---|---|---|
-| -1.05 | -447.91 | -448.09 |
-| -0.62 | -264.59 | -264.59 |
-| -0.19 | -81.20 | -81.20 |
-| +0.23 | +97.92 | +97.92 |
-| +0.66 | +281.72 | +281.72 |
-| +1.04 | +443.65 | +443.65 |
+| Input (V) | A (LSB) | B (LSB) | DOUT |
+|---|---|---|---|
+| -1.05 | -447.31 | -447.49 | -447 |
+| -0.62 | -263.99 | -263.99 | -264 |
+| -0.19 | -81.20 | -81.20 | -81 |
+| +0.23 | +97.92 | +97.92 | 98 |
+| +0.66 | +281.12 | +281.12 | 281 |
+| +1.04 | +443.34 | +443.34 | 443 |
 
-The largest error is 0.183 LSB against a limit of 2 LSB, the gain is 1.000 (the weights take
-40 fF of comparator input on each top plate, an estimate), the offset is -0.06 LSB and both
-over-range inputs gave the end codes. The same run gave 0.291 LSB at ss_1v62_m40C and
-0.456 LSB at ff_1v98_85C, also with both end codes. VDDA (IBIAS included) and VREF together
-draw 11.89 uW over the six frames at typical against a limit of 15 uW, of which about 1 uW is
-the divider that sets the switches' inset clock rails (doc/sampler.md). The schematic
-comparator drew 9.11 uW in the same bench (commit 39cef80), so its drawn wiring costs about
-2.8 uW. One corner takes about 4 minutes of CPU, so the bench's limit of 12 minutes leaves
-room on a slower host.
+The largest error is 0.235 LSB against a limit of 2 LSB, the gain is 0.9987 (the weights take
+40 fF of comparator input on each top plate, an estimate), the offset is -0.01 LSB and both
+over-range inputs gave the end codes (DOUT 494 and -494). The same run gave 0.267 LSB at
+ss_1v62_m40C and 0.243 LSB at ff_1v98_85C, also with both end codes and with DOUT equal to the
+decoded codes in every frame. VDDA (IBIAS included) and VREF together draw 6.80 uW over the six
+frames at typical against a limit of 15 uW. Of that, the comparator takes about 4.2 uW (693 fJ
+a decision, 24 decisions a frame) and the divider that sets the switches' inset clock rails
+about 0.5 uW (doc/sampler.md). One corner takes about 4 minutes of CPU, so the bench's limit of
+12 minutes leaves room on a slower host.
 
 ## Preamplifier tail while tracking (finding R3)
 
@@ -137,33 +137,33 @@ target had (2026-12-21, schematic comparator, tail on through each conversion).
 
 ## CI time (finding R9)
 
-One whole CI run (`.ci/run` on a clean clone of commit 294d9a5, CI=true and an empty HOME,
-8 cores, 2026-12-22) took 17 min 14 s of wall time. Building the netlists, the controller
-library, the weights and the comparator's GDS and running the unit tests took 39 s.
-signoff/comparator.toml took about 20 s, and signoff/phacal.toml 820 s for its rows and 166 s
-for its three planted faults. Each run's time in that CI run, from its run folder:
+One whole CI run (`.ci/run` on a clean clone of commit c4e1708, CI=true and an empty HOME,
+8 cores, 2026-12-22) took 17 min 8 s of wall time. Building the netlists, the controller
+library, the weights and the comparator's GDS and running the unit tests took 37 s.
+signoff/comparator.toml took about 15 s, and signoff/phacal.toml 799 s for its rows and 178 s
+for its three planted faults. Each run's time in that CI run, from the times of its run
+folder's files:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| flow | 1 | 625 s |
-| agreement | 1 a corner | 285 to 295 s |
-| converter | 1 a corner | 251 to 255 s |
-| calibration | 1 (ss_1v62_m40C) | 152 s |
-| logic_bench | 1 | 50 s |
-| sampler | 3 a corner (the corner, -40 and 85 C) | 26 to 29 s |
-| comparator_delay | 1 a corner | 9 to 10 s |
-| comparator_offset | 30 samples a corner | 5 to 8 s |
+| flow | 1 | 584 s |
+| agreement | 1 a corner | 266 to 284 s |
+| converter | 1 a corner | 218 to 239 s |
+| calibration | 1 (ss_1v62_m40C) | 172 s |
+| converter_single | 1 (tt_1v80_27C) | 161 s |
+| logic_bench | 1 | 79 s |
+| sampler | 3 a corner (the corner, -40 and 85 C) | 26 to 31 s |
+| comparator_delay | 1 a corner | 10 s |
+| comparator_offset | 30 samples a corner | 5 to 7 s |
 | dac_range | 1 a corner | 4 s |
 | comparator_noise | 3 a corner | about 1 s |
 | reset_test | 1 | under 1 s |
 
-A second CI run on a clean clone of commit 4b96c79 took 18 min 45 s, with the flow at 690 s
-and the agreement runs at 329 to 331 s, and gave the same figures.
-
-The flow and the six converter runs (three in the converter bench and three inside the
-agreement bench) set the time. The flow runs on 2 cores by default (NUM_CORES). The runs add
-up to about 70 minutes of CPU with the faults, so a 2-core host would need about 35 minutes,
-past the 30 that CI aims at. That is an estimate from the CPU time, not a run on such a host.
+The flow and the seven converter runs (three in the converter bench, one in converter_single
+and three inside the agreement bench) set the time. The flow runs on 2 cores by default
+(NUM_CORES). The runs add up to about 70 minutes of CPU with the faults, so a 2-core host would
+need about 35 minutes, past the 30 that CI aims at. That is an estimate from the CPU time, not
+a run on such a host.
 
 ## Crossings
 
@@ -181,40 +181,45 @@ configuration in signoff/, never runs them. benches/crossings_table.tcl then gat
 of every log into build/crossings/table.md, and fails on a log that is missing or unreadable.
 
 The run below is `make -j6 crossing-runs` followed by benches/crossings_table.tcl, the two
-steps of `make crossings` with all six corners at once, on commit 369dc84 (2026-12-22, the
-comparator from its extracted layout, the other blocks schematic, 8 min 37 s of wall time on
-8 cores). A row held at both ends of the temperature range gives the worse of -40 and 85 C and
-names it.
+steps of `make crossings` with all six corners at once, on commit d82c95f (2026-12-22, the
+redesigned comparator from its extracted layout, the other blocks schematic, 8 min 33 s of
+wall time on 8 cores). A row held at both ends of the temperature range gives the worse of
+-40 and 85 C and names it. The row comparator_decision_checks came after this run, and its
+figure, d12_check_failures in the same logs, is 0 at every crossing.
 
 | Row | Limit | ss_1v98_m40C_low | ff_1v62_85C_high | ss_1v62_85C_low | ff_1v98_m40C_high | sf_1v62_m40C | fs_1v98_85C |
 |---|---|---|---|---|---|---|---|
-| converts_typical | at most 2 LSB | 0.2934 | 0.2029 | 0.3196 | 0.2669 | 0.1833 | 0.1833 |
-| converts | at most 2 LSB | 0.2934 | 0.2029 | 0.3196 | 0.2669 | 0.1833 | 0.1833 |
-| comparator_noise | at most 0.4 mV rms | 0.196848 | 0.26305 | 0.241437 | 0.212775 | 0.204091 | 0.253927 |
-| comparator_decision_time | at most 15 ns | 2.344 | 2.6973 | 4.2313 | 1.658 | 5.3156 | 2.1535 |
-| sampled_sfdr | at least 66 dBc | 109.38 | 101.36 | 103.53 | 103.12 | 99.69 | 101.52 |
-| power | at most 15 uW | 13.0361 | 11.1842 | 10.0755 | 13.8009 | 9.55126 | 14.8599 |
-| comparator_energy | at most 300 fJ | 1581.65 missed | 1294.68 missed | 1201.14 missed | 1655.4 missed | 1073.11 missed | 1882.03 missed |
-| dac_range_rule | at least 1.1 V | 1.12399 | 1.12962 | 1.12175 | 1.13052 | 1.12675 | 1.1284 |
-| dac_settling | at most 31.25 ns | 7.774 | 10.918 | 10.134 | 8.426 | 10.309 | 16.22 |
-| switch_gate_source | at most 1.98 V | 1.9449 (-40 C) | 1.7499 (-40 C) | 1.7955 (-40 C) | 1.9337 (-40 C) | 1.6951 (-40 C) | 1.9388 (-40 C) |
-| switch_gate_drain | at most 1.98 V | 1.9446 (-40 C) | 1.7499 (-40 C) | 1.7953 (-40 C) | 1.9279 (-40 C) | 1.695 (-40 C) | 1.9399 (-40 C) |
-| switch_drain_source | at most 1.98 V | 1.943 (-40 C) | 1.8136 (-40 C) | 1.912 (-40 C) | 1.9337 (-40 C) | 1.8235 (-40 C) | 1.9448 (-40 C) |
+| converts_typical | at most 2 LSB | 0.2425 | 0.2669 | 0.2019 | 0.3556 | 0.3221 | 0.3221 |
+| converts | at most 2 LSB | 0.2425 | 0.2669 | 0.2019 | 0.3556 | 0.3221 | 0.3221 |
+| comparator_noise | at most 0.4 mV rms | 0.212793 | 0.29373 | 0.267072 | 0.231701 | 0.223303 | 0.281052 |
+| comparator_decision_time | at most 15 ns | 2.1211 | 2.034 | 3.928 | 1.256 | 5.383 | 1.734 |
+| sampled_sfdr | at least 66 dBc | 106.74 | 102.25 | 109.79 | 105.47 | 97.15 | 98.42 |
+| power | at most 15 uW | 7.20282 | 6.71511 | 5.73177 | 7.96 | 5.68139 | 8.35061 |
+| comparator_energy | at most 300 fJ | 767.809 missed | 629.884 missed | 586.018 missed | 802.789 missed | 531.515 missed | 914.147 missed |
+| dac_range_rule | at least 1.1 V | 1.12545 | 1.13051 | 1.12248 | 1.13147 | 1.12794 | 1.12883 |
+| dac_settling | at most 31.25 ns | 7.558 | 10.575 | 9.507 | 8.23 | 10.228 | 9.431 |
+| switch_gate_source | at most 1.98 V | 1.9452 (-40 C) | 1.7496 (-40 C) | 1.7959 (-40 C) | 1.9339 (-40 C) | 1.6955 (-40 C) | 1.9406 (-40 C) |
+| switch_gate_drain | at most 1.98 V | 1.9461 (-40 C) | 1.7497 (-40 C) | 1.7958 (-40 C) | 1.9286 (-40 C) | 1.6954 (-40 C) | 1.9416 (-40 C) |
+| switch_drain_source | at most 1.98 V | 1.9452 (-40 C) | 1.8199 (-40 C) | 1.9191 (-40 C) | 1.9339 (-40 C) | 1.8326 (-40 C) | 1.9462 (-40 C) |
 | converter_overrange | at most 0 frames | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator_noise_temperature_ends | at most 0.4 mV rms | 0.24256 (85 C) | 0.26305 (85 C) | 0.241437 (85 C) | 0.263463 (85 C) | 0.251396 (85 C) | 0.253927 (85 C) |
-| comparator_offset_sigma | at most 5 mV | 3.715136 | 3.955681 | 3.848479 | 3.697426 | 3.890044 | 4.551939 |
+| comparator_noise_temperature_ends | at most 0.4 mV rms | 0.268872 (85 C) | 0.29373 (85 C) | 0.267072 (85 C) | 0.294697 (85 C) | 0.281279 (85 C) | 0.281052 (85 C) |
+| comparator_offset_sigma | at most 5 mV | 2.628018 | 2.934362 | 3.792134 | 2.680346 | 2.865965 | 3.669113 |
 
 Every row except the energy stretch row holds at every crossing. The largest switch voltage
-is 1.9449 V (gate-source at ss_1v98_m40C_low), the longest DAC settling is 16.2 ns (fs_1v98_85C)
-against 31.25 ns, and the largest offset sigma is 4.55 mV at fs_1v98_85C, the crossing with the
-least margin against its 5 mV limit. The power row binds at typical only, so its figures here
-are for reference; fs_1v98_85C draws 14.86 uW.
+is 1.9462 V (drain-source at fs_1v98_85C), the longest DAC settling is 10.6 ns
+(ff_1v62_85C_high) against 31.25 ns, and the largest offset sigma is 3.79 mV at
+ss_1v62_85C_low, where the input pair has the least headroom at decision 12. The power and
+energy rows bind at typical only, so their figures here are for reference.
+
+The previous comparator (commit 369dc84, IBIAS 1 uA and a 12/0.5 latch pair) read offset sigma
+of up to 4.55 mV at fs_1v98_85C at the same crossings, and 1073 to 1882 fJ a decision.
 
 An earlier run of the same target on the switch and DAC repairs alone (commit 85bdfa3, with the
 comparator's 0.42/7 loads and schematic wire estimates) missed two comparator rows at
 ss_1v62_85C_low: noise at 0.443 mV rms and offset sigma at 6.59 mV, nearly all of it at
 decision 12's common mode. Both sit at the 0 V end of the common-mode range, where the input
-pair was in triode (finding F1), and both are met with the 0.6/7 loads.
+pair was in triode (finding F1). Both were met with the 0.6/7 loads that followed, as they are
+with the present 0.5/8 loads.
 
 ## Failures met on the way
 
