@@ -3,6 +3,8 @@
 
 namespace eval preamp_sweep {
     variable sweep_points 14
+    # IBIAS, which the branch current leaves out
+    variable bias 0.25u
 }
 
 # a finite decimal number, since Tcl's own test also takes nan and inf
@@ -70,12 +72,13 @@ proc preamp_sweep::read_ac {log expected} {
 }
 
 proc preamp_sweep::sweep_deck {title pdk process temp vdd netlist data} {
+    variable bias
     return "$title
 .lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process
 .include $netlist
 .temp $temp
 vdd vdda 0 $vdd
-ibias ibias 0 0.25u
+ibias ibias 0 $bias
 ven tail_en 0 $vdd
 vcm cm 0 0
 vdp inp cm dc 0.5m
@@ -86,7 +89,7 @@ set num_threads=1
 dc vcm 0 0.65 0.05
 let tail_vsd = v(vdda) - v(xdut.tail_top)
 let pair_vsd = v(xdut.tail) - v(outp)
-let branch = (-i(vdd) - 0.25u)/2*1e6
+let branch = (-i(vdd) - $bias)/2*1e6
 let vod = v(outp) - v(outn)
 alter vdp dc = -0.5m
 alter vdn dc = 0.5m
@@ -99,6 +102,7 @@ wrdata $data dc1.tail_vsd dc1.pair_vsd dc1.branch gain
 }
 
 proc preamp_sweep::ac_deck {title pdk process temp vdd netlist latch} {
+    variable bias
     return "$title
 .lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process
 .include $netlist
@@ -106,7 +110,7 @@ proc preamp_sweep::ac_deck {title pdk process temp vdd netlist latch} {
 .temp $temp
 .param cm=0.2
 vdd vdda 0 $vdd
-ibias ibias 0 0.25u
+ibias ibias 0 $bias
 ven tail_en 0 $vdd
 vinp inp 0 dc {cm} ac 0.5
 vinn inn 0 dc {cm} ac -0.5
