@@ -91,7 +91,7 @@ near-zero: all
 # corners count as closed. Two corners run at a time, each signoff command in its own folder.
 # The table fails on any log that is missing or holds no readable row.
 CROSSINGS := ss_1v98_m40C_low ff_1v62_85C_high ss_1v62_85C_low ff_1v98_m40C_high sf_1v62_m40C fs_1v98_85C
-CROSSING_BENCHES := comparator_noise comparator_delay dac_range sampler converter
+CROSSING_BENCHES := comparator_noise comparator_delay comparator_recovery dac_range sampler converter
 .PHONY: crossings crossing-runs
 crossings: all
 	rm -rf build/crossings

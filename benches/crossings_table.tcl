@@ -7,19 +7,25 @@ proc crossings::fail {message} {
     return -code error -errorcode CROSSINGS $message
 }
 
-# One row line of a signoff sim log: name, status, value, unit, limit, where and the rest
+# One row line of a signoff sim log: name, status, value, unit, limits, where and the rest.
+# A row bound on both sides reads "(at least 0.99, at most 1.01)".
 proc crossings::parse_row {line} {
-    set pattern {^row (\S+), (met|missed) on the (\S+): (\S+) (.*?) ?\((at most|at least) (\S+)\) at ([^\s,;]+)(.*)$}
-    if {![regexp $pattern $line -> name status netlist value unit bound limit corner rest]} {
+    set pattern {^row (\S+), (met|missed) on the (\S+): (\S+) (.*?) ?\((at (?:most|least) [^,)]+(?:, at (?:most|least) [^,)]+)?)\) at ([^\s,;]+)(.*)$}
+    if {![regexp $pattern $line -> name status netlist value unit limits corner rest]} {
         fail "unreadable row line: $line"
     }
-    if {![string is double -strict $value] || ![string is double -strict $limit]} {
+    if {![string is double -strict $value]} {
         fail "row $name has no number: $line"
+    }
+    foreach bar [split $limits ,] {
+        if {![regexp {^\s*at (most|least) (\S+)$} $bar -> - limit] || ![string is double -strict $limit]} {
+            fail "row $name has no number: $line"
+        }
     }
     set temp ""
     regexp {^ temp=(\S+?);?(\s|$)} $rest -> temp
     return [dict create name $name status $status netlist $netlist value $value unit $unit \
-        bound $bound limit $limit corner $corner temp $temp]
+        limits $limits corner $corner temp $temp]
 }
 
 # Every row of every log in one corner's folder
@@ -73,7 +79,7 @@ proc crossings::table {folder corners} {
         dict for {name row} $rows {
             if {$name ni $order} {
                 lappend order $name
-                set limits($name) "[dict get $row bound] [dict get $row limit] [dict get $row unit]"
+                set limits($name) [string trim "[dict get $row limits] [dict get $row unit]"]
             }
         }
     }

@@ -16,8 +16,18 @@ set output [file join [temporaryDirectory] crossings_table.md]
 
 test parse-missed-row {a missed row keeps its value, limit, corner and the worst temperature} -body {
     set row [crossings::parse_row "row switch_gate_source, missed on the schematic: 1.9912 V (at most 1.98) at ff_1v62_85C_high temp=85; 2 values from 1.9604 to 1.9912"]
-    dict with row { list $name $status $value $unit $bound $limit $corner $temp }
-} -result {switch_gate_source missed 1.9912 V {at most} 1.98 ff_1v62_85C_high 85}
+    dict with row { list $name $status $value $unit $limits $corner $temp }
+} -result {switch_gate_source missed 1.9912 V {at most 1.98} ff_1v62_85C_high 85}
+
+test parse-two-sided-row {a row bound on both sides keeps both limits} -body {
+    set row [crossings::parse_row "row converter_offset, met on the schematic: -0.3 LSB (at least -4, at most 4) at sf_1v62_m40C"]
+    dict with row { list $status $value $unit $limits $corner }
+} -result {met -0.3 LSB {at least -4, at most 4} sf_1v62_m40C}
+
+test parse-two-sided-unitless {a unitless row bound on both sides} -body {
+    set row [crossings::parse_row "row converter_gain, met on the schematic: 0.99745 (at least 0.99, at most 1.01) at ss_1v98_m40C_low"]
+    dict with row { list $value $unit $limits $corner }
+} -result {0.99745 {} {at least 0.99, at most 1.01} ss_1v98_m40C_low}
 
 test parse-sigma-row {a sigma row ends its corner at the comma} -body {
     set row [crossings::parse_row "row comparator_offset_sigma, met on the schematic: 2.41 mV (at most 5) at ss_1v98_m40C_low, sigma of 30 samples"]
