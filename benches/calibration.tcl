@@ -22,6 +22,9 @@ namespace eval calibration {
     # true weights scaled to a_hat
     variable tolerance_lsb 0.1
     variable checked_weights 9
+    # w1 to w9's drift is read over this many frames before the end of the calibration
+    variable drift_frames 40000
+    variable weights_every 2000
     # Start of the wrong-start case, w1 to w9 off their nominal values in LSB. These errors
     # are not a common scale, so SNDR sees them (about 43 dB before calibration).
     variable wrong_offsets {2.0 -1.5 1.0 -1.0 0.8 -0.6 0.5 -0.4 0.3}
@@ -53,6 +56,91 @@ proc calibration::weight_error {truth} {
         }
     }
     return [list $worst $worst_k]
+}
+
+# Least-squares common scale s of the learnt weights on the true ones, over w1 to w9, and
+# the largest distance left from s times the true weights. With the learnt weights equal to
+# s times the true ones, s is the calibrated converter's gain.
+proc calibration::common_scale {truth} {
+    variable checked_weights
+    set product 0.0
+    set square 0.0
+    for {set k 1} {$k <= $checked_weights} {incr k} {
+        foreach key [list true_w$k final_w$k] {
+            if {![dict exists $truth $key]} { fail "truth has no $key" }
+        }
+        set true [dict get $truth true_w$k]
+        set product [expr {$product + $true * [dict get $truth final_w$k]}]
+        set square [expr {$square + $true * $true}]
+    }
+    if {$square <= 0} { fail "truth has no nonzero true weight" }
+    set scale [expr {$product / $square}]
+    set worst 0.0
+    set worst_k 0
+    for {set k 1} {$k <= $checked_weights} {incr k} {
+        set error [expr {abs([dict get $truth final_w$k] - $scale * [dict get $truth true_w$k])}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_k $k
+        }
+    }
+    return [list $scale $worst $worst_k]
+}
+
+# Drift of w1 to w9 over the weights record's lines from frame first to frame last, lines
+# "frame w1 ... w12". A weight's drift is the change along its least-squares line across the
+# window, and its spread the range (max - min) of its samples, which also holds the LMS
+# jitter. Returns the largest drift and its weight, then the largest spread and its weight.
+proc calibration::drift {path first last} {
+    variable checked_weights
+    set frames {}
+    set number 0
+    foreach line [split [model_params::read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 13} { fail "$path:$number: expected 13 fields: '$line'" }
+        foreach field $line {
+            if {![string is double -strict $field]} { fail "$path:$number: cannot read '$line'" }
+        }
+        set frame [lindex $line 0]
+        if {$frame < $first || $frame > $last} continue
+        lappend frames $frame
+        for {set k 1} {$k <= $checked_weights} {incr k} {
+            lappend samples($k) [lindex $line $k]
+        }
+    }
+    set count [llength $frames]
+    if {$count < 3} { fail "$path holds $count weights lines from frame $first to $last" }
+
+    set mean_frame [expr {[tcl::mathop::+ {*}$frames] / double($count)}]
+    set frame_square 0.0
+    foreach frame $frames {
+        set frame_square [expr {$frame_square + ($frame - $mean_frame) ** 2}]
+    }
+    set span [expr {[tcl::mathfunc::max {*}$frames] - [tcl::mathfunc::min {*}$frames]}]
+    set drift 0.0
+    set drift_k 1
+    set spread 0.0
+    set spread_k 1
+    for {set k 1} {$k <= $checked_weights} {incr k} {
+        set mean [expr {[tcl::mathop::+ {*}$samples($k)] / double($count)}]
+        set product 0.0
+        foreach frame $frames value $samples($k) {
+            set product [expr {$product + ($frame - $mean_frame) * ($value - $mean)}]
+        }
+        set change [expr {abs($product / $frame_square) * $span}]
+        if {$change > $drift} {
+            set drift $change
+            set drift_k $k
+        }
+        set range [expr {[tcl::mathfunc::max {*}$samples($k)] - [tcl::mathfunc::min {*}$samples($k)]}]
+        if {$range > $spread} {
+            set spread $range
+            set spread_k $k
+        }
+    }
+    return [list $drift $drift_k $spread $spread_k]
 }
 
 # the truth with other final weights, w1 to w12 from a weights file
@@ -143,6 +231,8 @@ proc calibration::main {} {
     variable mu_shift
     variable cal_frames
     variable tolerance_lsb
+    variable drift_frames
+    variable weights_every
 
     set params [model_params::make]
     set dir [file dirname $params]
@@ -161,18 +251,30 @@ proc calibration::main {} {
     set nominal_figures [dict create]
     set single_figures [dict create]
     set misses {}
+    set scaled_errors [dict create]
+    set gains [dict create]
+    set drifts [dict create]
+    set spreads [dict create]
     foreach {name seed} $seeds {
         set record [file join $dir $name.record]
         set truth [file join $dir $name.truth]
         model_params::run_model $binary $name [concat $common \
             [list mismatch_seed=$seed noise_seed=$seed cal_frames=$cal_frames \
                  record=$record truth=$truth weights_record=[file join $dir $name.weights] \
-                 weights_every=2000]]
+                 weights_every=$weights_every]]
         set value [sndr $record $cycles]
         dict set figures $name $value
         set pairs [model_params::read_pairs $truth]
         lassign [weight_error $pairs] error k
         lassign [weight_error [with_final $pairs $nominal]] start
+        lassign [common_scale $pairs] gain scaled scaled_k
+        set target [expr {[dict get $pairs a_hat] / [dict get $pairs true_a]}]
+        lassign [drift [file join $dir $name.weights] \
+            [expr {$cal_frames - $drift_frames}] $cal_frames] change change_k spread spread_k
+        dict set scaled_errors $name $scaled
+        dict set gains $name $gain
+        dict set drifts $name $change
+        dict set spreads $name $spread
 
         set record [file join $dir $name.nominal.record]
         model_params::run_model $binary $name.nominal [concat $common \
@@ -191,17 +293,39 @@ proc calibration::main {} {
         puts [format "sndr_nominal_%s_db = %.3f" $name [dict get $nominal_figures $name]]
         puts [format "sndr_single_%s_db = %.3f" $name [dict get $single_figures $name]]
         puts [format "weight_error_%s_lsb = %.4f" $name $error]
+        puts [format "scaled_error_%s_lsb = %.4f" $name $scaled]
+        puts [format "gain_%s = %.6f" $name $gain]
+        puts [format "scale_to_target_%s_pct = %+.4f" $name [expr {100 * ($gain / $target - 1)}]]
+        puts [format "drift_%s_lsb = %.4f" $name $change]
+        puts [format "spread_%s_lsb = %.4f" $name $spread]
         puts [format "start_error_%s_lsb = %.4f" $name $start]
         if {$error > $tolerance_lsb} {
             lappend misses $name
-            puts [format "miss: seed %s did not converge, w%d is %.4f LSB from its true weight scaled to a_hat (tolerance %.2f LSB)" \
-                $name $k $error $tolerance_lsb]
+            puts [format "miss: seed %s, w%d is %.4f LSB from its true weight scaled to a_hat (tolerance %.2f LSB); after the common scale %.6f the largest error is %.4f LSB (w%d), and over the last %d frames w%d drifted by %.4f LSB" \
+                $name $k $error $tolerance_lsb $gain $scaled $scaled_k $drift_frames $change_k $change]
         }
     }
     lassign [worst $figures] worst_name worst_value
     puts "worst seed: $worst_name"
     puts [format "sndr_db = %.3f" $worst_value]
-    puts "unconverged_seeds = [llength $misses]"
+    puts "weight_misses = [llength $misses]"
+
+    # the misses against the best common scale, its spread over the seeds and the drift
+    set largest 0.0
+    dict for {name value} $scaled_errors { set largest [expr {max($largest, $value)}] }
+    puts [format "scaled_error_lsb = %.4f" $largest]
+    set largest 0.0
+    dict for {name value} $drifts { set largest [expr {max($largest, $value)}] }
+    puts [format "drift_lsb = %.4f" $largest]
+    set largest 0.0
+    dict for {name value} $spreads { set largest [expr {max($largest, $value)}] }
+    puts [format "spread_lsb = %.4f" $largest]
+    set values [dict values $gains]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    puts [format "gain_min = %.6f" $low]
+    puts [format "gain_max = %.6f" $high]
+    puts [format "gain_error_pct = %.4f" [expr {100 * max(abs($low - 1), abs($high - 1))}]]
     lassign [worst $nominal_figures] worst_name worst_value
     puts "worst seed with the nominal weights: $worst_name"
     puts [format "sndr_nominal_db = %.3f" $worst_value]

@@ -22,6 +22,12 @@ extraction net by net and ran the real-number model outside CI, and cases H1 and
 review of the plan for the second stage, by hand and with behavioural models. Where the last
 column says No, the case is also a line of signoff/pending.
 
+Cases J1 to J6 come from a review of the fourth landing, which ran CI on a clean clone, read
+the figures of README.md, the datasheet and the notes against that run, and reran the model
+outside CI. Cases K1 to K4 come from a review of the plan for the pair and the drawn core, by
+hand and with small calculations on the kit's model files. K1, K3 and K4 are built by the
+issues on the drawn DAC and on the I/Q pair.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 10 26 20 8
@@ -346,3 +352,101 @@ column says No, the case is also a line of signoff/pending.
      - comparator_noise at both temperature ends, the decision checks row and
        comparator_energy on the extraction
      - Yes
+   * - J1
+     - 9 of the 20 calibration seeds printed as misses (w1 0.10 to 0.14 LSB from the true
+       weight scaled by a_hat/a) and the model notes called it slow settling, but the learnt
+       weights had settled and differed from that target by a common scale of 0.03 to
+       0.07%.
+     - Low, a wrong explanation and a figure that cannot tell a gain difference from a
+       weight that still moves
+     - The calibration bench keeps the distance and its misses (weight_misses), and prints
+       beside each seed the least-squares common scale (the calibrated gain), the scale
+       against a_hat/a, the error after that scale, and w1 to w9's drift and spread over the
+       last 40000 frames. The model notes explain the misses by those figures, and the
+       datasheet states the calibrated gain.
+     - Calibration bench at ss_1v62_m40C (scaled_error_lsb, drift_lsb, gain_min, gain_max,
+       gain_error_pct), tests/model_benches.test
+     - Yes
+   * - J2
+     - signoff/pending's comparator_offset_margin quoted 4.16 and 4.55 mV after the compact
+       layout had brought offset sigma to at most 3.03 mV.
+     - Low, the pending list said something false
+     - The row was removed, and case G4 says what closed it.
+     - comparator_offset with 30 samples at every corner and crossing
+     - Yes
+   * - J3
+     - The best comparator redesigns (238 to 325 fJ on the schematic) had no DRC-clean layout,
+       so the product still spent 1092 fJ a decision.
+     - Most of the converter's power
+     - The redesign that holds every binding row landed with its compact layout at 693 fJ
+       extracted, and the stretch row stays open with it (case G5).
+     - comparator_energy on the extraction, the comparator benches at the crossings
+     - Yes
+   * - J4
+     - README.md and the datasheet quoted the CI run of commit 294d9a5, from before the longer
+       divider, the single mode and the compact layout, some notes described older designs as
+       current, rtl/phacal_lms.sv opened with 22 lines of operation, and pending rows ran to
+       hundreds of words.
+     - Medium, no figure could be trusted without a rerun
+     - README.md, the datasheet and the notes quote the CI run of the landing that carries
+       them and name it. Statements about older designs name the design. The LMS module opens
+       with four sentences, and the pending rows keep the figure and the reason.
+     - The clean-clone CI run of the landing, read figure by figure against README.md and
+       the datasheet
+     - Yes
+   * - J5
+     - .ci/run stood in for the model rows by counting at least 20 files named ``*.dout`` in
+       the calibration run, but the bench writes three or more a seed, so 7 seeds passed.
+     - Medium, a stand-in that could not catch what it stood in for
+     - .ci/run names the 20 seeds itself, apart from the bench, and requires each seed's
+       calibrated record and its DOUT file by name.
+     - .ci/run on a scratch copy whose calibration bench ran 7 seeds, which failed on the
+       first missing seed (design notes, section CI time)
+     - Yes
+   * - J6
+     - The converts row is the distance from a fitted line, so offset was never bounded, a
+       gain error below 5% passed, and DOUT mismatches in double conversion were printed but
+       not held.
+     - High, the whole-circuit row could pass a gross gain or offset error
+     - Project rows converter_gain (0.99 to 1.01), converter_offset (-4 to 4 LSB) and
+       converter_dout (no mismatch) at every corner, from the same fit, and
+       converter_single_gain and converter_single_offset beside converter_single_dout.
+     - The converter bench at every corner and crossing, converter_single at tt_1v80_27C
+     - Yes
+   * - K1
+     - The kit's older MIM model set gives 2.8%·um/sqrt(area) with a perimeter term, and
+       under it R8 to R10 at three sigma fall to 0.086, 0.168 and 0.037 LSB, about -0.01 LSB
+       at ff_1v98_85C, before any route coupling of a drawn DAC.
+     - High for the drawn DAC
+     - dac-check prints Rk under both model sets at the three capacitor corners and on the
+       extracted weights, and the bottom of the array is widened, when the DAC is drawn.
+     - ``make dac-check`` on the schematic and the extraction under both model sets, built by
+       the issue on the drawn core
+     - No
+   * - K2
+     - The recovery case gave decision 2 only 50 mV and decision 3 1 mV, but a code can
+       bring decision 2 about -0.26 V and then needs decision 3 right at R3 + 1 LSB, about
+       +43 mV.
+     - High for a comparator that holds its outputs between decisions
+     - benches/comparator_recovery.sp drives decision k-1 with a large residue and decision k
+       with R(k) + 1 LSB of the other sign, for k = 2 to 4 at their common modes and both
+       signs. The residue is both the one that step k-1 brings to R(k) + 1 LSB (-0.44,
+       -0.24 and -0.13 V) and the whole range still ahead of decision k-1 (-1.16, -0.64 and
+       -0.36 V). The 1 mV cases and the decision time row stay.
+     - Project row comparator_recovery at every corner, and at the six crossings of
+       ``make crossings``
+     - Yes
+   * - K3
+     - The pair is the whole circuit, but the plan ran it at typical only.
+     - A rule of the specification's check
+     - converter_iq runs at every locked corner with three DC inputs a channel, held by rows
+       at every corner.
+     - converter_iq at every corner and crossing, built by the issue on the I/Q pair
+     - No
+   * - K4
+     - Crosstalk read on decoded values moves in steps of 0.3 LSB and cannot resolve 0.5 LSB.
+     - An unreliable row
+     - Q's value is read from decisions 1 to 11 and the top-plate residue at decision 12, with
+       I stepping and at rest.
+     - The converter_iq crosstalk row at typical, built by the issue on the I/Q pair
+     - No

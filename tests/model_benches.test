@@ -126,6 +126,68 @@ test weight_error_missing {a truth without a_hat fails} -body {
     calibration::weight_error [dict remove [truth 1.0 {}] a_hat]
 } -returnCodes error -match glob -result {*no a_hat*}
 
+test common_scale_exact {weights that are a common scale of the true ones leave no error} -body {
+    lassign [calibration::common_scale [truth 1.0007 {}]] scale error
+    list [format %.6f $scale] [format %.6f $error]
+} -result {1.000700 0.000000}
+
+test common_scale_one_weight_off {one weight off moves the scale a little and stays the worst} -body {
+    lassign [calibration::common_scale [truth 1.0 {4 0.2}]] scale error k
+    list [expr {$scale > 1.0 && $scale < 1.001}] [expr {$error > 0.19 && $error < 0.2}] $k
+} -result {1 1 4}
+
+test common_scale_unlearnt_left_out {w10 to w12 take no part in the scale} -body {
+    lassign [calibration::common_scale [truth 1.0 {10 0.5 11 0.5 12 0.5}]] scale error
+    list [format %.6f $scale] [format %.6f $error]
+} -result {1.000000 0.000000}
+
+test common_scale_missing {a truth without a learnt weight fails} -body {
+    calibration::common_scale [dict remove [truth 1.0 {}] final_w3]
+} -returnCodes error -match glob -result {*no final_w3*}
+
+proc weights_lines {rows} {
+    set lines {}
+    foreach row $rows {
+        lassign $row frame w1 w5
+        lappend lines "$frame $w1 122.0 67.0 37.5 $w5 11.5 6.7 3.8 1.9 1.05 0.6 0.3"
+    }
+    return "[join $lines \n]\n"
+}
+
+test drift_window {only the lines inside the window count; a trend is drift, jitter only spread} -setup {
+    set dir [makeDirectory drift]
+    set path [write_file $dir w.txt [weights_lines {
+        {150000 219.0 21.0} {160000 219.30 21.10} {180000 219.35 21.16} {200000 219.40 21.10} {202000 230.0 21.0}
+    }]]
+} -body {
+    lassign [calibration::drift $path 160000 200000] drift drift_k spread spread_k
+    list [format %.3f $drift] $drift_k [format %.3f $spread] $spread_k
+} -cleanup {removeDirectory drift} -result {0.100 1 0.100 1}
+
+test drift_jitter {a weight that jitters about a level has spread and no drift} -setup {
+    set dir [makeDirectory drift_jitter]
+    set path [write_file $dir w.txt [weights_lines {
+        {160000 219.30 21.10} {180000 219.30 21.16} {200000 219.30 21.10}
+    }]]
+} -body {
+    lassign [calibration::drift $path 160000 200000] drift drift_k spread spread_k
+    list [format %.3f $drift] [format %.3f $spread] $spread_k
+} -cleanup {removeDirectory drift_jitter} -result {0.000 0.060 5}
+
+test drift_too_few_lines {a window with two lines fails} -setup {
+    set dir [makeDirectory drift_short]
+    set path [write_file $dir w.txt [weights_lines {{150000 219.0 21.0} {160000 219.3 21.1} {200000 219.3 21.1}}]]
+} -body {
+    calibration::drift $path 160000 200000
+} -cleanup {removeDirectory drift_short} -returnCodes error -match glob -result {*holds 2 weights lines*}
+
+test drift_garbled {a line with a field that is not a number fails} -setup {
+    set dir [makeDirectory drift_bad]
+    set path [write_file $dir w.txt "160000 219.3 x 67.0 37.5 21.1 11.5 6.7 3.8 1.9 1.05 0.6 0.3\n"]
+} -body {
+    calibration::drift $path 160000 200000
+} -cleanup {removeDirectory drift_bad} -returnCodes error -match glob -result {*cannot read*}
+
 test offset_weights_known {offsets go onto w1 and up, and the rest stay} -body {
     set weights [dict create w1 100.0 w2 50.0 w3 25.0 a 12.0]
     calibration::offset_weights $weights {2.0 -1.5}

@@ -139,15 +139,39 @@ nominal weights, calibrates for 200000 frames with cal_en high at the design's d
 2^-7, and then records 4096 frames with the weights frozen. sndr_db is the worst seed's SNDR
 from benches/spectrum.py, and every seed's SNDR is printed too.
 
-A seed counts as converged when each of w1 to w9, the weights that the LMS engine learns, lies
-within 0.1 LSB of the seed's true weight scaled by a_hat/a. The engine holds a_hat at its
-nominal value, so the weights settle at the true weights times a_hat/a. w10 to w12 stay at
-their nominal values in the engine and are not judged. A seed that misses is printed as a miss
-and counted in unconverged_seeds, which no row gates. The bench also prints each seed's
-start_error, the same distance for the nominal weights: a seed whose start error is already
-inside 0.1 LSB cannot show a calibration that never moved, because the capacitor mismatch of
-2 um units is that small (finding S1). logic_bench, which preloads single weights several
-percent wrong, is the check that the engine learns.
+Each of w1 to w9, the weights that the LMS engine learns, is compared with the seed's true
+weight scaled by a_hat/a. The engine holds a_hat at its nominal value, so in the mean the
+weights should settle at the true weights times a_hat/a. A seed whose largest distance
+(weight_error_SEED_lsb) exceeds 0.1 LSB is printed as a miss and counted in weight_misses,
+which no row gates. w10 to w12 stay at their nominal values in the engine and are not judged.
+
+A miss there does not mean that the weights have not settled. Beside that distance the bench
+prints three figures for each seed, so that a gain difference can be told from a weight that
+is still moving:
+
+| Figure | What it is |
+|---|---|
+| gain_SEED | Least-squares common scale s of w1 to w9 on the true weights, which is the calibrated converter's gain (DOUT per LSB of input) |
+| scale_to_target_SEED_pct | s against a_hat/a, in percent |
+| scaled_error_SEED_lsb | Largest distance of w1 to w9 from s times the true weights |
+| drift_SEED_lsb | Largest change of w1 to w9 along a least-squares line over the last 40000 calibration frames, from the weights that the run records every 2000 frames |
+| spread_SEED_lsb | Largest range (max - min) of those samples, which also holds the LMS jitter |
+
+The worst of each over the seeds is printed as scaled_error_lsb, drift_lsb and spread_lsb,
+and the gains' range as gain_min, gain_max and gain_error_pct (the largest |s - 1|). The
+misses come from the scale. The learnt weights land a few hundredths of a percent below
+a_hat/a times the true weights, and on w1 (219 LSB) that alone is 0.1 to 0.16 LSB, while
+after the best common scale every seed is within about 0.03 LSB and the weights drift by a
+few hundredths of an LSB over the last 40000 frames. A common scale is a gain error of the
+converter, which SNDR cannot see, and the datasheet states the resulting gain. The design
+review (Review of the fourth landing, case J1) found the scale moved by the comparator noise
+and the top plate's nonlinearity, in runs with the noise halved or off and with another Cp,
+while the error after the common scale stayed within 0.033 LSB. Those runs were not repeated
+here. The bench also prints each seed's start_error, the same distance for the
+nominal weights: a seed whose start error is already inside 0.1 LSB cannot show a
+calibration that never moved, because the capacitor mismatch of 2 um units is that small
+(finding S1). logic_bench, which preloads single weights several percent wrong, is the check
+that the engine learns.
 
 Each seed then runs twice more on the same sine, with its own capacitors and noise seed and
 no calibration. The first keeps the nominal weights of reset, which gives sndr_nominal_SEED_db
