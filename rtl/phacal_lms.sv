@@ -1,25 +1,10 @@
 // Phacal LMS weight engine
 //
-// The engine holds the twelve decision weights and decodes both conversions as the decisions
-// arrive, with one add or subtract a decision. At the end of cycle 29 it registers the step
-// 2 mu e (e = dB - dA - 2 a_hat), the guard's verdict and DOUT, and at the end of cycle 30
-// every learnt weight whose two decisions differed moves by that step at once. a_hat is a
-// constant because it anchors the scale of the weights.
-//
-// Only w1 to w9 learn. The LMS estimate of w10 to w12 is pulled off by the quantization
-// error, which is correlated with those decisions, and their own mismatch is below 0.01 LSB,
-// so they stay at their nominal values.
-//
-// Steps larger than 2^-5 are taken as 2^-5, because near zero about nine learnt decisions
-// differ and the loop gain exceeds 2 at 2^-3. Whether a frame may learn, and whether it
-// converts once, comes from the sequencer's frame mode, which is fixed from cycle 0 to 31.
-//
-// In a single-mode frame dB is loaded with dA + 2 a_hat as conversion A runs, so the DOUT
-// path below gives round(dA + a_hat) with no adder of its own, and e comes out 0.
-//
-// Weights, sums and e are in LSB with 16 fraction bits. The step is rounded to the nearest
-// fraction bit with halves up, and a weight saturates at the ends of its 26-bit range. DOUT
-// is (dA + dB)/2 rounded to the nearest LSB with halves up, then saturated to -512..511.
+// The engine decodes both conversions of a frame as the decisions arrive, with one add or
+// subtract a decision, and learns the weights from e = dB - dA - 2 a_hat. At the end of
+// cycle 29 it registers DOUT, the guard's verdict and the step 2 mu e, and at the end of
+// cycle 30 every learnt weight (w1 to w9) whose two decisions differed moves by that step.
+// a_hat and w10 to w12 stay at their nominal values.
 module phacal_lms (
   input  logic               clk,
   input  logic               rst_n,
