@@ -128,7 +128,7 @@ issues on the drawn DAC and on the I/Q pair.
      - Gate-source, gate-drain and drain-source within 1.98 V. Gate to bulk may reach
        VIN + VDDA while the channel is inverted, and is printed apart. Clock edges overshot
        the 1.98 V supply at ff_1v98_85C (2.011 V), so the switch's clock stages run on
-       rails inset by about 50 mV (doc/sampler.md).
+       rails inset by 4% of VDDA, 72 mV at 1.8 V (sampler notes).
      - Bench sampler prints the largest voltage of each terminal pair over every device,
        held to 1.98 V by the project rows switch_gate_source, switch_gate_drain and
        switch_drain_source

@@ -1,15 +1,11 @@
 // Phacal conversion sequencer
 //
-// One frame is 32 cycles of CLK: three of tracking, a hold cycle, twelve decisions of
-// conversion A, a restore cycle, twelve decisions of conversion B and three update cycles.
-// Frame state moves on the rising edge. Decisions are taken from the comparator's SR latch
-// on the falling edge, and the matching capacitor is switched on that same edge, so the DAC
-// settles while CLK is low and the comparator clock (CLK gated by cmp_en) only ever sees
-// an enable that changed while CLK was low. The preamplifier tail runs only in the low
-// half of each cycle that ends in a decision. Each decision is also handed to the LMS engine
-// with its conversion and step, held from its falling edge to the next one. CAL_EN and SINGLE
-// are registered at the end of cycle 31, and that mode holds for the whole next frame. In a
-// single-mode frame conversion B is skipped, and the injection capacitors stay as in A.
+// Runs the 32-cycle frame (track, hold, conversion A, restore, conversion B, update) on the
+// rising edge of CLK, and takes each decision from the comparator on the falling edge, where
+// it also switches the matching capacitor, so the DAC settles and the comparator enable
+// changes while CLK is low. The preamplifier tail runs only in the low half of a cycle that
+// ends in a decision. CAL_EN and SINGLE are registered at the end of cycle 31 and hold for
+// the next frame, in which single mode skips conversion B.
 module phacal_sequencer (
   input  logic        clk,
   input  logic        rst_n,

@@ -173,19 +173,19 @@ supply with low resistors and capacitors (ss_1v98_m40C_low), fast and hot at low
 high ones (ff_1v62_85C_high), slow and hot at low supply with low ones (ss_1v62_85C_low), fast
 and cold at high supply with high ones (ff_1v98_m40C_high), and the two skewed processes with
 nominal passives (sf_1v62_m40C and fs_1v98_85C). `make crossings` runs comparator_offset with
-30 mismatch samples, comparator_noise, comparator_delay, dac_range, the sampler and the
-converter at each of them, two corners at a time, and every signoff command writes to its own
-folder under build/crossings/. The corners are defined in benches/crossings.toml, which
-includes signoff/phacal.toml and so nests a second include, so CI, which runs every
-configuration in signoff/, never runs them. benches/crossings_table.tcl then gathers the rows
-of every log into build/crossings/table.md, and fails on a log that is missing or unreadable.
+30 mismatch samples, comparator_noise, comparator_delay, comparator_recovery, dac_range, the
+sampler and the converter at each of them, two corners at a time, and every signoff command
+writes to its own folder under build/crossings/. The corners are defined in
+benches/crossings.toml, which includes signoff/phacal.toml and so nests a second include, so
+CI, which runs every configuration in signoff/, never runs them. benches/crossings_table.tcl
+then gathers the rows of every log into build/crossings/table.md, and fails on a log that is
+missing or unreadable.
 
 The run below is `make -j6 crossing-runs` followed by benches/crossings_table.tcl, the two
-steps of `make crossings` with all six corners at once, on commit d82c95f (2026-12-22, the
-redesigned comparator from its extracted layout, the other blocks schematic, 8 min 33 s of
-wall time on 8 cores). A row held at both ends of the temperature range gives the worse of
--40 and 85 C and names it. The row comparator_decision_checks came after this run, and its
-figure, d12_check_failures in the same logs, is 0 at every crossing.
+steps of `make crossings` with all six corners at once, on commit 655efa8 (2026-12-22, the
+comparator from its extracted layout, the other blocks schematic, 9 min 37 s of wall time on
+8 cores). A row held at both ends of the temperature range gives the worse of -40 and 85 C
+and names it.
 
 | Row | Limit | ss_1v98_m40C_low | ff_1v62_85C_high | ss_1v62_85C_low | ff_1v98_m40C_high | sf_1v62_m40C | fs_1v98_85C |
 |---|---|---|---|---|---|---|---|
@@ -202,24 +202,22 @@ figure, d12_check_failures in the same logs, is 0 at every crossing.
 | switch_gate_drain | at most 1.98 V | 1.9461 (-40 C) | 1.7497 (-40 C) | 1.7958 (-40 C) | 1.9286 (-40 C) | 1.6954 (-40 C) | 1.9416 (-40 C) |
 | switch_drain_source | at most 1.98 V | 1.9452 (-40 C) | 1.8199 (-40 C) | 1.9191 (-40 C) | 1.9339 (-40 C) | 1.8326 (-40 C) | 1.9462 (-40 C) |
 | converter_overrange | at most 0 frames | 0 | 0 | 0 | 0 | 0 | 0 |
+| converter_gain | at least 0.99, at most 1.01 | 1.00139 | 0.99746 | 1.00227 | 0.99655 | 0.99923 | 0.99923 |
+| converter_offset | at least -4, at most 4 LSB | 0.007 | 0.085 | -0.013 | 0.039 | -0.159 | -0.159 |
+| converter_dout | at most 0 frames | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_decision_checks | at most 0 failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_recovery | at most 0 failures | 0 | 0 | 0 | 0 | 0 | 0 |
 | comparator_noise_temperature_ends | at most 0.4 mV rms | 0.268872 (85 C) | 0.29373 (85 C) | 0.267072 (85 C) | 0.294697 (85 C) | 0.281279 (85 C) | 0.281052 (85 C) |
 | comparator_offset_sigma | at most 5 mV | 2.628018 | 2.934362 | 3.792134 | 2.680346 | 2.865965 | 3.669113 |
 
-Every row except the energy stretch row holds at every crossing. The largest switch voltage
-is 1.9462 V (drain-source at fs_1v98_85C), the longest DAC settling is 10.6 ns
-(ff_1v62_85C_high) against 31.25 ns, and the largest offset sigma is 3.79 mV at
-ss_1v62_85C_low, where the input pair has the least headroom at decision 12. The power and
-energy rows bind at typical only, so their figures here are for reference.
-
-The previous comparator (commit 369dc84, IBIAS 1 uA and a 12/0.5 latch pair) read offset sigma
-of up to 4.55 mV at fs_1v98_85C at the same crossings, and 1073 to 1882 fJ a decision.
-
-An earlier run of the same target on the switch and DAC repairs alone (commit 85bdfa3, with the
-comparator's 0.42/7 loads and schematic wire estimates) missed two comparator rows at
-ss_1v62_85C_low: noise at 0.443 mV rms and offset sigma at 6.59 mV, nearly all of it at
-decision 12's common mode. Both sit at the 0 V end of the common-mode range, where the input
-pair was in triode (finding F1). Both were met with the 0.6/7 loads that followed, as they are
-with the present 0.5/8 loads.
+Every row except the energy stretch row holds at every crossing, the recovery case of review
+case K2 included. The converter's gain stays within 0.9966 to 1.0023 and its offset within
+0.16 LSB. The largest switch voltage is 1.9462 V (drain-source at fs_1v98_85C), the longest
+DAC settling is 10.6 ns (ff_1v62_85C_high) against 31.25 ns, and the largest offset sigma is
+3.79 mV at ss_1v62_85C_low, where the input pair has the least headroom at decision 12. The
+power and energy rows bind at typical only, so their figures here are for reference. The two
+skewed corners give the same codes for every DC input, so their converter figures agree to
+the last digit.
 
 ## Failures met on the way
 
