@@ -20,7 +20,7 @@ and gives DOUT. doc/datasheet.md describes its use, pins and results.
 ## Results
 
 All figures come from one CI run (`.ci/run`, CI=true, empty HOME) on a clean clone of commit
-c4e1708 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
+CIRUN (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
 signoff/phacal.toml. Both read SIGNOFF PASS: every binding row below was met, the four planted
 faults were caught, and the comparator is DRC and LVS clean (934 um2). The comparator
 (preamplifier, StrongARM latch, SR latch and clock gate) is drawn in layout/comparator.tcl, and
@@ -29,7 +29,7 @@ DACs are still schematics with junction areas and estimated wire loads, so the s
 and converter figures come from those schematics with the extracted comparator in place. The
 calibrated SNDR comes from the real-number model with parameters from those circuits' block
 runs at the same corner. signoff's own table labels the comparator's and the model's rows
-"met on the schematic"; both labels are tool rows of signoff/pending, and .ci/run checks that
+"met on the schematic". Both labels are tool rows of signoff/pending, and .ci/run checks that
 the extraction and the model were what ran.
 
 | Row | Limit | Source | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
@@ -39,6 +39,9 @@ the extraction and the model were what ran.
 | Same, from w1 to w9 set up to 2 LSB wrong (own row, dB) | at least 56 | model | | 60.17 | |
 | Model against transistors, six DC inputs (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.60 |
 | Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.235 | 0.267 | 0.243 |
+| Converter gain, same six inputs and fit (own row) | 0.99 to 1.01 | schematic, extracted comparator | 0.9987 | 0.9975 | 1.0014 |
+| Converter offset, same fit (own row, LSB) | -4 to 4 | schematic, extracted comparator | -0.006 | 0.085 | 0.007 |
+| Frames whose DOUT differs from the decoded codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | Over-range frames without the end codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | Analog supply plus reference power, 250 kS/s, double conversion (uW) | at most 15 | schematic, extracted comparator | 6.80 | | |
 | Same, single-conversion mode (reported) | none | schematic, extracted comparator | 4.05 | | |
@@ -47,7 +50,8 @@ the extraction and the model were what ran.
 | Same, worse of -40 and 85 C (own row) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
 | Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
 | Same, in signoff/comparator.toml (ns) | at most 15 | extracted | 2.07 | 6.61 | 1.41 |
-| Comparator decision checks, 50 mV and recovery (own row) | 0 | extracted | 0 | 0 | 0 |
+| Comparator decision checks, 50 mV and recovery at 1 mV (own row) | 0 | extracted | 0 | 0 | 0 |
+| Comparator recovery, decision k at R(k) + 1 LSB after a large residue, k = 2 to 4 (own row) | 0 | extracted | 0 | 0 | 0 |
 | Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 106.0 | 101.5 | 99.4 |
 | S - a with the comparator on the top plates (own row, V) | at least 1.10 | schematic, extracted comparator | 1.128 | 1.130 | 1.127 |
 | DAC settling to 0.25 LSB after step 1 and the restore (own row, ns) | at most 31.25 | schematic, extracted comparator | 8.71 | 12.05 | 12.98 |
@@ -63,20 +67,22 @@ the extraction and the model were what ran.
 | Route violations | 0 | routed sky130hd netlist | 0 |
 | Logic power on a simulated workload (uW, reported) | none | routed netlist, OpenSTA | 300.5 |
 
-The comparator was redesigned for energy in this landing: IBIAS is 0.25 uA in place of 1 uA,
-the tail mirror is nine fingers of the bias diode's own size, and the latch devices are near
-their minimum, so a decision costs 693 fJ in place of 1092 fJ and the converter draws 6.80 uW in
-place of 9.48 uW (CI run of commit 8abb68f; doc/comparator.md, section Energy). The calibration bench printed every seed
-between 60.06 and 60.25 dB, and 60.02 to 60.16 dB with the nominal weights frozen; 14 seeds print
-as misses of its own convergence check (w1 more than 0.1 LSB from its true weight scaled by
-a_hat/a), and none of them is below 60.06 dB. With exact weights and no noise the model gave
-60.24 dB against 60.22 dB from the spectrum module's prediction. The converter bench's DOUT
-matched the raw codes decoded in its post script in every frame at every corner. CI took
-17 min 8 s of wall time on 8 cores, 37 s of it for the build and the unit tests.
+In single-conversion mode at tt_1v80_27C the converter reads 0.256 LSB of error, a gain of
+0.9986 and an offset of 0.009 LSB, and DOUT matched its codes in every frame (own rows). The
+calibration bench printed every seed between 60.06 and 60.25 dB, and 60.02 to 60.16 dB with the
+nominal weights frozen. With exact weights and no noise the model gave 60.24 dB against
+60.22 dB from the spectrum module's prediction. The learnt weights of every seed are a common
+scale of 1.0014 to 1.0031 times its true weights, so the calibrated converter's gain error is
+at most 0.31%, and after that scale every learnt weight is within 0.030 LSB of the true one.
+14 seeds print as misses of the bench's own check against the true weights scaled by a_hat/a,
+because the learnt scale sits 0.001 to 0.070% below that target, which is 0.10 to 0.16 LSB on
+w1 (doc/model.md, section Calibration bench). CI took CITIME of wall time on 8 cores,
+CIBUILD of it for the build and the unit tests.
 
-The comparator benches, the DAC range, the sampler and the converter were also run once,
-outside CI, at six crossings of the specification's ranges (`make crossings` on commit d82c95f,
-doc/design_notes.md, section Crossings): every row held except the energy stretch row.
+The comparator benches (the recovery case among them), the DAC range, the sampler and the
+converter were also run once, outside CI, at six crossings of the specification's ranges
+(`make crossings` on commit 655efa8, doc/design_notes.md, section Crossings): every row held
+except the energy stretch row.
 
 ## Use
 

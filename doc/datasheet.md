@@ -26,6 +26,15 @@ usable input is +/-(S - a), about +/-1.13 V differential at typical (a -1 dBFS s
 1.069 V peak); beyond it one of the two conversions clips, and at the DACs' range S (about
 1.156 V) both do.
 
+The gain is set by VREF and by the injection capacitor, whose nominal charge a_hat anchors the
+scale of the learnt weights. With the nominal weights the converter on transistors reads a
+gain of 0.9975 to 1.0014 and an offset within 0.09 LSB over the three corners. After
+calibration the learnt weights sit at a common scale of 1.0014 to 1.0031 times the true steps
+(20 mismatch seeds, model at the slow corner's parameters), so the calibrated converter has a
+gain error of at most 0.31%, most of it the difference between the injected charge a and
+its nominal value a_hat, since the learnt weights settle near the true ones times a_hat/a. A host that
+needs an absolute gain trims it once against a known input.
+
 Calibration runs while CAL_EN is high. The weights start from their nominal values after reset
 and move only in frames that tell something about them: no update is made in a frame whose
 conversions end near either end of the range or whose first three decisions are all equal, so
@@ -131,15 +140,17 @@ own table, which is wrong for both and is listed in signoff/pending as a tool ro
 | Calibrated SNDR, -1 dBFS near fs/7, worst of 20 mismatch seeds (dB) | at least 56, stretch 59 | model | | 60.06 | |
 | Model against transistors, six DC inputs, both conversions, same weights (LSB) | within 1 | model and schematic | 0.60 | 0.60 | 0.60 |
 | Converter error, six DC inputs, both conversions, nominal weights (LSB) | at most 2 | schematic, extracted comparator | 0.23 | 0.27 | 0.24 |
-| Converter gain, fitted over the six inputs | | schematic, extracted comparator | 0.9987 | 0.9975 | 1.0014 |
-| Converter offset, same fit (LSB) | | schematic, extracted comparator | -0.01 | 0.09 | 0.01 |
+| Converter gain, fitted over the six inputs | 0.99 to 1.01 | schematic, extracted comparator | 0.9987 | 0.9975 | 1.0014 |
+| Converter offset, same fit (LSB) | -4 to 4 | schematic, extracted comparator | -0.006 | 0.085 | 0.007 |
 | Over-range frames at +/-1.25 V without the end codes | 0 | schematic, extracted comparator | 0 | 0 | 0 |
-| DOUT against the raw codes decoded in the bench, frames that differ | | schematic, extracted comparator | 0 | 0 | 0 |
+| DOUT against the raw codes decoded in the bench, frames that differ | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | Analog supply plus reference power, 250 kS/s (uW) | at most 15 | schematic, extracted comparator | 6.80 | 6.11 | 8.08 |
 | Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
 | Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
 | Same, worse of -40 and 85 C (mV rms) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
 | Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
+| Wrong decisions at 50 mV and 1 mV after 50 mV, no valid level at 1 mV | 0 | extracted | 0 | 0 | 0 |
+| Wrong decisions k = 2 to 4 at R(k) + 1 LSB after a large residue of the other sign | 0 | extracted | 0 | 0 | 0 |
 | Comparator energy a decision (fJ) | stretch, at most 300 at typical | extracted | 693 (missed) | 536 | 908 |
 | Sampled-value SFDR, 0 dBFS near Nyquist (dBc) | at least 66 | schematic | 106.0 | 101.5 | 99.4 |
 | S - a with the comparator on the top plates (V) | at least 1.10 | schematic, extracted comparator | 1.128 | 1.130 | 1.127 |
@@ -163,10 +174,11 @@ read 2.07, 6.61 and 1.41 ns of decision time on its extraction, DRC and LVS clea
 The calibration bench printed every seed between 60.06 and 60.25 dB. With exact weights and no
 noise the same model gave 60.24 dB, and the spectrum module predicted 60.22 dB for that weight
 set, both conversions and the rounding of DOUT, so the converter after calibration is held by
-its own quantization. The bench's own convergence check (every learnt weight within 0.1 LSB
-of the seed's true weight scaled by a_hat/a) printed 14 of the 20 seeds as misses, each with
-w1 0.10 to 0.15 LSB away, while their SNDR is at least 60.06 dB. Those misses are printed and
-gate nothing.
+its own quantization. The learnt weights of each seed are a common scale of its true weights
+to within 0.030 LSB, and drift by at most 0.045 LSB over the last 40000 frames. The scale is
+1.0014 to 1.0031, the calibrated gain above. The bench's own check against the true weights
+scaled by a_hat/a prints 14 of the 20 seeds as misses (w1 0.10 to 0.16 LSB away), because the
+learnt scale sits up to 0.07% below a_hat/a. Those misses are printed and gate nothing.
 
 ### Single-conversion mode and the calibration's worth
 
@@ -179,6 +191,7 @@ calibration bench at the slow corner's block parameters.
 |---|---|---|---|
 | Analog supply plus reference power in single mode, 250 kS/s, tt_1v80_27C (uW) | reported, not bound | schematic, extracted comparator | 4.05 (6.80 with double conversion) |
 | Converter error in single mode, six DC inputs, conversion A, nominal weights, tt_1v80_27C (LSB) | at most 2 | schematic, extracted comparator | 0.26 |
+| Converter gain and offset in single mode, tt_1v80_27C | 0.99 to 1.01, -4 to 4 LSB | schematic, extracted comparator | 0.9986 and 0.009 LSB |
 | Over-range frames without the end codes in single mode, and DOUT against the codes | 0 | schematic, extracted comparator | 0 and 0 |
 | SNDR in single mode, weights learnt in double conversion, worst of 20 seeds (dB) | at least 56 | model | 59.49 |
 | SNDR with the nominal weights frozen, worst of 20 seeds (dB) | | model | 60.02 |
@@ -241,7 +254,7 @@ nominal extraction.
 
 The largest switch voltages are kicks a few tens of ps wide. At the crossings with the least
 margin (ss at 1.98 V and -40 C with low resistors and capacitors, and fs at 1.98 V and 85 C,
-outside CI) the bench read 1.9461 and 1.9462 V (`make crossings`, commit d82c95f). An earlier
+outside CI) the bench read 1.9461 and 1.9462 V (`make crossings`, commit 655efa8). An earlier
 sampler run at a 0.01 ns step read 7 mV more than the bench's own step, and the peak had not
 settled with the step (doc/sampler.md, section Voltage rating).
 

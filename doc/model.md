@@ -208,105 +208,79 @@ Each difference is printed as difference_a_i_lsb and difference_b_i_lsb.
 
 ## Results
 
-The figures below come from model runs on the schematic switches and DACs with the extracted
-comparator, through `signoff sim`, at the commits named.
+The figures below come from the CI run on a clean clone of commit CIRUN, whose calibration
+bench ran on the schematic switches and DACs and the extracted comparator at ss_1v62_m40C
+(`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` gives the same figures).
 
 ### Calibrated SNDR
 
-`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` on commit 8be3a5c gave a
-worst seed of 60.20 dB (lichen) against the specification's 56 dB. The CI run on a clean clone
-of commit 294d9a5 gave the same worst seed, the same miss and the same block parameters, and
-the table below is that CI run's (the run of 8be3a5c was within 0.02 dB for every seed).
-The weights started 1.10 to 1.44 LSB from the seeds' true weights scaled by a_hat/a, mostly because the measured
-injection is 0.56% below VREF Ca/Ctot at that corner (injection_gain 0.9944). Nineteen seeds
-ended within 0.1 LSB. Seed ember is printed as a miss: its w1 ended 0.112 LSB from the target,
-since w1 settles slowest and its residue after 200000 frames runs up to about 0.1 LSB, while
-its SNDR was 60.27 dB.
+The worst seed gave 60.06 dB (marble, with garnet within 0.01 dB) against the specification's
+56 dB and the 59 dB stretch row. The block runs of that corner gave cp_ff = 61.4 fF,
+cp_slope_ff_per_v = -10.8, an injection gain of 0.9957 against VREF Ca/Ctot, and a sampler
+gain of 0.99929 after the conversion runs' correction of -6.7e-4. The weights started 0.82 to
+1.16 LSB from the seeds' true weights scaled by a_hat/a, mostly because of that injection
+gain.
 
-| Seed | SNDR (dB) | Weight error (LSB) | Start error (LSB) |
-|---|---|---|---|
-| amber | 60.30 | 0.025 | 1.22 |
-| basalt | 60.41 | 0.037 | 1.23 |
-| cedar | 60.29 | 0.032 | 1.32 |
-| dune | 60.26 | 0.031 | 1.19 |
-| ember | 60.27 | 0.112 | 1.29 |
-| fjord | 60.34 | 0.071 | 1.23 |
-| garnet | 60.44 | 0.036 | 1.36 |
-| heath | 60.33 | 0.031 | 1.44 |
-| indigo | 60.30 | 0.046 | 1.35 |
-| juniper | 60.24 | 0.042 | 1.13 |
-| kestrel | 60.27 | 0.022 | 1.21 |
-| lichen | 60.20 | 0.055 | 1.26 |
-| marble | 60.28 | 0.050 | 1.10 |
-| nettle | 60.27 | 0.055 | 1.24 |
-| onyx | 60.39 | 0.047 | 1.38 |
-| pumice | 60.36 | 0.048 | 1.27 |
-| quartz | 60.27 | 0.041 | 1.16 |
-| rowan | 60.45 | 0.046 | 1.35 |
-| slate | 60.30 | 0.031 | 1.21 |
-| tamarack | 60.30 | 0.034 | 1.39 |
+| Seed | Calibrated (dB) | Nominal weights (dB) | Single mode (dB) | Error at a_hat/a (LSB) | Scale against a_hat/a (%) | Error after the scale (LSB) | Drift (LSB) | Start error (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| amber | 60.17 | 60.06 | 59.62 | 0.097 | -0.036 | 0.026 | 0.023 | 0.93 |
+| basalt | 60.19 | 60.02 | 59.70 | 0.102 (miss) | -0.040 | 0.027 | 0.019 | 0.94 |
+| cedar | 60.25 | 60.11 | 59.70 | 0.098 | -0.044 | 0.017 | 0.029 | 1.03 |
+| dune | 60.20 | 60.04 | 59.48 | 0.151 (miss) | -0.067 | 0.029 | 0.045 | 0.90 |
+| ember | 60.19 | 60.11 | 59.51 | 0.100 (miss) | -0.042 | 0.022 | 0.023 | 1.00 |
+| fjord | 60.23 | 60.13 | 59.69 | 0.126 (miss) | -0.055 | 0.013 | 0.041 | 0.95 |
+| garnet | 60.06 | 60.10 | 59.59 | 0.162 (miss) | -0.070 | 0.030 | 0.021 | 1.07 |
+| heath | 60.23 | 60.16 | 59.58 | 0.068 | -0.027 | 0.028 | 0.034 | 1.16 |
+| indigo | 60.19 | 60.12 | 59.63 | 0.013 | -0.001 | 0.014 | 0.032 | 1.06 |
+| juniper | 60.15 | 60.08 | 59.72 | 0.139 (miss) | -0.061 | 0.015 | 0.037 | 0.85 |
+| kestrel | 60.14 | 60.10 | 59.62 | 0.062 | -0.025 | 0.022 | 0.015 | 0.93 |
+| lichen | 60.23 | 60.08 | 59.62 | 0.141 (miss) | -0.065 | 0.017 | 0.045 | 0.97 |
+| marble | 60.06 | 60.05 | 59.61 | 0.111 (miss) | -0.047 | 0.021 | 0.040 | 0.82 |
+| nettle | 60.17 | 60.06 | 59.65 | 0.130 (miss) | -0.057 | 0.030 | 0.026 | 0.96 |
+| onyx | 60.19 | 60.11 | 59.51 | 0.164 (miss) | -0.070 | 0.020 | 0.031 | 1.09 |
+| pumice | 60.19 | 60.11 | 59.68 | 0.051 | -0.020 | 0.017 | 0.025 | 0.98 |
+| quartz | 60.15 | 60.05 | 59.66 | 0.118 (miss) | -0.051 | 0.023 | 0.035 | 0.88 |
+| rowan | 60.13 | 60.08 | 59.49 | 0.110 (miss) | -0.041 | 0.029 | 0.029 | 1.06 |
+| slate | 60.18 | 60.04 | 59.55 | 0.117 (miss) | -0.050 | 0.029 | 0.022 | 0.92 |
+| tamarack | 60.23 | 60.10 | 59.61 | 0.145 (miss) | -0.062 | 0.023 | 0.027 | 1.11 |
 
-With exact weights and no noise (seed amber's capacitors) the model gave 60.29 dB, and the
-spectrum module predicted 60.25 dB for the same weights, the two conversions and the rounding
-of DOUT (finding R5). The calibrated seeds lie between 0.09 dB below and 0.16 dB above the
+14 seeds print as misses of the 0.1 LSB check, all on w1, 0.10 to 0.16 LSB from the target.
+None of them is a weight still moving. After the best common scale every seed's w1 to w9 are
+within 0.030 LSB of the true weights, and along a fitted line no weight moved more than
+0.045 LSB over the last 40000 frames (the samples' range, jitter included, is at most
+0.091 LSB). The misses are the scale, which lands 0.001 to 0.070% below a_hat/a and on w1 is
+worth up to 0.16 LSB. The learnt scale against the true weights is 1.0014 to 1.0031, the
+calibrated converter's gain, which the datasheet states.
+
+With exact weights and no noise (seed amber's capacitors) the model gave 60.24 dB, and the
+spectrum module predicted 60.22 dB for the same weights, the two conversions and the rounding
+of DOUT (finding R5). The calibrated seeds lie between 0.18 dB below and 0.01 dB above the
 exact-weight figure, since each seed has its own noise and capacitors, so the converter is
-held by the quantization of DOUT and both conversions, not by the weights or the noise. The
-block runs of that corner gave cp_ff = 65.9 fF, cp_slope_ff_per_v = -14.5, a sampler gain of
-0.99919 after the conversion runs' correction of -7.5e-4, and a comparator noise estimate of
-0.195 to 0.399 mV rms over the common modes (0.399 mV at decision 1).
+held by the quantization of DOUT and both conversions, not by the weights or the noise.
 
 ### What the calibration is worth (finding G1)
 
-`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C -j 2` on commit 400fc97
-gave the figures below, from the same block parameters as above (cp_ff = 65.9 fF, injection
-gain 0.9944). The calibrated figures repeat the table above to 0.02 dB. The whole bench took
-2 min 56 s of wall time on one core.
-
 | Figure | Worst (dB) | Seed |
 |---|---|---|
-| Nominal weights frozen, sndr_nominal_db | 60.17 | lichen |
-| Calibrated from nominal, sndr_db | 60.20 | lichen |
-| Single-conversion mode with the learnt weights, sndr_single_db | 59.48 | indigo |
-| Wrong start before calibration, sndr_wrong_start_before_db | 42.90 | amber |
-| Wrong start after calibration, sndr_wrong_start_db | 60.20 | lichen |
+| Nominal weights frozen, sndr_nominal_db | 60.02 | basalt |
+| Calibrated from nominal, sndr_db | 60.06 | marble |
+| Single-conversion mode with the learnt weights, sndr_single_db | 59.49 | dune |
+| Wrong start before calibration, sndr_wrong_start_before_db | 42.86 | amber |
+| Wrong start after calibration, sndr_wrong_start_db | 60.17 | amber |
 
-| Seed | Nominal weights (dB) | Calibrated (dB) | Gain (dB) | Single mode (dB) |
-|---|---|---|---|---|
-| amber | 60.24 | 60.30 | 0.07 | 59.72 |
-| basalt | 60.19 | 60.41 | 0.22 | 59.84 |
-| cedar | 60.27 | 60.29 | 0.02 | 59.64 |
-| dune | 60.22 | 60.26 | 0.04 | 59.60 |
-| ember | 60.20 | 60.27 | 0.07 | 59.49 |
-| fjord | 60.23 | 60.34 | 0.11 | 59.70 |
-| garnet | 60.24 | 60.44 | 0.19 | 59.73 |
-| heath | 60.26 | 60.34 | 0.08 | 59.58 |
-| indigo | 60.28 | 60.30 | 0.02 | 59.48 |
-| juniper | 60.27 | 60.23 | -0.04 | 59.66 |
-| kestrel | 60.21 | 60.27 | 0.06 | 59.75 |
-| lichen | 60.17 | 60.20 | 0.03 | 59.59 |
-| marble | 60.25 | 60.28 | 0.03 | 59.76 |
-| nettle | 60.23 | 60.27 | 0.04 | 59.68 |
-| onyx | 60.31 | 60.39 | 0.07 | 59.60 |
-| pumice | 60.30 | 60.36 | 0.06 | 59.76 |
-| quartz | 60.22 | 60.27 | 0.05 | 59.56 |
-| rowan | 60.31 | 60.45 | 0.14 | 59.78 |
-| slate | 60.21 | 60.30 | 0.09 | 59.74 |
-| tamarack | 60.28 | 60.32 | 0.04 | 59.56 |
+On the schematic DAC the calibration gains at most 0.18 dB (basalt), and garnet comes out
+0.04 dB lower with its learnt weights, which is the weight residue at mu = 2^-7. The nominal
+weights already sit within a few hundredths of an LSB of the true steps, apart from a common
+scale that SNDR does not see, so this bench alone cannot show the engine at work. The wrong
+start can. From w1 to w9 off by up to 2 LSB, lichen went from 42.91 to 60.20 dB and amber from
+42.86 to 60.17 dB, and their learnt weights ended 0.138 and 0.095 LSB from the true weights
+scaled by a_hat/a, like the seeds that started from nominal.
 
-On the schematic DAC the calibration gains at most 0.22 dB (basalt), and juniper even comes
-out 0.04 dB lower with its learnt weights, which is the weight residue at mu = 2^-7. The
-nominal weights already sit within a few hundredths of an LSB of the true steps, apart from
-the common scale a_hat/a that SNDR does not see, so this bench alone cannot show the engine at
-work. The wrong start can. From w1 to w9 off by up to 2 LSB, lichen went from 42.94 to
-60.20 dB and amber from 42.90 to 60.31 dB, and their learnt weights ended 0.053 and 0.026 LSB
-from the true weights scaled by a_hat/a, as close as the seeds that started from nominal.
-
-The single-conversion mode loses 0.51 to 0.82 dB against the same seed calibrated, and the
-worst falls by 0.72 dB, from 60.20 to 59.48 dB. Without conversion B, each conversion's own quantization
-and comparator noise reach DOUT at twice the power, but the rounding of DOUT itself
-(0.29 LSB rms), the largest term, stays as it was, so the loss is well under the 3 dB that
-halving every term would cost. The plan's estimate of 58.8 dB used the noise budget's figures
-rather than the model's.
+The single-conversion mode loses 0.43 to 0.72 dB against the same seed calibrated, and the
+worst falls by 0.58 dB, from 60.06 to 59.49 dB. Without conversion B, each conversion's own
+quantization and comparator noise reach DOUT at twice the power, but the rounding of DOUT
+itself (0.29 LSB rms), the largest term, stays as it was, so the loss is well under the 3 dB
+that halving every term would cost.
 
 ### Agreement with the transistors
 
