@@ -20,7 +20,7 @@ and gives DOUT. doc/datasheet.md describes its use, pins and results.
 ## Results
 
 All figures come from one CI run (`.ci/run`, CI=true, empty HOME) on a clean clone of commit
-CIRUN (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
+4dac336 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and on
 signoff/phacal.toml. Both read SIGNOFF PASS: every binding row below was met, the four planted
 faults were caught, and the comparator is DRC and LVS clean (934 um2). The comparator
 (preamplifier, StrongARM latch, SR latch and clock gate) is drawn in layout/comparator.tcl, and
@@ -75,9 +75,9 @@ nominal weights frozen. With exact weights and no noise the model gave 60.24 dB 
 scale of 1.0014 to 1.0031 times its true weights, so the calibrated converter's gain error is
 at most 0.31%, and after that scale every learnt weight is within 0.030 LSB of the true one.
 14 seeds print as misses of the bench's own check against the true weights scaled by a_hat/a,
-because the learnt scale sits 0.001 to 0.070% below that target, which is 0.10 to 0.16 LSB on
-w1 (doc/model.md, section Calibration bench). CI took CITIME of wall time on 8 cores,
-CIBUILD of it for the build and the unit tests.
+because the learnt scale sits up to 0.070% below that target, which on w1 is up to 0.16 LSB
+(doc/model.md, section Calibration bench). CI took 18 min 27 s of wall time on 8 cores,
+39 s of it for the build and the unit tests.
 
 The comparator benches (the recovery case among them), the DAC range, the sampler and the
 converter were also run once, outside CI, at six crossings of the specification's ranges

@@ -110,7 +110,7 @@ Among the schematic variants of the fourth design, the tail, loads and latch pai
 
 ## Figures
 
-Every figure below comes from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit c4e1708, which ran `signoff run` on signoff/phacal.toml and signoff/comparator.toml, on the extraction of the comparator. Energy is a stretch row at typical, so the other two corners' figures are printed by the same bench and gate nothing.
+Every figure below comes from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 4dac336, which ran `signoff run` on signoff/phacal.toml and signoff/comparator.toml, on the extraction of the comparator. Energy is a stretch row at typical, so the other two corners' figures are printed by the same bench and gate nothing.
 
 | Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
@@ -121,10 +121,11 @@ Every figure below comes from the CI run (`.ci/run` on a clean clone with an emp
 | Decision time, 1 mV (comparator_delay) | 2.06 ns | 6.56 ns | 1.40 ns | 15 ns |
 | Same, in signoff/comparator.toml | 2.07 ns | 6.61 ns | 1.41 ns | 15 ns |
 | Decision checks (comparator_decision_checks) | 0 | 0 | 0 | 0 |
+| Recovery from a large residue (comparator_recovery) | 0 | 0 | 0 | 0 |
 | Energy a decision (comparator_delay) | 693 fJ | 536 fJ | 908 fJ | 300 fJ stretch, typical |
 | Supply current with the tail on, before decision 6 | 2.62 uA | 2.54 uA | 2.74 uA | |
 
-The six crossings of `make crossings` (commit d82c95f, build/crossings/table.md, in the design notes) read offset sigma of 2.63 to 3.79 mV (the most at ss_1v62_85C_low), noise of at most 0.295 mV rms at either temperature end, decision times of 1.26 to 5.38 ns and no decision check failure.
+The six crossings of `make crossings` (commit 655efa8, build/crossings/table.md, in the design notes) read offset sigma of 2.63 to 3.79 mV (the most at ss_1v62_85C_low), noise of at most 0.295 mV rms at either temperature end, decision times of 1.26 to 5.38 ns, and no failure of the decision checks or the recovery case.
 
 ## Benches
 
@@ -133,6 +134,8 @@ The six crossings of `make crossings` (commit d82c95f, build/crossings/table.md,
 **comparator_noise.** The figure is an estimate from .noise, since ngspice has no periodic noise analysis. The StrongARM latch samples the preamplifier output at the clock edge in well under a nanosecond, which is much shorter than the preamplifier's time constant (about 5 ns), so it sees the preamplifier output noise over the whole band. We therefore integrate the differential output noise of the preamplifier, loaded by the latch in reset, from 1 kHz to 10 GHz and divide it by the low-frequency gain. The operating point is the end of a low phase: clock low, enable on and the tail on, as preamp_en holds it just before a decision. The source resistors are made noiseless so that the figure is the comparator's own. Flicker noise hardly matters: starting the integral at 1 MHz in place of 1 kHz lowered the tt_1v80_27C figure from 0.259 to 0.256 mV rms with the first sizes. The latch's own noise is left out. Referred through a gain near 3.5 it should be small, but the deck does not show it.
 
 **comparator_delay.** The bench runs decisions 1 to 12 of a conversion and then decisions 1 and 2 of a second one, with CLK, en and tail_en from kit buffers, 1 kOhm and 4.8 pF at each input, and kit buffers on the outputs. tail_en is pulsed as the controller drives it, high from each falling edge of CLK to the rising edge of the next decision, starting at the falling edge before decision 1. Decisions 1 and 2 get 50 mV of opposite signs at 0.59 and 0.34 V, decisions 3 to 12 get 1 mV of alternating sign at their common modes, so the SR latch toggles at each decision, and the second conversion gets 1 mV at 0.59 and 0.34 V. decision_ns is the longest time from the latch clock input crossing 50% to the later of the two SR latch outputs crossing 50%, over decisions 3 to 12. d12_check_failures counts a wrong decision 1 or 2 at 50 mV, a wrong decision 3 (recovery after 50 mV), and a latch that has no valid level by the end of the high phase at 1 mV on decision 1 or 2, and the project row comparator_decision_checks holds it at 0 at every corner. energy_fj is described in section Energy. A decision that never arrives reads as 1000 ns.
+
+**comparator_recovery.** A decision taken right after a large residue of the other sign is the hardest for a preamplifier whose loads hold some memory between decisions, and a wrong decision k beyond its redundancy R(k) is a wrong code. The bench runs twelve pairs of decisions with the clocks, loads and input network of comparator_delay. In each pair decision k-1 sees a large negative residue and decision k then R(k) + 1 LSB positive (R2 to R4 at 3 sigma from `make dac-check`, 72.4, 43.2 and 25.3 mV), for k = 2, 3 and 4 at their common modes. The large residue is either the one that step k-1 turns into R(k) + 1 LSB (-0.44, -0.24 and -0.13 V) or the whole range still ahead of decision k-1 (-1.16, -0.64 and -0.36 V), and the twelve pairs end with the six of swapped sign. recovery_failures counts the wrong decisions k, held to 0 by the project row comparator_recovery at every corner. With the sign of every R(k) + 1 LSB input flipped in a copy of the deck, it counted all 12 at ff_1v98_85C, so the check sees a wrong decision.
 
 ## Planted fault
 

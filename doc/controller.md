@@ -335,14 +335,14 @@ in its reference and convergence groups.
 
 ## Results
 
-The latest full run is the CI run on a clean clone of commit c4e1708
+The latest full run is the CI run on a clean clone of commit 4dac336
 (`signoff run signoff/phacal.toml`). Its controller RTL is that of commit 7169085, and its
 converter benches run the schematic switches and DACs with the extracted comparator.
 
 | Bench | Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|
 | logic_bench | failures (row logic_bench_failures) | 0 | | |
-| logic_bench | run time | 79 s | | |
+| logic_bench | run time | 83 s | | |
 | reset_test | unknown_outputs (row logic_reset_unknowns) | 0 | | |
 | converter | max_error_lsb | 0.235 | 0.267 | 0.243 |
 | converter | dout_mismatches | 0 | 0 | 0 |

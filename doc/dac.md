@@ -74,17 +74,15 @@ The dac_range bench samples 1.2 V on both sides through the bootstrapped switche
 
 | Corner | s_v (V) | a_v (mV) | a (LSB) | s_minus_a_v (V) | Step 1 settling (ns) | Restore settling (ns) |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 1.1561 | 27.05 | 11.54 | 1.1290 | 8.94 | 1.56 |
-| ss_1v62_m40C | 1.1581 | 27.11 | 11.57 | 1.1310 | 11.95 | 1.65 |
-| ff_1v98_85C | 1.1541 | 26.87 | 11.46 | 1.1272 | 6.68 | 6.92 |
+| tt_1v80_27C | 1.1555 | 27.04 | 11.54 | 1.1285 | 8.71 | 1.53 |
+| ss_1v62_m40C | 1.1575 | 27.09 | 11.56 | 1.1304 | 12.05 | 1.63 |
+| ff_1v98_85C | 1.1540 | 26.84 | 11.45 | 1.1272 | 6.40 | 12.98 |
 
-Each row is `signoff sim signoff/phacal.toml dac_range --corner CORNER` on the schematic, on commit 85bdfa3 of branch sampler. Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The six crossings of `make crossings` (design notes, section Crossings) give 7.8 to 10.5 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`, commit 59f469b, whose DAC is the same), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
-
-On commit fd46b2e, which brings in the comparator whose tail is pulsed within each decision, the same bench gives 9.15 ns (step 1) and 1.41 ns (restore) at tt_1v80_27C, 12.25 and 1.60 ns at ss_1v62_m40C, and 6.50 and 17.22 ns at ff_1v98_85C, schematic. The restore at the fast corner is slower than with the earlier comparator, and it is still inside 31.25 ns.
+The table is the CI run on a clean clone of commit 4dac336, on the schematic DACs and switches with the extracted comparator (`signoff sim signoff/phacal.toml dac_range --corner CORNER` gives the same figures). Step 1 settles from below at every corner, so its time is the last upward crossing of the band's lower edge. The restore at the fast corner is the slowest settling, and it is still well inside 31.25 ns. The six crossings of `make crossings` (design notes, section Crossings, commit 655efa8) give 7.6 to 10.6 ns. With five mismatch samples at ff_1v98_85C (`--samples 5`, commit 59f469b, the same DAC with an earlier comparator), s_minus_a_v spans 1.1268 to 1.1275 V, so the margin over 1.10 V is 27 mV at the cap-low corner. The top plate after step 1 alone varies by 0.04 mV rms between those samples. If the 228 units of step 1 shared one mismatch draw, as copies made with m would, step 1 alone would vary by about 0.65 mV rms, so the units of the arrays draw their own.
 
 ## Findings R2 and R4
 
-Finding R2 asked for S - a at the cap-low corner with the real comparator input. The measured worst is 1.1267 V (ff_1v98_85C, mismatch included), and Cp + Cd comes to about 1.5% of the switched capacitance, well inside the 3.9% that the rule allows. The comparator input and switch junctions together come to about 40 fF at typical, less than half of the 100 fF first assumed.
+Finding R2 asked for S - a at the cap-low corner with the real comparator input. The measured worst is 1.1267 V (ff_1v98_85C, mismatch included, commit 59f469b), and Cp + Cd comes to about 1.5% of the switched capacitance, well inside the 3.9% that the rule allows. The comparator input and switch junctions together come to about 40 fF at typical, less than half of the 100 fF first assumed.
 
 Finding R4 replaced the redundancy rule by Rk above, positive for k = 1 to 10 at 3 sigma and zero at k = 11 by construction. The smallest margin is R10 = 0.13 LSB. A binary bottom (tests/cases/dac_binary_bottom.spice, 8, 4, 2 and 1 units) makes R8 to R10 negative at 3 sigma, and `tclsh tests/dac_check.test` checks that the script fails on it.
 

@@ -42,7 +42,7 @@ a clipped or full-scale input cannot drag them. The second rule also skips every
 input lies beyond about +/-0.8 V, so the calibration learns from inputs that spend some of
 their time inside that, as any sine or noise-like baseband signal does. With the default step
 (MU_SHIFT = 7) and a -1 dBFS sine, the weights come within 0.05 LSB of their final values in
-about 150000 frames (0.6 s) from nominal. The output is usable from the first frame, because
+about 120000 frames (0.5 s) from nominal. The output is usable from the first frame, because
 the nominal weights already give 0.2 to 0.5 LSB of error on the transistors.
 
 A smaller MU_SHIFT converges faster and leaves more weight noise, and values below 5 are taken
@@ -127,7 +127,7 @@ preamplifier tail runs only in the low half of each cycle that ends in a decisio
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` with CI=true and an empty HOME) on a clean
-clone of commit c4e1708 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and
+clone of commit 4dac336 (2026-12-22), which ran `signoff run` on signoff/comparator.toml and
 signoff/phacal.toml. Both read SIGNOFF PASS. The Source column says where each figure comes
 from: the extracted layout of the comparator (capacitance only), the schematics of the
 switches and DACs with the extracted comparator in place, the real-number model with its
@@ -208,18 +208,21 @@ wrong start is what shows the calibration at work.
 
 The calibrated spectrum of the worst of the 20 mismatch seeds at the slow corner's parameters
 (`make plots`, which runs the calibration bench at ss_1v62_m40C and draws the worst seed with
-benches/model_plots.py; model, run of commit 5223b18):
+benches/model_plots.py; model, run of commit 4dac336, worst seed marble):
 
 ![Calibrated spectrum](model_spectrum.png)
 
 Its learnt weights w1, w2, w3, w5 and w9 against the seed's true weights scaled by a_hat/a,
-from the nominal weights at reset, at the default step (same run):
+from the nominal weights at reset, at the default step (same run). w1 settles about 0.11 LSB
+below that target, because the learnt weights land at a common scale a little below a_hat/a,
+which is a gain of the converter and not an error that SNDR sees:
 
 ![Weights converging](model_weights.png)
 
 DNL and INL of the same seed after calibration, from a ramp of 262144 frames over the whole
-range through the model, with its noise (same run). The ends beyond S - a, where one of the two
-conversions clips, are left out:
+range through the model, with its noise (same run). Over codes -479 to 479 the DNL is -0.44
+to +0.47 LSB and the INL -0.49 to +0.25 LSB, with no missing code. The ends beyond S - a,
+where one of the two conversions clips, are left out:
 
 ![DNL and INL](model_linearity.png)
 
@@ -258,4 +261,4 @@ outside CI) the bench read 1.9461 and 1.9462 V (`make crossings`, commit 655efa8
 sampler run at a 0.01 ns step read 7 mV more than the bench's own step, and the peak had not
 settled with the step (doc/sampler.md, section Voltage rating).
 
-CI took 17 min 8 s of wall time on 8 cores.
+CI took 18 min 27 s of wall time on 8 cores.

@@ -60,9 +60,13 @@ frame come the six DC inputs of the specification and two over-range inputs (+/-
 applied mid-way through the frame before its own, while the switches are open.
 benches/converter_post.tcl decodes both conversions of every frame and fits a line through the
 12 values. max_error_lsb is the largest distance from that line, or the gain error at full
-scale if the gain is off by more than 5%. The over-range frames must give the end codes.
+scale if the gain is off by more than 5%. Since that distance sees neither the offset nor a
+small gain error, the line's gain and offset have their own rows (converter_gain, 0.99 to
+1.01, and converter_offset, -4 to 4 LSB), and so does DOUT against the codes decoded in the
+post script (converter_dout, no frame may differ). The over-range frames must give the end
+codes.
 
-The CI run of commit c4e1708 on a clean clone (`signoff run signoff/phacal.toml`, schematic
+The CI run of commit 4dac336 on a clean clone (`signoff run signoff/phacal.toml`, schematic
 switches and DACs with the extracted comparator, 2026-12-22) decoded at tt_1v80_27C:
 
 | Input (V) | A (LSB) | B (LSB) | DOUT |
@@ -137,27 +141,35 @@ target had (2026-12-21, schematic comparator, tail on through each conversion).
 
 ## CI time (finding R9)
 
-One whole CI run (`.ci/run` on a clean clone of commit c4e1708, CI=true and an empty HOME,
-8 cores, 2026-12-22) took 17 min 8 s of wall time. Building the netlists, the controller
-library, the weights and the comparator's GDS and running the unit tests took 37 s.
-signoff/comparator.toml took about 15 s, and signoff/phacal.toml 799 s for its rows and 178 s
+One whole CI run (`.ci/run` on a clean clone of commit 4dac336, CI=true and an empty HOME,
+8 cores, 2026-12-22) took 18 min 27 s of wall time. Building the netlists, the controller
+library, the weights and the comparator's GDS and running the unit tests took 39 s.
+signoff/comparator.toml took about 20 s, and signoff/phacal.toml 862 s for its rows and 189 s
 for its three planted faults. Each run's time in that CI run, from the times of its run
 folder's files:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| flow | 1 | 584 s |
-| agreement | 1 a corner | 266 to 284 s |
-| converter | 1 a corner | 218 to 239 s |
-| calibration | 1 (ss_1v62_m40C) | 172 s |
-| converter_single | 1 (tt_1v80_27C) | 161 s |
-| logic_bench | 1 | 79 s |
-| sampler | 3 a corner (the corner, -40 and 85 C) | 26 to 31 s |
-| comparator_delay | 1 a corner | 10 s |
+| flow | 1 | 642 s |
+| agreement | 1 a corner | 290 to 309 s |
+| converter | 1 a corner | 228 to 250 s |
+| calibration | 1 (ss_1v62_m40C) | 181 s |
+| converter_single | 1 (tt_1v80_27C) | 178 s |
+| logic_bench | 1 | 83 s |
+| sampler | 3 a corner (the corner, -40 and 85 C) | 28 to 37 s |
+| comparator_recovery | 1 a corner | 17 to 18 s |
+| comparator_delay | 1 a corner | 9 to 10 s |
 | comparator_offset | 30 samples a corner | 5 to 7 s |
 | dac_range | 1 a corner | 4 s |
 | comparator_noise | 3 a corner | about 1 s |
 | reset_test | 1 | under 1 s |
+
+.ci/run stands in for the tool row model_rows_label by requiring the calibrated record
+(SEED.record and SEED.dout) of each of the calibration bench's 20 seeds, named in .ci/run
+itself. A scratch clone of commit da935f7 whose calibration bench ran only amber, basalt,
+cedar, dune, ember, fjord and lichen went through both sign-off runs to SIGNOFF PASS, and
+.ci/run then stopped with "the calibration bench left no garnet.record" and exit status 1
+(2026-12-22, 17 min 31 s), as case J5 of the design review asked.
 
 The flow and the seven converter runs (three in the converter bench, one in converter_single
 and three inside the agreement bench) set the time. The flow runs on 2 cores by default

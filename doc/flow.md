@@ -147,14 +147,14 @@ real input would.
 
 ## Results
 
-The latest full run is the CI run on a clean clone of commit c4e1708
+The latest full run is the CI run on a clean clone of commit 4dac336
 (`signoff run signoff/phacal.toml`, other benches running beside it). Its RTL and flow files
 are those of commit 7169085, whose own run (`signoff sim signoff/phacal.toml flow` with
 NUM_CORES = 2) gave the same three headline figures and also records the per-corner slacks. The
 other columns are earlier designs. Every run used 2 cores, and signoff read logic_setup_slack,
 logic_hold_slack and logic_route_violations as met each time.
 
-| Figure | CI, c4e1708 | 7169085 | CI, 294d9a5 | cfd9de7 | 0fb5e4f | 120d2ac |
+| Figure | CI, 4dac336 | 7169085 | CI, 294d9a5 | cfd9de7 | 0fb5e4f | 120d2ac |
 |---|---|---|---|---|---|---|
 | Design | present | present | before SINGLE | three gates | engine's two gates | no gates |
 | setup_slack_ns (slow, the 5 ns bound on the analog controls) | 0.419 | 0.419 | 0.668 | 0.906 | 0.746 | 1.622 |
@@ -163,7 +163,7 @@ logic_hold_slack and logic_route_violations as met each time.
 | setup and hold slack at fast | | 3.092, 0.439 | 3.202, 0.489 | 3.288, 0.490 | 3.225, 0.360 | 3.547, 0.480 |
 | route_violations | 0 | 0 | 0 | 0 | 0 | 0 |
 | logic_power_uw | 300.5 | 300.5 | 308.6 | 299.2 | 306.2 | 569.8 |
-| flow_seconds | 584, from the run folder's file times | 637 | 625 | 598 | 803 | 691 |
+| flow_seconds | 642 | 637 | 625 | 598 | 803 | 691 |
 
 In the run of 7169085 the worst setup path is tail_on_edge through the XOR to preamp_en against
 the 5 ns bound, as in the CI run of 294d9a5, with 0.249 ns less slack although that path did
@@ -198,7 +198,7 @@ edges. The logic share has not been broken down further.
 | Flops (sequential) | 33% | 21.4% (64.0 uW) |
 | Logic | | 51.7% (154.8 uW) |
 
-The run takes about 10 to 14 minutes on 2 cores (584 s to 803 s above), around the 10 minutes
+The run takes about 10 to 14 minutes on 2 cores (598 s to 803 s above), around the 10 minutes
 that the verification plan gives the flow, so the bench is given 25. The detailed router takes
 most of it, with the first route and one round of antenna repair after it, which routes again
 (6.8 minutes together at commit cfd9de7).

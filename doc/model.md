@@ -208,7 +208,7 @@ Each difference is printed as difference_a_i_lsb and difference_b_i_lsb.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit CIRUN, whose calibration
+The figures below come from the CI run on a clean clone of commit 4dac336, whose calibration
 bench ran on the schematic switches and DACs and the extracted comparator at ss_1v62_m40C
 (`signoff sim signoff/phacal.toml calibration --corner ss_1v62_m40C` gives the same figures).
 
@@ -284,23 +284,21 @@ that halving every term would cost.
 
 ### Agreement with the transistors
 
-`signoff sim signoff/phacal.toml agreement --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C -j 2`
-on commit f066479 gave the figures below, and the CI run on a clean clone of commit 294d9a5
-gave the same max_error_lsb at every corner:
+The same CI run gave the figures below (`signoff sim signoff/phacal.toml agreement --corner
+tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` gives the same):
 
-| Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) | Gain and offset from the conversion runs |
-|---|---|---|---|---|---|
-| tt_1v80_27C | 0.602 | 1 | 59.4 | 1.1 | -6.3e-5, -0.111 mV |
-| ss_1v62_m40C | 0.602 | 1 | 65.9 | -14.5 | -7.5e-4, -0.139 mV |
-| ff_1v98_85C | 0.904 | 1 | 57.6 | -0.4 | +3.5e-4, -0.136 mV |
+| Corner | max_error_lsb | Limit | Cp (fF) | Cp slope (fF/V) | Gain and offset from the conversion runs | Decoded values that differ |
+|---|---|---|---|---|---|---|
+| tt_1v80_27C | 0.602 | 1 | 55.5 | 2.4 | -1.2e-4, -0.077 mV | 1 of 12 |
+| ss_1v62_m40C | 0.602 | 1 | 61.4 | -10.8 | -6.7e-4, -0.095 mV | 2 of 12 |
+| ff_1v98_85C | 0.602 | 1 | 53.7 | 0.8 | +2.3e-4, -0.096 mV | 2 of 12 |
 
-The differences come from the last decisions. With the nominal weights 0.60 LSB is a flip of
-decision 12 and 0.90 LSB a flip of decisions 11 and 12 together, and one conversion at
-tt_1v80_27C ends 0.06 LSB off with other last bits. Between 6 and 10 of the 12 decoded values
-match exactly at each corner. The residue before decision 12 is within about 1 mV of zero, so a
-model error of a few tenths of a mV decides whether those last decisions flip, and the row is
-held with little margin at ff_1v98_85C. Each corner takes about 4.5 minutes of CPU, most of it
-the transistor converter.
+Every difference is in conversion B and has the size of the last decisions' weights
+(w11 = 0.60 LSB, w12 = 0.30 LSB). The residue before those decisions is within about 1 mV of
+zero, so a model error of a few tenths of a mV decides whether they flip, and a further flip
+of decision 12 would read 0.90 LSB, as ff_1v98_85C did with the comparator before the compact
+layout (commit f066479). Each corner takes about 5 minutes of wall time, most of it the
+transistor converter.
 
 ## Redundancy check (finding R4)
 
@@ -351,14 +349,15 @@ the calibration bench at ss_1v62_m40C, takes its worst seed, and draws its calib
 the convergence of its weights from nominal, and DNL and INL from a ramp of 262144 frames over
 the whole range (256 frames a code) with that seed's calibrated weights and its noise.
 
-`make plots` on commit 8be3a5c found the worst seed in lichen (60.20 dB), and again on commit
-5223b18, which drew the same plots with the linearity title on two lines. Its spectrum shows
-no spur above the noise floor. Its weights start 1.25 LSB (w1) to 0.1 LSB (w5) below their
-targets, and within about 150000 frames at mu = 2^-7 they come within 0.05 LSB, w1 last,
-which is why the bench calibrates for 200000 frames. Over codes -480 to 480 the ramp gave DNL
-from -0.45 to +0.40 LSB and INL from -0.50 to +0.26 LSB, with no missing code. Beyond S - a
-(about 482 codes) one of the two conversions clips and DOUT moves at half the slope, so those
-codes are left out.
+`make plots` on commit 4dac336 found the worst seed in marble (60.06 dB), as the CI run did.
+Its spectrum shows no spur above the noise floor. Its weights start 0.82 LSB (w1) to about
+0.1 LSB (w5) below their targets, and at mu = 2^-7 they stop moving within about 120000
+frames, w1 last, which is why the bench calibrates for 200000 frames. w1 settles about
+0.11 LSB below its true weight times a_hat/a, which is the common scale of section
+Calibrated SNDR and not a weight still moving. Over codes -479 to 479 the ramp gave DNL from
+-0.44 to +0.47 LSB and INL from -0.49 to +0.25 LSB, with no missing code. Beyond S - a (about
+482 codes) one of the two conversions clips and DOUT moves at half the slope, so those codes
+are left out.
 
 ![Calibrated spectrum](model_spectrum.png)
 
@@ -424,3 +423,10 @@ comparator's clock, enable and tail through 12 decisions with no DAC step saw th
 shrink by 1.2% at ff_1v98_85C and by 0.4% at the other corners, which none of the static runs
 sees. The conversion runs were added to catch such effects in the parameters: with their
 correction the fast corner agrees to 0.90 LSB (commit f066479).
+
+**Misses read as slow settling.** At commit 8abb68f nine seeds printed as misses of the 0.1 LSB
+check, and these notes put it down to w1 settling slowest. The check compared each weight
+with the true weight times a_hat/a, so a common scale of a few hundredths of a percent on
+w1's 219 LSB was enough to miss it, while the weights had stopped moving. The bench now prints
+each seed's common scale, the error after it and the drift over the last 40000 frames, and
+the misses are explained by the scale (section Calibrated SNDR).

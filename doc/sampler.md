@@ -56,11 +56,11 @@ The sampler bench (benches/sampler.sp) drives both switches with a coherent 0 dB
 
 The post, `python3 benches/sampler_post.py`, reads the node voltages that the deck writes to sampler_nodes.txt in the run folder. It finds each falling edge of smp, takes the differential top-plate voltage 100 ns later, and computes SFDR and SNDR with the spectrum module at bin 31. It then takes the terminals of every MOS from the bootstrap_switch netlist and their nodes from the deck, and prints the largest gate-source, gate-drain and drain-source voltage over every device of both switches and the whole run, and apart from them the largest gate-bulk voltage. It exits non-zero with a message on a missing or garbled file, a missing node or a wrong number of sampling edges (tests/test_sampler_post.py).
 
-The deck must therefore save every internal node that a MOS terminal of the cell sits on, and the schematic names each of them (g, cp, cn, z, x, smp_n, smp_d, smp_e, hold, vddi and vssi of both switches). The maxima are printed with four decimals, so that a figure just above 1.98 V can never round down to it. The switch rows run the bench twice more at every corner, at -40 and 85 C. In the CI run of commit c4e1708 each run of the bench took 26 to 31 s.
+The deck must therefore save every internal node that a MOS terminal of the cell sits on, and the schematic names each of them (g, cp, cn, z, x, smp_n, smp_d, smp_e, hold, vddi and vssi of both switches). The maxima are printed with four decimals, so that a figure just above 1.98 V can never round down to it. The switch rows run the bench twice more at every corner, at -40 and 85 C. In the CI run of commit 4dac336 each run of the bench took 28 to 37 s.
 
 ## Results
 
-The latest full run is the CI run on a clean clone of commit c4e1708 (`signoff run signoff/phacal.toml`), on the schematic switches and DACs with the extracted comparator. The voltage column is the largest of vgs_max_v, vgd_max_v and vds_max_v, the worse of the runs at -40 and 85 C.
+The latest full run is the CI run on a clean clone of commit 4dac336 (`signoff run signoff/phacal.toml`), on the schematic switches and DACs with the extracted comparator. The voltage column is the largest of vgs_max_v, vgd_max_v and vds_max_v, the worse of the runs at -40 and 85 C.
 
 | Corner | sfdr_dbc | Largest switch voltage (V) |
 |---|---|---|
