@@ -35,14 +35,10 @@ proc calibration::fail {message} {
     return -code error -errorcode CALIBRATION $message
 }
 
-# Largest distance of the learnt weights from the true weights scaled to a_hat; w10 to w12
-# stay at their nominal values in the engine.
-proc calibration::weight_error {truth} {
+# Largest distance of the learnt weights w1 to w9 from the true weights times scale, and its
+# weight; w10 to w12 stay at their nominal values in the engine.
+proc calibration::distance {truth scale} {
     variable checked_weights
-    foreach key {true_a a_hat} {
-        if {![dict exists $truth $key]} { fail "truth has no $key" }
-    }
-    set scale [expr {[dict get $truth a_hat] / [dict get $truth true_a]}]
     set worst 0.0
     set worst_k 0
     for {set k 1} {$k <= $checked_weights} {incr k} {
@@ -58,9 +54,17 @@ proc calibration::weight_error {truth} {
     return [list $worst $worst_k]
 }
 
+# distance from the true weights scaled to a_hat
+proc calibration::weight_error {truth} {
+    foreach key {true_a a_hat} {
+        if {![dict exists $truth $key]} { fail "truth has no $key" }
+    }
+    return [distance $truth [expr {[dict get $truth a_hat] / [dict get $truth true_a]}]]
+}
+
 # Least-squares common scale s of the learnt weights on the true ones, over w1 to w9, and
-# the largest distance left from s times the true weights. With the learnt weights equal to
-# s times the true ones, s is the calibrated converter's gain.
+# the distance left from s times the true weights. With the learnt weights equal to s times
+# the true ones, s is the calibrated converter's gain.
 proc calibration::common_scale {truth} {
     variable checked_weights
     set product 0.0
@@ -75,16 +79,7 @@ proc calibration::common_scale {truth} {
     }
     if {$square <= 0} { fail "truth has no nonzero true weight" }
     set scale [expr {$product / $square}]
-    set worst 0.0
-    set worst_k 0
-    for {set k 1} {$k <= $checked_weights} {incr k} {
-        set error [expr {abs([dict get $truth final_w$k] - $scale * [dict get $truth true_w$k])}]
-        if {$error > $worst} {
-            set worst $error
-            set worst_k $k
-        }
-    }
-    return [list $scale $worst $worst_k]
+    return [list $scale {*}[distance $truth $scale]]
 }
 
 # Drift of w1 to w9 over the weights record's lines from frame first to frame last, lines
@@ -311,15 +306,9 @@ proc calibration::main {} {
     puts "weight_misses = [llength $misses]"
 
     # the misses against the best common scale, its spread over the seeds and the drift
-    set largest 0.0
-    dict for {name value} $scaled_errors { set largest [expr {max($largest, $value)}] }
-    puts [format "scaled_error_lsb = %.4f" $largest]
-    set largest 0.0
-    dict for {name value} $drifts { set largest [expr {max($largest, $value)}] }
-    puts [format "drift_lsb = %.4f" $largest]
-    set largest 0.0
-    dict for {name value} $spreads { set largest [expr {max($largest, $value)}] }
-    puts [format "spread_lsb = %.4f" $largest]
+    puts [format "scaled_error_lsb = %.4f" [tcl::mathfunc::max {*}[dict values $scaled_errors]]]
+    puts [format "drift_lsb = %.4f" [tcl::mathfunc::max {*}[dict values $drifts]]]
+    puts [format "spread_lsb = %.4f" [tcl::mathfunc::max {*}[dict values $spreads]]]
     set values [dict values $gains]
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
