@@ -450,3 +450,10 @@ issues on the drawn DAC and on the I/Q pair.
        I stepping and at rest.
      - The converter_iq crosstalk row at typical, built by the issue on the I/Q pair
      - No
+   * - L1
+     - Results tables gave comparator offset and noise without common mode; decision 1 fails
+       noise at ss_1v62_m40C.
+     - Overstated rows
+     - Rows name 0.20 and 0.02 V; the datasheet states the failure.
+     - Model parameter run at 0.59 V
+     - Yes

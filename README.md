@@ -45,9 +45,9 @@ the extraction and the model were what ran.
 | Over-range frames without the end codes (own row) | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | Analog supply plus reference power, 250 kS/s, double conversion (uW) | at most 15 | schematic, extracted comparator | 6.80 | | |
 | Same, single-conversion mode (reported) | none | schematic, extracted comparator | 4.05 | | |
-| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
-| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
-| Same, worse of -40 and 85 C (own row) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
+| Comparator offset sigma, 30 mismatch samples, at the common modes of decisions 3 to 12 (0.20 and 0.02 V) (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
+| Comparator input noise, .noise estimate, at the same common modes (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
+| Same, worse of -40 and 85 C, at the same common modes (own row) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
 | Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
 | Same, in signoff/comparator.toml (ns) | at most 15 | extracted | 2.07 | 6.61 | 1.41 |
 | Comparator decision checks, 50 mV and recovery at 1 mV (own row) | 0 | extracted | 0 | 0 | 0 |

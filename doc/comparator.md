@@ -114,8 +114,8 @@ Every figure below comes from the CI run (`.ci/run` on a clean clone with an emp
 
 | Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| Offset sigma, 30 samples (comparator_offset) | 2.63 mV | 2.83 mV | 2.97 mV | 5 mV |
-| Noise, .noise estimate (comparator_noise) | 0.257 mV rms | 0.213 mV rms | 0.295 mV rms | 0.4 mV rms |
+| Offset sigma, 30 samples (comparator_offset), at the common modes of decisions 3 to 12 (0.20 and 0.02 V) | 2.63 mV | 2.83 mV | 2.97 mV | 5 mV |
+| Noise, .noise estimate (comparator_noise), at the same common modes | 0.257 mV rms | 0.213 mV rms | 0.295 mV rms | 0.4 mV rms |
 | Noise at -40 C | 0.223 mV rms | 0.213 mV rms | 0.232 mV rms | 0.4 mV rms |
 | Noise at 85 C | 0.281 mV rms | 0.267 mV rms | 0.295 mV rms | 0.4 mV rms |
 | Decision time, 1 mV (comparator_delay) | 2.06 ns | 6.56 ns | 1.40 ns | 15 ns |

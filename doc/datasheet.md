@@ -145,9 +145,9 @@ own table, which is wrong for both and is listed in signoff/pending as a tool ro
 | Over-range frames at +/-1.25 V without the end codes | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | DOUT against the raw codes decoded in the bench, frames that differ | 0 | schematic, extracted comparator | 0 | 0 | 0 |
 | Analog supply plus reference power, 250 kS/s (uW) | at most 15 | schematic, extracted comparator | 6.80 | 6.11 | 8.08 |
-| Comparator offset sigma, 30 mismatch samples (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
-| Comparator input noise, .noise estimate (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
-| Same, worse of -40 and 85 C (mV rms) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
+| Comparator offset sigma, 30 mismatch samples, at the common modes of decisions 3 to 12 (0.20 and 0.02 V) (mV) | at most 5 | extracted | 2.63 | 2.83 | 2.97 |
+| Comparator input noise, .noise estimate, at the same common modes (mV rms) | at most 0.4 | extracted | 0.257 | 0.213 | 0.295 |
+| Same, worse of -40 and 85 C, at the same common modes (mV rms) | at most 0.4 | extracted | 0.281 | 0.267 | 0.295 |
 | Comparator decision time, 1 mV (ns) | at most 15 | extracted | 2.06 | 6.56 | 1.40 |
 | Wrong decisions at 50 mV and 1 mV after 50 mV, no valid level at 1 mV | 0 | extracted | 0 | 0 | 0 |
 | Wrong decisions k = 2 to 4 at R(k) + 1 LSB after a large residue of the other sign | 0 | extracted | 0 | 0 | 0 |
@@ -239,6 +239,16 @@ loads. The model holds the capacitors' mismatch but not the comparator's, and ne
 settling nor metastability. Its agreement with the transistors (0.60 LSB at every corner in
 this run) is made of flips of decisions 11 and 12, so one more flip would read 0.90 LSB, as it
 did at ff_1v98_85C with the previous comparator.
+
+The comparator's offset and noise rows hold at the common modes of decisions 3 to 12 (0.20 and
+0.02 V), where comparator_offset and comparator_noise run. Decisions 1 and 2 (0.59 and 0.34 V)
+are held only to right decisions at 50 mV (decision 2 also at R2 + 1 LSB after a large residue)
+and a valid level at 1 mV (comparator_delay, comparator_recovery), because their redundancy
+windows are about 129 and 70 mV at 3 sigma (`make dac-check`). At decision 1 on ss_1v62_m40C
+the tail runs out of headroom, the preamplifier's gain falls to about 1.4 (`make preamp-sweep`,
+commit 7bccf02, at 0.60 V) and the .noise estimate fails the 0.4 mV rms limit: 0.434 mV rms at
+0.59 V in the model's parameter runs of bench agreement at that corner (`signoff sim`, commit
+cd928f2).
 
 The comparator energy stretch row is missed, with 693 fJ against 300 fJ. On the extraction at
 typical (`make energy-breakdown`, commit d82c95f) the latch, SR latch and clock gate take
