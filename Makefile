@@ -59,7 +59,7 @@ pending:
 	@cat signoff/pending
 
 # controller from RTL to a routed layout in build/flow, with its timing and power
-NUM_CORES ?= 2
+NUM_CORES ?= 4
 flow: build/rtl/phacal_weights.svh
 	NUM_CORES=$(NUM_CORES) tclsh flow/phacal_flow.tcl
 

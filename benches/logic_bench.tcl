@@ -84,15 +84,23 @@ proc logic_bench::build {root folder} {
     return [file join $folder obj_dir logic_bench]
 }
 
-proc logic_bench::run_part {binary root part} {
+# Starts one part and returns the channel of its output. The parts are independent, so they
+# run side by side: the bench then takes about its longest part (convergence) after the build.
+proc logic_bench::start_part {binary root part} {
     variable seeds
     variable parameters
     set seed_values [dict values [dict get $seeds $part]]
     lassign $seed_values mismatch noise
     set arguments [list +part=$part +model_params=[file join $root $parameters] \
                        +mismatch_seed=$mismatch +noise_seed=$noise]
-    if {[catch {exec $binary {*}$arguments 2>@1} output]} {
-        fail "part $part failed:\n$output"
+    return [open |[list $binary {*}$arguments 2>@1] r]
+}
+
+# A part's whole output, once it has ended; a part that exits with an error fails
+proc logic_bench::finish_part {channel part} {
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        fail "part $part failed:\n$output$message"
     }
     return $output
 }
@@ -120,10 +128,14 @@ proc logic_bench::main {arguments} {
     file mkdir $folder
     set binary [build $root $folder]
 
+    set channels [dict create]
+    foreach part $parts {
+        dict set channels $part [start_part $binary $root $part]
+    }
     set part_counts {}
     foreach part $parts {
         set names [dict get $seeds $part]
-        set output [run_part $binary $root $part]
+        set output [finish_part [dict get $channels $part] $part]
         lappend part_counts [read_counts $output]
         puts "part $part, seeds [join [lmap {name value} $names {string cat $name " " $value}] {, }]"
         foreach line [split $output \n] {

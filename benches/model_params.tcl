@@ -738,8 +738,10 @@ proc model_params::build_model {dir} {
     set folder [file join $dir model_build]
     file delete -force $folder
     set log [file join $dir model_build.log]
+    # -O3 and -O2: the calibrated run of a seed takes about two thirds of the time that it takes
+    # at Verilator's default -Os, with records equal byte for byte (amber at ss_1v62_m40C)
     if {[catch {exec verilator --binary --timing --build-jobs 1 --timescale 1ns/1ps \
-            -I$include --top-module phacal_model_tb \
+            -O3 -CFLAGS -O2 -I$include --top-module phacal_model_tb \
             -Mdir $folder -o phacal_model_tb {*}$sources > $log 2>@1}]} {
         fail "the model did not build, see $log"
     }

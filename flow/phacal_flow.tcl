@@ -169,7 +169,9 @@ proc phacal_flow::main {} {
     foreach name {PDK_ROOT FLOW_HOME} {
         if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
     }
-    set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
+    # 4 threads: the routed DEF came out equal byte for byte on 2 (clean-clone CI of 5dc0103)
+    # and on 4 (5bdd5eb, the same RTL and flow files): 1233 s on 2 inside CI, 617 s on 4 alone
+    set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 4}]
     if {![string is integer -strict $cores] || $cores < 1} { error "NUM_CORES '$cores' is not a count" }
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set run [file normalize $::env(SIGNOFF_DIR)]

@@ -287,7 +287,7 @@ a_hat)).
 ## Benches
 
 logic_bench (benches/logic_bench.sv, run by benches/logic_bench.tcl) builds the controller and
-the real-number model in Verilator inside $SIGNOFF_DIR and runs five parts, each with its own
+the real-number model in Verilator inside $SIGNOFF_DIR and runs five parts side by side, each with its own
 named mismatch and noise seeds, from the parameters in tests/cases/model_params_typical.txt.
 After every frame it reads all twelve weights back through the register port. It prints a count
 for each group, the total as failures, and every failing case as a miss. The bench keeps its

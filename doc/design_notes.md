@@ -252,3 +252,13 @@ first, which a run with a constant comparator input confirmed.
 currents with `{vdd}` was evaluated while the netlist was read, before the currents existed,
 and failed. The converter deck now measures the currents in its control block and takes VDD
 and VREF through `.csparam`.
+
+**CI red on a slower host.** Every bench's minutes were set near its CPU budget on the host of
+the CI run of 4dac336. The present CI host runs a thread at about half that speed, and beside
+seven other runs at about a third (the converter bench 660 to 718 s against 228 to 250 s), so
+the clean-clone CI of 5dc0103 stopped the calibration, agreement and logic benches at their
+time-outs and failed with every measured row met. The time-outs are doubled (patience = 2 in
+signoff/phacal.toml), and the work was made shorter without changing a figure: the flow runs
+on 4 threads (the same routed DEF), the model is built with -O3 (the same records; the
+calibration bench alone took 4 min 8 s), and logic_bench runs its five parts side by side (the
+same output; 95 s alone against 141 s).

@@ -12,7 +12,7 @@ corner, one at a time, and reports the power of a simulated workload at typical.
 
 The script writes the flow's config.mk into its run folder (build/flow by hand, $SIGNOFF_DIR
 under signoff), runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...` with NUM_CORES from the
-environment (2 when unset) and reads the results. It fails on any failed step, missing report
+environment (4 when unset) and reads the results. It fails on any failed step, missing report
 or unread figure. It prints the figures below.
 
 | Figure | Meaning |
@@ -201,7 +201,10 @@ edges. The logic share has not been broken down further.
 The run takes about 10 to 14 minutes on 2 cores (598 s to 803 s above), around the 10 minutes
 that the verification plan gives the flow, so the bench is given 25. The detailed router takes
 most of it, with the first route and one round of antenna repair after it, which routes again
-(6.8 minutes together at commit cfd9de7).
+(6.8 minutes together at commit cfd9de7). The present CI host runs a thread at about half
+that speed: the clean-clone CI of 5dc0103 took 1233 s for the flow on 2 threads, beside the
+other benches. On 4 threads, the default since, commit 5bdd5eb's flow alone took 617 s and gave
+a routed DEF equal byte for byte to that run's, so the thread count does not move the layout.
 
 ## Failures met on the way
 

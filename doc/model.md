@@ -3,7 +3,9 @@
 model/phacal_analog.sv describes both bootstrapped samplers, both capacitor DACs and the
 comparator in real numbers, so that the controller's RTL can run records far too long for the
 transistors: the calibration over hundreds of thousands of frames, a sine of 4096 frames for
-its SNDR, and slow ramps for linearity. Verilator runs about 45000 frames a second on one core.
+its SNDR, and slow ramps for linearity. On one core of the present CI host the calibrated run of
+seed amber (about 204,000 frames) took 5.6 s, about 36,000 frames a second (commit 5bdd5eb's
+model, built with -O3 -CFLAGS -O2, against 8.3 s at Verilator's default -Os, with equal records).
 Every parameter of the model comes from short block runs at the same corner, made inside the
 bench that uses them, and the model is held against the transistor converter by the agreement
 bench.
@@ -111,7 +113,7 @@ model without block runs (logic_bench and the tests).
 ## Testbench
 
 model/phacal_model_tb.sv wires the model to phacal_controller. The benches build it with
-Verilator (`--binary --timing`) in their own folder, with the generated reset weights from
+Verilator (`--binary --timing -O3 -CFLAGS -O2`) in their own folder, with the generated reset weights from
 build/rtl. It takes these plusargs, besides the model's own:
 
 | Plusarg | Default | Function |
