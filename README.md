@@ -77,7 +77,9 @@ at most 0.31%, and after that scale every learnt weight is within 0.030 LSB of t
 14 seeds print as misses of the bench's own check against the true weights scaled by a_hat/a,
 because the learnt scale sits up to 0.070% below that target, which on w1 is up to 0.16 LSB
 (doc/model.md, section Calibration bench). CI took 18 min 27 s of wall time on 8 cores,
-39 s of it for the build and the unit tests.
+39 s of it for the build and the unit tests. The clean-clone CI of commit 96193c8 (2026-12-23)
+read SIGNOFF PASS on both configurations with the same figure on every row, in 25 min 22 s on a
+host whose threads run at about half the speed (doc/design_notes.md, section CI time).
 
 The comparator benches (the recovery case among them), the DAC range, the sampler and the
 converter were also run once, outside CI, at six crossings of the specification's ranges

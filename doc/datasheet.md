@@ -271,4 +271,6 @@ outside CI) the bench read 1.9461 and 1.9462 V (`make crossings`, commit 655efa8
 sampler run at a 0.01 ns step read 7 mV more than the bench's own step, and the peak had not
 settled with the step (doc/sampler.md, section Voltage rating).
 
-CI took 18 min 27 s of wall time on 8 cores.
+CI took 18 min 27 s of wall time on 8 cores. The clean-clone CI of commit 96193c8
+(2026-12-23) read SIGNOFF PASS with the same figure on every row, in 25 min 22 s on a host whose
+threads run at about half the speed.

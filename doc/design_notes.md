@@ -141,28 +141,36 @@ target had (2026-12-21, schematic comparator, tail on through each conversion).
 
 ## CI time (finding R9)
 
-One whole CI run (`.ci/run` on a clean clone of commit 4dac336, CI=true and an empty HOME,
-8 cores, 2026-12-22) took 18 min 27 s of wall time. Building the netlists, the controller
-library, the weights and the comparator's GDS and running the unit tests took 39 s.
-signoff/comparator.toml took about 20 s, and signoff/phacal.toml 862 s for its rows and 189 s
-for its three planted faults. Each run's time in that CI run, from the times of its run
-folder's files:
+Two whole CI runs (`.ci/run` on a clean clone, CI=true and an empty HOME, 8 cores) are on
+record. Commit 4dac336 (2026-12-22) took 18 min 27 s of wall time: 39 s for building the
+netlists, the controller library, the weights and the comparator's GDS and running the unit
+tests, about 20 s for signoff/comparator.toml, and for signoff/phacal.toml 862 s for its rows
+and 189 s for its three planted faults. Commit 96193c8 (2026-12-23) ran on a host whose
+threads run at about half that speed, with patience = 2, the flow on 4 threads, the model built
+with -O3 and logic_bench's parts side by side (section Failures met on the way), and took
+25 min 22 s: 62 s for the build and the tests, about 20 s for the comparator, 1185 s for the
+rows and 254 s for the faults, with 152 minutes of CPU. Both read SIGNOFF PASS with the same
+figure on every row. Each run's time, from the times of its run folder's files:
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| flow | 1 | 642 s |
-| agreement | 1 a corner | 290 to 309 s |
-| converter | 1 a corner | 228 to 250 s |
-| calibration | 1 (ss_1v62_m40C) | 181 s |
-| converter_single | 1 (tt_1v80_27C) | 178 s |
-| logic_bench | 1 | 83 s |
-| sampler | 3 a corner (the corner, -40 and 85 C) | 28 to 37 s |
-| comparator_recovery | 1 a corner | 17 to 18 s |
-| comparator_delay | 1 a corner | 9 to 10 s |
-| comparator_offset | 30 samples a corner | 5 to 7 s |
-| dac_range | 1 a corner | 4 s |
-| comparator_noise | 3 a corner | about 1 s |
-| reset_test | 1 | under 1 s |
+| Bench | Runs | 4dac336 | 96193c8 |
+|---|---|---|---|
+| flow | 1 | 642 s (2 threads) | 827 s (4 threads) |
+| agreement | 1 a corner | 290 to 309 s | 784 to 829 s |
+| converter | 1 a corner | 228 to 250 s | 684 to 757 s |
+| calibration | 1 (ss_1v62_m40C) | 181 s | 322 s |
+| converter_single | 1 (tt_1v80_27C) | 178 s | 349 s |
+| logic_bench | 1 | 83 s | 119 s |
+| sampler | 3 a corner (the corner, -40 and 85 C) | 28 to 37 s | 53 to 82 s |
+| comparator_recovery | 1 a corner | 17 to 18 s | 31 to 38 s |
+| comparator_delay | 1 a corner | 9 to 10 s | 15 to 16 s |
+| comparator_offset | 30 samples a corner | 5 to 7 s | 8 to 16 s |
+| dac_range | 1 a corner | 4 s | 12 to 14 s |
+| comparator_noise | 3 a corner | about 1 s | 1 to 2 s |
+| reset_test | 1 | under 1 s | under 1 s |
+
+In the run of 96193c8 the converter bench at ss_1v62_m40C (757 s) and the agreement bench
+(784 to 829 s) ran past their undoubled time-outs of 720 and 600 s, so without patience = 2
+they would have failed on this host.
 
 .ci/run stands in for the tool row model_rows_label by requiring the calibrated record
 (SEED.record and SEED.dout) of each of the calibration bench's 20 seeds, named in .ci/run
@@ -172,10 +180,10 @@ cedar, dune, ember, fjord and lichen went through both sign-off runs to SIGNOFF 
 (2026-12-22, 17 min 31 s), as case J5 of the design review asked.
 
 The flow and the seven converter runs (three in the converter bench, one in converter_single
-and three inside the agreement bench) set the time. The flow runs on 2 cores by default
-(NUM_CORES). The runs add up to about 70 minutes of CPU with the faults, so a 2-core host would
-need about 35 minutes, past the 30 that CI aims at. That is an estimate from the CPU time, not
-a run on such a host.
+and three inside the agreement bench) set the time. The flow runs on 4 threads by default
+(NUM_CORES). The runs of 96193c8 add up to about 152 minutes of CPU on the present host, so a
+2-core host of its speed would need well over an hour, past the 30 minutes that CI aims at.
+That is an estimate from the CPU time, not a run on such a host.
 
 ## Crossings
 
@@ -261,4 +269,5 @@ time-outs and failed with every measured row met. The time-outs are doubled (pat
 signoff/phacal.toml), and the work was made shorter without changing a figure: the flow runs
 on 4 threads (the same routed DEF), the model is built with -O3 (the same records; the
 calibration bench alone took 4 min 8 s), and logic_bench runs its five parts side by side (the
-same output; 95 s alone against 141 s).
+same output; 95 s alone against 141 s). The CI of 96193c8 then read SIGNOFF PASS in 25 min 22 s
+(section CI time).

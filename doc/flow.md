@@ -205,6 +205,7 @@ most of it, with the first route and one round of antenna repair after it, which
 that speed: the clean-clone CI of 5dc0103 took 1233 s for the flow on 2 threads, beside the
 other benches. On 4 threads, the default since, commit 5bdd5eb's flow alone took 617 s and gave
 a routed DEF equal byte for byte to that run's, so the thread count does not move the layout.
+In the clean-clone CI of 96193c8 the flow took 827 s on 4 threads and gave the same figures.
 
 ## Failures met on the way
 
