@@ -58,10 +58,10 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# controller from RTL to a routed layout in build/flow, with its timing and power
-NUM_CORES ?= 4
+# controller from RTL to a routed layout in build/flow, with its timing and power; the script
+# takes NUM_CORES from the environment or `make flow NUM_CORES=N`, and holds the default
 flow: build/rtl/phacal_weights.svh
-	NUM_CORES=$(NUM_CORES) tclsh flow/phacal_flow.tcl
+	tclsh flow/phacal_flow.tcl
 
 # whole converter at one corner, printing its decoded outputs
 converter: all
